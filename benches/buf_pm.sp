@@ -1,0 +1,122 @@
+tavref buf_pm: loop gain of the output buffer's follower loop into 5 pF, codes 0 and 15
+.include cells/tavref_core.spice
+.include cells/tavref_bias.spice
+.include cells/tavref_start.spice
+.include cells/tavref_trim.spice
+.include cells/tavref_buf.spice
+.include cells/tavref_tmux.spice
+
+* SUPPLY AND PINS
+vdda VDDA 0 {vdd}
+ven en_drv 0 {vddd}
+ren en_drv EN 1k
+vfs fs_drv 0 0
+rfs fs_drv FSTART 1k
+vc0 c0_drv 0 0
+rc0 c0_drv C0 1k
+vc1 c1_drv 0 0
+rc1 c1_drv C1 1k
+vc2 c2_drv 0 0
+rc2 c2_drv C2 1k
+vc3 c3_drv 0 0
+rc3 c3_drv C3 1k
+* Mux selects low: its off switches load VREF with their junctions.
+vsd sd_drv 0 0
+rsd sd_drv SVD 1k
+vsp sp_drv 0 0
+rsp sp_drv SPTAT 1k
+vsr sr_drv 0 0
+rsr sr_drv SVREF 1k
+
+* NEIGHBOURS
+xcore VDDA 0 G D1 D2 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VD VPTAT tavref_core
+xbias VDDA 0 G D1 D2 NG VC T15 VPTAT IB tavref_bias
+xstart VDDA 0 EN FSTART G NG VC tavref_start
+xtrim VDDA 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 C0 C1 C2 C3 VSEL tavref_trim
+xtmux VDDA 0 EN SVD SPTAT SVREF VD VPTAT VREF VTEST tavref_tmux
+
+* BUFFER, LOOP BROKEN AT FB
+* Middlebrook's double injection: vloop carries the DC path from VREF to FB, so the operating
+* point is the follower's own; one run injects its voltage, the other injects iinj into VREF.
+* vbuf reads the buffer's own supply current.
+vbuf VDDA VDDB 0
+xbuf VDDB 0 EN IB VSEL FB VREF tavref_buf
+vloop FB VREF dc 0 ac 1
+iinj 0 VREF dc 0 ac 0
+
+* LOADS
+cload VREF 0 5p
+rtest VTEST 0 10meg
+
+* WIRE LOADS (estimates, not extracted)
+cw_vsel VSEL 0 20f
+cw_vref VREF 0 80f
+cw_vtest VTEST 0 80f
+
+.control
+set num_threads=1
+save v(VREF) v(FB) vloop#branch vbuf#branch
+let high = @ven[dc]
+
+* CODE 0
+* Each figure stands only where the operating point has the core running (the string copy of
+* M1 within 50% of its PTAT nominal), so a zero-current solution writes no loop gain and the
+* bench fails.
+op
+let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
+let icopy = abs(@m.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
+if icopy < 0.5 * inom | icopy > 1.5 * inom
+  echo "core not running at code 0: string copy current = $&icopy"
+  quit
+end
+let margin_in = @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_fb = @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vdsat]
+let ibuf = i(vbuf) * 1e6
+echo "pair_margin_c0_v = $&margin_in"
+echo "pair_margin_fb_c0_v = $&margin_fb"
+echo "ibuf_ua = $&ibuf"
+alter vloop acmag = 1
+alter iinj acmag = 0
+ac dec 40 1 1g
+let tv = -v(VREF) / v(FB)
+set voltage = "$curplot"
+alter vloop acmag = 0
+alter iinj acmag = 1
+ac dec 40 1 1g
+let ia = -i(vloop)
+let ti = (1 - ia) / ia
+let lg = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
+wrdata loop_c0.txt lg
+
+* CODE 15
+alter vc0 dc = const.high
+alter vc1 dc = const.high
+alter vc2 dc = const.high
+alter vc3 dc = const.high
+op
+let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
+let icopy = abs(@m.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
+if icopy < 0.5 * inom | icopy > 1.5 * inom
+  echo "core not running at code 15: string copy current = $&icopy"
+  quit
+end
+let margin_in = @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_fb = @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vdsat]
+let ibuf = i(vbuf) * 1e6
+echo "pair_margin_c15_v = $&margin_in"
+echo "pair_margin_fb_c15_v = $&margin_fb"
+echo "ibuf_ua = $&ibuf"
+alter vloop acmag = 1
+alter iinj acmag = 0
+ac dec 40 1 1g
+let tv = -v(VREF) / v(FB)
+set voltage = "$curplot"
+alter vloop acmag = 0
+alter iinj acmag = 1
+ac dec 40 1 1g
+let ia = -i(vloop)
+let ti = (1 - ia) / ia
+let lg = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
+wrdata loop_c15.txt lg
+.endc
+.end

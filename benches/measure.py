@@ -1,0 +1,223 @@
+import math
+import warnings
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A record that can't give the figure asked of it."""
+
+
+def _finite_array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numeric") from error
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{name}: expected a non-empty list of numbers")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: holds NaN or infinity")
+    return array
+
+
+def _increasing(values, name):
+    array = _finite_array(values, name)
+    if array.size > 1 and not np.all(np.diff(array) > 0):
+        raise MeasureError(f"{name}: not strictly increasing")
+    return array
+
+
+# TRIM SEARCH
+
+def trim_search(measure, target=1.2, bits=4, tie=1e-9):
+    """Tester's trim rule: binary search to bracket the target, then the nearer neighbour.
+
+    measure(code) returns V_REF at that code; V_REF must rise with the code. The search keeps
+    a bit while V_REF at the trial code is at or below the target, which leaves the highest code
+    at or below it; of that code and the next one up, the nearer to the target wins, and a tie
+    (distances within tie volts) goes to the lower code. Returns (code, codes measured in order).
+    """
+    top = (1 << bits) - 1
+    cache = {}
+    order = []
+
+    def read(code):
+        if code not in cache:
+            value = measure(code)
+            if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise MeasureError(f"code {code}: no reading ({value!r})")
+            cache[code] = float(value)
+            order.append(code)
+        return cache[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if read(trial) <= target:
+            code = trial
+
+    low = read(code)
+    if low > target:
+        if code != 0 or read(1) < low:
+            raise MeasureError(f"code {code} reads {low} above the target: readings not monotonic")
+        return 0, order
+    if code == top:
+        return top, order
+    high = read(code + 1)
+    if high <= target or high < low:
+        raise MeasureError(f"codes {code} and {code + 1} ({low}, {high}) do not bracket {target}")
+    chosen = code if (target - low) - (high - target) <= tie else code + 1
+    return chosen, order
+
+
+# BOX DRIFT
+
+def box_drift(temps, volts, t_nom=27.0):
+    """Box-method drift in ppm/C over the swept range, and its linear and curvature parts.
+
+    drift = (V_max - V_min) / (V(t_nom) * (T_max - T_min)). The linear part is the slope of the
+    least-squares line over V(t_nom); the curvature part is the spread of the residuals about
+    that line, in the same box units. Returns a dict with drift_ppm, linear_ppm, curvature_ppm,
+    v_nom and slope_uv_per_c (signed).
+    """
+    temps = _increasing(temps, "temperatures")
+    volts = _finite_array(volts, "voltages")
+    if temps.size != volts.size:
+        raise MeasureError("temperatures and voltages differ in length")
+    if temps.size < 3:
+        raise MeasureError("need three temperatures or more")
+    if not temps[0] <= t_nom <= temps[-1]:
+        raise MeasureError(f"{t_nom} C lies outside the sweep")
+    span = temps[-1] - temps[0]
+    v_nom = float(np.interp(t_nom, temps, volts))
+    if v_nom <= 0:
+        raise MeasureError("V at the nominal temperature is not positive")
+    slope, offset = np.polyfit(temps, volts, 1)
+    residual = volts - (slope * temps + offset)
+    scale = 1e6 / (v_nom * span)
+    return {
+        "drift_ppm": float((volts.max() - volts.min()) * scale),
+        "linear_ppm": float(abs(slope) * span * scale),
+        "curvature_ppm": float((residual.max() - residual.min()) * scale),
+        "v_nom": v_nom,
+        "slope_uv_per_c": float(slope * 1e6),
+    }
+
+
+# SETTLING
+
+def crossing_time(times, values, level, rising=True, after=None):
+    """First time the record crosses level in the given direction, by linear interpolation."""
+    times = _increasing(times, "times")
+    values = _finite_array(values, "values")
+    if times.size != values.size:
+        raise MeasureError("times and values differ in length")
+    start = 0 if after is None else int(np.searchsorted(times, after))
+    for index in range(max(start, 1), times.size):
+        before, now = values[index - 1], values[index]
+        crossed = before < level <= now if rising else before > level >= now
+        if crossed:
+            fraction = (level - before) / (now - before)
+            return float(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+
+
+def settle_time(times, values, start, tol=0.01, final=None, quiet_share=0.1):
+    """Time from start until the record enters and stays within tol of its final value.
+
+    final defaults to the last sample; the last quiet_share of the record must then move by
+    less than a tenth of the band, or the record is too short to say. Returns seconds.
+    """
+    times = _increasing(times, "times")
+    values = _finite_array(values, "values")
+    if times.size != values.size:
+        raise MeasureError("times and values differ in length")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError("start lies outside the record")
+    if final is None:
+        final = float(values[-1])
+    band = tol * abs(final)
+    if band <= 0:
+        raise MeasureError("final value is zero: no band to settle into")
+    tail = values[times >= times[-1] - quiet_share * (times[-1] - start)]
+    if tail.max() - tail.min() > 0.1 * band:
+        raise MeasureError("record still moving at its end")
+    error = np.abs(values - final)
+    outside = np.nonzero((error > band) & (times >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasureError("never settles")
+    e0, e1 = error[last], error[last + 1]
+    fraction = (e0 - band) / (e0 - e1)
+    settled = times[last] + fraction * (times[last + 1] - times[last])
+    return float(max(settled, start) - start)
+
+
+# PHASE MARGIN
+
+def phase_margin(freqs, loop):
+    """Phase margin in degrees of a loop gain L(jw), negative-feedback convention.
+
+    The closed loop is A/(1+L); PM = 180 + angle(L) at |L| = 1, the phase unwrapped from the
+    lowest frequency, where it must lie within 90 degrees of zero. With several unity crossings
+    the smallest margin is returned. Returns (pm_deg, crossover_hz).
+    """
+    freqs = _increasing(freqs, "frequencies")
+    if freqs[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    loop = np.asarray(loop, dtype=complex)
+    if loop.shape != freqs.shape or not np.all(np.isfinite(loop)):
+        raise MeasureError("loop gain missing, garbled or of another length")
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"low-frequency phase {phase[0]:.0f} deg: not a negative-feedback loop gain")
+    if magnitude[0] <= 1 or magnitude[-1] >= 1:
+        raise MeasureError("loop gain does not cross unity inside the sweep")
+    log_f = np.log10(freqs)
+    log_m = np.log10(magnitude)
+    best = None
+    for index in range(1, freqs.size):
+        if (log_m[index - 1] > 0) != (log_m[index] > 0):
+            fraction = log_m[index - 1] / (log_m[index - 1] - log_m[index])
+            crossing = 10 ** (log_f[index - 1] + fraction * (log_f[index] - log_f[index - 1]))
+            angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+            margin = 180.0 + angle
+            if best is None or margin < best[0]:
+                best = (float(margin), float(crossing))
+    return best
+
+
+# RECORDS
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` real vectors: returns (scale, [vector, ...]).
+
+    wrdata writes the scale before each vector; a complex vector takes two columns (real,
+    imaginary) after one scale. Pass columns as a list of 'r' or 'c', one for each vector.
+    """
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: can't be read ({error})") from error
+    widths = [2 if kind == "r" else 3 for kind in columns]
+    if data.shape[0] == 0 or data.shape[1] != sum(widths):
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {sum(widths)}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds NaN or infinity")
+    scale = data[:, 0]
+    vectors = []
+    column = 0
+    for kind, width in zip(columns, widths):
+        if not np.allclose(data[:, column], scale):
+            raise MeasureError(f"{path}: scales disagree")
+        if kind == "r":
+            vectors.append(data[:, column + 1])
+        else:
+            vectors.append(data[:, column + 1] + 1j * data[:, column + 2])
+        column += width
+    return scale, vectors

@@ -1,0 +1,96 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError, crossing_time, phase_margin, read_wrdata, settle_time  # noqa: E402
+
+NOMINAL_COPY_A = 2.1e-6  # string copy of I_PTAT at 27 C
+
+
+def nominal_copy(temp_c):
+    return NOMINAL_COPY_A * (temp_c + 273.15) / 300.15
+
+
+def check_core_running(current, temp_c):
+    nominal = nominal_copy(temp_c)
+    if not 0.5 * nominal < current < 1.5 * nominal:
+        raise MeasureError(f"core not running: copy current {current:.3e} A against {nominal:.3e} A")
+
+
+def read_figures(path):
+    """Figures a deck printed to its log as 'name = number'."""
+    figures = {}
+    pattern = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = pattern.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+# BENCHES
+
+def wake(folder, temp_c):
+    times, (vref, enable, copy) = read_wrdata(folder / "wake.txt", ["r", "r", "r"])
+    check_core_running(copy[-1], temp_c)
+    start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
+    return {"t_settle_us": settle_time(times, vref, start, tol=0.01) * 1e6}
+
+
+def ramp(folder, temp_c):
+    times, (vref, supply, copy) = read_wrdata(folder / "ramp.txt", ["r", "r", "r"])
+    check_core_running(copy[-1], temp_c)
+    start = crossing_time(times, supply, 1.7, rising=True)
+    return {"t_settle_us": settle_time(times, vref, start, tol=0.01) * 1e6}
+
+
+def buf_pm(folder, temp_c):
+    figures = {}
+    for code in (0, 15):
+        freqs, (loop,) = read_wrdata(folder / f"loop_c{code}.txt", ["c"])
+        margin, crossing = phase_margin(freqs, loop)
+        figures[f"pm_c{code}_deg"] = margin
+        figures[f"crossover_c{code}_khz"] = crossing / 1e3
+    figures["pm_deg"] = min(figures["pm_c0_deg"], figures["pm_c15_deg"])
+    return figures
+
+
+def supply(folder, temp_c):
+    printed = read_figures(folder / "run.log")
+    cases = [printed.get("idd_off_fs0_na"), printed.get("idd_off_fs1_na")]
+    if any(value is None for value in cases):
+        raise MeasureError("power-down current of one FSTART case missing from the log")
+    return {"idd_off_na": max(cases)}
+
+
+BENCHES = {"wake": wake, "ramp": ramp, "buf_pm": buf_pm, "supply": supply}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"{argv[1]}: SIGNOFF_DIR or SIGNOFF_TEMP missing or garbled ({error})", file=sys.stderr)
+        return 1
+    try:
+        figures = BENCHES[argv[1]](folder, temp_c)
+    except (MeasureError, OSError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

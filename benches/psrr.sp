@@ -1,0 +1,46 @@
+tavref psrr: V_REF over VDDA at 100 Hz, EN high, 5 pF load
+.include cells/tavref_analog.spice
+
+* SUPPLY AND PINS
+vdda VDDA 0 dc {vdd} ac 1
+ven en_drv 0 {vddd}
+ren en_drv EN 1k
+vfs fs_drv 0 0
+rfs fs_drv FSTART 1k
+vc0 c0_drv 0 0
+rc0 c0_drv C0 1k
+vc1 c1_drv 0 0
+rc1 c1_drv C1 1k
+vc2 c2_drv 0 0
+rc2 c2_drv C2 1k
+vc3 c3_drv 0 {vddd}
+rc3 c3_drv C3 1k
+vsd sd_drv 0 0
+rsd sd_drv SVD 1k
+vsp sp_drv 0 0
+rsp sp_drv SPTAT 1k
+vsr sr_drv 0 0
+rsr sr_drv SVREF 1k
+
+* MACRO AND LOADS
+xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
+cload VREF 0 5p
+rtest VTEST 0 10meg
+
+.control
+set num_threads=1
+* The figure stands only where the operating point has the core running (the string copy of
+* M1 within 50% of its PTAT nominal), so a zero-current solution can't pass.
+op
+let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
+let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
+if icopy > 0.5 * inom & icopy < 1.5 * inom
+  ac dec 20 1 1meg
+  meas ac gain_100hz find vdb(VREF) at=100
+  let psrr_100hz_db = gain_100hz
+  echo "psrr_100hz_db = $&psrr_100hz_db"
+else
+  echo "core not running: string copy current = $&icopy"
+end
+.endc
+.end

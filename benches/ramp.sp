@@ -1,0 +1,45 @@
+tavref ramp: V_REF after VDDA crosses 1.7 V on a ramp of {ramp_us} us, EN high, 5 pF load
+.include cells/tavref_analog.spice
+
+* SUPPLIES AND PINS
+* EN is tied high to VDDD, so it ramps with the supplies.
+vdda VDDA 0 pwl(0 0 {ramp_us*1u} {vdd})
+vddd en_drv 0 pwl(0 0 {ramp_us*1u} {vddd})
+ren en_drv EN 1k
+vfs fs_drv 0 0
+rfs fs_drv FSTART 1k
+vc0 c0_drv 0 0
+rc0 c0_drv C0 1k
+vc1 c1_drv 0 0
+rc1 c1_drv C1 1k
+vc2 c2_drv 0 0
+rc2 c2_drv C2 1k
+vc3 c3_drv 0 pwl(0 0 {ramp_us*1u} {vddd})
+rc3 c3_drv C3 1k
+vsd sd_drv 0 0
+rsd sd_drv SVD 1k
+vsp sp_drv 0 0
+rsp sp_drv SPTAT 1k
+vsr sr_drv 0 0
+rsr sr_drv SVREF 1k
+
+* MACRO AND LOADS
+.csparam tend={ramp_us*1u+30u}
+.csparam tlast={ramp_us*1u+29u}
+
+xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
+cload VREF 0 5p
+rtest VTEST 0 10meg
+
+.control
+set num_threads=1
+save v(VREF) v(VDDA) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
+tran 10n $&tend 0 50n
+let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
+let ims = abs(@m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id])
+wrdata ramp.txt v(VREF) v(VDDA) icopy
+meas tran ms_a find ims at=$&tlast
+let ms_na = ms_a * 1e9
+echo "ms_na = $&ms_na"
+.endc
+.end

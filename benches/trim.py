@@ -1,0 +1,175 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import MeasureError, box_drift, read_wrdata, trim_search  # noqa: E402
+from post import check_core_running  # noqa: E402
+
+TARGET_V = 1.200
+MID_CODE = 8
+CODES = range(16)
+SWEEP = (-40, 85, 5)
+
+# Buffer input pair, for the pair's V_DS - V_DSsat at codes 0 and 15.
+PAIR = ["xana.xbuf.xmpair1", "xana.xbuf.xmpair2"]
+
+BENCH = """
+* SUPPLY AND PINS
+vdda VDDA 0 {vdd}
+ven en_drv 0 {vddd}
+ren en_drv EN 1k
+vfs fs_drv 0 0
+rfs fs_drv FSTART 1k
+vc0 c0_drv 0 0
+rc0 c0_drv C0 1k
+vc1 c1_drv 0 0
+rc1 c1_drv C1 1k
+vc2 c2_drv 0 0
+rc2 c2_drv C2 1k
+vc3 c3_drv 0 0
+rc3 c3_drv C3 1k
+vsd sd_drv 0 0
+rsd sd_drv SVD 1k
+vsp sp_drv 0 0
+rsp sp_drv SPTAT 1k
+vsr sr_drv 0 0
+rsr sr_drv SVREF 1k
+
+* MACRO AND LOADS
+xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
+cload VREF 0 5p
+rtest VTEST 0 10meg
+"""
+
+COPY = "@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]"
+
+
+def set_code(code, high):
+    return "\n".join(f"alter vc{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(4))
+
+
+def pair_probe(code):
+    lines = []
+    for index, device in enumerate(PAIR):
+        model = f"@m.{device}.msky130_fd_pr__nfet_01v8"
+        lines.append(f"let margin{index} = abs({model}[vds]) - abs({model}[vdsat])")
+    lines.append(f"echo \"pair {code} $&margin0 $&margin1\"")
+    return "\n".join(lines)
+
+
+def deck(header, netlist, high, control):
+    return "\n".join([
+        "tavref trim: the trim rule at 27 C, then -40..85 C at the chosen code",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'tavref_analog.spice'}",
+        BENCH,
+        ".control",
+        "set num_threads=1",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=600)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+        raise MeasureError(f"ngspice failed in {name} (see {log})")
+    return text
+
+
+def lines_of(text, tag, count):
+    rows = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] == tag:
+            try:
+                rows[int(parts[1])] = [float(value) for value in parts[2:2 + count]]
+            except (IndexError, ValueError) as error:
+                raise MeasureError(f"garbled line: {line!r}") from error
+    return rows
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        high = float(os.environ["SIGNOFF_VDDD"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"signoff environment missing or garbled: {error}") from error
+    if temp_c != 27:
+        raise MeasureError(f"the trim rule runs at 27 C, not {temp_c} C")
+
+    # CODE TABLE AT 27 C
+    steps = []
+    for code in CODES:
+        steps += [set_code(code, high), "op",
+                  "let vref = v(VREF)", f"let icopy = abs({COPY})",
+                  f"echo \"code {code} $&vref $&icopy\""]
+        if code in (0, 15):
+            steps.append(pair_probe(code))
+    text = run(folder, "codes", deck(header, netlist, high, "\n".join(steps)))
+    table = lines_of(text, "code", 2)
+    pairs = lines_of(text, "pair", 2)
+    if sorted(table) != list(CODES) or sorted(pairs) != [0, 15]:
+        raise MeasureError("code table incomplete")
+    for code, (_, copy) in table.items():
+        check_core_running(copy, temp_c)
+    chosen, searched = trim_search(lambda code: table[code][0], TARGET_V)
+
+    # SWEEP AT THE CHOSEN CODE
+    start, stop, step = SWEEP
+    control = "\n".join([
+        set_code(chosen, high), "op", "let vref = v(VREF)", f"echo \"check {chosen} $&vref\"",
+        f"save v(VREF) {COPY}",
+        f"dc temp {start} {stop} {step}",
+        "let icopy = abs(" + COPY + ")",
+        "wrdata sweep.txt v(VREF) icopy",
+    ])
+    text = run(folder, "sweep", deck(header, netlist, high, control))
+    check = lines_of(text, "check", 1)
+    if check.get(chosen, [None])[0] is None or abs(check[chosen][0] - table[chosen][0]) > 1e-6:
+        raise MeasureError("the sweep's run does not reproduce the code table at 27 C")
+    temps, (vref, copy) = read_wrdata(folder / "sweep.txt", ["r", "r"])
+    expected = list(range(start, stop + 1, step))
+    if len(temps) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(temps, expected)):
+        raise MeasureError("temperature sweep incomplete")
+    for temp, current in zip(temps, copy):
+        check_core_running(current, temp)
+    drift = box_drift(temps, vref, t_nom=27.0)
+
+    print(f"code = {chosen}")
+    print(f"codes_searched = {len(searched)}")
+    print(f"vref_raw_v = {table[MID_CODE][0]:.6f}")
+    print(f"vref_v = {table[chosen][0]:.6f}")
+    print(f"step_mv = {(table[15][0] - table[0][0]) / 15 * 1e3:.4f}")
+    print(f"drift_ppm = {drift['drift_ppm']:.3f}")
+    print(f"drift_linear_ppm = {drift['linear_ppm']:.3f}")
+    print(f"drift_curvature_ppm = {drift['curvature_ppm']:.3f}")
+    print(f"slope_uv_per_c = {drift['slope_uv_per_c']:.3f}")
+    for code in (0, 15):
+        print(f"pair_margin_c{code}_v = {pairs[code][0]:.4f}")
+        print(f"pair_margin_fb_c{code}_v = {pairs[code][1]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,41 @@
+tavref wake: V_REF after EN rises from power-down, VDDA steady, 5 pF load
+.include cells/tavref_analog.spice
+
+* SUPPLY AND PINS
+vdda VDDA 0 {vdd}
+ven en_drv 0 pulse(0 {vddd} 2u 200p 200p 1 2)
+ren en_drv EN 1k
+vfs fs_drv 0 0
+rfs fs_drv FSTART 1k
+vc0 c0_drv 0 0
+rc0 c0_drv C0 1k
+vc1 c1_drv 0 0
+rc1 c1_drv C1 1k
+vc2 c2_drv 0 0
+rc2 c2_drv C2 1k
+vc3 c3_drv 0 {vddd}
+rc3 c3_drv C3 1k
+vsd sd_drv 0 0
+rsd sd_drv SVD 1k
+vsp sp_drv 0 0
+rsp sp_drv SPTAT 1k
+vsr sr_drv 0 0
+rsr sr_drv SVREF 1k
+
+* MACRO AND LOADS
+xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
+cload VREF 0 5p
+rtest VTEST 0 10meg
+
+.control
+set num_threads=1
+save v(VREF) v(EN) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
+tran 5n 32u
+let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
+let ims = abs(@m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id])
+wrdata wake.txt v(VREF) v(EN) icopy
+meas tran ms_a find ims at=31u
+let ms_na = ms_a * 1e9
+echo "ms_na = $&ms_na"
+.endc
+.end

@@ -1,0 +1,56 @@
+* tavref_bias: NMOS wide-swing mirror, PMOS cascodes and copies of I_PTAT
+.subckt tavref_bias VDDA VSS G D1 D2 NG VC T15 VPTAT IB
+
+* NMOS WIDE-SWING MIRROR
+* W/L 16/8 holds 2.1 uA near V_DSsat 0.1 V; 128 um2 keeps the current ratio error near 0.5%.
+* Rn (94 kohm) lifts the cascode gates 0.2 V above NG, so the lower pair sits at V_DS 0.2 V.
+xmn2 X2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmn2c NG N2 X2 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xrn N2 NG VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xmn1 X1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmn1c VC N2 X1 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* PMOS CASCODES
+* One 15/2 unit a 2.1 uA branch, four for M2, each in its own well tied to its source. W/L 7.5
+* matches the pair's, and the small gate area keeps the kick's step on VC off N2 and NG.
+* Rx (16 units, 80 kohm) in M1's branch sets VC = G - I*Rx, so every mirror device sits at the
+* same V_SD (0.17 V, PTAT) and the supply reaches no current. VC follows G down at start-up.
+xm1c G VC D1 D1 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2ca N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2cb N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2cc N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2cd N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrx1 G rx1 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx4 rx3 rx4 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx5 rx4 rx5 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx6 rx5 rx6 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx7 rx6 rx7 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx8 rx7 rx8 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx9 rx8 rx9 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx10 rx9 rx10 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx11 rx10 rx11 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx12 rx11 rx12 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx13 rx12 rx13 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx14 rx13 rx14 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx15 rx14 rx15 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx16 rx15 VC VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+
+* STRING COPY
+* M1's own size and geometry: its mismatch to M1 goes straight into V_REF.
+xmcs P3 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=8 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmcsc T15 VC P3 P3 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* TEST AND BUFFER COPIES
+* Half copies (W/L 30/8, 1.05 uA) with half cascodes: neither needs M1's matching.
+xmcv P4 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=8 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xmcvc VPTAT VC P4 P4 sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcb P5 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=8 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xmcbc IB VC P5 P5 sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* WIRE LOADS (estimates, not extracted)
+cw_vc VC VSS 40f
+cw_ng NG VSS 30f
+cw_ib IB VSS 30f
+.ends tavref_bias

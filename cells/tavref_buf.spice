@@ -1,0 +1,108 @@
+* tavref_buf: two-stage Miller OTA follower driving VREF
+.subckt tavref_buf VDDA VSS EN IB VSEL FB VREF
+
+* LOCAL INVERTER
+xminvp ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* BIAS
+* IB enters the diode through Rn (376 kohm), so IB sits 0.4 V above NB and biases the NMOS
+* cascodes: the loads keep 0.13 V above V_DSsat at ff_hot, 0.15 V at ss_cold.
+xrn1 IB rn1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrn2 rn1 rn2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrn3 rn2 rn3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrn4 rn3 NB VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xmbias NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two units (2.1 uA) pull VBP, about 2 pF of PMOS gates, to its level 0.6 us after wake at
+* ss_cold; one unit took 1 us.
+* Rp drops 0.2 V, which puts the folding nodes near VDDA - 0.4 V.
+xmbiasn1 VCP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbiasn2 VCP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp VBP VCP VSS sky130_fd_pr__res_high_po w=0.69 l=200
+* VBP is left on its diode in power-down (0.4 to 0.7 V below VDDA, every PMOS off), so it has
+* less to fall at wake than from VDDA.
+xmbiasp1 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.2 l=10 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmbiasp2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.2 l=10 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+
+* TAIL
+* The tail copies VBP, not NB, so it never outruns the top sources while VBP settles: a tail
+* on NB emptied the folding nodes at wake, and the pair's channel charge then kicked VSEL 0.2 V.
+xmtailp NT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.2 l=10 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmtailn NT NT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail1 TAIL NT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail2 TAIL NT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* INPUT PAIR
+* 64 um2 a side: sigma(Vth) 0.42 mV. Moderate inversion at 1 uA; the folded drains leave
+* V_DS - V_DSsat of 0.81 V at ss_cold, code 15.
+xmpair1 FOLD1 VSEL TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmpair2 FOLD2 FB TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* TOP SOURCES
+* W 4 against the diode's 3.2: each side carries 1.2 times the tail, so slewing never empties
+* a folding node. At a fixed area the offset share falls as 1/L: L 10 gives 0.32 mV each.
+xmtop1a FOLD1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtop1b FOLD1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtop2a FOLD2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtop2b FOLD2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS CASCODES
+* Wide and short, in weak inversion: their V_SG stays below the diode's and leaves the top
+* sources 0.13 V above V_DSsat at ss_cold.
+xmfold1 OUT1 VCP FOLD1 VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmfold2 MIRROR VCP FOLD2 VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* NMOS CASCODE MIRROR
+xmcasc1 OUT1 IB LOAD1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcasc2 MIRROR IB LOAD2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 12.6 um2, long and narrow: 0.33 mV of offset each. A larger area (W 3, L 15) put the mirror
+* pole inside the loop and cost 10 degrees of margin.
+xmload1 LOAD1 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmload2 LOAD2 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* SECOND STAGE
+* W/L 120 holds 5.5 uA in moderate inversion: gm 95 uS with only 0.11 pF on OUT1.
+xmdrive VREF OUT1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* Five units: the second pole (gm over the 5 pF load) falls near the crossover, where Rz's
+* zero cancels it.
+xmsink1 VREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsink2 VREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsink3 VREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsink4 VREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsink5 VREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MILLER COMPENSATION
+* Rz (ten units, 50 kohm, plus 3 to 17 kohm of switch) sets that zero. The two track over
+* corners: the drive's gm follows I_PTAT, which scales as 1/R of the core's resistor.
+xrz1 OUT1 rz1 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz2 rz1 rz2 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz3 rz2 rz3 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz4 rz3 rz4 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz5 rz4 rz5 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz6 rz5 rz6 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz7 rz6 rz7 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz8 rz7 rz8 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz9 rz8 rz9 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz10 rz9 NULLING VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+* Cc is cut from Rz and emptied in power-down. Left charged to VDDA against VREF at 0 V, it
+* needs 2.2 V of slewing at wake, about 2.4 us at ss_cold. L 0.5: at L 0.15 the off NMOS
+* leaked 75 nA at ff_hot.
+xmzn NULLING EN ZERO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmzp NULLING ENB ZERO VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.35 pF: the tail current over Cc slews VREF at about 1 V/us at ss_cold.
+xcc VREF ZERO sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+
+* POWER-DOWN
+xmoffg OUT1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffn NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmofft NT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffo VREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoffz ZERO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS (estimates, not extracted)
+cw_nb NB VSS 20f
+cw_vbp VBP VSS 15f
+cw_vcp VCP VSS 10f
+cw_nt NT VSS 10f
+cw_out1 OUT1 VSS 10f
+.ends tavref_buf

@@ -1,0 +1,128 @@
+* tavref_trim: 16-to-1 transmission-gate tree from the string taps to VSEL
+.subckt tavref_trim VDDA VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 C0 C1 C2 C3 VSEL
+
+* LOCAL INVERTERS
+* L 0.5: at L 0.15 the off PMOS of an inverter leaks 45 nA at ff_hot, a pA at L 0.5.
+xi0p C0B C0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi0n C0B C0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi1p C1B C1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n C1B C1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi2p C2B C2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n C2B C2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi3p C3B C3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3n C3B C3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Every gate below is one unit: NMOS 1/0.15 and PMOS 8/0.15 in two fingers.
+* At the taps (1.11 to 1.30 V) the NMOS is nearly off at 1.7 V and the PMOS carries the gate:
+* four in series give 7 to 16 kohm at ss_cold. L 0.15 gives the PMOS its lowest threshold.
+* Each off device has its gate 0.6 V or more beyond its source, so the tree leaks about 30 pA.
+
+* LEVEL C0 (even tap at C0 = 0)
+xt0n T0 C0B PAIR0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt0p T0 C0 PAIR0 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt1n T1 C0 PAIR0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1p T1 C0B PAIR0 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt2n T2 C0B PAIR1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2p T2 C0 PAIR1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt3n T3 C0 PAIR1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3p T3 C0B PAIR1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt4n T4 C0B PAIR2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt4p T4 C0 PAIR2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt5n T5 C0 PAIR2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt5p T5 C0B PAIR2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt6n T6 C0B PAIR3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt6p T6 C0 PAIR3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt7n T7 C0 PAIR3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt7p T7 C0B PAIR3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt8n T8 C0B PAIR4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt8p T8 C0 PAIR4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt9n T9 C0 PAIR4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt9p T9 C0B PAIR4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt10n T10 C0B PAIR5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt10p T10 C0 PAIR5 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt11n T11 C0 PAIR5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt11p T11 C0B PAIR5 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt12n T12 C0B PAIR6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt12p T12 C0 PAIR6 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt13n T13 C0 PAIR6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt13p T13 C0B PAIR6 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt14n T14 C0B PAIR7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt14p T14 C0 PAIR7 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xt15n T15 C0 PAIR7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt15p T15 C0B PAIR7 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* LEVEL C1
+xpair0n PAIR0 C1B QUAD0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair0p PAIR0 C1 QUAD0 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpair1n PAIR1 C1 QUAD0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair1p PAIR1 C1B QUAD0 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpair2n PAIR2 C1B QUAD1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair2p PAIR2 C1 QUAD1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpair3n PAIR3 C1 QUAD1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair3p PAIR3 C1B QUAD1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpair4n PAIR4 C1B QUAD2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair4p PAIR4 C1 QUAD2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpair5n PAIR5 C1 QUAD2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair5p PAIR5 C1B QUAD2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpair6n PAIR6 C1B QUAD3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair6p PAIR6 C1 QUAD3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpair7n PAIR7 C1 QUAD3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair7p PAIR7 C1B QUAD3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* LEVEL C2
+xquad0n QUAD0 C2B HALF0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xquad0p QUAD0 C2 HALF0 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xquad1n QUAD1 C2 HALF0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xquad1p QUAD1 C2B HALF0 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xquad2n QUAD2 C2B HALF1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xquad2p QUAD2 C2 HALF1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xquad3n QUAD3 C2 HALF1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xquad3p QUAD3 C2B HALF1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* LEVEL C3
+xhalf0n HALF0 C3B VSEL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf0p HALF0 C3 VSEL VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xhalf1n HALF1 C3 VSEL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf1p HALF1 C3B VSEL VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* WIRE LOADS (estimates, not extracted)
+* Tap runs from the string to the first level; select lines across each level.
+cw_t0 T0 VSS 5f
+cw_t1 T1 VSS 5f
+cw_t2 T2 VSS 5f
+cw_t3 T3 VSS 5f
+cw_t4 T4 VSS 5f
+cw_t5 T5 VSS 5f
+cw_t6 T6 VSS 5f
+cw_t7 T7 VSS 5f
+cw_t8 T8 VSS 5f
+cw_t9 T9 VSS 5f
+cw_t10 T10 VSS 5f
+cw_t11 T11 VSS 5f
+cw_t12 T12 VSS 5f
+cw_t13 T13 VSS 5f
+cw_t14 T14 VSS 5f
+cw_t15 T15 VSS 5f
+cw_pair0 PAIR0 VSS 2f
+cw_pair1 PAIR1 VSS 2f
+cw_pair2 PAIR2 VSS 2f
+cw_pair3 PAIR3 VSS 2f
+cw_pair4 PAIR4 VSS 2f
+cw_pair5 PAIR5 VSS 2f
+cw_pair6 PAIR6 VSS 2f
+cw_pair7 PAIR7 VSS 2f
+cw_quad0 QUAD0 VSS 3f
+cw_quad1 QUAD1 VSS 3f
+cw_quad2 QUAD2 VSS 3f
+cw_quad3 QUAD3 VSS 3f
+cw_half0 HALF0 VSS 5f
+cw_half1 HALF1 VSS 5f
+cw_c0 C0 VSS 15f
+cw_c0b C0B VSS 15f
+cw_c1 C1 VSS 10f
+cw_c1b C1B VSS 10f
+cw_c2 C2 VSS 6f
+cw_c2b C2B VSS 6f
+cw_c3 C3 VSS 4f
+cw_c3b C3B VSS 4f
+.ends tavref_trim

@@ -1,0 +1,118 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_real(path, scale, *vectors):
+    rows = []
+    for index, x in enumerate(scale):
+        cells = []
+        for vector in vectors:
+            cells += [x, vector[index]]
+        rows.append(" ".join(f"{value:.12e}" for value in cells))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_complex(path, freqs, loop):
+    path.write_text("\n".join(f"{f:.12e} {z.real:.12e} {z.imag:.12e}" for f, z in zip(freqs, loop)) + "\n")
+
+
+def two_pole(freqs, pole2):
+    s = 2j * np.pi * freqs
+    return 1e4 / ((1 + s / (2 * np.pi * 100.0)) * (1 + s / (2 * np.pi * pole2)))
+
+
+# BUFFER PHASE MARGIN
+
+@pytest.mark.parametrize("worse", [0, 15])
+def test_buf_pm_takes_the_worse_code(tmp_path, worse):
+    freqs = np.logspace(0, 9, 1800)
+    for code in (0, 15):
+        write_complex(tmp_path / f"loop_c{code}.txt", freqs, two_pole(freqs, 1e6 if code == worse else 4e6))
+    figures = post.buf_pm(tmp_path, 27.0)
+    assert figures["pm_deg"] == figures[f"pm_c{worse}_deg"]
+    assert figures["pm_deg"] < figures[f"pm_c{15 - worse}_deg"]
+    assert 45 < figures["pm_deg"] < 60
+
+
+def test_buf_pm_missing_code_fails(tmp_path):
+    freqs = np.logspace(0, 9, 900)
+    write_complex(tmp_path / "loop_c0.txt", freqs, two_pole(freqs, 4e6))
+    with pytest.raises((MeasureError, OSError)):
+        post.buf_pm(tmp_path, 27.0)
+
+
+# POWER-DOWN CURRENT
+
+@pytest.mark.parametrize("values, worst", [((3.0, 11.0), 11.0), ((11.0, 3.0), 11.0)])
+def test_supply_takes_the_larger_case(tmp_path, values, worst):
+    (tmp_path / "run.log").write_text(
+        "Circuit: tavref supply\n"
+        f"idd_off_fs0_na = {values[0]}\n"
+        "idd_off1            =  -1.1e-08 from=  6.0e-05 to=  8.5e-05\n"
+        f"idd_off_fs1_na = {values[1]}\n")
+    assert post.supply(tmp_path, 85.0) == {"idd_off_na": worst}
+
+
+def test_supply_missing_case_fails(tmp_path):
+    (tmp_path / "run.log").write_text("idd_off_fs0_na = 3.0\n")
+    with pytest.raises(MeasureError):
+        post.supply(tmp_path, 85.0)
+
+
+# WAKE AND RAMP
+
+def wake_record(tmp_path, tau, copy=2.1e-6):
+    times = np.linspace(0, 30e-6, 30001)
+    enable = np.where(times < 2e-6, 0.0, 1.8)
+    vref = np.where(times < 2e-6, 0.0, 1.2 * (1 - np.exp(-(times - 2e-6) / tau)))
+    write_real(tmp_path / "wake.txt", times, vref, enable, np.full(times.size, copy))
+
+
+def test_wake_settling_from_enable(tmp_path):
+    wake_record(tmp_path, 1e-6)
+    assert post.wake(tmp_path, 27.0)["t_settle_us"] == pytest.approx(math.log(100), rel=2e-3)
+
+
+def test_wake_dead_core_fails(tmp_path):
+    wake_record(tmp_path, 1e-6, copy=1e-9)
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path, 27.0)
+
+
+def test_ramp_counts_from_1v7(tmp_path):
+    times = np.linspace(0, 40e-6, 40001)
+    supply = np.minimum(1.9 * times / 10e-6, 1.9)
+    crossing = 10e-6 * 1.7 / 1.9
+    vref = np.where(times < crossing, 0.0, 1.2 * (1 - np.exp(-(times - crossing) / 0.5e-6)))
+    write_real(tmp_path / "ramp.txt", times, vref, supply, np.full(times.size, 2.6e-6))
+    assert post.ramp(tmp_path, 85.0)["t_settle_us"] == pytest.approx(0.5 * math.log(100), rel=5e-3)
+
+
+def test_core_check_scales_with_temperature():
+    post.check_core_running(1.7e-6, -40.0)
+    with pytest.raises(MeasureError):
+        post.check_core_running(0.7e-6, -40.0)
+    with pytest.raises(MeasureError):
+        post.check_core_running(4.5e-6, 85.0)
+
+
+def test_main_without_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert post.main(["post.py", "wake"]) == 1
+    assert post.main(["post.py", "nothing"]) == 2
+
+
+def test_read_figures_skips_other_lines(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("x = 1.5\nmeas = 2 from=1\n y=3e-3 \nname = nan\n")
+    assert post.read_figures(path) == {"x": 1.5, "y": 3e-3}
