@@ -15,7 +15,7 @@ build: build/tavref_tar.vvp
 
 # WHOLE MACRO AT TT
 sim: build
-	$(SIGNOFF) sim signoff/tavref.toml trim --corner tt
+	$(SIGNOFF) sim signoff/tavref.toml trim --corner tt --samples 0
 	$(SIGNOFF) sim signoff/tavref.toml top --corner tt
 
 # WHAT CI RUNS

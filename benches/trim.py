@@ -154,7 +154,8 @@ def main():
     drift = box_drift(temps, vref, t_nom=27.0)
 
     print(f"code = {chosen}")
-    print(f"codes_searched = {len(searched)}")
+    for step, code in enumerate(searched, 1):
+        print(f"search_{step}_code = {code}")
     print(f"vref_raw_v = {table[MID_CODE][0]:.6f}")
     print(f"vref_v = {table[chosen][0]:.6f}")
     print(f"step_mv = {(table[15][0] - table[0][0]) / 15 * 1e3:.4f}")

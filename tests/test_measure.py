@@ -246,24 +246,17 @@ def margins(phases):
     return [180 + float(np.interp(x, PHASE_KNOTS, phases)) for x in CROSSINGS]
 
 
-def test_pm_smallest_of_three_crossings_last():
+@pytest.mark.parametrize(
+    "phases, smallest",
+    [([0, -60, -90, -110, -140, -140], 2), ([0, -150, -60, -60, -90, -90], 0)],
+)
+def test_pm_smallest_of_three_crossings(phases, smallest):
     freqs = np.logspace(0, 6, 601)
-    phases = [0, -60, -90, -110, -140, -140]
     expected = margins(phases)
-    assert expected[2] == min(expected)
+    assert expected[smallest] == min(expected)
     pm, crossing = phase_margin(freqs, piecewise_loop(freqs, phases))
-    assert pm == pytest.approx(expected[2], abs=1e-6)
-    assert math.log10(crossing) == pytest.approx(CROSSINGS[2], abs=1e-6)
-
-
-def test_pm_smallest_of_three_crossings_first():
-    freqs = np.logspace(0, 6, 601)
-    phases = [0, -150, -60, -60, -90, -90]
-    expected = margins(phases)
-    assert expected[0] == min(expected)
-    pm, crossing = phase_margin(freqs, piecewise_loop(freqs, phases))
-    assert pm == pytest.approx(expected[0], abs=1e-6)
-    assert math.log10(crossing) == pytest.approx(CROSSINGS[0], abs=1e-6)
+    assert pm == pytest.approx(expected[smallest], abs=1e-6)
+    assert math.log10(crossing) == pytest.approx(CROSSINGS[smallest], abs=1e-6)
 
 
 def test_pm_inverted_sign_fails():
