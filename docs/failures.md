@@ -26,8 +26,8 @@ zero-slope voltage too but raised the curvature to 60..80 ppm/C.
 ### Plain PMOS mirrors: PSRR -26 dB
 Built plain first, as the specification words it, with every copy and M2 at L = 8 um: V at tap T8
 over VDDA at 100 Hz was -25.8 dB at tt (scratch deck: tavref_core and tavref_bias as in commit
-c00ea7a, with the bias block's eight cascodes replaced by shorts, the start-up, .ac on VDDA). The copies' V_SD followed VDDA and their ratio to M1 moved from
-0.968 to 0.986 over temperature, which bent the PTAT term too. Fix: a low-voltage PMOS cascode on
+c00ea7a, with the bias block's eight cascodes replaced by shorts, the start-up, .ac on VDDA).
+The copies' V_SD followed VDDA and their ratio to M1 moved from 0.968 to 0.986 over temperature, which bent the PTAT term too. Fix: a low-voltage PMOS cascode on
 M1, on each M2 unit and on every copy, each in its own well, all at V_SD = I*Rx (0.17 V): -58.2 dB
 at the same tap and corner.
 
@@ -50,6 +50,12 @@ ground during start-up (to -0.6 V at ff_hot with 30/4 cascodes). Smaller cascode
 and a weaker MS (0.42/2) brought tt and ss_cold to -0.2 V and -0.1 V; ff_hot still reaches -0.57 V
 at VD for about 0.5 us. The core recovers, but the substrate diodes conduct briefly; this is still
 open.
+
+### V_REF overshoots during wake
+The kick pulls G below its working point (0.6 V against 0.69 V at tt) before the sense copy turns
+it off, so the string copy briefly carries several times I_PTAT: in the wake bench at tt V_REF
+reaches 1.50 V about 2 us after EN and settles to 1% at 5.15 us (5.96 us at ss_cold). The row is
+met with margin, but the overshoot reaches the macro's user; this is still open.
 
 ### Start-up force through X upset the solver
 FSTART first held X high through two series PMOS against the sense copy. With a switch strong
