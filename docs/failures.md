@@ -26,10 +26,10 @@ zero-slope voltage too but raised the curvature to 60..80 ppm/C.
 ### Plain PMOS mirrors: PSRR -26 dB
 Built plain first, as the specification words it, with every copy and M2 at L = 8 um: V at tap T8
 over VDDA at 100 Hz was -25.8 dB at tt (scratch deck: tavref_core and tavref_bias as in commit
-c00ea7a, with the bias block's eight cascodes replaced by shorts, the start-up, .ac on VDDA).
-The copies' V_SD followed VDDA and their ratio to M1 moved from 0.968 to 0.986 over
-temperature, which bent the PTAT term too. Fix: a low-voltage PMOS cascode on M1, on each M2 unit and on every copy, each in its own well, all at V_SD = I*Rx (0.17 V): -58.2 dB
-at the same tap and corner.
+c00ea7a, with the bias block's eight cascodes replaced by shorts, the start-up, .ac on VDDA). The
+copies' V_SD followed VDDA and their ratio to M1 moved from 0.968 to 0.986 over temperature, which
+bent the PTAT term too. Fix: a low-voltage PMOS cascode on M1, on each M2 unit and on every copy,
+each in its own well, all at V_SD = I*Rx (0.17 V): -58.2 dB at the same tap and corner.
 
 ### Start-up kick too weak as planned
 The planned start-up (a diode-connected NMOS from G to NG in series with MS, MS's gate X pulled
