@@ -30,7 +30,7 @@ First review
      - Current-sensed start-up as planned (X pulled up weakly, pulled down by a copy on NG, ten
        times stronger at every corner), but the kick pulls VC rather than passing a diode from
        G to NG, so it reaches below G's working point at ss_cold and the sense copy sees only
-       the core's own current (docs/failures.md).
+       the core's own current (failure notes).
      - wake 5.15 / 5.96 / 4.63 us at tt / ss_cold / ff_hot; ramp 1 us 4.71 / 5.38 / 4.14 us;
        MS's steady current 68 fA at tt (wake's ms_na). The sf and fs cold runs are not done.
    * - R3
@@ -49,7 +49,7 @@ First review
      - Zero-slope voltage, L and the drift budget.
      - High
      - W0p68L0p68 kept, but its zero-slope voltage with the kit's pair was 1.27 V; a top load
-       of like resistors moves it to 1.20 V (docs/failures.md). L = 48 units at code 8.
+       of like resistors moves it to 1.20 V (failure notes). L = 48 units at code 8.
      - trim prints drift's linear and curvature parts: 1.7 and 49.2 ppm/C at tt; drift 48.4 /
        52.9 / 47.6 ppm/C. Curvature is the largest term. Met.
    * - R6

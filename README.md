@@ -102,4 +102,4 @@ going to the lower code (benches/measure.py, used by the trim bench).
 
 cells/ holds one leaf block a file, with tavref_analog and tavref wiring them; rtl/ the register;
 benches/ the decks, the trim command bench and the measurement code; tests/ the unit tests;
-docs/failures.md the design failures met; doc/design_review.rst the design review's table.
+doc/ the failure notes, the design review table and the plots.
