@@ -11,7 +11,7 @@ build/tavref_tar.vvp: rtl/tavref_tar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-build: build/tavref_tar.vvp
+build: build/tavref_tar.vvp layout
 
 # WHOLE MACRO AT TT
 sim: build
@@ -33,3 +33,15 @@ test: build unit
 
 clean:
 	rm -rf build
+
+# CORE LAYOUT
+# Always redrawn: it takes about a second, and a planted fault must never meet a stale GDS.
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tavref_core.tcl > /dev/null
+	test -s build/layout/tavref_core.gds
+
+# CORE LAYOUT PLOT
+.PHONY: layout-plot
+layout-plot: layout
+	klayout -zz -r layout/tavref_core_png.py

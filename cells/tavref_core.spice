@@ -27,6 +27,10 @@ xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xr8 r7 S2 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 
+* array-end dummies, tied to the ring
+xrdum1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrdum2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+
 * TRIM TAPS
 * One unit a code, about 9 mV at 27 C.
 xs1 T15 T14 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
@@ -157,12 +161,4 @@ xv10 v9 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=48
 * JUNCTION
 * W0p68L0p68: EG 1.2 and XTI 1.1 put its zero-slope voltage nearest 1.2 V of the kit's pnp_05v5.
 xq1d VSS VSS VD sky130_fd_pr__pnp_05v5_W0p68L0p68
-
-* WIRE LOADS (estimates, not extracted)
-* G spans the pair and reaches the bias copies; the taps run to the trim tree.
-cw_g G VSS 60f
-cw_d2 D2 VSS 20f
-cw_vd VD VSS 15f
-cw_t15 T15 VSS 10f
-cw_t0 T0 VSS 10f
 .ends tavref_core
