@@ -1,4 +1,4 @@
-tavref buf_pm: loop gain of the output buffer's follower loop into 5 pF, codes 0 and 15
+tavref buf_pm: loop gain of the output buffer's follower loop, codes 0 and 15, test pin off and on VREF
 .include cells/tavref_core.spice
 .include cells/tavref_bias.spice
 .include cells/tavref_start.spice
@@ -20,7 +20,8 @@ vc2 c2_drv 0 0
 rc2 c2_drv C2 1k
 vc3 c3_drv 0 0
 rc3 c3_drv C3 1k
-* Mux selects low: its off switches load VREF with their junctions.
+* SVREF is low for the 5 pF cases, where the mux's off switches load VREF with their junctions,
+* and high for the cases with a tester on VTEST.
 vsd sd_drv 0 0
 rsd sd_drv SVD 1k
 vsp sp_drv 0 0
@@ -45,8 +46,10 @@ vloop FB VREF dc 0 ac 1
 iinj 0 VREF dc 0 ac 0
 
 * LOADS
+* A tester's pin and cable on VTEST: 10 Mohm in parallel with 100 pF.
 cload VREF 0 5p
 rtest VTEST 0 10meg
+ctest VTEST 0 100p
 
 * WIRE LOADS (estimates, not extracted)
 cw_vsel VSEL 0 20f
@@ -55,68 +58,58 @@ cw_vtest VTEST 0 80f
 
 .control
 set num_threads=1
-save v(VREF) v(FB) vloop#branch vbuf#branch
+save v(VREF) v(FB) v(VTEST) vloop#branch vbuf#branch
 let high = @ven[dc]
 
-* CODE 0
 * Each figure stands only where the operating point has the core running (the string copy of
 * M1 within 50% of its PTAT nominal), so a zero-current solution writes no loop gain and the
 * bench fails.
-op
-let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
-let icopy = abs(@m.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
-if icopy < 0.5 * inom | icopy > 1.5 * inom
-  echo "core not running at code 0: string copy current = $&icopy"
-  quit
-end
-let margin_in = @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_fb = @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vdsat]
-let ibuf = i(vbuf) * 1e6
-echo "pair_margin_c0_v = $&margin_in"
-echo "pair_margin_fb_c0_v = $&margin_fb"
-echo "ibuf_ua = $&ibuf"
-alter vloop acmag = 1
-alter iinj acmag = 0
-ac dec 40 1 1g
-let tv = -v(VREF) / v(FB)
-set voltage = "$curplot"
-alter vloop acmag = 0
-alter iinj acmag = 1
-ac dec 40 1 1g
-let ia = -i(vloop)
-let ti = (1 - ia) / ia
-let lg = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
-wrdata loop_c0.txt lg
+foreach channel 0 1
+  alter vsr dc = $channel * const.high
+  foreach code 0 15
+    alter vc0 dc = $code / 15 * const.high
+    alter vc1 dc = $code / 15 * const.high
+    alter vc2 dc = $code / 15 * const.high
+    alter vc3 dc = $code / 15 * const.high
+    op
+    let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
+    let icopy = abs(@m.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
+    if icopy < 0.5 * inom | icopy > 1.5 * inom
+      echo "core not running at code {$code}: string copy current = $&icopy"
+      quit
+    end
 
-* CODE 15
-alter vc0 dc = const.high
-alter vc1 dc = const.high
-alter vc2 dc = const.high
-alter vc3 dc = const.high
-op
-let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
-let icopy = abs(@m.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
-if icopy < 0.5 * inom | icopy > 1.5 * inom
-  echo "core not running at code 15: string copy current = $&icopy"
-  quit
+    * PAIR HEADROOM AND TEST PIN ERROR
+    if $channel = 0
+      let margin_in = @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vdsat]
+      let margin_fb = @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vdsat]
+      let ibuf = i(vbuf) * 1e6
+      echo "pair_margin_c{$code}_v = $&margin_in"
+      echo "pair_margin_fb_c{$code}_v = $&margin_fb"
+      echo "ibuf_ua = $&ibuf"
+    else
+      let vtest_err = (v(VTEST) - v(VREF)) * 1e3
+      echo "vtest_err_c{$code}_mv = $&vtest_err"
+    end
+
+    * LOOP GAIN
+    alter vloop acmag = 1
+    alter iinj acmag = 0
+    ac dec 40 1 1g
+    let tv = -v(VREF) / v(FB)
+    set voltage = "$curplot"
+    alter vloop acmag = 0
+    alter iinj acmag = 1
+    ac dec 40 1 1g
+    let ia = -i(vloop)
+    let ti = (1 - ia) / ia
+    let lg = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
+    if $channel = 0
+      wrdata loop_c{$code}.txt lg
+    else
+      wrdata loop_test_c{$code}.txt lg
+    end
+  end
 end
-let margin_in = @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_fb = @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vdsat]
-let ibuf = i(vbuf) * 1e6
-echo "pair_margin_c15_v = $&margin_in"
-echo "pair_margin_fb_c15_v = $&margin_fb"
-echo "ibuf_ua = $&ibuf"
-alter vloop acmag = 1
-alter iinj acmag = 0
-ac dec 40 1 1g
-let tv = -v(VREF) / v(FB)
-set voltage = "$curplot"
-alter vloop acmag = 0
-alter iinj acmag = 1
-ac dec 40 1 1g
-let ia = -i(vloop)
-let ti = (1 - ia) / ia
-let lg = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
-wrdata loop_c15.txt lg
 .endc
 .end

@@ -155,6 +155,26 @@ def settle_time(times, values, start, tol=0.01, final=None, quiet_share=0.1):
     return float(max(settled, start) - start)
 
 
+def overshoot(times, values, start, final=None):
+    """Peak of the record from start on above its final value, as a share of that value.
+
+    final defaults to the last sample and must be positive; the result is 0 for a record that
+    never rises above it.
+    """
+    times = _increasing(times, "times")
+    values = _finite_array(values, "values")
+    if times.size != values.size:
+        raise MeasureError("times and values differ in length")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError("start lies outside the record")
+    if final is None:
+        final = float(values[-1])
+    if not final > 0:
+        raise MeasureError("final value is not positive")
+    peak = float(values[times >= start].max())
+    return max(peak - final, 0.0) / final
+
+
 # PHASE MARGIN
 
 def phase_margin(freqs, loop):

@@ -3,9 +3,11 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, crossing_time, phase_margin, read_wrdata, settle_time  # noqa: E402
+from measure import MeasureError, crossing_time, overshoot, phase_margin, read_wrdata, settle_time  # noqa: E402
 
 NOMINAL_COPY_A = 2.1e-6  # string copy of I_PTAT at 27 C
 
@@ -14,9 +16,13 @@ def nominal_copy(temp_c):
     return NOMINAL_COPY_A * (temp_c + 273.15) / 300.15
 
 
+def core_running(ratio):
+    return 0.5 < ratio < 1.5
+
+
 def check_core_running(current, temp_c):
     nominal = nominal_copy(temp_c)
-    if not 0.5 * nominal < current < 1.5 * nominal:
+    if not core_running(current / nominal):
         raise MeasureError(f"core not running: copy current {current:.3e} A against {nominal:.3e} A")
 
 
@@ -36,28 +42,58 @@ def read_figures(path):
 
 # BENCHES
 
+# A core off its point prints only its current against nominal: the settling figures go
+# missing and their rows fail, while the bench's other figures are still judged.
+
+def settling(bench, times, vref, copy, start, temp_c, peak_from=None):
+    figures = {"core_ratio": float(copy[-1]) / nominal_copy(temp_c)}
+    if not core_running(figures["core_ratio"]):
+        print(f"{bench}: core off its point at the end, {figures['core_ratio']:.3g} of nominal",
+              file=sys.stderr)
+        return figures
+    figures["t_settle_us"] = settle_time(times, vref, start, tol=0.01) * 1e6
+    if peak_from is not None:
+        figures["overshoot_pct"] = overshoot(times, vref, peak_from) * 100
+    return figures
+
+
 def wake(folder, temp_c):
     times, (vref, enable, copy) = read_wrdata(folder / "wake.txt", ["r", "r", "r"])
-    check_core_running(copy[-1], temp_c)
     start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
-    return {"t_settle_us": settle_time(times, vref, start, tol=0.01) * 1e6}
+    return settling("wake", times, vref, copy, start, temp_c, peak_from=start)
 
 
 def ramp(folder, temp_c):
     times, (vref, supply, copy) = read_wrdata(folder / "ramp.txt", ["r", "r", "r"])
-    check_core_running(copy[-1], temp_c)
     start = crossing_time(times, supply, 1.7, rising=True)
-    return {"t_settle_us": settle_time(times, vref, start, tol=0.01) * 1e6}
+    return settling("ramp", times, vref, copy, start, temp_c, peak_from=times[0])
+
+
+def brownout(folder, temp_c):
+    times, (vref, supply, copy) = read_wrdata(folder / "brownout.txt", ["r", "r", "r"])
+    if supply.min() >= 1.7:
+        raise MeasureError("supply never dips below 1.7 V")
+    bottom = times[int(np.argmin(supply))]
+    start = crossing_time(times, supply, 1.7, rising=True, after=bottom)
+    return settling("brownout", times, vref, copy, start, temp_c)
 
 
 def buf_pm(folder, temp_c):
     figures = {}
-    for code in (0, 15):
-        freqs, (loop,) = read_wrdata(folder / f"loop_c{code}.txt", ["c"])
-        margin, crossing = phase_margin(freqs, loop)
-        figures[f"pm_c{code}_deg"] = margin
-        figures[f"crossover_c{code}_khz"] = crossing / 1e3
-    figures["pm_deg"] = min(figures["pm_c0_deg"], figures["pm_c15_deg"])
+    for case in ("", "test_"):
+        for code in (0, 15):
+            freqs, (loop,) = read_wrdata(folder / f"loop_{case}c{code}.txt", ["c"])
+            margin, crossing = phase_margin(freqs, loop)
+            figures[f"pm_{case}c{code}_deg"] = margin
+            figures[f"crossover_{case}c{code}_khz"] = crossing / 1e3
+        figures[f"pm_{case}deg"] = min(figures[f"pm_{case}c0_deg"], figures[f"pm_{case}c15_deg"])
+
+    # TEST PIN ERROR
+    printed = read_figures(folder / "run.log")
+    errors = [printed.get(f"vtest_err_c{code}_mv") for code in (0, 15)]
+    if any(value is None for value in errors):
+        raise MeasureError("test pin error of one code missing from the log")
+    figures["vtest_err_mv"] = max(abs(value) for value in errors)
     return figures
 
 
@@ -69,7 +105,7 @@ def supply(folder, temp_c):
     return {"idd_off_na": max(cases)}
 
 
-BENCHES = {"wake": wake, "ramp": ramp, "buf_pm": buf_pm, "supply": supply}
+BENCHES = {"wake": wake, "ramp": ramp, "brownout": brownout, "buf_pm": buf_pm, "supply": supply}
 
 
 def main(argv):

@@ -41,9 +41,11 @@ vsr sr_drv 0 0
 rsr sr_drv SVREF 1k
 
 * MACRO AND LOADS
+* A tester's pin and cable on VTEST: 10 Mohm in parallel with 100 pF.
 xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
 cload VREF 0 5p
 rtest VTEST 0 10meg
+ctest VTEST 0 100p
 """
 
 COPY = "@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]"
@@ -51,6 +53,10 @@ COPY = "@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]"
 
 def set_code(code, high):
     return "\n".join(f"alter vc{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(4))
+
+
+def set_channel(on, high):
+    return f"alter vsr dc = {high if on else 0}"
 
 
 def pair_probe(code):
@@ -103,6 +109,36 @@ def lines_of(text, tag, count):
     return rows
 
 
+def code_table(text, temp_c):
+    """V_REF with the test channel off, the VTEST reading with it on, and the pair's headroom.
+
+    Each of the first two maps a code to (volts, string copy current); every code must be
+    there once, with the core running.
+    """
+    table = lines_of(text, "off", 2)
+    readings = lines_of(text, "test", 2)
+    pairs = lines_of(text, "pair", 2)
+    for tag, count in (("off", len(CODES)), ("test", len(CODES)), ("pair", 2)):
+        lines = [line for line in text.splitlines() if line.split()[:1] == [tag]]
+        if len(lines) != count:
+            raise MeasureError(f"code table: {len(lines)} '{tag}' lines, expected {count}")
+    if sorted(table) != list(CODES) or sorted(readings) != list(CODES) or sorted(pairs) != [0, 15]:
+        raise MeasureError("code table incomplete")
+    for row in list(table.values()) + list(readings.values()) + list(pairs.values()):
+        if len(row) != 2:
+            raise MeasureError("code table row short")
+    for row in list(table.values()) + list(readings.values()):
+        check_core_running(row[1], temp_c)
+    return table, readings, pairs
+
+
+def decide(table, readings):
+    """The trim rule on the test pin's readings; returns the code, the codes read in order, and
+    the reading less V_REF itself at that code, in mV."""
+    chosen, searched = trim_search(lambda code: readings[code][0], TARGET_V)
+    return chosen, searched, (readings[chosen][0] - table[chosen][0]) * 1e3
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -116,26 +152,27 @@ def main():
         raise MeasureError(f"the trim rule runs at 27 C, not {temp_c} C")
 
     # CODE TABLE AT 27 C
+    # The tester reads VTEST with the VREF channel selected; V_REF itself is read with the
+    # channel off, as the macro runs once trimmed.
     steps = []
     for code in CODES:
-        steps += [set_code(code, high), "op",
-                  "let vref = v(VREF)", f"let icopy = abs({COPY})",
-                  f"echo \"code {code} $&vref $&icopy\""]
+        steps += [set_code(code, high), set_channel(False, high), "op",
+                  "let level = v(VREF)", f"let icopy = abs({COPY})",
+                  f"echo \"off {code} $&level $&icopy\""]
         if code in (0, 15):
             steps.append(pair_probe(code))
+        steps += [set_channel(True, high), "op",
+                  "let level = v(VTEST)", f"let icopy = abs({COPY})",
+                  f"echo \"test {code} $&level $&icopy\""]
     text = run(folder, "codes", deck(header, netlist, high, "\n".join(steps)))
-    table = lines_of(text, "code", 2)
-    pairs = lines_of(text, "pair", 2)
-    if sorted(table) != list(CODES) or sorted(pairs) != [0, 15]:
-        raise MeasureError("code table incomplete")
-    for code, (_, copy) in table.items():
-        check_core_running(copy, temp_c)
-    chosen, searched = trim_search(lambda code: table[code][0], TARGET_V)
+    table, readings, pairs = code_table(text, temp_c)
+    chosen, searched, offset_mv = decide(table, readings)
 
     # SWEEP AT THE CHOSEN CODE
     start, stop, step = SWEEP
     control = "\n".join([
-        set_code(chosen, high), "op", "let vref = v(VREF)", f"echo \"check {chosen} $&vref\"",
+        set_code(chosen, high), set_channel(False, high), "op",
+        "let vref = v(VREF)", f"echo \"check {chosen} $&vref\"",
         f"save v(VREF) {COPY}",
         f"dc temp {start} {stop} {step}",
         "let icopy = abs(" + COPY + ")",
@@ -158,6 +195,8 @@ def main():
         print(f"search_{step}_code = {code}")
     print(f"vref_raw_v = {table[MID_CODE][0]:.6f}")
     print(f"vref_v = {table[chosen][0]:.6f}")
+    print(f"vtest_v = {readings[chosen][0]:.6f}")
+    print(f"vtest_diff_mv = {offset_mv:.4f}")
     print(f"step_mv = {(table[15][0] - table[0][0]) / 15 * 1e3:.4f}")
     print(f"drift_ppm = {drift['drift_ppm']:.3f}")
     print(f"drift_linear_ppm = {drift['linear_ppm']:.3f}")

@@ -29,13 +29,20 @@ rtest VTEST 0 10meg
 
 .control
 set num_threads=1
-save v(VREF) v(EN) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
-tran 5n 32u
+save v(VREF) v(EN) v(xana.VD) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
+tran 5n 20u
 let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
 let ims = abs(@m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id])
 wrdata wake.txt v(VREF) v(EN) icopy
-meas tran ms_a find ims at=31u
+
+* START-UP FIGURES
+* MS's current once settled, and the lowest VD over the whole run (the kick once pulled it
+* below VSS through the cascodes' gates).
+meas tran ms_a find ims at=19.5u
 let ms_na = ms_a * 1e9
 echo "ms_na = $&ms_na"
+meas tran vd_low min v(xana.VD) from=0 to=20u
+let vd_min_v = vd_low
+echo "vd_min_v = $&vd_min_v"
 .endc
 .end

@@ -11,15 +11,17 @@ xmn1 X1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.5
 xmn1c VC N2 X1 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * PMOS CASCODES
-* One 15/2 unit a 2.1 uA branch, four for M2, each in its own well tied to its source. W/L 7.5
-* matches the pair's, and the small gate area keeps the kick's step on VC off N2 and NG.
+* One 15/2 unit a 2.1 uA branch, four for M2. W/L 7.5 matches the pair's.
+* Wells on VDDA: a well tied to the source floats with it in power-down, and at wake VC's
+* fall dragged each well and source below VSS through the gate (VD to -0.14 V at ff_hot).
+* The body effect at V_SB 0.17 V costs about 1 dB of PSRR at ss_cold.
 * Rx (16 units, 80 kohm) in M1's branch sets VC = G - I*Rx, so every mirror device sits at the
 * same V_SD (0.17 V, PTAT) and the supply reaches no current. VC follows G down at start-up.
-xm1c G VC D1 D1 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2ca N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2cb N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2cc N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2cd N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm1c G VC D1 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2ca N2 VC D2 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2cb N2 VC D2 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2cc N2 VC D2 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2cd N2 VC D2 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xrx1 G rx1 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrx2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrx3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
@@ -40,14 +42,14 @@ xrx16 rx15 VC VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 * STRING COPY
 * M1's own size and geometry: its mismatch to M1 goes straight into V_REF.
 xmcs P3 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=8 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xmcsc T15 VC P3 P3 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmcsc T15 VC P3 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * TEST AND BUFFER COPIES
 * Half copies (W/L 30/8, 1.05 uA) with half cascodes: neither needs M1's matching.
 xmcv P4 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=8 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xmcvc VPTAT VC P4 P4 sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcvc VPTAT VC P4 VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmcb P5 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=8 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xmcbc IB VC P5 P5 sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcbc IB VC P5 VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * WIRE LOADS (estimates, not extracted)
 cw_vc VC VSS 40f

@@ -84,9 +84,11 @@ xrz7 rz6 rz7 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz8 rz7 rz8 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz9 rz8 rz9 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz10 rz9 NULLING VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
-* Cc is cut from Rz and emptied in power-down. Left charged to VDDA against VREF at 0 V, it
-* needs 2.2 V of slewing at wake, about 2.4 us at ss_cold. L 0.5: at L 0.15 the off NMOS
-* leaked 75 nA at ff_hot.
+* Cc's plate is held at VDDA with OUT1 in power-down, so closing the switch at wake moves no
+* charge, and VREF stays low until IB biases the first stage. With the plate at VSS, OUT1 fell
+* to 0.5 to 0.7 V within 20 ns of EN, and VREF jumped to 0.9 V (1.2 V at ff_hot) before the
+* core ran. The plate now slews about 1 V before VREF moves, 1 us at ss_cold. L 0.5: at L 0.15
+* the off NMOS leaked 75 nA at ff_hot with the plate at VSS.
 xmzn NULLING EN ZERO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmzp NULLING ENB ZERO VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1.35 pF: the tail current over Cc slews VREF at about 1 V/us at ss_cold.
@@ -97,7 +99,19 @@ xmoffg OUT1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 xmoffn NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmofft NT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffo VREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmoffz ZERO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffz ZERO EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIAS DETECTOR
+* While IB is below about a sixth of its nominal, the copy on NB loses to three long PMOS in
+* series (about 0.2 uA) and xmhold holds OUT1 at VDDA, so VREF can't leave before the core runs.
+* Without it, VREF followed a 1 us supply ramp to 1.04 V at ff_hot with VSEL at 0.42 V.
+xmbd Q NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbu1 BU1 VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbu2 BU2 VSS BU1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbu3 Q VSS BU2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmqp QB Q VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqn QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmhold OUT1 QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS (estimates, not extracted)
 cw_nb NB VSS 20f
@@ -105,4 +119,6 @@ cw_vbp VBP VSS 15f
 cw_vcp VCP VSS 10f
 cw_nt NT VSS 10f
 cw_out1 OUT1 VSS 10f
+cw_q Q VSS 3f
+cw_qb QB VSS 3f
 .ends tavref_buf

@@ -1,4 +1,4 @@
-* tavref_start: current-sensed start-up and the core's power-down switches
+* tavref_start: level-sensed start-up kick on G and the core's power-down switches
 .subckt tavref_start VDDA VSS EN FSTART G NG VC
 
 * LOCAL INVERTERS
@@ -14,31 +14,66 @@ xifn FSB FSTART VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.1
 xmpg G EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmng NG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* KICK
-* MS pulls the cascode gates VC to VSS: the cascodes conduct at once, and G follows through
-* the bias block's 80 kohm Rx, which sets the kick to 20 uA at first. G carries about 25 pF of
-* pair and copy gates and must fall 0.8 V within 2 us. A diode-connected NMOS in this path
-* would stop the kick near its threshold, above G's working point at ss_cold (0.5 V).
-* MS is 0.42/2, weak enough that VC's step stays slow and couples less into N2 and NG.
-xms VC X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* REFERENCE
+* (VDDA - V_GS)/R: V_GS falls as I_PTAT rises with temperature, and both scale as 1/R, so
+* the reference stays within about 10% of a fixed share of I_PTAT over the corners.
+* 13 units (1.25 Mohm) and two diode units: 0.95 uA at tt.
+xmren RA ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrr1 RA rr1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr4 rr3 rr4 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr5 rr4 rr5 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr6 rr5 rr6 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr7 rr6 rr7 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr8 rr7 rr8 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr9 rr8 rr9 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr10 rr9 rr10 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr11 rr10 rr11 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr12 rr11 rr12 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrr13 rr12 RD VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xmrd1 RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrd2 RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrs RP RD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrp RP RP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xmrpu holds the source off in power-down.
+xmrpu RP EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsrc X RP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* SENSE
-* X is pulled up by three long PMOS in series while EN is high (0.18 uA at tt, 0.24 uA at ff_hot)
-* and pulled down by a copy of the lower mirror device on NG, which sinks 2.1 uA once the core
-* runs: ten times the pull-up at every corner.
-xmpu1 U1 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpu2 U2 ENB U1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpu3 X ENB U2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* LEVEL SENSE
+* An uncascoded eighth of M1 on G reads the core's current at once from G's own level, without
+* waiting for the NMOS mirror; four times it is drawn from X. The source (0.48 uA at tt) is 0.4
+* of that at the working point, so the kick fades out with the core at about 0.4 of I_PTAT, and
+* in steady state the sense sinks 2.3 to 2.6 times the source at tt, ss_cold and ff_hot.
+xmgc GD G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmgd GD GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgs1 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgs2 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgs3 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgs4 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* KICK
+* What the sense leaves of the source runs in the diode on X, and MS sinks twenty times it
+* from G: up to 9.5 uA at tt, fading as the core's current approaches the trip, so G never
+* passes its working level. The kick acts on G, not on the cascode gates VC: a fast step on
+* VC dragged the cascodes' sources, N2, NG and VD below VSS through their gates.
+xmxd X X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * xmxc clamps X low in power-down.
-xmsn X NG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmxc X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms G X VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * FORCE
-* FSTART pulls VC low beside MS, and only while EN is high: FON = NOR(FSB, ENB). The switch is
-* MS's twin, so a forced kick is no stronger than a normal one.
+* FSTART pulls G low beside MS, and only while EN is high: FON = NOR(FSB, ENB). The 0.42/2
+* switch sinks about 18 uA at tt, twice MS's full kick, and the core runs near ten times I_PTAT
+* while it is held.
 xmfp1 FN1 FSB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfp2 FON ENB FN1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfn1 FON FSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmfn2 FON ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmf VC FON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf G FON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE LOADS (estimates, not extracted)
+cw_x X VSS 10f
+cw_gd GD VSS 5f
+cw_g G VSS 20f
 .ends tavref_start

@@ -37,9 +37,13 @@ xspn VPTAT PTATON VTEST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.
 xspp VPTAT PTATB VTEST VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VREF SWITCH
-* At 1.2 V the PMOS carries it: 8/0.15 gives about 2 kohm at ss_cold.
-xsrn VREF REFON VTEST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrp VREF REFB VTEST VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* A tester's 100 pF taken straight onto VREF put a pole-zero pair inside the buffer's loop
+* (34 deg of margin). Riso (3.6 to 4.4 kohm) keeps that cable a mostly resistive load near
+* the crossover; with the switch, at most 5.8 kohm in all, 0.65 mV into 10 Mohm.
+* At 1.1 to 1.3 V the PMOS carries the gate: 24/0.15 gives 1.3 kohm at ss_cold, code 0.
+xriso VREF VISO VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
+xsrn VISO REFON VTEST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrp VISO REFB VTEST VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * WIRE LOADS (estimates, not extracted)
 * VD and VPTAT run from the core to the mux; gate lines are local.
@@ -51,4 +55,5 @@ cw_ptaton PTATON VSS 3f
 cw_ptatb PTATB VSS 3f
 cw_refon REFON VSS 3f
 cw_refb REFB VSS 3f
+cw_viso VISO VSS 5f
 .ends tavref_tmux

@@ -11,6 +11,7 @@ from measure import (  # noqa: E402
     MeasureError,
     box_drift,
     crossing_time,
+    overshoot,
     phase_margin,
     read_wrdata,
     settle_time,
@@ -203,6 +204,62 @@ def test_crossing_rising_and_falling():
     assert crossing_time(times, volts, 0.25, rising=True, after=1.5) == pytest.approx(2.25)
     with pytest.raises(MeasureError):
         crossing_time(times, volts, 2.0)
+
+
+# OVERSHOOT
+
+def spike_record(peak, at_us, final=1.2):
+    times = np.linspace(0, 20e-6, 2001)
+    values = np.where(times < 2e-6, 0.0, final)
+    values = np.where(np.abs(times - at_us * 1e-6) < 0.5e-6, peak, values)
+    return times, values
+
+
+def test_overshoot_known_peak():
+    times, values = spike_record(1.5, 5.0)
+    assert overshoot(times, values, 2e-6) == pytest.approx(0.25, rel=1e-9)
+
+
+def test_overshoot_none_for_first_order_rise():
+    times = np.linspace(0, 20e-6, 2001)
+    values = 1.2 * (1 - np.exp(-times / 1e-6))
+    assert overshoot(times, values, 0.0) == 0.0
+
+
+def test_overshoot_ignores_before_start():
+    times, values = spike_record(2.4, 1.0)
+    assert overshoot(times, values, 2e-6) == 0.0
+    assert overshoot(times, values, 0.0) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_overshoot_takes_the_higher_of_two_peaks():
+    times, early = spike_record(1.5, 5.0)
+    _, late = spike_record(1.32, 12.0)
+    both = np.maximum(early, late)
+    assert overshoot(times, both, 2e-6) == pytest.approx(0.25, rel=1e-9)
+    _, early = spike_record(1.32, 5.0)
+    _, late = spike_record(1.5, 12.0)
+    both = np.maximum(early, late)
+    assert overshoot(times, both, 2e-6) == pytest.approx(0.25, rel=1e-9)
+
+
+def test_overshoot_against_given_final():
+    times, values = spike_record(1.5, 5.0)
+    assert overshoot(times, values, 2e-6, final=1.0) == pytest.approx(0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "times, values, start",
+    [([0, 1, 2], [0.0, 1.0, 0.0], 0.0),
+     ([0, 1, 2], [0.0, 1.0, -1.0], 0.0),
+     ([0, 1, 2], [0.0, float("nan"), 1.0], 0.0),
+     ([0, 1, 2], [0.0, 1.0], 0.0),
+     ([0, 2, 1], [0.0, 1.0, 1.0], 0.0),
+     ([0, 1, 2], [0.0, 1.0, 1.0], 5.0),
+     ([], [], 0.0)])
+def test_overshoot_garbled_input_fails(times, values, start):
+    with pytest.raises(MeasureError):
+        overshoot(times, values, start)
 
 
 # PHASE MARGIN

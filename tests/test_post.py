@@ -32,21 +32,60 @@ def two_pole(freqs, pole2):
 
 # BUFFER PHASE MARGIN
 
+def buf_pm_record(path, poles, errors=(-0.4, -0.6)):
+    freqs = np.logspace(0, 9, 1800)
+    for name, pole2 in poles.items():
+        write_complex(path / f"loop_{name}.txt", freqs, two_pole(freqs, pole2))
+    (path / "run.log").write_text(
+        "Circuit: tavref buf_pm\n"
+        f"vtest_err_c0_mv = {errors[0]}\n"
+        "ibuf_ua = 13.3\n"
+        f"vtest_err_c15_mv = {errors[1]}\n")
+
+
 @pytest.mark.parametrize("worse", [0, 15])
 def test_buf_pm_takes_the_worse_code(tmp_path, worse):
-    freqs = np.logspace(0, 9, 1800)
-    for code in (0, 15):
-        write_complex(tmp_path / f"loop_c{code}.txt", freqs, two_pole(freqs, 1e6 if code == worse else 4e6))
+    buf_pm_record(tmp_path, {
+        "c0": 1e6 if worse == 0 else 4e6, "c15": 1e6 if worse == 15 else 4e6,
+        "test_c0": 0.5e6 if worse == 0 else 2e6, "test_c15": 0.5e6 if worse == 15 else 2e6})
     figures = post.buf_pm(tmp_path, 27.0)
     assert figures["pm_deg"] == figures[f"pm_c{worse}_deg"]
     assert figures["pm_deg"] < figures[f"pm_c{15 - worse}_deg"]
     assert 45 < figures["pm_deg"] < 60
+    assert figures["pm_test_deg"] == figures[f"pm_test_c{worse}_deg"]
+    assert figures["pm_test_deg"] < figures[f"pm_test_c{15 - worse}_deg"]
+    assert 30 < figures["pm_test_deg"] < 45
+
+
+def test_buf_pm_keeps_the_cases_apart(tmp_path):
+    buf_pm_record(tmp_path, {"c0": 4e6, "c15": 4e6, "test_c0": 0.5e6, "test_c15": 0.5e6})
+    figures = post.buf_pm(tmp_path, 27.0)
+    assert figures["pm_deg"] > 60
+    assert figures["pm_test_deg"] < 45
 
 
 def test_buf_pm_missing_code_fails(tmp_path):
     freqs = np.logspace(0, 9, 900)
     write_complex(tmp_path / "loop_c0.txt", freqs, two_pole(freqs, 4e6))
     with pytest.raises((MeasureError, OSError)):
+        post.buf_pm(tmp_path, 27.0)
+
+
+def test_buf_pm_missing_test_case_fails(tmp_path):
+    buf_pm_record(tmp_path, {"c0": 4e6, "c15": 4e6, "test_c0": 2e6})
+    with pytest.raises((MeasureError, OSError)):
+        post.buf_pm(tmp_path, 27.0)
+
+
+@pytest.mark.parametrize("errors, worst", [((-0.4, -0.7), 0.7), ((-0.7, -0.4), 0.7), ((0.2, -0.1), 0.2)])
+def test_buf_pm_test_pin_error_takes_the_larger(tmp_path, errors, worst):
+    buf_pm_record(tmp_path, {"c0": 4e6, "c15": 4e6, "test_c0": 2e6, "test_c15": 2e6}, errors)
+    assert post.buf_pm(tmp_path, 27.0)["vtest_err_mv"] == pytest.approx(worst)
+
+
+def test_buf_pm_garbled_test_pin_error_fails(tmp_path):
+    buf_pm_record(tmp_path, {"c0": 4e6, "c15": 4e6, "test_c0": 2e6, "test_c15": 2e6}, ("-0.4", "nan"))
+    with pytest.raises(MeasureError):
         post.buf_pm(tmp_path, 27.0)
 
 
@@ -68,22 +107,40 @@ def test_supply_missing_case_fails(tmp_path):
         post.supply(tmp_path, 85.0)
 
 
-# WAKE AND RAMP
+# WAKE, RAMP AND BROWN-OUT
 
-def wake_record(tmp_path, tau, copy=2.1e-6):
+def wake_record(tmp_path, tau, copy=2.1e-6, peak=None):
     times = np.linspace(0, 30e-6, 30001)
     enable = np.where(times < 2e-6, 0.0, 1.8)
     vref = np.where(times < 2e-6, 0.0, 1.2 * (1 - np.exp(-(times - 2e-6) / tau)))
+    if peak is not None:
+        vref = np.where(np.abs(times - 8e-6) < 0.2e-6, peak, vref)
     write_real(tmp_path / "wake.txt", times, vref, enable, np.full(times.size, copy))
 
 
 def test_wake_settling_from_enable(tmp_path):
     wake_record(tmp_path, 1e-6)
-    assert post.wake(tmp_path, 27.0)["t_settle_us"] == pytest.approx(math.log(100), rel=2e-3)
+    figures = post.wake(tmp_path, 27.0)
+    assert figures["t_settle_us"] == pytest.approx(math.log(100), rel=2e-3)
+    assert figures["overshoot_pct"] == 0.0
+    assert figures["core_ratio"] == pytest.approx(1.0, rel=1e-6)
 
 
-def test_wake_dead_core_fails(tmp_path):
-    wake_record(tmp_path, 1e-6, copy=1e-9)
+def test_wake_overshoot_in_percent(tmp_path):
+    wake_record(tmp_path, 1e-6, peak=1.26)
+    figures = post.wake(tmp_path, 27.0)
+    assert figures["overshoot_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["t_settle_us"] == pytest.approx(6.2, abs=0.01)
+
+
+@pytest.mark.parametrize("copy", [1e-9, 6.3e-6])
+def test_wake_core_off_point_prints_only_its_ratio(tmp_path, copy):
+    wake_record(tmp_path, 1e-6, copy=copy)
+    figures = post.wake(tmp_path, 27.0)
+    assert figures == {"core_ratio": pytest.approx(copy / 2.1e-6, rel=1e-6)}
+
+
+def test_wake_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.wake(tmp_path, 27.0)
 
@@ -94,7 +151,45 @@ def test_ramp_counts_from_1v7(tmp_path):
     crossing = 10e-6 * 1.7 / 1.9
     vref = np.where(times < crossing, 0.0, 1.2 * (1 - np.exp(-(times - crossing) / 0.5e-6)))
     write_real(tmp_path / "ramp.txt", times, vref, supply, np.full(times.size, 2.6e-6))
-    assert post.ramp(tmp_path, 85.0)["t_settle_us"] == pytest.approx(0.5 * math.log(100), rel=5e-3)
+    figures = post.ramp(tmp_path, 85.0)
+    assert figures["t_settle_us"] == pytest.approx(0.5 * math.log(100), rel=5e-3)
+    assert figures["overshoot_pct"] == 0.0
+
+
+def test_ramp_overshoot_before_1v7_counts(tmp_path):
+    times = np.linspace(0, 40e-6, 40001)
+    supply = np.minimum(1.9 * times / 10e-6, 1.9)
+    vref = np.where(times < 5e-6, 0.0, 1.2)
+    vref = np.where(np.abs(times - 7e-6) < 0.2e-6, 1.32, vref)
+    write_real(tmp_path / "ramp.txt", times, vref, supply, np.full(times.size, 2.6e-6))
+    assert post.ramp(tmp_path, 85.0)["overshoot_pct"] == pytest.approx(10.0, rel=1e-6)
+
+
+def brownout_record(tmp_path, level, tau=1e-6, copy=1.5e-6):
+    times = np.linspace(0, 40e-6, 40001)
+    supply = np.interp(times, [0, 3e-6, 3.5e-6, 8.5e-6, 9e-6, 40e-6], [1.7, 1.7, level, level, 1.7, 1.7])
+    vref = np.where(times < 9e-6, 0.8, 1.188 - 0.388 * np.exp(-(times - 9e-6) / tau))
+    write_real(tmp_path / "brownout.txt", times, vref, supply, np.full(times.size, copy))
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 1e-6])
+def test_brownout_counts_from_the_return_through_1v7(tmp_path, tau):
+    brownout_record(tmp_path, 1.0, tau=tau)
+    figures = post.brownout(tmp_path, -40.0)
+    expected = tau * math.log(0.388 / (0.01 * 1.188))
+    assert figures["t_settle_us"] == pytest.approx(expected * 1e6, rel=5e-3)
+    assert "overshoot_pct" not in figures
+
+
+def test_brownout_without_a_dip_fails(tmp_path):
+    brownout_record(tmp_path, 1.75)
+    with pytest.raises(MeasureError):
+        post.brownout(tmp_path, -40.0)
+
+
+def test_brownout_dead_core_prints_only_its_ratio(tmp_path):
+    brownout_record(tmp_path, 0.6, copy=2e-8)
+    assert set(post.brownout(tmp_path, -40.0)) == {"core_ratio"}
 
 
 def test_core_check_scales_with_temperature():

@@ -1,0 +1,66 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import trim  # noqa: E402
+from measure import MeasureError, trim_search  # noqa: E402
+
+
+# V_REF midway between codes 7 and 8 lies 0.2 mV above 1.200 V, and the test pin reads 0.5 mV
+# low: V_REF alone picks code 7, the test pin's reading code 8.
+def vref_of(code):
+    return 1.1957 + 0.009 * (code - 7)
+
+
+def codes_log(drop=None, copy=2.1e-6, extra=""):
+    lines = ["Circuit: tavref trim"]
+    for code in range(16):
+        if drop != ("off", code):
+            lines.append(f"off {code} {vref_of(code):.6f} {copy:.4e}")
+        if code in (0, 15) and drop != ("pair", code):
+            lines.append(f"pair {code} 0.8 0.8")
+        if drop != ("test", code):
+            lines.append(f"test {code} {vref_of(code) - 0.0005:.6f} {copy:.4e}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_table_reads_both_columns():
+    table, readings, pairs = trim.code_table(codes_log(), 27.0)
+    assert table[3][0] == pytest.approx(vref_of(3))
+    assert readings[3][0] == pytest.approx(vref_of(3) - 0.0005)
+    assert pairs == {0: [0.8, 0.8], 15: [0.8, 0.8]}
+
+
+def test_pick_follows_the_test_pin():
+    table, readings, _ = trim.code_table(codes_log(), 27.0)
+    assert trim_search(lambda code: table[code][0], 1.2)[0] == 7
+    chosen, searched, offset_mv = trim.decide(table, readings)
+    assert chosen == 8
+    assert searched == [8, 4, 6, 7]
+    assert offset_mv == pytest.approx(-0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("drop", [("off", 5), ("test", 0), ("test", 15), ("pair", 15)])
+def test_missing_line_fails(drop):
+    with pytest.raises(MeasureError):
+        trim.code_table(codes_log(drop=drop), 27.0)
+
+
+def test_repeated_line_fails():
+    with pytest.raises(MeasureError):
+        trim.code_table(codes_log(extra="test 4 1.3 2.1e-6\n"), 27.0)
+
+
+@pytest.mark.parametrize("line", ["test 4 garbled 2.1e-6\n", "off 4 1.17\n"])
+def test_garbled_or_short_line_fails(line):
+    text = codes_log(drop=("test" if line.startswith("test") else "off", 4), extra=line)
+    with pytest.raises(MeasureError):
+        trim.code_table(text, 27.0)
+
+
+def test_dead_core_fails():
+    with pytest.raises(MeasureError):
+        trim.code_table(codes_log(copy=1e-9), 27.0)
