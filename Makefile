@@ -1,8 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim unit test clean
+.PHONY: all build sim unit test crossings clean
 
 all: build
 
@@ -30,6 +31,19 @@ test: build unit
 	echo "== signoff/pending: open items, each run and printed above"; \
 	cat signoff/pending; \
 	exit $$status
+
+# CROSSINGS, ONCE OUTSIDE CI
+# Each block's benches at the corners of crossings/corners.toml; doc/crossings.md is written
+# from signoff's own tables of the run, failures too.
+CROSSINGS := ss_cold_low_rc,ff_hot_low_vdd,sf_cold,fs_cold
+crossings: build
+	-$(SIGNOFF) sim crossings/tavref_core_crossings.toml core --corner $(CROSSINGS) \
+	  --out build/crossings/core > build/crossings_core.log 2>&1
+	-$(SIGNOFF) sim crossings/tavref_crossings.toml wake ramp brownout trim buf_pm tmux psrr supply top \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings/macro > build/crossings_macro.log 2>&1
+	$(PYTHON) crossings/record.py build/crossings/core build/crossings_core.log \
+	  build/crossings/macro build/crossings_macro.log > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 clean:
 	rm -rf build
