@@ -47,15 +47,54 @@ threshold, above G's working point at ss_cold (0.50 V).
 ### Kick step couples nodes below VSS
 The kick's fast step on VC, through the cascodes' gate capacitance, pushed N2, NG and VD below
 ground during start-up (to -0.6 V at ff_hot with 30/4 cascodes). Smaller cascodes (15/2, same W/L)
-and a weaker MS (0.42/2) brought tt and ss_cold to -0.2 V and -0.1 V; ff_hot still reaches -0.57 V
-at VD for about 0.5 us. The core recovers, but the substrate diodes conduct briefly; this is still
-open.
+and a weaker MS (0.42/2) brought tt and ss_cold to -0.2 V and -0.1 V, but ff_hot still reached
+-0.57 V at VD. The cause, traced later: in power-down the cascodes' sources (P3, D1, D2) float at
+about 0.84 V with each well tied to its source, and when VC fell each cascode, still in
+accumulation, coupled its whole gate capacitance into its own well and source. Those nodes went to
+-0.5 to -0.75 V with the well diodes conducting, and once the channels formed they pulled T15, VD,
+N2 and NG below ground (scratch, tt: NG -0.20 V, N2 -0.26 V, VD -0.09 V). Fix, first step: the
+kick acts on G, so the copies turn on before the cascodes, and the cascode wells are on VDDA,
+for about 1 dB of PSRR (-54.6 to -53.6 dB at ss_cold). VD's lowest value in the wake bench is
+now -3.7 to -3.9 mV at every corner. The floating sources themselves still fell to -1.55 V at
+ff_hot (reverse-biased now, but beyond the devices' rating); see the next entries.
 
 ### V_REF overshoots during wake
-The kick pulls G below its working point (0.6 V against 0.69 V at tt) before the sense copy turns
-it off, so the string copy briefly carries several times I_PTAT: in the wake bench at tt V_REF
-reaches 1.50 V about 2 us after EN and settles to 1% at 5.15 us (5.96 us at ss_cold). The row is
-met with margin, but the overshoot reaches the macro's user; this is still open.
+The kick pulled G below its working point (0.6 V against 0.69 V at tt) before the NG sense copy
+turned it off, so the string copy briefly carried 2.5 times I_PTAT and V_REF reached 1.58 V at tt
+(1.50 V at ss_cold, 1.67 V at ff_hot) before settling at 5.1 to 6.0 us. The sense trips at about
+9% of I_PTAT, so releasing the buffer on it would have hidden nothing. A comparator on G driving
+MS through an inverter was tried first: G crashed within 0.1 us, VC bounced back above G and the
+kick relaxed on and off. Fix: a proportional kick. An uncascoded eighth of M1 on G reads the
+core's current from G's own level, four times it is drawn from X against a reference of
+(VDDA - V_GS)/R, and MS mirrors twenty times what is left; the kick fades out as the core reaches
+about 0.4 of I_PTAT, so G never passes its working level. wake_overshoot is now 0.22 / 0 / 0.51%
+at tt / ss_cold / ff_hot and the wake 3.69 / 5.54 / 2.75 us (schematic).
+
+### Sense reference fed straight into X had too little margin
+With the resistor's current fed straight into X, which sits near 0 V in steady state, the current
+rose by VDDA/(VDDA - V_GS) and lost its compensation of V_GS's temperature term: the sense sank
+only 1.11 to 1.33 times the source at ss_cold (11 to 13 units). Fix: an NMOS diode under the
+resistor, mirrored into X through a PMOS, which gives 2.50 / 2.31 / 2.62 times at tt / ss_cold /
+ff_hot (.op). A 4/1 diode on X with a 40/1 MS was also tried: 0.35 pF on X behind 1.6 Mohm delayed
+the kick by about 0.5 us at ss_cold, so X keeps a 1/1 diode and MS is 20/1.
+
+### Brown-out recovered slowly at ss_cold
+With EN high, VDDA dipped from 1.7 to 1.0 V for 5 us: the core fell to about 19 nA and crept back
+without a kick, V_REF within 1% only 11.5 us after VDDA returned (new brownout bench, old cells).
+During the dip NG held 0.55 to 0.6 V, because the NMOS mirror's diode discharges its own gates
+only through its subthreshold current, so the NG sense kept X at 0 V while the core carried 17 to
+50 nA. Fix: the level sense on G above, which reads the core's current through a fresh copy. The
+brownout bench (dips to 0.6, 1.0 and 1.5 V for 1 and 20 us) now settles within 3.29 / 3.69 /
+2.94 us at tt / ss_cold / ff_hot.
+
+### V_REF left the output before the core ran
+At wake the Miller capacitor's plate, held at VSS in power-down, joined OUT1 at VDDA: within
+20 ns OUT1 fell to 0.5 to 0.7 V and VREF jumped to 0.95 V at tt (1.19 to 1.26 V at ff_hot) while
+VSEL was still at 0 V. Fix: the plate is held at VDDA in power-down, so closing the switch moves
+no charge; it costs about 1 us of extra plate slewing at ss_cold. On a 1 us supply ramp, which
+has no power-down state, VREF still followed VDDA to 1.04 V at ff_hot with VSEL at 0.42 V (3.7%
+overshoot): a bias detector now holds OUT1 at VDDA while IB is below about a sixth of nominal,
+which brings it to 0.63%.
 
 ### Start-up force through X upset the solver
 FSTART first held X high through two series PMOS against the sense copy. With a switch strong
@@ -117,6 +156,27 @@ Even 12/0.15 (W/L 80) gave 5.5 kohm at 0.86 V at ss_cold, 14 kohm at 0.90 V, bec
 NMOS threshold rises at short L. Fix: 30/0.5, 2.3 kohm. For the tree's PMOS the short L is the
 better one, having the lowest threshold.
 
+### Tester's 100 pF on the VREF channel
+The first-cut switch ran straight from VREF to VTEST (PMOS 8/0.15, NMOS 2/0.5). With the VREF
+channel on a tester's 10 Mohm and 100 pF, the buffer's margin was 44/34 deg at tt, 65/41 at
+ss_cold and 40/34 at ff_hot (codes 0/15, scratch copy of the buf_pm deck): 0.3 to 4 kohm of switch
+in series with 100 pF puts a pole-zero pair below the crossover. Series resistance alone, worst
+of the three corners and both codes: 2 kohm gave 62.0 deg and 0.68 mV of DC error into 10 Mohm,
+4 kohm 74.5 deg and 0.90 mV, 6 kohm 80.6 deg and 1.13 mV, 10 kohm 84.8 deg and 1.58 mV; the old
+switch alone reached 3.7 kohm at ss_cold, code 0. A larger Miller capacitor (8.2 pF) also held
+(63.5 deg worst at 100 pF) but over-compensated the 5 pF case, cut the crossover from 1.77 to
+0.51 MHz at ss_cold, lost margin as the pin's capacitance grew and cost 3400 um2 of MIM. Fix: a
+res_high_po of 3.6 to 4.4 kohm between VREF and the switch, and the switch's PMOS widened to
+24/0.15, at most 5.8 kohm in all: at least 71 deg at every corner and both codes, at most
+0.65 mV of DC error. A pin of 10 to 20 pF is the hardest case: 56.9 deg at 15 pF.
+
+### Selecting V_d onto an empty tester pin
+The first tmux transient with 100 pF at 0 V gave a V_d shift of 224 mV 26 us after the select:
+the pin pulls VD towards 0 V, the diode turns off, only I_PTAT recharges the pin, and VREF falls
+to 0.2 V at tt. VD is back within 40 uV about 56 us after the select at tt, 75 us at ss_cold.
+This happens in test mode only, so the circuit is unchanged: the bench reads from 120 us with a
+settle check, and the tester must wait at least 100 us after selecting V_d.
+
 ## Register and top bench
 
 ### Register not reset when TRST_N is low from time zero
@@ -124,3 +184,25 @@ In Icarus under d_cosim the inputs start at 0 before the flip-flops wait on thei
 TRST_N held low from the start gave no falling edge; the flip-flops stayed unknown and C read 0
 instead of TRIM. Fix: TRST_N also gates the output fields, and the top bench gives TRST_N a
 falling edge at 10 ns, as a power-on reset would.
+
+## Core layout
+
+### Inner fingers merged under lambda snap
+The pfet generator with nf=4 and L = 8 um, under the magicrc's `snap lambda`, painted gate over the
+middle contact's diffusion: extraction found three devices, one of them w=14.94 l=8.06, instead
+of four 15/8 fingers. Fix: `units internal` and `snap internal` before drawing.
+
+### Generators draw at the cell origin
+The first full draw stacked all seven pfets and the resistor array at (0, 0), about 2,600 Magic
+DRC errors: the generators reset the box to the origin, being meant to fill a device cell. Fix:
+each device kind is drawn in its own cell and placed with `getcell`.
+
+### Via1 off the grid
+"Via1 height must be at least 0.26um" eight times, at the string's jumpers over R units: the pad
+centre (5.7475 um) is off the 5 nm grid, so the via's edges rounded to 0.255 um. Fix: contact and
+via centres are rounded to the grid first.
+
+### Core bench slow at 1 C steps
+Every DC point of the temperature sweep needs gmin stepping with the start-up in place, so 1 C
+steps took 82 s at tt. 5 C steps take about 20 s a corner, and I*R read at 27 C between 25 and
+30 C agrees with the 1 C sweep within 1 uV.
