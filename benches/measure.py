@@ -175,6 +175,23 @@ def overshoot(times, values, start, final=None):
     return max(peak - final, 0.0) / final
 
 
+# LOWEST NODE
+
+def lowest_node(names, columns):
+    """Lowest value over several records and the name of the record that reaches it.
+
+    names and columns are parallel lists; a tie goes to the first name. Returns (value, name).
+    """
+    if len(names) == 0 or len(names) != len(columns):
+        raise MeasureError("names and records differ in number, or there are none")
+    best = None
+    for name, column in zip(names, columns):
+        low = float(_finite_array(column, name).min())
+        if best is None or low < best[0]:
+            best = (low, name)
+    return best
+
+
 # PHASE MARGIN
 
 def phase_margin(freqs, loop):
@@ -241,3 +258,36 @@ def read_wrdata(path, columns):
             vectors.append(data[:, column + 1] + 1j * data[:, column + 2])
         column += width
     return scale, vectors
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_named_wrdata(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    The first line names the scale and each vector. Returns (scale, names, [vector, ...]) with
+    the scale's own name left out.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: can't be read ({error})") from error
+    if len(header) < 2 or any(_is_number(name) for name in header):
+        raise MeasureError(f"{path}: no header naming the vectors")
+    if data.shape[0] == 0 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds NaN or infinity")
+    if len(set(header[1:])) != len(header) - 1:
+        raise MeasureError(f"{path}: a vector is named twice")
+    return data[:, 0], header[1:], [data[:, column] for column in range(1, len(header))]

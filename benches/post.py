@@ -7,7 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, crossing_time, overshoot, phase_margin, read_wrdata, settle_time  # noqa: E402
+from measure import (  # noqa: E402
+    MeasureError, crossing_time, lowest_node, overshoot, phase_margin, read_named_wrdata, read_wrdata,
+    settle_time)
 
 NOMINAL_COPY_A = 2.1e-6  # string copy of I_PTAT at 27 C
 
@@ -57,10 +59,20 @@ def settling(bench, times, vref, copy, start, temp_c, peak_from=None):
     return figures
 
 
+def node_floor(folder):
+    """Lowest voltage over the nodes the deck wrote to nodes.txt; names that node on stdout."""
+    _, names, columns = read_named_wrdata(folder / "nodes.txt")
+    value, name = lowest_node(names, columns)
+    print(f"lowest node: {name}")
+    return {"node_min_v": value}
+
+
 def wake(folder, temp_c):
     times, (vref, enable, copy) = read_wrdata(folder / "wake.txt", ["r", "r", "r"])
     start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
-    return settling("wake", times, vref, copy, start, temp_c, peak_from=start)
+    figures = node_floor(folder)
+    figures.update(settling("wake", times, vref, copy, start, temp_c, peak_from=start))
+    return figures
 
 
 def ramp(folder, temp_c):
@@ -75,7 +87,9 @@ def brownout(folder, temp_c):
         raise MeasureError("supply never dips below 1.7 V")
     bottom = times[int(np.argmin(supply))]
     start = crossing_time(times, supply, 1.7, rising=True, after=bottom)
-    return settling("brownout", times, vref, copy, start, temp_c)
+    figures = node_floor(folder)
+    figures.update(settling("brownout", times, vref, copy, start, temp_c, peak_from=times[0]))
+    return figures
 
 
 def buf_pm(folder, temp_c):

@@ -30,10 +30,34 @@ rtest VTEST 0 10meg
 .control
 set num_threads=1
 save v(VREF) v(EN) v(xana.VD) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
++ v(xana.G) v(xana.D1) v(xana.D2) v(xana.NG) v(xana.VC) v(xana.T15) v(xana.VPTAT) v(xana.IB)
++ v(xana.CR) v(xana.VD) v(xana.T0) v(xana.T1) v(xana.T2) v(xana.T3) v(xana.T4) v(xana.T5)
++ v(xana.T6) v(xana.T7) v(xana.T8) v(xana.T9) v(xana.T10) v(xana.T11) v(xana.T12) v(xana.T13)
++ v(xana.T14) v(xana.xbias.N2) v(xana.xbias.X1) v(xana.xbias.X2) v(xana.xbias.P3) v(xana.xbias.P4)
++ v(xana.xbias.P5) v(xana.xbias.CS) v(xana.xbias.rx1) v(xana.xbias.rx2) v(xana.xbias.rx3)
++ v(xana.xbias.rx4) v(xana.xbias.rx5) v(xana.xbias.rx6) v(xana.xbias.rx7) v(xana.xbias.rx8)
++ v(xana.xbias.rx9) v(xana.xbias.rx10) v(xana.xbias.rx11) v(xana.xbias.rx12) v(xana.xbias.rx13)
++ v(xana.xbias.rx14) v(xana.xbias.rx15)
 tran 5n 20u
 let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
 let ims = abs(@m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id])
 wrdata wake.txt v(VREF) v(EN) icopy
+
+* NODE FLOOR
+* Every node of the bias block and every signal port of the core; the post-script prints the
+* lowest (node_min_v) and names it.
+set wr_vecnames
+set wr_singlescale
+wrdata nodes.txt v(xana.G) v(xana.D1) v(xana.D2) v(xana.NG) v(xana.VC) v(xana.T15) v(xana.VPTAT)
++ v(xana.IB) v(xana.CR) v(xana.VD) v(xana.T0) v(xana.T1) v(xana.T2) v(xana.T3) v(xana.T4)
++ v(xana.T5) v(xana.T6) v(xana.T7) v(xana.T8) v(xana.T9) v(xana.T10) v(xana.T11) v(xana.T12)
++ v(xana.T13) v(xana.T14) v(xana.xbias.N2) v(xana.xbias.X1) v(xana.xbias.X2) v(xana.xbias.P3)
++ v(xana.xbias.P4) v(xana.xbias.P5) v(xana.xbias.CS) v(xana.xbias.rx1) v(xana.xbias.rx2)
++ v(xana.xbias.rx3) v(xana.xbias.rx4) v(xana.xbias.rx5) v(xana.xbias.rx6) v(xana.xbias.rx7)
++ v(xana.xbias.rx8) v(xana.xbias.rx9) v(xana.xbias.rx10) v(xana.xbias.rx11) v(xana.xbias.rx12)
++ v(xana.xbias.rx13) v(xana.xbias.rx14) v(xana.xbias.rx15)
+unset wr_vecnames
+unset wr_singlescale
 
 * START-UP FIGURES
 * MS's current once settled, and the lowest VD over the whole run (the kick once pulled it

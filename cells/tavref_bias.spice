@@ -1,5 +1,5 @@
 * tavref_bias: NMOS wide-swing mirror, PMOS cascodes and copies of I_PTAT
-.subckt tavref_bias VDDA VSS G D1 D2 NG VC T15 VPTAT IB
+.subckt tavref_bias VDDA VSS G D1 D2 NG VC T15 VPTAT IB CR
 
 * NMOS WIDE-SWING MIRROR
 * W/L 16/8 holds 2.1 uA near V_DSsat 0.1 V; 128 um2 keeps the current ratio error near 0.5%.
@@ -12,16 +12,16 @@ xmn1c VC N2 X1 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.5
 
 * PMOS CASCODES
 * One 15/2 unit a 2.1 uA branch, four for M2. W/L 7.5 matches the pair's.
-* Wells on VDDA: a well tied to the source floats with it in power-down, and at wake VC's
-* fall dragged each well and source below VSS through the gate (VD to -0.14 V at ff_hot).
-* The body effect at V_SB 0.17 V costs about 1 dB of PSRR at ss_cold.
+* Each well is tied to its own source: the drain clamps below keep every source, and so every
+* well, above VSS at wake, and the body effect the wells on VDDA gave (V_SB 0.17 V) cost 1 to
+* 1.6 dB of PSRR.
 * Rx (16 units, 80 kohm) in M1's branch sets VC = G - I*Rx, so every mirror device sits at the
 * same V_SD (0.17 V, PTAT) and the supply reaches no current. VC follows G down at start-up.
-xm1c G VC D1 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2ca N2 VC D2 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2cb N2 VC D2 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2cc N2 VC D2 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2cd N2 VC D2 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm1c G VC D1 D1 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2ca N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2cb N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2cc N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2cd N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xrx1 G rx1 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrx2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrx3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
@@ -42,17 +42,42 @@ xrx16 rx15 VC VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 * STRING COPY
 * M1's own size and geometry: its mismatch to M1 goes straight into V_REF.
 xmcs P3 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=8 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xmcsc T15 VC P3 VDDA sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmcsc T15 VC P3 P3 sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * TEST AND BUFFER COPIES
 * Half copies (W/L 30/8, 1.05 uA) with half cascodes: neither needs M1's matching.
 xmcv P4 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=8 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xmcvc VPTAT VC P4 VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcvc VPTAT VC P4 P4 sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmcb P5 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=8 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xmcbc IB VC P5 VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcbc IB VC P5 P5 sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* START-UP SENSE COPY
+* An eighth of M1 with its own cascode feeds the start-up's ready detector, so it reads the
+* current the copies deliver, not G's level: at wake G is down before VC and the cascodes.
+xmcr CS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcrc CR VC CS CS sky130_fd_pr__pfet_01v8 w=1.88 l=2 nf=1 ad=0.545 as=0.545 pd=4.34 ps=4.34
+
+* DRAIN CLAMPS
+* Each mirror drain floats between an off copy and an off cascode in power-down. As G falls at
+* wake, the copy's channel takes a share of its charge from that drain faster than its own
+* current refills it, and the drains fell to -1.5 V with 3.4 V across the off copies. An NMOS
+* from VDDA with its gate on VC holds each drain at or above VC - V_T, where the cascode is off,
+* so no clamp current reaches a load; in operation it sits at V_GS near -1 V. With the gates on
+* VDDA instead, the clamps fed the string through the cascodes during the kick and the core came
+* up 5% over its current on a 1 us ramp. W 4: at W 0.42 a drain still reached -0.15 V at ss_cold.
+xkd1 VDDA VC D1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkd2a VDDA VC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkd2b VDDA VC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkd2c VDDA VC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkd2d VDDA VC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkp3 VDDA VC P3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkp4 VDDA VC P4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkp5 VDDA VC P5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkcs VDDA VC CS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS (estimates, not extracted)
 cw_vc VC VSS 40f
 cw_ng NG VSS 30f
 cw_ib IB VSS 30f
+cw_cr CR VSS 20f
 .ends tavref_bias

@@ -1,9 +1,22 @@
 * tavref_buf: two-stage Miller OTA follower driving VREF
-.subckt tavref_buf VDDA VSS EN IB VSEL FB VREF
+.subckt tavref_buf VDDA VSS EN READY IB VSEL FB VREF
 
 * LOCAL INVERTER
 xminvp ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* OUTPUT HOLD
+* HOLD = NAND(EN, READY), RUN its complement. Until the start-up reports the core running, the
+* output stage stays as in power-down while the bias comes up: OUT1 and Cc's plate at VDDA, Cc
+* cut, VREF pulled low. After a dip to 0.6 V, IB's node had kept its charge, the bias detector
+* below saw IB up, and OUT1, held to VREF by Cc, lagged the supply on its way back: the drive
+* turned fully on and VREF peaked 22% (ss_cold) to 38% (ff_hot) over its settled value.
+xmhp1 HOLD EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp2 HOLD READY VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhn1 HOLD EN HN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhn2 HN READY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrunp RUN HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrunn RUN HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BIAS
 * IB enters the diode through Rn (376 kohm), so IB sits 0.4 V above NB and biases the NMOS
@@ -84,22 +97,22 @@ xrz7 rz6 rz7 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz8 rz7 rz8 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz9 rz8 rz9 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz10 rz9 NULLING VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
-* Cc's plate is held at VDDA with OUT1 in power-down, so closing the switch at wake moves no
+* Cc's plate is held at VDDA with OUT1 in power-down and hold, so closing the switch moves no
 * charge, and VREF stays low until IB biases the first stage. With the plate at VSS, OUT1 fell
 * to 0.5 to 0.7 V within 20 ns of EN, and VREF jumped to 0.9 V (1.2 V at ff_hot) before the
 * core ran. The plate now slews about 1 V before VREF moves, 1 us at ss_cold. L 0.5: at L 0.15
 * the off NMOS leaked 75 nA at ff_hot with the plate at VSS.
-xmzn NULLING EN ZERO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmzp NULLING ENB ZERO VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmzn NULLING RUN ZERO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmzp NULLING HOLD ZERO VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1.35 pF: the tail current over Cc slews VREF at about 1 V/us at ss_cold.
 xcc VREF ZERO sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* POWER-DOWN
-xmoffg OUT1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* POWER-DOWN AND HOLD
+xmoffg OUT1 RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffn NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmofft NT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoffo VREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmoffz ZERO EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffo VREF HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoffz ZERO RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS DETECTOR
 * While IB is below about a sixth of its nominal, the copy on NB loses to three long PMOS in
@@ -121,4 +134,6 @@ cw_nt NT VSS 10f
 cw_out1 OUT1 VSS 10f
 cw_q Q VSS 3f
 cw_qb QB VSS 3f
+cw_hold HOLD VSS 3f
+cw_run RUN VSS 3f
 .ends tavref_buf

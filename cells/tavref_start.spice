@@ -1,5 +1,5 @@
-* tavref_start: level-sensed start-up kick on G and the core's power-down switches
-.subckt tavref_start VDDA VSS EN FSTART G NG VC
+* tavref_start: level-sensed start-up kick on G, core-ready flag and the core's power-down switches
+.subckt tavref_start VDDA VSS EN FSTART G NG CR READY
 
 * LOCAL INVERTERS
 * L 0.5 throughout the logic: an off PMOS at L 0.15 leaks some 45 nA at ff_hot.
@@ -62,6 +62,25 @@ xmxd X X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps
 xmxc X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms G X VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
+* DIP CLAMP
+* G carries some 25 pF of PMOS gates to VDDA, so a fast supply dip drags it below VSS (-0.43 V
+* at ss_cold, 1.7 to 0.6 V in 0.5 us) and MS's n+ drain conducts. NG holds its level on the NMOS
+* mirror's gates through the dip, so an NMOS from VDDA with its gate on NG catches G near
+* NG - V_T. In operation G sits above NG - V_T by 0.35 V or more and the clamp is off.
+xmgk VDDA NG G VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* CORE READY
+* The bias block's sense copy CR (an eighth of I_PTAT through the copies' own cascoded path)
+* against a quarter-width copy of the reference diode RD: READY rises once the core delivers
+* about half of I_PTAT (the copy is 2 to 2.6 times the reference in steady state) and falls when
+* a dip stops it. xmcrd holds CR low in power-down.
+xmcrr CR RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmcrd CR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmci1p CRB CR VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmci1n CRB CR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmci2p READY CRB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmci2n READY CRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * FORCE
 * FSTART pulls G low beside MS, and only while EN is high: FON = NOR(FSB, ENB). The 0.42/2
 * switch sinks about 18 uA at tt, twice MS's full kick, and the core runs near ten times I_PTAT
@@ -76,4 +95,6 @@ xmf G FON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd
 cw_x X VSS 10f
 cw_gd GD VSS 5f
 cw_g G VSS 20f
+cw_crb CRB VSS 3f
+cw_ready READY VSS 20f
 .ends tavref_start

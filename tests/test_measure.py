@@ -11,8 +11,10 @@ from measure import (  # noqa: E402
     MeasureError,
     box_drift,
     crossing_time,
+    lowest_node,
     overshoot,
     phase_margin,
+    read_named_wrdata,
     read_wrdata,
     settle_time,
     trim_search,
@@ -338,6 +340,32 @@ def test_pm_garbled_fails():
         phase_margin(freqs[:-1], two_pole(freqs, 1e4, 100.0, 2e6))
 
 
+# LOWEST NODE
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_lowest_node_both_orders(order):
+    names = ["v(a)", "v(b)"]
+    columns = [np.array([1.8, 0.2, 0.9]), np.array([0.5, -0.15, 0.6])]
+    if order:
+        names, columns = names[::-1], columns[::-1]
+    assert lowest_node(names, columns) == (pytest.approx(-0.15), "v(b)")
+
+
+def test_lowest_node_tie_goes_to_first():
+    assert lowest_node(["v(a)", "v(b)"], [np.array([0.0, 1.0]), np.array([1.0, 0.0])])[1] == "v(a)"
+
+
+@pytest.mark.parametrize("names, columns", [
+    ([], []),
+    (["v(a)"], []),
+    (["v(a)"], [np.array([])]),
+    (["v(a)"], [np.array([0.1, np.nan])]),
+])
+def test_lowest_node_garbled_fails(names, columns):
+    with pytest.raises(MeasureError):
+        lowest_node(names, columns)
+
+
 # RECORDS
 
 def test_read_wrdata_real_and_complex(tmp_path):
@@ -359,3 +387,30 @@ def test_read_wrdata_garbled_fails(tmp_path):
         read_wrdata(path, ["r"])
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "absent.txt", ["r"])
+
+
+def test_read_named_wrdata(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(" time v(x.a) v(x.b)\n 0.0 1.0 2.0\n 1e-9 -0.5 3.0\n")
+    scale, names, (first, second) = read_named_wrdata(path)
+    assert list(scale) == [0.0, 1e-9]
+    assert names == ["v(x.a)", "v(x.b)"]
+    assert list(first) == [1.0, -0.5]
+    assert list(second) == [2.0, 3.0]
+
+
+@pytest.mark.parametrize("text", [
+    " 0.0 1.0 2.0\n 1e-9 -0.5 3.0\n",
+    " time v(a) v(b)\n 0.0 1.0\n",
+    " time v(a) v(a)\n 0.0 1.0 2.0\n",
+    " time v(a)\n",
+    " time v(a)\n 0.0 nan\n",
+    "",
+])
+def test_read_named_wrdata_garbled_fails(tmp_path, text):
+    path = tmp_path / "nodes.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_named_wrdata(path)
+    with pytest.raises(MeasureError):
+        read_named_wrdata(tmp_path / "absent.txt")

@@ -109,13 +109,25 @@ def test_supply_missing_case_fails(tmp_path):
 
 # WAKE, RAMP AND BROWN-OUT
 
-def wake_record(tmp_path, tau, copy=2.1e-6, peak=None):
+def write_nodes(path, lows=(-0.02, -0.07)):
+    """Two nodes with a dip each, to the given lowest values, in wrdata's named form."""
+    times = np.linspace(0, 30e-6, 301)
+    first = 1.2 + (lows[0] - 1.2) * np.exp(-((times - 5e-6) / 1e-6) ** 2)
+    second = 0.6 + (lows[1] - 0.6) * np.exp(-((times - 9e-6) / 1e-6) ** 2)
+    rows = [" time v(xana.g) v(xana.xbias.p3)"]
+    rows += [f" {t:.9e} {a:.9e} {b:.9e}" for t, a, b in zip(times, first, second)]
+    (path / "nodes.txt").write_text("\n".join(rows) + "\n")
+
+
+def wake_record(tmp_path, tau, copy=2.1e-6, peak=None, nodes=True):
     times = np.linspace(0, 30e-6, 30001)
     enable = np.where(times < 2e-6, 0.0, 1.8)
     vref = np.where(times < 2e-6, 0.0, 1.2 * (1 - np.exp(-(times - 2e-6) / tau)))
     if peak is not None:
         vref = np.where(np.abs(times - 8e-6) < 0.2e-6, peak, vref)
     write_real(tmp_path / "wake.txt", times, vref, enable, np.full(times.size, copy))
+    if nodes:
+        write_nodes(tmp_path)
 
 
 def test_wake_settling_from_enable(tmp_path):
@@ -134,10 +146,26 @@ def test_wake_overshoot_in_percent(tmp_path):
 
 
 @pytest.mark.parametrize("copy", [1e-9, 6.3e-6])
-def test_wake_core_off_point_prints_only_its_ratio(tmp_path, copy):
+def test_wake_core_off_point_prints_only_its_ratio_and_floor(tmp_path, copy):
     wake_record(tmp_path, 1e-6, copy=copy)
     figures = post.wake(tmp_path, 27.0)
-    assert figures == {"core_ratio": pytest.approx(copy / 2.1e-6, rel=1e-6)}
+    assert figures == {"core_ratio": pytest.approx(copy / 2.1e-6, rel=1e-6),
+                       "node_min_v": pytest.approx(-0.07, abs=1e-3)}
+
+
+@pytest.mark.parametrize("lows, name", [((-0.02, -0.07), "v(xana.xbias.p3)"), ((-0.3, 0.1), "v(xana.g)")])
+def test_wake_node_floor_names_the_lowest(tmp_path, capsys, lows, name):
+    wake_record(tmp_path, 1e-6, nodes=False)
+    write_nodes(tmp_path, lows)
+    figures = post.wake(tmp_path, 27.0)
+    assert figures["node_min_v"] == pytest.approx(min(lows), abs=1e-3)
+    assert f"lowest node: {name}" in capsys.readouterr().out
+
+
+def test_wake_missing_node_record_fails(tmp_path):
+    wake_record(tmp_path, 1e-6, nodes=False)
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path, 27.0)
 
 
 def test_wake_missing_record_fails(tmp_path):
@@ -165,11 +193,15 @@ def test_ramp_overshoot_before_1v7_counts(tmp_path):
     assert post.ramp(tmp_path, 85.0)["overshoot_pct"] == pytest.approx(10.0, rel=1e-6)
 
 
-def brownout_record(tmp_path, level, tau=1e-6, copy=1.5e-6):
+def brownout_record(tmp_path, level, tau=1e-6, copy=1.5e-6, peak=None):
     times = np.linspace(0, 40e-6, 40001)
     supply = np.interp(times, [0, 3e-6, 3.5e-6, 8.5e-6, 9e-6, 40e-6], [1.7, 1.7, level, level, 1.7, 1.7])
-    vref = np.where(times < 9e-6, 0.8, 1.188 - 0.388 * np.exp(-(times - 9e-6) / tau))
+    vref = np.where(times < 3e-6, 1.188, 0.8)
+    vref = np.where(times < 9e-6, vref, 1.188 - 0.388 * np.exp(-(times - 9e-6) / tau))
+    if peak is not None:
+        vref = np.where(np.abs(times - peak[0]) < 0.1e-6, peak[1], vref)
     write_real(tmp_path / "brownout.txt", times, vref, supply, np.full(times.size, copy))
+    write_nodes(tmp_path)
 
 
 @pytest.mark.parametrize("tau", [0.5e-6, 1e-6])
@@ -178,7 +210,14 @@ def test_brownout_counts_from_the_return_through_1v7(tmp_path, tau):
     figures = post.brownout(tmp_path, -40.0)
     expected = tau * math.log(0.388 / (0.01 * 1.188))
     assert figures["t_settle_us"] == pytest.approx(expected * 1e6, rel=5e-3)
-    assert "overshoot_pct" not in figures
+    assert figures["overshoot_pct"] == 0.0
+    assert figures["node_min_v"] == pytest.approx(-0.07, abs=1e-3)
+
+
+@pytest.mark.parametrize("when", [8e-6, 9.5e-6])
+def test_brownout_overshoot_during_and_after_the_dip(tmp_path, when):
+    brownout_record(tmp_path, 0.6, peak=(when, 1.4256))
+    assert post.brownout(tmp_path, -40.0)["overshoot_pct"] == pytest.approx(20.0, rel=1e-6)
 
 
 def test_brownout_without_a_dip_fails(tmp_path):
@@ -187,9 +226,16 @@ def test_brownout_without_a_dip_fails(tmp_path):
         post.brownout(tmp_path, -40.0)
 
 
-def test_brownout_dead_core_prints_only_its_ratio(tmp_path):
+def test_brownout_dead_core_prints_only_its_ratio_and_floor(tmp_path):
     brownout_record(tmp_path, 0.6, copy=2e-8)
-    assert set(post.brownout(tmp_path, -40.0)) == {"core_ratio"}
+    assert set(post.brownout(tmp_path, -40.0)) == {"core_ratio", "node_min_v"}
+
+
+def test_brownout_garbled_node_record_fails(tmp_path):
+    brownout_record(tmp_path, 0.6)
+    (tmp_path / "nodes.txt").write_text(" time v(xana.g)\n 0.0 0.5 0.7\n")
+    with pytest.raises(MeasureError):
+        post.brownout(tmp_path, -40.0)
 
 
 def test_core_check_scales_with_temperature():
