@@ -56,7 +56,8 @@ N2 and NG below ground (scratch, tt: NG -0.20 V, N2 -0.26 V, VD -0.09 V). Fix, f
 kick acts on G, so the copies turn on before the cascodes, and the cascode wells are on VDDA,
 for about 1 dB of PSRR (-54.6 to -53.6 dB at ss_cold). VD's lowest value in the wake bench is
 now -3.7 to -3.9 mV at every corner. The floating sources themselves still fell to -1.55 V at
-ff_hot (reverse-biased now, but beyond the devices' rating); see the next entries.
+ff_hot (reverse-biased now, but beyond the devices' rating): see "Mirror drains far below VSS at
+wake", whose fix let the wells go back to their sources.
 
 ### V_REF overshoots during wake
 The kick pulled G below its working point (0.6 V against 0.69 V at tt) before the NG sense copy
@@ -95,6 +96,50 @@ no charge; it costs about 1 us of extra plate slewing at ss_cold. On a 1 us supp
 has no power-down state, VREF still followed VDDA to 1.04 V at ff_hot with VSEL at 0.42 V (3.7%
 overshoot): a bias detector now holds OUT1 at VDDA while IB is below about a sixth of nominal,
 which brings it to 0.63%.
+
+### Mirror drains far below VSS at wake
+With the kick on G, the drains D1, D2 and P3 to P5 still fell to -1.4 to -1.7 V about 0.8 us after
+EN (wake bench at ff_hot), 3.4 V across the off copies. In power-down each floats between an off
+copy and an off cascode, and as G falls the copy's channel takes its share of charge from that
+drain (the kit's charge partition gives the drain 40%) faster than its own current refills it.
+Clamps from VDDA with their gates on VDDA held the nodes but fed the string through the cascodes
+during the kick, and the core came up 4 to 6% over its current on a 1 us ramp; gated from VC at
+W 0.42 they left P3 at -0.15 V at ss_cold. Fix: an NMOS of W 4 from VDDA on each drain with its
+gate on VC, which conducts only where the cascode is off, so no clamp current reaches a load; in
+operation it sits at V_GS near -1 V. The wake bench now prints the lowest of 47 nodes (every
+bias node and every core port): -0.060 / -0.069 / -0.065 V at tt / ss_cold / ff_hot (row
+wake_node_min). With every source held, the cascode wells went back to their sources, for 1.0 to
+1.6 dB of PSRR (-54.7 dB at ss_cold).
+
+### Overshoot after a deep brown-out
+After a dip to 0.6 V for 20 us, V_REF peaked 22 to 38% over its settled value: IB's node kept its
+charge through the dip, so the buffer's bias detector saw IB as up, while OUT1, held to VREF by
+Cc, lagged the returning supply and the drive turned fully on. A ready sense copy on G alone read
+G's level while the cascodes were still off, released the buffer too early at wake and toggled;
+three more mirror gates on the kick's sense node GD slowed the kick, and the core came up 10%
+over on a 1 us ramp. Fix: a separate cascoded eighth copy in the bias block (CR) against a
+quarter copy of the start-up's reference diode gives READY, and the buffer holds its output stage
+as in power-down until READY (HOLD = NAND(EN, READY)). Deep dips are at 0% at every corner. The
+wake is slower, 6.35 us at ss_cold, because V_REF now starts from 0 once READY rises.
+
+### Indirect compensation, tried and dropped
+Moving Cc to LOAD1 (cascode compensation) improved the buffer's rejection at high frequency: the
+margin rose to 79 to 84 deg and the 1.5 V dip at ff_hot fell from 8.9 to 5.1%. But at the hold's
+release LOAD1 was yanked down and then to 4.9 V, VREF overshot 38 to 66% and the loop rang at
+ss_cold. Miller compensation stays.
+
+### VC decoupled to VDDA, tried and dropped
+4 pF from VC to VDDA cut the bump on T15 in a 1.5 V dip at ff_hot from 5.65 to 4.64%, but VC then
+lagged G at wake, which fooled the level sense, added about 1.5 us to the wake and gave T15 a slow
+tail.
+
+### G below VSS in a dip
+G carries some 25 pF of PMOS gates referred to VDDA, so a dip from 1.7 to 0.6 V in 0.5 us dragged
+it to -0.43 V at ss_cold and forward-biased MS's n+ drain. Fix: an NMOS from VDDA to G with its
+gate on NG, which holds its level on the NMOS mirror's gates through the dip, catches G near
+NG - V_T; in operation G sits 0.35 V or more above that. G's lowest value in the brownout bench
+is now -0.049 / -0.066 / -0.031 V at tt / ss_cold / ff_hot (row brownout_node_min), with no other
+row moved.
 
 ### Start-up force through X upset the solver
 FSTART first held X high through two series PMOS against the sense copy. With a switch strong
