@@ -122,18 +122,24 @@ def crossing_time(times, values, level, rising=True, after=None):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
 
 
-def settle_time(times, values, start, tol=0.01, final=None, quiet_share=0.1):
-    """Time from start until the record enters and stays within tol of its final value.
-
-    final defaults to the last sample; the last quiet_share of the record must then move by
-    less than a tenth of the band, or the record is too short to say. Returns seconds.
-    """
+def _record(times, values, start):
+    """A time record checked for use from start on: increasing times, values of equal length."""
     times = _increasing(times, "times")
     values = _finite_array(values, "values")
     if times.size != values.size:
         raise MeasureError("times and values differ in length")
     if not times[0] <= start < times[-1]:
         raise MeasureError("start lies outside the record")
+    return times, values
+
+
+def settle_time(times, values, start, tol=0.01, final=None, quiet_share=0.1):
+    """Time from start until the record enters and stays within tol of its final value.
+
+    final defaults to the last sample; the last quiet_share of the record must then move by
+    less than a tenth of the band, or the record is too short to say. Returns seconds.
+    """
+    times, values = _record(times, values, start)
     if final is None:
         final = float(values[-1])
     band = tol * abs(final)
@@ -161,12 +167,7 @@ def overshoot(times, values, start, final=None):
     final defaults to the last sample and must be positive; the result is 0 for a record that
     never rises above it.
     """
-    times = _increasing(times, "times")
-    values = _finite_array(values, "values")
-    if times.size != values.size:
-        raise MeasureError("times and values differ in length")
-    if not times[0] <= start < times[-1]:
-        raise MeasureError("start lies outside the record")
+    times, values = _record(times, values, start)
     if final is None:
         final = float(values[-1])
     if not final > 0:
