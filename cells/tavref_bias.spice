@@ -52,10 +52,12 @@ xmcb P5 G VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=8 nf=2 ad=4.35 as=8.7 pd=30.5
 xmcbc IB VC P5 P5 sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * START-UP SENSE COPY
-* An eighth of M1 with its own cascode feeds the start-up's ready detector, so it reads the
+* Two eighths of M1 with their own cascodes feed the start-up's ready detector, so it reads the
 * current the copies deliver, not G's level: at wake G is down before VC and the cascodes.
-xmcr CS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmcrc CR VC CS CS sky130_fd_pr__pfet_01v8 w=1.88 l=2 nf=1 ad=0.545 as=0.545 pd=4.34 ps=4.34
+xmcr1 CS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcr2 CS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcrc1 CR VC CS CS sky130_fd_pr__pfet_01v8 w=1.88 l=2 nf=1 ad=0.545 as=0.545 pd=4.34 ps=4.34
+xmcrc2 CR VC CS CS sky130_fd_pr__pfet_01v8 w=1.88 l=2 nf=1 ad=0.545 as=0.545 pd=4.34 ps=4.34
 
 * DRAIN CLAMPS
 * Each mirror drain floats between an off copy and an off cascode in power-down. As G falls at

@@ -107,6 +107,19 @@ xmzp NULLING HOLD ZERO VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.
 * 1.35 pF: the tail current over Cc slews VREF at about 1 V/us at ss_cold.
 xcc VREF ZERO sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
+* SUPPLY FEEDFORWARD
+* Cc holds OUT1 to VREF, so on a supply edge the drive's V_SG follows VDDA until the first stage
+* has moved Cc's charge: a 0.8 V/us edge put VREF 3.3% over VSEL at ff_hot. Cff (1.8 pF) puts
+* about that charge into LOAD1, and the cascode passes it to OUT1. Cff straight on LOAD1 put a
+* pole in the mirror's path (13 deg of margin lost); behind Rff (96 kohm) it costs 0 to 4 deg.
+xcff VDDA FF sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrff FF LOAD1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+* xmffk catches FF near VSS on a deep falling edge, which dragged LOAD1 and OUT1 to -0.26 V.
+* xmffq empties Cff while the bias detector reports no bias: after a 1 us supply ramp its charge
+* held the cascode off and V_REF settled 1.6 us later at ss_cold.
+xmffk VDDA NB FF VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmffq FF Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * POWER-DOWN AND HOLD
 xmoffg OUT1 RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffn NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -132,6 +145,7 @@ cw_vbp VBP VSS 15f
 cw_vcp VCP VSS 10f
 cw_nt NT VSS 10f
 cw_out1 OUT1 VSS 10f
+cw_ff FF VSS 5f
 cw_q Q VSS 3f
 cw_qb QB VSS 3f
 cw_hold HOLD VSS 3f

@@ -70,11 +70,29 @@ xms G X VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=
 xmgk VDDA NG G VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * CORE READY
-* The bias block's sense copy CR (an eighth of I_PTAT through the copies' own cascoded path)
-* against a quarter-width copy of the reference diode RD: READY rises once the core delivers
+* The bias block's sense copy CR (a quarter of I_PTAT through the copies' own cascoded path)
+* against two quarter-width copies of the reference diode RD: READY rises once the core delivers
 * about half of I_PTAT (the copy is 2 to 2.6 times the reference in steady state) and falls when
 * a dip stops it. xmcrd holds CR low in power-down.
-xmcrr CR RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* The reference's gate RG follows RD through 1.9 Mohm and 0.4 pF (0.75 us). With the gate on RD
+* the reference fell with VDDA as fast as the copy, CR stayed high through a 1 us dip to 1.0 V,
+* and READY fell only as the supply came back, after the drive had pushed VREF 8% up (ff_hot).
+* Now READY falls 0.5 us into that dip. A larger capacitor slowed RD, and with it the kick's
+* reference, at wake.
+xrg1 RD rg1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrg2 rg1 rg2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrg3 rg2 rg3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrg4 rg3 rg4 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrg5 rg4 rg5 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrg6 rg5 rg6 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrg7 rg6 rg7 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrg8 rg7 rg8 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrg9 rg8 rg9 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xrg10 rg9 RG VSS sky130_fd_pr__res_high_po w=0.35 l=200
+xcg RG VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Two units of copy and of reference: the doubled difference current turns CR over twice as fast.
+xmcrr1 CR RG VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmcrr2 CR RG VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmcrd CR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmci1p CRB CR VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmci1n CRB CR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -97,4 +115,5 @@ cw_gd GD VSS 5f
 cw_g G VSS 20f
 cw_crb CRB VSS 3f
 cw_ready READY VSS 20f
+cw_rg RG VSS 5f
 .ends tavref_start
