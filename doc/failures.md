@@ -141,6 +141,24 @@ NG - V_T; in operation G sits 0.35 V or more above that. G's lowest value in the
 is now -0.049 / -0.066 / -0.031 V at tt / ss_cold / ff_hot (row brownout_node_min), with no other
 row moved.
 
+### V_REF peaked 6 to 9% through a shallow dip
+A dip from 1.7 to 1.5 V (0.5 us edges) left the core running, yet V_REF peaked 6.0 to 9.0% over
+its settled value at tt, ss_cold and ff_hot, and 8.0% after a dip to 1.0 V for 1 us at ff_hot.
+Three causes added up. The supply edges coupled into the 300 kohm taps through the trim tree's
+PMOS wells and off gates on VDDA (about 2.5 points at ff_hot). The buffer's drive followed VDDA
+until the first stage had moved Cc's charge. And READY's reference diode gate sat on RD, which
+fell with VDDA as fast as the sense copy, so READY stayed high through the 1.0 V dip and fell only
+as the supply came back. Three attempts are recorded: the ready hold alone (the deep dips went
+to 0%, the shallow ones stayed at 6 to 9%), indirect compensation and VC decoupled to VDDA (both
+above, dropped). The fourth set of changes met the row: the tree's wells and inverters on VDDT,
+VDDA through 1 Mohm with 1 pF; 1.8 pF from VDDA into the buffer's cascode node LOAD1 behind 96
+kohm, caught near VSS on a falling edge and emptied while the bias detector reads no bias; the
+ready reference's gate on RD through 1.9 Mohm and 0.4 pF, with the sense copy and reference
+doubled. brownout at commit d9b6ac3 (`signoff sim signoff/tavref.toml brownout --corner C`,
+extracted core): the largest peak is 2.78 / 2.24 / 3.34% at tt / ss_cold / ff_hot, all at the
+1.5 V dips (row brownout_overshoot, at most 5%); the 1.0 V, 1 us dip at ff_hot is at 0.00%.
+The buffer's margin moved from 68.3 / 70.9 / 64.9 to 67.7 / 69.3 / 66.1 deg, PSRR did not move.
+
 ### Start-up force through X upset the solver
 FSTART first held X high through two series PMOS against the sense copy. With a switch strong
 enough to win, ngspice lost convergence at the EN edge (nodes of the start-up reported at -900 V,
