@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed on paper twice before and during the first cut. Each finding below names
-its failing case, its severity, the fix (or why there is none) and the run or test that covers
-it, with its result so far. Figures are from the schematic at commit c00ea7a, by
-``signoff sim signoff/tavref.toml BENCH --corner CORNER``, unless a scratch run is named.
+The plan was reviewed on paper twice before and during the first cut, and the first cut was
+then reviewed by running its netlists. Each finding below names its failing case, its severity,
+the fix (or why there is none) and the run or test that covers it, with its result so far. In the
+first two tables, figures are from the schematic at commit c00ea7a, by
+``signoff sim signoff/tavref.toml BENCH --corner CORNER``, unless a scratch run is named. The
+third table's figures are from the same command at commit d9b6ac3, with the core's capacitance
+extraction in place of its schematic, unless it names another run.
 
 First review
 ------------
@@ -114,3 +117,93 @@ Second review
      - TDI enters bit 0, data moves towards bit 7, TDO is bit 7, bit 7 is sent first, in the
        RTL, the top bench's words and the README.
      - top checks TDO against the words it shifted: tdo_ok = 1 at every corner. Fixed.
+
+Review of the first cut
+-----------------------
+
+V1 to V5 were found by running the netlists of commit ae26434 (schematic) with the command above
+at the corner named; V6 to V8 by reading the plan for the drawn core against them; V9 came up
+while V2 was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result so far
+   * - V1
+     - V_REF leaves the output before the core runs and overshoots by 30 to 40% at wake: the
+       Miller plate, held at VSS in power-down, pulls OUT1 down when EN rises, and the kick then
+       drives the string copy to 2.5 times I_PTAT (V_REF peaks 1.58 / 1.50 / 1.67 V at tt /
+       ss_cold / ff_hot).
+     - High
+     - The kick acts on G and ends on G's own level: an eighth copy of M1 into (VDDA - V_GS)/R
+       senses it, and MS pulls G in proportion. The Miller plate is held at VDDA in power-down,
+       and the buffer holds its output stage until a cascoded sense copy (CR) shows half of
+       I_PTAT (READY). wake and ramp print the peak over the settled value.
+     - wake_overshoot 0.00 / 0.19 / 0.00%; ramp_overshoot (1 us) 0.13 / 0.52 / 0.00%, (1 ms)
+       0.005 / 0.006 / 0.004%; wake 5.34 / 6.20 / 4.09 us (at most 10). Met.
+   * - V2
+     - A brown-out to 1.0 V for 5 us recovers in 10.9 us at ss_cold: the core falls to 19 nA and
+       creeps up without a kick.
+     - High
+     - The level sense on G re-arms the kick whenever G rises towards VDDA, in a dip as at
+       wake. A brownout bench dips VDDA with EN high to 0.6, 1.0 and 1.5 V for 1 and 20 us.
+     - brownout, worst of six dips: 3.81 / 4.43 / 3.97 us (row brownout, at most 10). Met.
+   * - V3
+     - The kick couples nodes below VSS: VD to -0.09 V (tt) and -0.25 V (ff_hot), VSEL and IB
+       to -0.08 and -0.15 V.
+     - High
+     - No step into VC any more (the kick is on G); each mirror drain clamped by an NMOS from
+       VDDA with its gate on VC, which conducts only while its cascode is off; G caught near
+       NG - V_T in a dip (failure notes).
+     - wake_vd_min -9.5 / -10.7 / -7.9 mV; wake_node_min, lowest of 47 nodes, -0.058 /
+       -0.070 / -0.062 V; brownout_node_min -0.050 / -0.067 / -0.032 V (all at least -0.1 V).
+       Met.
+   * - V4
+     - A tester's 10 Mohm and 100 pF on VTEST with the VREF channel leaves the buffer 34 to 44
+       deg of margin.
+     - High
+     - The VREF channel is a PMOS 24/0.15 behind a 4 kohm poly resistor, which isolates the
+       pin's capacitance from the follower loop. The trim bench reads its code table at VTEST
+       through that channel into 10 Mohm and 100 pF; its vref_v is VREF with the channel off.
+     - buffer_pm_tester, worse of codes 0 and 15: 69.3 / 66.6 / 72.6 deg (at least 50);
+       vtest_error 0.57 / 0.65 / 0.50 mV (at most 1); trim's vtest_diff -0.52 / -0.75 / -0.45
+       mV. Met.
+   * - V5
+     - vd_test compares VTEST with VD while the 10 Mohm load draws 86 nA from VD's 12 kohm.
+     - Low
+     - tmux also prints VD with the channel on against VD with it off (vd_shift_mv) and VD's
+       source resistance; the README says that the row reads VTEST against the loaded VD.
+     - vd_err 0.018 / 0.196 / 0.011 mV; vd_shift 1.21 / 1.54 / 0.95 mV; rvd 15.9 / 17.9 /
+       14.3 kohm. Met; a tester waits at least 100 us after selecting V_d.
+   * - V6
+     - With the core drawn, a fault patched on its schematic alone reaches no simulation.
+     - Medium
+     - The fault "M2 with three units" patches both the layout script and the schematic, and
+       its entry builds with make layout; the core's own row I*R catches it.
+     - See the core configuration's run in .ci/run: the fault fails spec:core_ir.
+   * - V7
+     - The fault "MS's gate tied to EN" made the wake's post-script exit with an error, which
+       is no catch; idd_off never sees it.
+     - Medium
+     - The fault is aimed at startup_ms, which wake prints from MS's current after wake.
+     - See .ci/run: the fault fails spec:startup_ms.
+   * - V8
+     - The extraction renumbers the core's devices, so no row may probe inside it.
+     - Medium
+     - The core's row reads node voltages only: I*R as V(VDDA) - V(S2), S2 labelled in the
+       layout, against n = 2.0 to 2.6 times U_T ln 4 at 27 C.
+     - core at tt (``signoff sim signoff/tavref_core.toml core --corner tt``): 84.38 mV at
+       27 C (71.7 to 93.2); 66.15 and 98.84 mV at -40 and 85 C. Met.
+   * - V9
+     - A dip to 1.5 V, which leaves the core running, put V_REF 6.0 to 9.0% over its settled
+       value, and 8.0% after 1 us at 1.0 V at ff_hot.
+     - High
+     - The trim tree's wells on a filtered rail, supply feedforward into the buffer's cascode,
+       READY's reference filtered so that READY falls early in a dip (failure notes: the fourth
+       set of changes after three recorded attempts).
+     - brownout_overshoot, largest of six dips: 2.78 / 2.24 / 3.34% (at most 5). Met.
