@@ -19,6 +19,12 @@ SWEEP = (-40, 85, 5)
 PAIR = ["xana.xbuf.xmpair1", "xana.xbuf.xmpair2"]
 
 BENCH = """
+* PRECISION
+* The search decides between codes 9 mV apart, as close as 1.7 mV to the midpoint. At the
+* default reltol of 1e-3, an operating point reached by the transient fallback sat 0.1 mV away
+* from one reached by gmin stepping (ff, 85 C, 1.7 V, high R and C), with logic nodes 9 mV
+* outside the rails.
+.option reltol=1e-5
 * SUPPLY AND PINS
 vdda VDDA 0 {vdd}
 ven en_drv 0 {vddd}

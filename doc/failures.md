@@ -240,6 +240,16 @@ to 0.2 V at tt. VD is back within 40 uV about 56 us after the select at tt, 75 u
 This happens in test mode only, so the circuit is unchanged: the bench reads from 120 us with a
 settle check, and the tester must wait at least 100 us after selecting V_d.
 
+### Trim bench's operating points 0.1 mV apart
+At the crossing of ff, 85 C and 1.7 V with high R and C, the trim bench stopped: V_REF at the
+chosen code read 1.19812 V in the code table and 1.19822 V in the sweep's run. Newton fails from
+zero at most corners, and ngspice then reaches the point by gmin stepping or by its transient
+fallback; at the default reltol of 1e-3 the two endings differed by 0.1 mV, and READY sat 9 mV
+above VDDA. Fix: the trim bench's decks run at reltol 1e-5, where both endings agree and the
+logic nodes sit on their rails; the bench takes about a fifth longer. The crossing's trim then
+gives code 9, 1.19811 V and 50.3 ppm/C (`signoff sim crossings/tavref_crossings.toml trim
+--corner ff_hot_low_vdd --samples 0`).
+
 ## Register and top bench
 
 ### Register not reset when TRST_N is low from time zero
