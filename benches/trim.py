@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, box_drift, read_wrdata, trim_search  # noqa: E402
+from measure import MeasureError, box_drift, trim_search  # noqa: E402
 from post import check_core_running  # noqa: E402
 
 TARGET_V = 1.200
@@ -94,12 +94,16 @@ def run(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
+    err = folder / f"{name}.err"
+    # The readings are taken from stdout alone: ngspice's convergence notes go to stderr,
+    # and in one file they split a reading's line.
+    with open(log, "w") as out, open(err, "w") as notes:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=600)
+                                stderr=notes, timeout=600)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
-        raise MeasureError(f"ngspice failed in {name} (see {log})")
+    errors = err.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error", text + "\n" + errors, re.MULTILINE):
+        raise MeasureError(f"ngspice failed in {name} (see {log} and {err})")
     return text
 
 
@@ -113,6 +117,17 @@ def lines_of(text, tag, count):
             except (IndexError, ValueError) as error:
                 raise MeasureError(f"garbled line: {line!r}") from error
     return rows
+
+
+def sweep_table(text, temps):
+    """V_REF and the string copy's current at each temperature, each once and in order."""
+    lines = [line for line in text.splitlines() if line.split()[:1] == ["temp"]]
+    rows = lines_of(text, "temp", 2)
+    if [int(line.split()[1]) for line in lines if len(line.split()) > 1] != list(temps):
+        raise MeasureError("temperature sweep incomplete or out of order")
+    if any(len(rows[temp]) != 2 for temp in temps):
+        raise MeasureError("temperature sweep row short")
+    return [rows[temp][0] for temp in temps], [rows[temp][1] for temp in temps]
 
 
 def code_table(text, temp_c):
@@ -175,23 +190,22 @@ def main():
     chosen, searched, offset_mv = decide(table, readings)
 
     # SWEEP AT THE CHOSEN CODE
+    # One operating point at each temperature, each solved from scratch. ngspice's own
+    # dc temp sweep carried a point solved at one temperature into the next: at tt, -40 C,
+    # with one mismatch sample, V_d came out 60 mV low at the same string current for three
+    # points and then jumped back, a drift of 428 ppm/C that the circuit does not have.
     start, stop, step = SWEEP
-    control = "\n".join([
-        set_code(chosen, high), set_channel(False, high), "op",
-        "let vref = v(VREF)", f"echo \"check {chosen} $&vref\"",
-        f"save v(VREF) {COPY}",
-        f"dc temp {start} {stop} {step}",
-        "let icopy = abs(" + COPY + ")",
-        "wrdata sweep.txt v(VREF) icopy",
-    ])
-    text = run(folder, "sweep", deck(header, netlist, high, control))
+    temps = list(range(start, stop + 1, step))
+    steps = [set_code(chosen, high), set_channel(False, high), "op",
+             "let vref = v(VREF)", f"echo \"check {chosen} $&vref\""]
+    for temp in temps:
+        steps += [f"option temp={temp}", "op", "let vref = v(VREF)", f"let icopy = abs({COPY})",
+                  f"echo \"temp {temp} $&vref $&icopy\""]
+    text = run(folder, "sweep", deck(header, netlist, high, "\n".join(steps)))
     check = lines_of(text, "check", 1)
     if check.get(chosen, [None])[0] is None or abs(check[chosen][0] - table[chosen][0]) > 1e-6:
         raise MeasureError("the sweep's run does not reproduce the code table at 27 C")
-    temps, (vref, copy) = read_wrdata(folder / "sweep.txt", ["r", "r"])
-    expected = list(range(start, stop + 1, step))
-    if len(temps) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(temps, expected)):
-        raise MeasureError("temperature sweep incomplete")
+    vref, copy = sweep_table(text, temps)
     for temp, current in zip(temps, copy):
         check_core_running(current, temp)
     drift = box_drift(temps, vref, t_nom=27.0)

@@ -64,3 +64,30 @@ def test_garbled_or_short_line_fails(line):
 def test_dead_core_fails():
     with pytest.raises(MeasureError):
         trim.code_table(codes_log(copy=1e-9), 27.0)
+
+
+# A sweep whose V_REF rises 20 uV per degree from 1.19 V at -40 C.
+TEMPS = [-40, -35, -30]
+
+
+def sweep_log(temps=TEMPS, extra=""):
+    lines = ["check 8 1.2"] + [f"temp {t} {1.19 + 20e-6 * (t + 40):.6f} 2.1e-06" for t in temps]
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_sweep_reads_each_temperature():
+    vref, copy = trim.sweep_table(sweep_log(), TEMPS)
+    assert vref == pytest.approx([1.19, 1.1901, 1.1902])
+    assert copy == pytest.approx([2.1e-6] * 3)
+
+
+@pytest.mark.parametrize("temps", [[-40, -30], [-40, -30, -35], [-40, -35, -35, -30]])
+def test_sweep_missing_reordered_or_repeated_fails(temps):
+    with pytest.raises(MeasureError):
+        trim.sweep_table(sweep_log(temps=temps), TEMPS)
+
+
+@pytest.mark.parametrize("line", ["temp -25 1.1903Note: Starting gmin stepping\n", "temp -25 1.1903\n"])
+def test_sweep_garbled_or_short_line_fails(line):
+    with pytest.raises(MeasureError):
+        trim.sweep_table(sweep_log(extra=line), TEMPS + [-25])

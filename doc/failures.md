@@ -250,6 +250,17 @@ logic nodes sit on their rails; the bench takes about a fifth longer. The crossi
 gives code 9, 1.19811 V and 50.3 ppm/C (`signoff sim crossings/tavref_crossings.toml trim
 --corner ff_hot_low_vdd --samples 0`).
 
+### Trim bench's temperature sweep carried a wrong point
+In the whole CI run at commit 2da914c, one mismatch sample at tt gave a drift of 428 ppm/C: in
+ngspice's dc temp sweep after the 27 C operating point, V_d came out 60 mV low at -40 to -30 C at
+the same string current, as for a junction some 40 C warmer, and jumped back at -25 C. The same
+deck's operating point at -40 C alone gives the right V_d, and so does the kit's pnp alone in the
+same sweep; the wrong points came where gmin or source stepping had to take over. A second run of
+that deck, in the sweep, ran out of the bench's 600 s. Fix: the sweep is one operating point at
+each temperature, each solved from scratch, with the readings on stdout and ngspice's notes on
+stderr (in one file a note split a reading's line). The sample then gives 54.0 ppm/C
+(`signoff sim signoff/tavref.toml trim --corner tt --samples 2`).
+
 ## Register and top bench
 
 ### Register not reset when TRST_N is low from time zero
