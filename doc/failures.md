@@ -255,10 +255,9 @@ In the whole CI run at commit 2da914c, one mismatch sample at tt gave a drift of
 ngspice's dc temp sweep after the 27 C operating point, V_d came out 60 mV low at -40 to -30 C at
 the same string current, as for a junction some 40 C warmer, and jumped back at -25 C. The same
 deck's operating point at -40 C alone gives the right V_d, and so does the kit's pnp alone in the
-same sweep; the wrong points came where gmin or source stepping had to take over. A second run of
-that deck, in the sweep, ran out of the bench's 600 s. Fix: the sweep is one operating point at
-each temperature, each solved from scratch, with the readings on stdout and ngspice's notes on
-stderr (in one file a note split a reading's line). The sample then gives 54.0 ppm/C
+same sweep. Another sample's sweep ran out of the bench's 600 s. Fix: the sweep is one operating
+point at each temperature, each solved from scratch, with the readings on stdout and ngspice's
+notes on stderr (in one file a note split a reading's line). The sample then gives 54.0 ppm/C
 (`signoff sim signoff/tavref.toml trim --corner tt --samples 2`).
 
 ## Register and top bench
