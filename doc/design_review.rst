@@ -185,13 +185,15 @@ while V2 was mended.
      - Medium
      - The fault "M2 with three units" patches both the layout script and the schematic, and
        its entry builds with make layout; the core's own row I*R catches it.
-     - See the core configuration's run in .ci/run: the fault fails spec:core_ir.
+     - ``signoff run signoff/tavref_core.toml`` in .ci/run at commit 2c0c83a: caught by
+       core_ir, 65.6 to 67.4 mV at tt / ss_cold / ff_hot (71.7 to 93.2). Met.
    * - V7
      - The fault "MS's gate tied to EN" made the wake's post-script exit with an error, which
        is no catch; idd_off never sees it.
      - Medium
      - The fault is aimed at startup_ms, which wake prints from MS's current after wake.
-     - See .ci/run: the fault fails spec:startup_ms.
+     - ``signoff run signoff/tavref.toml`` in .ci/run at commit 2c0c83a: caught by
+       startup_ms, 80 to 154 uA at tt / ss_cold / ff_hot (at most 20 nA). Met.
    * - V8
      - The extraction renumbers the core's devices, so no row may probe inside it.
      - Medium
