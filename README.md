@@ -84,7 +84,7 @@ The power-down figure is VDDA alone: the register's VDDD leakage is not simulate
 signoff/pending). The ramp's 1 ms case is already settled when VDDA crosses 1.7 V. The thinnest
 margins are the drift with mismatch at ff_hot (80.1 of 120 ppm/C), the V_REF sigma (8.72 of 10
 mV) and, at the crossing of ss, -40 C, 1.7 V with low R and C, the lowest node at wake (-0.096 V
-against -0.1 V; the crossings record in doc/, `make crossings` at commit f1c18a0, where every
+against -0.1 V; the crossings record in doc/, `make crossings` at commit 6f3ec45, where every
 row is met).
 
 Open in signoff/pending: the real-number model and its four rows, the register's own bench,
