@@ -23,7 +23,9 @@ BENCH = """
 * The search decides between codes 9 mV apart, as close as 1.7 mV to the midpoint. At the
 * default reltol of 1e-3, an operating point reached by the transient fallback sat 0.1 mV away
 * from one reached by gmin stepping (ff, 85 C, 1.7 V, high R and C), with logic nodes 9 mV
-* outside the rails.
+* outside the rails. At 1e-5 the logic nodes sit on their rails, but a point forced straight to
+* the transient fallback still lands 0.1 mV from the default path at tt: the readings carry
+* that much spread between solver paths, a sixteenth of the closest decision margin.
 .option reltol=1e-5
 * SUPPLY AND PINS
 vdda VDDA 0 {vdd}

@@ -54,6 +54,8 @@ xmcbc IB VC P5 P5 sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15
 * START-UP SENSE COPY
 * Two eighths of M1 with their own cascodes feed the start-up's ready detector, so it reads the
 * current the copies deliver, not G's level: at wake G is down before VC and the cascodes.
+* Each unit is an eighth of M1 (7.5/8) with a cascode a quarter its width (1.88/2), as every
+* copy; two units against the start-up's two reference units turn CR over twice as fast.
 xmcr1 CS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmcr2 CS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmcrc1 CR VC CS CS sky130_fd_pr__pfet_01v8 w=1.88 l=2 nf=1 ad=0.545 as=0.545 pd=4.34 ps=4.34

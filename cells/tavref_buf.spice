@@ -114,9 +114,12 @@ xcc VREF ZERO sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * pole in the mirror's path (13 deg of margin lost); behind Rff (96 kohm) it costs 0 to 4 deg.
 xcff VDDA FF sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrff FF LOAD1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
-* xmffk catches FF near VSS on a deep falling edge, which dragged LOAD1 and OUT1 to -0.26 V.
+* xmffk catches FF near VSS on a deep falling edge, which dragged LOAD1 and OUT1 to -0.26 V. In
+* operation it is off: V_GS 0.25 to 0.27 V, 10 pA into LOAD1 (trim bench's operating point at
+* 27 C, at the tt, ss_cold and ff_hot supplies and processes).
 * xmffq empties Cff while the bias detector reports no bias: after a 1 us supply ramp its charge
-* held the cascode off and V_REF settled 1.6 us later at ss_cold.
+* held the cascode off and V_REF settled 1.6 us later at ss_cold. At 1/0.5 it empties 1.8 pF in
+* far less than the bias takes to come up, and leaks under 0.3 pA when off.
 xmffk VDDA NB FF VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmffq FF Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

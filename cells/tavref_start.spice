@@ -78,7 +78,7 @@ xmgk VDDA NG G VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.5
 * the reference fell with VDDA as fast as the copy, CR stayed high through a 1 us dip to 1.0 V,
 * and READY fell only as the supply came back, after the drive had pushed VREF 8% up (ff_hot).
 * Now READY falls 0.5 us into that dip. A larger capacitor slowed RD, and with it the kick's
-* reference, at wake.
+* reference, at wake. W 0.35, the kit's narrowest poly, gives the 1.9 Mohm in ten 200 um units.
 xrg1 RD rg1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xrg2 rg1 rg2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xrg3 rg2 rg3 VSS sky130_fd_pr__res_high_po w=0.35 l=200

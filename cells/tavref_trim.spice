@@ -5,7 +5,8 @@
 * The local inverters and every PMOS well of the tree sit on VDDT, VDDA through 1 Mohm with
 * 1 pF to VSS (1 us). On VDDA, the wells' junctions and the off gates coupled a supply edge into
 * the 300 kohm taps: in a 0.8 V/us dip to 1.5 V they made 2.5 points of a 9% V_REF peak at
-* ff_hot. The tree and its inverters draw no DC current, so VDDT sits at VDDA.
+* ff_hot. The tree and its inverters draw only leakage, so VDDT sits within 1.1 mV of VDDA
+* (trim bench's operating point at 27 C, tt, ss_cold and ff_hot).
 xrt1 VDDA rt1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
 xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
 xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.69 l=200

@@ -167,9 +167,10 @@ while V2 was mended.
      - A tester's 10 Mohm and 100 pF on VTEST with the VREF channel leaves the buffer 34 to 44
        deg of margin.
      - High
-     - The VREF channel is a PMOS 24/0.15 behind a 4 kohm poly resistor, which isolates the
-       pin's capacitance from the follower loop. The trim bench reads its code table at VTEST
-       through that channel into 10 Mohm and 100 pF; its vref_v is VREF with the channel off.
+     - The VREF channel is a transmission gate (PMOS 24/0.15, NMOS 2/0.5) behind a 4 kohm poly
+       resistor, which isolates the pin's capacitance from the follower loop. The trim bench
+       reads its code table at VTEST through that channel into 10 Mohm and 100 pF; its vref_v is
+       VREF with the channel off.
      - buffer_pm_tester, worse of codes 0 and 15: 69.3 / 66.6 / 72.6 deg (at least 50);
        vtest_error 0.57 / 0.65 / 0.50 mV (at most 1); trim's vtest_diff -0.52 / -0.75 / -0.45
        mV. Met.

@@ -32,7 +32,7 @@ runs on its capacitance extraction; the other blocks are schematics with estimat
   top load, Q1 pnp                                                           │
       │ T0..T15 ───────► tavref_trim: 30-gate tree, wells on a filtered rail ┘
       │                    ▲ C[3:0]
-      └ VD, VPTAT ───────► tavref_tmux: VD, VPTAT through gates; VREF through 4 kohm and a PMOS
+      └ VD, VPTAT ───────► tavref_tmux: VD, VPTAT through gates; VREF through 4 kohm and a gate
                            ▲ SVD SPTAT SVREF                     ──► VTEST (tester 10 Mohm, 100 pF)
   tavref_tar (VDDD): TCK TDI TLD TRST_N ─► TDO; TRIM[3:0] or the override ─► C[3:0]; selects; FSTART
 ```
@@ -42,7 +42,7 @@ runs on its capacitance extraction; the other blocks are schematics with estimat
 Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each
 configuration) on a clean clone at commit 2c0c83a, which took 1460 s on this machine's 8 cores.
 "Extracted core" means the drawn core's capacitance extraction with the other blocks as
-schematics; "layout" is the drawn core alone. Mismatch rows give the range of 10 fixed-seed
+schematics; "extracted core, alone" is the drawn core's extraction in its own bench. Mismatch rows give the range of 10 fixed-seed
 samples at each corner, and the sigma row 30 samples at tt. Where a row has several points (ramp
 lengths, dip depths and widths, codes), the worst is given. The project's own rows come from the
 review of the first cut (the design review's third table, in doc/); their limits are the project's.
@@ -62,7 +62,7 @@ review of the first cut (the design review's third table, in doc/); their limits
 | buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 67.7 deg | 69.3 deg | 66.1 deg | extracted core |
 | V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
 | whole macro, register acting (function_tt, function) | 1.125 to 1.275 V | 1.1991 V | 1.1888 V | 1.2018 V | extracted core |
-| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.38 mV | 83.34 mV | 85.96 mV | layout |
+| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.38 mV | 83.34 mV | 85.96 mV | extracted core, alone |
 | margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 69.3 deg | 66.6 deg | 72.6 deg | extracted core |
 | VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.57 mV | 0.65 mV | 0.50 mV | extracted core |
 | V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.19% | 0.00% | extracted core |
@@ -148,13 +148,15 @@ a tie going to the lower code (benches/measure.py, used by the trim bench). The 
 its code table the same way; the row vref_trim is V_REF itself at the chosen code with the test
 channel off, and the bench prints the pin's difference from it (vtest_diff_mv).
 
-The VREF channel passes through about 4 kohm of poly and a PMOS, which keeps the tester's cable
+The VREF channel passes through about 4 kohm of poly and a transmission gate, which keeps the tester's cable
 out of the buffer's loop; its DC error into 10 Mohm is under 1 mV (row vtest_error).
 
 The row vd_test reads VTEST against V_d with the channel on, that is, against the V_d that the
 tester's 10 Mohm has already loaded. V_d's source resistance is 14 to 18 kohm, so the load itself
 moves V_d by 0.9 to 1.5 mV; the tmux bench prints that shift beside the row (vd_shift_mv). A
-tester waits at least 100 us after selecting V_d before it reads.
+tester waits at least 100 us after selecting V_d before it reads: with the pin at 0 V, V_d is back
+within 40 uV 56 us after the select at tt and 75 us at ss_cold (tmux bench's transient, failure
+notes).
 
 ## Files
 

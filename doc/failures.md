@@ -245,10 +245,12 @@ At the crossing of ff, 85 C and 1.7 V with high R and C, the trim bench stopped:
 chosen code read 1.19812 V in the code table and 1.19822 V in the sweep's run. Newton fails from
 zero at most corners, and ngspice then reaches the point by gmin stepping or by its transient
 fallback; at the default reltol of 1e-3 the two endings differed by 0.1 mV, and READY sat 9 mV
-above VDDA. Fix: the trim bench's decks run at reltol 1e-5, where both endings agree and the
-logic nodes sit on their rails; the bench takes about a fifth longer. The crossing's trim then
-gives code 9, 1.19811 V and 50.3 ppm/C (`signoff sim crossings/tavref_crossings.toml trim
---corner ff_hot_low_vdd --samples 0`).
+above VDDA. Fix: the trim bench's decks run at reltol 1e-5, where the code table and the sweep's
+run agree at that crossing and the logic nodes sit on their rails; the bench takes about a third
+longer. Not cured: at tt, an operating point forced straight to the transient fallback still lands
+0.1 mV from the default path, so the readings carry that spread between solver paths; the node
+behind it is not found. The crossing's trim then gives code 9, 1.19811 V and 50.3 ppm/C (`signoff
+sim crossings/tavref_crossings.toml trim --corner ff_hot_low_vdd --samples 0`).
 
 ### Trim bench's temperature sweep carried a wrong point
 In the whole CI run at commit 2da914c, one mismatch sample at tt gave a drift of 428 ppm/C: in
