@@ -192,10 +192,9 @@ def main():
     chosen, searched, offset_mv = decide(table, readings)
 
     # SWEEP AT THE CHOSEN CODE
-    # One operating point at each temperature, each solved from scratch. ngspice's own
-    # dc temp sweep carried a point solved at one temperature into the next: at tt, -40 C,
-    # with one mismatch sample, V_d came out 60 mV low at the same string current for three
-    # points and then jumped back, a drift of 428 ppm/C that the circuit does not have.
+    # One op analysis at each temperature. ngspice's dc temp sweep gave wrong points: at tt,
+    # with one mismatch sample, V_d came out 60 mV low at the same string current at -40 to
+    # -30 C and then jumped back, a drift of 428 ppm/C; op at -40 C alone gives the right V_d.
     start, stop, step = SWEEP
     temps = list(range(start, stop + 1, step))
     steps = [set_code(chosen, high), set_channel(False, high), "op",

@@ -258,9 +258,9 @@ ngspice's dc temp sweep after the 27 C operating point, V_d came out 60 mV low a
 the same string current, as for a junction some 40 C warmer, and jumped back at -25 C. The same
 deck's operating point at -40 C alone gives the right V_d, and so does the kit's pnp alone in the
 same sweep. Another sample's sweep ran out of the bench's 600 s. Fix: the sweep is one operating
-point at each temperature, each solved from scratch, with the readings on stdout and ngspice's
-notes on stderr (in one file a note split a reading's line). The sample then gives 54.0 ppm/C
-(`signoff sim signoff/tavref.toml trim --corner tt --samples 2`).
+point analysis at each temperature, with the readings on stdout and ngspice's notes on stderr (in
+one file a note split a reading's line). The sample then gives 54.0 ppm/C (`signoff sim
+signoff/tavref.toml trim --corner tt --samples 2`).
 
 ## Register and top bench
 
