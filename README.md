@@ -12,7 +12,8 @@ constant share of the copy, which brings the zero-slope voltage to 1.20 V. A two
 with a folded NMOS input pair buffers the chosen tap, and a test mux brings V_d, VPTAT or V_REF to
 a test pin. The start-up senses G's own level and kicks G until the core carries about 0.4 of
 I_PTAT; the buffer holds its output until a sense copy reports the core running (READY), so
-V_REF rises once, without overshoot, at wake and after a brown-out.
+V_REF rises once at wake and after a brown-out, with at most 0.6% overshoot at wake and on supply
+ramps.
 
 The core (pair, R, string, loads and pnp) is drawn in Magic and every whole-circuit figure below
 runs on its capacitance extraction; the other blocks are schematics with estimated wire loads.
