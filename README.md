@@ -40,13 +40,15 @@ runs on its capacitance extraction; the other blocks are schematics with estimat
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each
-configuration) on a clean clone at commit 2c0c83a, which took 1460 s on this machine's 8 cores.
-"Extracted core" means the drawn core's capacitance extraction with the other blocks as
-schematics; "extracted core, alone" is the drawn core's extraction in its own bench. Mismatch rows give the range of 10 fixed-seed
-samples at each corner, and the sigma row 30 samples at tt. Where a row has several points (ramp
-lengths, dip depths and widths, codes), the worst is given. The project's own rows come from the
-review of the first cut (the design review's third table, in doc/); their limits are the project's.
+Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each configuration)
+on a clean clone at commit 90ec86f, which took 1403 s on this machine's 8 cores (an earlier whole
+run at 2c0c83a, before comment-only changes, gave the same figures in 1460 s). "Extracted core"
+means the drawn core's capacitance extraction with the other blocks as schematics; "extracted core,
+alone" is the drawn core's extraction in its own bench. Mismatch rows give the range of 10
+fixed-seed samples at each corner, and the sigma row 30 samples at tt. Where a row has several
+points (ramp lengths, dip depths and widths, codes), the worst is given. The project's own rows
+come from the review of the first cut (the design review's third table, in doc/); their limits are
+the project's.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
