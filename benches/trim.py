@@ -21,11 +21,7 @@ PAIR = ["xana.xbuf.xmpair1", "xana.xbuf.xmpair2"]
 BENCH = """
 * PRECISION
 * The search decides between codes 9 mV apart, as close as 1.7 mV to the midpoint. At the
-* default reltol of 1e-3, an operating point reached by the transient fallback sat 0.1 mV away
-* from one reached by gmin stepping (ff, 85 C, 1.7 V, high R and C), with logic nodes 9 mV
-* outside the rails. At 1e-5 the logic nodes sit on their rails, but a point forced straight to
-* the transient fallback still lands 0.1 mV from the default path at tt: the readings carry
-* that much spread between solver paths, a sixteenth of the closest decision margin.
+* default reltol of 1e-3 the logic nodes sat 9 mV outside the rails.
 .option reltol=1e-5
 * SUPPLY AND PINS
 vdda VDDA 0 {vdd}
@@ -58,6 +54,11 @@ ctest VTEST 0 100p
 
 COPY = "@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]"
 
+# Every op here fails Newton, gmin and source stepping and ends in ngspice's transient op, whose
+# default 10 us left V_REF 0.08 to 0.13 mV low (string copy 0.01% low) at all three corners;
+# 100 us agrees with 2 ms within 10 uV. So each op goes straight to a 100 us transient.
+OPERATING_POINT = "optran 0 0 0 1u 100u 0"
+
 
 def set_code(code, high):
     return "\n".join(f"alter vc{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(4))
@@ -85,6 +86,7 @@ def deck(header, netlist, high, control):
         BENCH,
         ".control",
         "set num_threads=1",
+        OPERATING_POINT,
         control,
         ".endc",
         ".end",

@@ -247,10 +247,19 @@ zero at most corners, and ngspice then reaches the point by gmin stepping or by 
 fallback; at the default reltol of 1e-3 the two endings differed by 0.1 mV, and READY sat 9 mV
 above VDDA. Fix: the trim bench's decks run at reltol 1e-5, where the code table and the sweep's
 run agree at that crossing and the logic nodes sit on their rails; the bench takes about a third
-longer. Not cured: at tt, an operating point forced straight to the transient fallback still lands
-0.1 mV from the default path, so the readings carry that spread between solver paths; the node
-behind it is not found. The crossing's trim then gives code 9, 1.19811 V and 50.3 ppm/C (`signoff
-sim crossings/tavref_crossings.toml trim --corner ff_hot_low_vdd --samples 0`).
+longer. The crossing's trim then gives code 9, 1.19811 V and 50.3 ppm/C (`signoff sim
+crossings/tavref_crossings.toml trim --corner ff_hot_low_vdd --samples 0`).
+
+A spread of 0.1 mV stayed at tt between an operating point forced straight to the transient
+fallback and the default path. Its cause is the fallback's length: ngspice's transient op runs
+10 us by default, and the point it leaves is not settled. Code 0's deck, with `optran` set to
+skip the iterations and run the transient for 10 us, 100 us and 1 ms, gave 1.12590, 1.12586 and
+1.12586 V at tt, against 1.12576 V on the default path; at ss_cold and ff_hot the default path
+was 0.10 and 0.08 mV low against 100 us and 2 ms, which agree within 10 uV. Fix: every op of
+the trim bench goes straight to a 100 us transient op with 1 us steps (`optran 0 0 0 1u 100u
+0`), which is also a third faster (2 s an op). At tt the bench then gives code 8, 1.1991 V and
+48.17 ppm/C (`signoff sim signoff/tavref.toml trim --corner tt --samples 0`, at the commit that
+made the change), 0.1 mV and 0.07 ppm/C from the run before it.
 
 ### Trim bench's temperature sweep carried a wrong point
 In the whole CI run at commit 2da914c, one mismatch sample at tt gave a drift of 428 ppm/C: in
