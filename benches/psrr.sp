@@ -39,6 +39,7 @@ if icopy > 0.5 * inom & icopy < 1.5 * inom
   meas ac gain_100hz find vdb(VREF) at=100
   let psrr_100hz_db = gain_100hz
   echo "psrr_100hz_db = $&psrr_100hz_db"
+  wrdata psrr.txt v(VREF)
 else
   echo "core not running: string copy current = $&icopy"
 end

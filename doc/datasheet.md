@@ -1,0 +1,267 @@
+# tavref datasheet
+
+tavref is a 1.20 V voltage reference hard macro in SKY130 1.8 V devices. It supplies the
+reference of a duty-cycled radio's 1.8 V core supply, so it is switched off between packets and
+is back within 1% of its value in under 10 us after enable. It is trimmed once at 27 C by a
+production tester through a serial test-access register, and it drives 5 pF.
+
+The reference is a weak-inversion PMOS beta multiplier with a 1:4 pair. Its PTAT current is
+copied through cascoded long-channel mirrors into a res_high_po string that ends in one
+diode-connected pnp_05v5_W0p68L0p68, so V_REF = I_PTAT·L·R + V_d. A load of like resistors from
+the top of the string to ground brings the zero-slope voltage to 1.20 V. The string has 16 taps
+about 9.2 mV apart, and a tree of transmission gates selects one of them. A two-stage Miller OTA
+follower buffers the tap onto VREF. A test mux can bring V_d, VPTAT or V_REF to the test pin
+VTEST.
+
+## Main figures
+
+Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit 90ec86f on the drawn
+core's capacitance extraction. The limits are the specification's.
+
+| parameter | condition | typical | limit | unit |
+|---|---|---|---|---|
+| supply VDDA, VDDD | | 1.8 | 1.7 to 1.9 | V |
+| temperature | | | -40 to 85 | C |
+| V_REF after trim | 27 C, every corner | 1.1990 | 1.188 to 1.212 | V |
+| drift after trim | box method, -40 to 85 C | 48.2 | at most 120 | ppm/C |
+| wake to 1% | from EN rising | 5.34 | at most 10 | us |
+| PSRR | 100 Hz | -57.8 | at most -50 | dB |
+| VDDA current, running | | 24.4 | at most 50 | uA |
+| VDDA current, power-down | ff, 1.9 V, 85 C | 2.50 | at most 200 | nA |
+| buffer phase margin | 5 pF on VREF | 67.7 | at least 50 | deg |
+| load on VREF | | 5 | | pF |
+| trim step | | 9.15 | | mV |
+| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 72.8 | | uV rms |
+| output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 295 | | uV rms |
+| core area | drawn core | 21689 | | um2 |
+
+The trim step and the noise figures come from the runs named under "Curves".
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA | supply | analog supply of the reference, 1.7 to 1.9 V |
+| VDDD | supply | supply of the test-access register, 1.7 to 1.9 V |
+| VSS | ground | common ground and substrate tap |
+| EN | input | high to run, low for power-down |
+| TRIM[3:0] | input | trim code from the SoC's fuses or NVM; code 0 gives the lowest V_REF |
+| VREF | output | 1.20 V into 5 pF |
+| VTEST | output | test pin, off or one of V_d, VPTAT and V_REF |
+| TCK | input | register clock |
+| TDI | input | register data in |
+| TLD | input | register update strobe |
+| TRST_N | input | register reset, active low and asynchronous |
+| TDO | output | register data out |
+
+EN, TRIM, TCK, TDI, TLD and TRST_N are CMOS inputs on VDDD.
+
+## Operation
+
+### Power-down
+With EN low the core, the bias, the string, the buffer and the mux are off, VREF is held at VSS
+and the mux disconnects VTEST. The VDDA current is then 2.50 nA at ff, 1.9 V and 85 C. The
+register's own VDDD leakage is not simulated yet and comes on top of that figure.
+
+### Running
+When EN rises, the start-up senses the level of the pair's gate line and kicks it until the
+core carries about 0.4 of its PTAT current. The buffer holds its output low until a sense copy
+reports the core running, so V_REF rises once, with at most 0.19% overshoot, and is within 1% of
+its final value 4.1 to 6.2 us after EN. A supply dip with EN high is handled the same way. The
+trim code comes from the TRIM pins unless the register overrides it.
+
+### Test
+Outside test the SoC holds TRST_N low, which clears the register, so the TRIM pins set the code,
+the mux is off and the start-up runs on its own. With TRST_N high the tester writes words that
+select a test channel, force the start-up kick (FSTART) or override the trim code. The channel
+selects and FSTART act only while EN is high.
+
+## Test-access register
+
+The register is an 8-bit shift register followed by an 8-bit holding register, both clocked on
+the rising edge of TCK. While TLD is low each rising TCK shifts TDI into bit 0 and moves the
+word up by one bit, so the tester sends bit 7 first. A rising TCK with TLD high copies the shift
+register into the holding register, which drives the outputs, so nothing moves while a word is
+shifted in. TDO is bit 7 of the shift register. TRST_N low clears both registers at once. The top
+bench writes the register with a TCK period of 40 ns.
+
+| bits | field | values |
+|---|---|---|
+| [1:0] | test channel | 0 off, 1 V_d, 2 VPTAT, 3 V_REF |
+| [2] | FSTART | 1 holds the start-up kick on while EN is high, and V_REF is not valid meanwhile |
+| [3] | trim override | 1 takes the code from bits [7:4], 0 from the TRIM pins |
+| [7:4] | trim code | used when the override is set |
+
+Words used in the trim procedure:
+
+| word | action |
+|---|---|
+| 0x0B + 16·code | V_REF at VTEST, trial code from the register |
+| 0x09 + 16·code | V_d at VTEST, trial code from the register |
+| 0x0A + 16·code | VPTAT at VTEST, trial code from the register |
+| 0x03 | V_REF at VTEST, code from the TRIM pins |
+| 0x00 | channel off, no override |
+
+To write a word, hold TLD low and clock in its eight bits, bit 7 first, on eight rising TCK
+edges. Then raise TLD, give one more rising TCK edge and lower TLD again.
+
+## Trim procedure
+
+The tester reads V_REF where it can, at VTEST with the V_REF channel selected, through the
+pin's mux into its own 10 Mohm and 100 pF. Through about 4 kohm of poly and a transmission gate
+that reading lies 0.46 to 0.60 mV below V_REF itself at the chosen code (trim bench,
+vtest_diff_mv), and the trim rule is applied to the reading, as the trim bench does.
+
+1. Bring the die to 27 C with VDDA and VDDD in range and 5 pF or its equivalent on VREF.
+2. Raise EN with TRST_N low and wait at least 10 us for the wake.
+3. Raise TRST_N and hold it high for the whole procedure.
+4. Write 0x8B (code 8, V_REF channel) and wait 20 us, because the empty pin must first charge
+   to V_REF. Read VTEST.
+5. Search from the top bit down. Start from code 0, and for each bit from 3 to 0 try the code
+   with that bit set. Write the trial word, wait 10 us and read VTEST. Keep the bit if the
+   reading is at or below 1.200 V. Step 4 is the trial of bit 3.
+6. The kept code is the highest one reading at or below 1.200 V. Unless it is 15, also read the
+   code above it. Of the two, take the one whose reading is nearer to 1.200 V. A tie goes to
+   the lower code. If code 0 already reads above 1.200 V, take code 0.
+7. Program the chosen code into the fuses or NVM that drive TRIM[3:0].
+8. To check the fuses, write 0x03, wait 20 us and read VTEST. This reads the code from the TRIM
+   pins, not from the register.
+9. Write 0x00 and lower TRST_N. The register is cleared and VTEST is off.
+
+The search makes four or five reads, and the trim bench applies the same rule to its own code
+table. In the CI run at commit 90ec86f it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot.
+
+V_d and VPTAT can be read in the same session, before step 9, for characterisation. Write
+0x09 + 16·code for V_d and wait 100 us, or 0x0A + 16·code for VPTAT and wait 500 us. V_REF
+itself is disturbed while V_d is selected onto an empty pin, so any V_REF read comes first or
+after reselecting the V_REF channel.
+
+### Settling before each read
+
+The tester's 100 pF must be charged through the selected channel before a read. The table gives
+the time for VTEST to come within 0.1 mV of its final value at 27 C, and the wait used above. A
+tenth of a millivolt is a sixteenth of the smallest decision margin of the search (1.7 mV, at
+ss_cold).
+
+| read | pin before | within 0.1 mV after, tt / ss / ff | wait |
+|---|---|---|---|
+| V_REF, first select | 0 V | 3.8 / 4.6 / 2.8 us | 20 us |
+| V_REF, code changed by 4 (8 to 12) | previous code | 2.2 / 2.7 / 1.5 us | 10 us |
+| VPTAT | V_REF, 1.2 V | 210 / 236 / 183 us | 500 us |
+| V_d | 0 V | 49 / 56 / 42 us | 100 us |
+
+- V_REF is driven by the buffer through at most 5.8 kohm of poly and gate into 100 pF, so it
+  settles in a few microseconds.
+- VPTAT is a half copy of I_PTAT into about 230 kohm of poly, so the pin's 100 pF gives a time
+  constant near 23 us.
+- V_d is the slowest from an empty pin. The pin pulls VD low, the diode turns off and only
+  I_PTAT recharges the pin. V_REF falls with VD meanwhile, to 0.05 to 0.2 V, so V_REF must not
+  be read during this wait. Within 40 uV takes 59 / 70 / 63 us.
+- With V_d selected, the tester's load also lowers V_REF by about 1 mV, so V_REF is read with
+  the V_REF channel selected and not while V_d is.
+- V_d at the pin reads within 0.2 mV of the node itself into 10 Mohm (row vd_test), but that
+  load moves V_d by 0.9 to 1.5 mV, because V_d has a source resistance of 14 to 18 kohm.
+
+The times are from transients of the analog blocks with the extracted core, the selects and
+the code driven at their pins through 1 kohm with 200 ps edges, and VTEST into 10 Mohm and
+100 pF. They were scratch decks on the tree of commit 5488564, at tt and at ss and ff with
+their corner supplies, R and C at 27 C. The tmux bench's own transient at ss_cold (-40 C) gave
+75 us for V_d within 40 uV, which the 100 us wait also covers.
+
+## Results by corner
+
+Every figure in this table is from one whole CI run, `bash .ci/run` on a clean clone at commit
+90ec86f (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
+high R and C, and ff_hot is ff at 1.9 V and 85 C with low R and C. "Extracted core" means the
+drawn core's capacitance extraction with the other blocks as schematics. Mismatch rows give the
+range of 10 fixed-seed samples at each corner, and where a row has several points the worst is
+given.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| V_REF after trim at 27 C | 1.188 to 1.212 V | 1.1990 V (code 8) | 1.2036 V (code 9) | 1.1976 V (code 7) | extracted core |
+| drift after trim, -40 to 85 C | at most 120 ppm/C | 48.2 | 53.6 | 47.4 | extracted core |
+| V_REF after trim, mismatch | 1.188 to 1.212 V | 1.1961 to 1.2046 | 1.1963 to 1.2025 | 1.1958 to 1.2050 | extracted core |
+| drift after trim, mismatch | at most 120 ppm/C | 73.2 | 72.9 | 80.1 | extracted core |
+| V_REF sigma before trim (30 samples, stretch) | at most 10 mV | 8.72 mV | | | extracted core |
+| wake to 1% after EN | at most 10 us | 5.34 us | 6.20 us | 4.09 us | extracted core |
+| settling after VDDA crosses 1.7 V, 1 us ramp | at most 10 us | 3.71 us | 5.34 us | 3.35 us | extracted core |
+| PSRR at 100 Hz | at most -50 dB | -57.8 dB | -54.6 dB | -59.2 dB | extracted core |
+| VDDA current, running | at most 50 uA at tt | 24.4 uA | | | extracted core |
+| VDDA current, power-down | at most 200 nA at ff_hot | | | 2.50 nA | extracted core |
+| buffer phase margin into 5 pF | at least 50 deg | 67.7 deg | 69.3 deg | 66.1 deg | extracted core |
+| buffer phase margin, V_REF on the tester's load | at least 50 deg | 69.3 deg | 66.6 deg | 72.6 deg | extracted core |
+| VTEST - V_REF, V_REF channel | at most 1 mV | 0.57 mV | 0.65 mV | 0.50 mV | extracted core |
+| V_d at VTEST into 10 Mohm (stretch) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
+| whole macro with the register acting | 1.125 to 1.275 V | 1.1991 V | 1.1888 V | 1.2018 V | extracted core |
+| overshoot at wake | at most 5% | 0.00% | 0.19% | 0.00% | extracted core |
+| overshoot on supply ramps of 1 us and 1 ms | at most 5% | 0.13% | 0.52% | 0.00% | extracted core |
+| settling after a supply dip | at most 10 us | 3.81 us | 4.43 us | 3.97 us | extracted core |
+| overshoot through a supply dip | at most 5% | 2.78% | 2.24% | 3.34% | extracted core |
+| I·R of the pair at 27 C | 71.7 to 93.2 mV | 84.38 mV | 83.34 mV | 85.96 mV | extracted core, alone |
+
+The 1 ms ramp is already settled when VDDA crosses 1.7 V. The dips go to 0.6, 1.0 and 1.5 V
+for 1 and 20 us, with EN high.
+
+The model, register and flow figures are pending and will be added from the model bench, the
+register's own bench and its OpenROAD flow.
+
+## Curves
+
+The curves were drawn by `make plots OUT=build/w3` from one run of
+`signoff sim curves/tavref_curves.toml trim wake brownout psrr buf_pm noise --corner tt,ss_cold,ff_hot --samples 0 --out build/w3 -j 2`
+on the tree of commit 5488564, with the extracted core. The target runs the noise bench once
+more into build/noise and draws its curve from there. The wake, dip, PSRR and loop figures of
+that run equal those of the CI run above. The trim bench's operating points changed at
+5488564, and its figures moved by up to 0.1 mV and 0.7 ppm/C (drift 52.9 ppm/C at ss_cold
+against 53.6). CI draws the same plots into build/plots from its own run.
+
+![V_REF against temperature](vref_temperature.png)
+
+V_REF against temperature at the code chosen at 27 C, with the test channel off. What is left
+after trim is curvature, and it is nearly the same at the three corners.
+
+![V_REF against trim code](vref_code.png)
+
+V_REF against code at 27 C, with the channel off and as read at VTEST into the tester's load.
+The lower panel is the pin's reading less V_REF itself.
+
+![Wake](wake.png)
+
+V_REF after EN rises, at code 8 with 5 pF.
+
+![Supply dips](brownout.png)
+
+V_REF through supply dips to 0.6, 1.0 and 1.5 V for 1 and 20 us, with EN high. After a deep dip
+the buffer holds its output until the core runs again, so V_REF falls and rises once.
+
+![PSRR](psrr.png)
+
+V_REF over VDDA, code 8, 5 pF.
+
+![Buffer loop gain](buffer_loop.png)
+
+The buffer's follower loop gain at codes 0 and 15, into 5 pF and with V_REF on the test pin's
+10 Mohm and 100 pF. The loop is broken at the feedback input by double injection.
+
+![Output noise](noise.png)
+
+Output noise density at VREF, code 8, 5 pF. This is an estimate from ngspice's small-signal
+.noise analysis at the operating point, not a transient measurement. The noise bench integrates
+it to 72.8 / 67.5 / 75.4 uV rms from 0.1 to 10 Hz and 295 / 260 / 314 uV rms from 10 Hz to
+100 kHz at tt / ss_cold / ff_hot. The kit's res_high_po does make thermal noise in .noise. The
+bench checks one string unit alone against sqrt(4kTR) and finds a ratio of 1.000 at every
+corner. Below about 10 kHz the density is flicker noise. A per-device breakdown at tt (scratch
+copy of the same deck with ngspice's noise summary) puts 85 to 90% of the noise power in the
+bias block's NMOS mirror. Its two lower devices (xmn1 and xmn2) give 48 uV rms each from 0.1 to
+10 Hz and 189 uV rms each from 10 Hz to 100 kHz. The buffer gives at most 2% of the power in
+either band, and all the poly resistors together 56 uV rms from 10 Hz to 100 kHz.
+
+## Layout
+
+![Core layout](tavref_core_layout.png)
+
+The drawn core holds the 1:4 pair with its dummies, the resistor units of R, the string and its
+loads, the VPTAT load and the junction. It takes 21689 um2, is DRC clean and matches its
+schematic in Netgen. The other blocks are schematics
+with estimated wire loads.
