@@ -3,7 +3,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim unit test crossings clean
+.PHONY: all build sim unit test crossings clean plots
 
 all: build
 
@@ -28,9 +28,21 @@ test: build unit
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
+	$(MAKE) plots OUT=build/signoff/tavref PLOTS=build/plots || status=1; \
 	echo "== signoff/pending: open items, each run and printed above"; \
 	cat signoff/pending; \
 	exit $$status
+
+# DATASHEET CURVES
+# From a signoff output folder that holds trim, wake, brownout, psrr and buf_pm at tt, ss_cold
+# and ff_hot: make plots OUT=build/w3 redraws doc/*.png. The noise deck runs here through its own
+# configuration, because `signoff run` skips a bench that no row uses.
+OUT ?= build/signoff/tavref
+PLOTS ?= doc
+plots: build
+	$(SIGNOFF) sim curves/tavref_curves.toml noise --corner tt,ss_cold,ff_hot --samples 0 \
+	  --out build/noise -j 2
+	$(PYTHON) doc/plots.py $(OUT) $(PLOTS) --noise build/noise
 
 # CROSSINGS, ONCE OUTSIDE CI
 # Each block's benches at the corners of crossings/corners.toml; doc/crossings.md is written
@@ -59,3 +71,25 @@ layout:
 .PHONY: layout-plot
 layout-plot: layout
 	klayout -zz -r layout/tavref_core_png.py
+
+# MODEL SWEEP, ONCE OUTSIDE CI
+# Every code over -40..85 C and 1.7..1.9 V, and the wake against EN timing, through the model on
+# the model bench's parameters at each corner; doc/sweep.md is written by model/sweep.py,
+# failures too.
+.PHONY: sweep
+sweep: build
+	-$(SIGNOFF) sim signoff/tavref.toml model --corner tt,ss_cold,ff_hot --out build/sweep -j 2 \
+	  > build/sweep.log 2>&1
+	$(PYTHON) model/sweep.py build/sweep > build/sweep.md; status=$$?; \
+	test -s build/sweep.md && mv build/sweep.md doc/sweep.md; exit $$status
+
+# REGISTER BENCH AND FLOW
+# make flow rewrites flow/tavref_tar.spice from a fresh run; the flow bench fails while the
+# committed netlist differs from the one the flow makes.
+NUM_CORES ?= $(shell nproc)
+.PHONY: tar flow
+tar:
+	bash benches/tar.sh
+
+flow:
+	NUM_CORES=$(NUM_CORES) bash flow/run.sh --write

@@ -112,11 +112,18 @@ def buf_pm(folder, temp_c):
 
 
 def supply(folder, temp_c):
+    """Power-down current as VDDA plus VDDD, the worse FSTART case."""
     printed = read_figures(folder / "run.log")
-    cases = [printed.get("idd_off_fs0_na"), printed.get("idd_off_fs1_na")]
-    if any(value is None for value in cases):
-        raise MeasureError("power-down current of one FSTART case missing from the log")
-    return {"idd_off_na": max(cases)}
+    figures = {}
+    totals = []
+    for case in ("fs0", "fs1"):
+        parts = [printed.get(f"idd_off_{rail}_{case}_na") for rail in ("vdda", "vddd")]
+        if any(value is None for value in parts):
+            raise MeasureError(f"power-down current of one rail missing from the log ({case})")
+        totals.append(sum(parts))
+    figures["idd_off_na"] = max(totals)
+    figures["idd_off_vddd_na"] = max(printed[f"idd_off_vddd_{case}_na"] for case in ("fs0", "fs1"))
+    return figures
 
 
 BENCHES = {"wake": wake, "ramp": ramp, "brownout": brownout, "buf_pm": buf_pm, "supply": supply}

@@ -35,15 +35,15 @@ module tavref_tar (
   end
 
   // FIELDS
-  // TRST_N also gates the fields, so the outputs follow TRIM while reset is held even where
-  // a simulator never saw TRST_N fall (an input that starts low gives no edge at time 0).
+  // TRST_N also gates the fields and TDO, so the outputs follow TRIM while reset is held even
+  // where a simulator never saw TRST_N fall (an input that starts low gives no edge at time 0).
   assign channel  = TRST_N ? hold[1:0] : 2'd0;
   assign FSTART   = TRST_N & hold[2];
   assign override = TRST_N & hold[3];
   assign code     = hold[7:4];
 
   // OUTPUTS
-  assign TDO   = shift[7];
+  assign TDO   = TRST_N & shift[7];
   assign C     = override ? code : TRIM;
   assign SVD   = (channel == 2'd1);
   assign SPTAT = (channel == 2'd2);

@@ -91,18 +91,36 @@ def test_buf_pm_garbled_test_pin_error_fails(tmp_path):
 
 # POWER-DOWN CURRENT
 
-@pytest.mark.parametrize("values, worst", [((3.0, 11.0), 11.0), ((11.0, 3.0), 11.0)])
-def test_supply_takes_the_larger_case(tmp_path, values, worst):
-    (tmp_path / "run.log").write_text(
-        "Circuit: tavref supply\n"
-        f"idd_off_fs0_na = {values[0]}\n"
-        "idd_off1            =  -1.1e-08 from=  6.0e-05 to=  8.5e-05\n"
-        f"idd_off_fs1_na = {values[1]}\n")
-    assert post.supply(tmp_path, 85.0) == {"idd_off_na": worst}
+def supply_log(path, vdda, vddd, drop=None):
+    lines = ["Circuit: tavref supply", "idd_off1            =  -1.1e-08 from=  6.0e-05 to=  8.5e-05"]
+    for index, case in enumerate(("fs0", "fs1")):
+        for rail, value in (("vdda", vdda[index]), ("vddd", vddd[index])):
+            if drop != (rail, case):
+                lines.append(f"idd_off_{rail}_{case}_na = {value}")
+    (path / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def test_supply_missing_case_fails(tmp_path):
-    (tmp_path / "run.log").write_text("idd_off_fs0_na = 3.0\n")
+@pytest.mark.parametrize("vdda, vddd, worst", [
+    ((3.0, 11.0), (0.5, 0.5), 11.5), ((11.0, 3.0), (0.5, 0.5), 11.5),
+    ((3.0, 3.2), (0.9, 0.2), 3.9), ((3.2, 3.0), (0.2, 0.9), 3.9)])
+def test_supply_takes_the_larger_total(tmp_path, vdda, vddd, worst):
+    supply_log(tmp_path, vdda, vddd)
+    figures = post.supply(tmp_path, 85.0)
+    assert figures["idd_off_na"] == pytest.approx(worst)
+    assert figures["idd_off_vddd_na"] == pytest.approx(max(vddd))
+
+
+@pytest.mark.parametrize("drop", [("vdda", "fs0"), ("vdda", "fs1"), ("vddd", "fs0"), ("vddd", "fs1")])
+def test_supply_missing_rail_fails(tmp_path, drop):
+    supply_log(tmp_path, (3.0, 3.0), (1.0, 1.0), drop=drop)
+    with pytest.raises(MeasureError):
+        post.supply(tmp_path, 85.0)
+
+
+def test_supply_garbled_value_fails(tmp_path):
+    supply_log(tmp_path, (3.0, 3.0), (1.0, 1.0))
+    text = (tmp_path / "run.log").read_text().replace("idd_off_vddd_fs1_na = 1.0", "idd_off_vddd_fs1_na = 1.0x")
+    (tmp_path / "run.log").write_text(text)
     with pytest.raises(MeasureError):
         post.supply(tmp_path, 85.0)
 
