@@ -31,8 +31,8 @@ rsr sr_drv SVREF 1k
 
 * NEIGHBOURS
 xcore VDDA 0 G D1 D2 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VD VPTAT tavref_core
-xbias VDDA 0 G D1 D2 NG VC T15 VPTAT IB CR tavref_bias
-xstart VDDA 0 EN FSTART G NG CR READY tavref_start
+xbias VDDA 0 G D1 D2 NG VC T15 VPTAT IB CR ENB tavref_bias
+xstart VDDA 0 EN FSTART G NG CR READY ENB tavref_start
 xtrim VDDA 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 C0 C1 C2 C3 VSEL tavref_trim
 xtmux VDDA 0 EN SVD SPTAT SVREF VD VPTAT VREF VTEST tavref_tmux
 

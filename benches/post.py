@@ -67,11 +67,42 @@ def node_floor(folder):
     return {"node_min_v": value}
 
 
+def wake_windows(times, enable):
+    """(rise, end) of every stretch with EN high: end is EN's next fall or the record's end."""
+    level = 0.5 * float(np.max(enable))
+    windows = []
+    start = crossing_time(times, enable, level, rising=True)
+    while True:
+        try:
+            end = crossing_time(times, enable, level, rising=False, after=start)
+        except MeasureError:
+            windows.append((start, float(times[-1])))
+            return windows
+        windows.append((start, end))
+        try:
+            start = crossing_time(times, enable, level, rising=True, after=end)
+        except MeasureError:
+            raise MeasureError("EN falls and never rises again: the last wake is missing")
+
+
 def wake(folder, temp_c):
+    """The worse of every wake in the record: the first from power-down, then each re-wake."""
     times, (vref, enable, copy) = read_wrdata(folder / "wake.txt", ["r", "r", "r"])
-    start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
     figures = node_floor(folder)
-    figures.update(settling("wake", times, vref, copy, start, temp_c, peak_from=start))
+    windows = wake_windows(times, enable)
+    settles, peaks = [], []
+    for index, (start, end) in enumerate(windows):
+        keep = times <= end
+        part = settling("wake", times[keep], vref[keep], copy[keep], start, temp_c, peak_from=start)
+        if "t_settle_us" not in part:
+            figures["core_ratio"] = part["core_ratio"]
+            return figures
+        figures[f"t_settle_{index + 1}_us"] = part["t_settle_us"]
+        settles.append(part["t_settle_us"])
+        peaks.append(part["overshoot_pct"])
+        figures["core_ratio"] = part["core_ratio"]
+    figures["t_settle_us"] = max(settles)
+    figures["overshoot_pct"] = max(peaks)
     return figures
 
 

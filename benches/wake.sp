@@ -1,9 +1,12 @@
-tavref wake: V_REF after EN rises from power-down, VDDA steady, 5 pF load
+tavref wake: V_REF after EN rises from power-down, and again after 1 us off, VDDA steady, 5 pF load
 .include cells/tavref_analog.spice
 
 * SUPPLY AND PINS
 vdda VDDA 0 {vdd}
-ven en_drv 0 pulse(0 {vddd} 2u 200p 200p 1 2)
+* EN rises at 2 us, falls at 22 us and rises again at 23 us. The pair's and the copies' drains
+* float in power-down, so the wake depends on how long EN was low: at tt it took 3.9 us after
+* 200 us off and 5.47 us after 1 us off, the slowest of the off times tried.
+ven en_drv 0 pwl(0 0 2u 0 2.0002u {vddd} 22u {vddd} 22.0002u 0 23u 0 23.0002u {vddd})
 ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
@@ -38,7 +41,7 @@ save v(VREF) v(EN) v(xana.VD) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id] @m
 + v(xana.xbias.rx4) v(xana.xbias.rx5) v(xana.xbias.rx6) v(xana.xbias.rx7) v(xana.xbias.rx8)
 + v(xana.xbias.rx9) v(xana.xbias.rx10) v(xana.xbias.rx11) v(xana.xbias.rx12) v(xana.xbias.rx13)
 + v(xana.xbias.rx14) v(xana.xbias.rx15)
-tran 5n 20u
+tran 5n 41u
 let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
 let ims = abs(@m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id])
 wrdata wake.txt v(VREF) v(EN) icopy
@@ -62,10 +65,10 @@ unset wr_singlescale
 * START-UP FIGURES
 * MS's current once settled, and the lowest VD over the whole run (the kick once pulled it
 * below VSS through the cascodes' gates).
-meas tran ms_a find ims at=19.5u
+meas tran ms_a find ims at=40.5u
 let ms_na = ms_a * 1e9
 echo "ms_na = $&ms_na"
-meas tran vd_low min v(xana.VD) from=0 to=20u
+meas tran vd_low min v(xana.VD) from=0 to=41u
 let vd_min_v = vd_low
 echo "vd_min_v = $&vd_min_v"
 .endc

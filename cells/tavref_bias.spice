@@ -1,5 +1,5 @@
 * tavref_bias: NMOS wide-swing mirror, PMOS cascodes and copies of I_PTAT
-.subckt tavref_bias VDDA VSS G D1 D2 NG VC T15 VPTAT IB CR
+.subckt tavref_bias VDDA VSS G D1 D2 NG VC T15 VPTAT IB CR ENB
 
 * NMOS WIDE-SWING MIRROR
 * W/L 16/8 holds 2.1 uA near V_DSsat 0.1 V; 128 um2 keeps the current ratio error near 0.5%.
@@ -9,6 +9,13 @@ xmn2c NG N2 X2 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.5
 xrn N2 NG VSS sky130_fd_pr__res_high_po w=0.69 l=200
 xmn1 X1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmn1c VC N2 X1 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* MIRROR DRAIN SWITCHES
+* X1 and X2 float between off devices in power-down, and the fall of NG and N2 as EN falls
+* pushed them to -0.16 V, where they still sat at a wake 1 us later. ENB holds them at VSS.
+* Off in operation, each leaks some pA against 2.1 uA.
+xmx1 X1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx2 X2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS CASCODES
 * One 15/2 unit a 2.1 uA branch, four for M2. W/L 7.5 matches the pair's.

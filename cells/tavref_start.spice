@@ -1,5 +1,5 @@
 * tavref_start: level-sensed start-up kick on G, core-ready flag and the core's power-down switches
-.subckt tavref_start VDDA VSS EN FSTART G NG CR READY
+.subckt tavref_start VDDA VSS EN FSTART G NG CR READY ENB
 
 * LOCAL INVERTERS
 * L 0.5 throughout the logic: an off PMOS at L 0.15 leaks some 45 nA at ff_hot.

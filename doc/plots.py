@@ -8,8 +8,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, crossing_time, phase_margin, read_wrdata  # noqa: E402
-from post import read_figures  # noqa: E402
+from measure import MeasureError, phase_margin, read_wrdata  # noqa: E402
+from post import read_figures, wake_windows  # noqa: E402
 from trim import SWEEP, code_table, lines_of, sweep_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -118,10 +118,15 @@ def wake_records(folder, values):
     for corner in CORNERS:
         path = run_folder(folder, "wake", corner)
         times, (vref, enable, _) = read_wrdata(path / "wake.txt", ["r", "r", "r"])
-        start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
         settle = value_of(values, "wake", corner)
-        result[corner] = {"time": times - start, "vref": vref, "settle": settle,
-                          "netlist": netlist_of(path)}
+        wakes = []
+        for start, end in wake_windows(times, enable):
+            keep = times <= end
+            if wakes:
+                keep &= times >= start - 1e-6
+            wakes.append({"time": times[keep] - start, "vref": vref[keep]})
+        result[corner] = {"time": wakes[0]["time"], "vref": wakes[0]["vref"], "rewake": wakes[1:],
+                          "settle": settle, "netlist": netlist_of(path)}
     return result
 
 
@@ -250,11 +255,14 @@ def plot_wake(plt, wake, path):
     figure, axes = plt.subplots(figsize=(5.6, 3.6), layout="constrained")
     for corner, item in wake.items():
         axes.plot(item["time"] * 1e6, item["vref"], color=COLOURS[corner],
-                  label=f"{corner}, 1% at {item['settle']:.2f} us")
+                  label=f"{corner}, worse 1% at {item['settle']:.2f} us")
+        for again in item["rewake"]:
+            axes.plot(again["time"] * 1e6, again["vref"], color=COLOURS[corner], linestyle="--")
     axes.set_xlim(-1, None)
     axes.set_xlabel("time from EN rising (us)")
     axes.set_ylabel("V_REF (V)")
-    axes.set_title("Wake from power-down, code 8, 5 pF on VREF", fontsize=10)
+    axes.set_title("Wake from power-down (solid) and after 1 us off (dashed), code 8, 5 pF",
+                   fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")
     finish(figure, path, f"{source(wake)}; wake bench")

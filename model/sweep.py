@@ -103,12 +103,23 @@ def corner_records(out, corner, bounds, failures):
     return record
 
 
+def commit():
+    """The checkout's commit, marked when files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True)
+    if head.returncode != 0:
+        return "an unknown commit (no git checkout)"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty else "")
+
+
 def write(out, records, bounds, failures, missing):
     low, high = bounds["vref"]
     lines = [
         "# Model sweep",
         "",
-        "Written by model/sweep.py (`make sweep`). The parameters of each corner come from a run of "
+        f"Written by model/sweep.py (`make sweep`) at {commit()}. The parameters of each corner come from a run of "
         "the model bench (`signoff sim signoff/tavref.toml model --corner tt,ss_cold,ff_hot "
         f"--out {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}`), and every figure below is "
         "from Icarus runs of model/tavref_model_sweep.sv on those parameters, that is, from the model "

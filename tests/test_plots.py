@@ -225,6 +225,21 @@ def test_wake_time_counts_from_enable(folder):
     assert np.interp(1e-6, time, vref) == pytest.approx(1.2 * (1 - np.exp(-1)), rel=1e-2)
 
 
+
+def test_rewake_is_drawn_from_its_own_enable(folder):
+    path = folder / "spec" / "wake" / "tt"
+    times = np.linspace(0, 40e-6, 801)
+    enable = np.where((times < 2e-6) | ((times >= 22e-6) & (times < 23e-6)), 0.0, 1.8)
+    vref = np.where(enable > 0, 1.2, 0.0)
+    write_columns(path / "wake.txt", [times, vref, times, enable, times, 2.1e-6 + 0 * times])
+    wake = plots.wake_records(folder, plots.read_values(folder))["tt"]
+    assert wake["time"][-1] == pytest.approx(20e-6, abs=0.1e-6)
+    assert len(wake["rewake"]) == 1
+    again = wake["rewake"][0]
+    assert again["time"][0] == pytest.approx(-1e-6, abs=0.1e-6)
+    assert np.interp(1e-6, again["time"], again["vref"]) == pytest.approx(1.2)
+
+
 # NETLIST MARK
 
 def test_marks_extracted_and_schematic(tmp_path):

@@ -163,6 +163,36 @@ def test_wake_overshoot_in_percent(tmp_path):
     assert figures["t_settle_us"] == pytest.approx(6.2, abs=0.01)
 
 
+def rewake_record(tmp_path, first_tau, second_tau, off_end=True):
+    """EN high 2..22 us, low for 1 us, high again from 23 us; V_REF rises after each edge."""
+    times = np.linspace(0, 41e-6, 41001)
+    enable = np.where((times < 2e-6) | ((times >= 22e-6) & (times < 23e-6)), 0.0, 1.8)
+    if not off_end:
+        enable = np.where(times >= 22e-6, 0.0, enable)
+    vref = np.zeros(times.size)
+    first = (times >= 2e-6) & (times < 22e-6)
+    vref[first] = 1.2 * (1 - np.exp(-(times[first] - 2e-6) / first_tau))
+    second = times >= 23e-6
+    vref[second] = 1.2 * (1 - np.exp(-(times[second] - 23e-6) / second_tau))
+    write_real(tmp_path / "wake.txt", times, vref, enable, np.full(times.size, 2.1e-6))
+    write_nodes(tmp_path)
+
+
+@pytest.mark.parametrize("first_tau, second_tau", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
+def test_wake_takes_the_slower_of_wake_and_rewake(tmp_path, first_tau, second_tau):
+    rewake_record(tmp_path, first_tau, second_tau)
+    figures = post.wake(tmp_path, 27.0)
+    assert figures["t_settle_us"] == pytest.approx(math.log(100), rel=2e-3)
+    assert figures["t_settle_1_us"] == pytest.approx(first_tau * 1e6 * math.log(100), rel=2e-3)
+    assert figures["t_settle_2_us"] == pytest.approx(second_tau * 1e6 * math.log(100), rel=2e-3)
+
+
+def test_wake_without_the_rise_after_en_falls_fails(tmp_path):
+    rewake_record(tmp_path, 1e-6, 1e-6, off_end=False)
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path, 27.0)
+
+
 @pytest.mark.parametrize("copy", [1e-9, 6.3e-6])
 def test_wake_core_off_point_prints_only_its_ratio_and_floor(tmp_path, copy):
     wake_record(tmp_path, 1e-6, copy=copy)
