@@ -7,7 +7,8 @@ the fix (or why there is none) and the run or test that covers it, with its resu
 first two tables, figures are from the schematic at commit c00ea7a, by
 ``signoff sim signoff/tavref.toml BENCH --corner CORNER``, unless a scratch run is named. The
 third table's figures are from the same command at commit d9b6ac3, with the core's capacitance
-extraction in place of its schematic, unless it names another run.
+extraction in place of its schematic, unless it names another run. The fourth table's figures
+are from the whole CI run at commit db571ae (``bash .ci/run``), unless it names another run.
 
 First review
 ------------
@@ -66,7 +67,8 @@ First review
      - Medium
      - One rule, in benches/measure.py, used by the trim bench.
      - tests/test_measure.py: tables with known answers, both neighbours nearer in turn, ties,
-       ends of range, reversed and garbled input. Passing. The model bench is not built.
+       ends of range, reversed and garbled input. Passing. The model bench reads its own code
+       table with the same rule: model_code 0 at every corner (fourth table, W1).
    * - R8
      - Smaller findings: 30 gates in the tree; V_d switch W/L; copies' area; second-stage gate
        in power-down; benches gated on the core running; mismatch only at tt.
@@ -93,9 +95,9 @@ Second review
      - The register's flip-flops leak on VDDD in power-down, and the power-down row reads VDDA
        alone.
      - High
-     - Not built yet: the register has no gate netlist, and d_cosim carries no supply current.
-       The rule stands: VDDA plus the register's VDDD must stay under 200 nA at ff, 85 C.
-     - Listed in signoff/pending (register_leakage). Still open.
+     - The supply bench simulates the flow's gate netlist of the register on the kit's cell
+       netlists on VDDD, and the row is VDDA plus VDDD at ff, 85 C (fourth table, W5).
+     - supply at commit db571ae: 14.7 nA (2.56 + 12.1) at ff_hot, 85 C (at most 200). Met.
    * - C2
      - Swapped trim bits or test selects pass every row, because the function rows accept the
        whole trim range.
@@ -210,3 +212,73 @@ while V2 was mended.
        READY's reference filtered so that READY falls early in a dip (failure notes: the fourth
        set of changes after three recorded attempts).
      - brownout_overshoot, largest of six dips: 2.78 / 2.24 / 3.34% (at most 5). Met.
+
+Review of the model, the register and the flow
+----------------------------------------------
+
+W1 to W7 came up while the model, the register's own bench and flow, and the datasheet were
+built, and in reading their first runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result so far
+   * - W1
+     - The model's code can differ from ngspice's: at ss_cold 1.200 V sits 1.54 mV from the
+       midpoint of codes 9 and 10, so a model 1.6 mV off passes the 3 mV agreement and trims
+       to the other code.
+     - High
+     - The model's 27 C code table is fitted by least squares to ngspice's own VTEST table at
+       the same corner, with the channel's drop; the bench prints the margin and the fit's
+       residual beside code_diff.
+     - model: code_diff 0 at every corner, margins 3.15 / 1.54 / 1.88 mV, fit residual at most
+       0.005 mV; err_mv 0.45 / 0.50 / 0.41 mV (at most 3). Met.
+   * - W2
+     - A second wake after a short power-down: the NMOS mirror's lower drains X1 and X2 float
+       in power-down and sat at -0.16 V after EN fell, -0.18 V at the wake 1 us later
+       (wake_node_min at most -0.1 V).
+     - Medium
+     - NMOS switches of W 2 hold X1 and X2 at VSS while ENB is high; the wake bench wakes
+       twice, the second time after 1 us off (failure notes).
+     - wake: lowest node -0.071 / -0.070 / -0.069 V; worse wake 5.42 / 6.20 / 4.76 us. Met.
+   * - W3
+     - The other floating drains (the pair's, the copies') make the first wake depend on how
+       long EN was low: 3.9 to 5.5 us at tt for 200 to 1 us off (scratch runs), and the pair's
+       drains rise to about VDDA + 0.55 V as EN falls, on their junctions to the well.
+     - Low
+     - None: every case stays within the wake row, and the drain junctions carry only the
+       charge G's edge couples. The model's wake is fitted to the first wake and is stated as
+       independent of the off time.
+     - wake, both wakes at every corner (W2). Stated in the datasheet.
+   * - W4
+     - TDO was unknown with TRST_N low from time 0: a reset that starts low gives no edge.
+     - Medium
+     - TDO is gated by TRST_N, as the fields are.
+     - tar: unknown_outputs 0, failures 0 of 10118 checks. Met.
+   * - W5
+     - The kit's Liberty gives the register's netlist 642 nA of leakage at ff, 100 C, 1.95 V,
+       more than the 200 nA power-down limit; its transistors give 12.1 nA at ff_hot.
+     - Medium
+     - The power-down row simulates the flow's gate netlist on the kit's cell netlists, as the
+       specification asks; the datasheet gives both figures and says which the row uses.
+     - supply: idd_off 14.7 nA (2.56 VDDA + 12.1 VDDD) at ff_hot, 85 C (at most 200). Met, on
+       the ngspice figure.
+   * - W6
+     - The register takes 88 cells after the flow, against the plan's 40: 16 port buffers and
+       3 clock buffers of the stock flow.
+     - Low
+     - None: the budget is the plan's, not the specification's, and the block is 60 by 60 um.
+     - flow: slack 6.40 / 0.836 ns slow, 7.23 / 0.197 ns fast, no DRC or antenna violation.
+   * - W7
+     - Output noise is 72.9 uV rms from 0.1 to 10 Hz at tt, 85 to 90% of it from the NMOS
+       mirror's flicker noise; a chopped buffer, the specification's later work, would remove
+       little of it.
+     - Low
+     - None: the specification sets no noise limit. The estimate is from .noise and is said so.
+     - noise deck (``make plots``): 72.9 / 67.5 / 76.2 uV rms, 296 / 260 / 317 uV rms from 10 Hz
+       to 100 kHz.

@@ -261,8 +261,7 @@ def plot_wake(plt, wake, path):
     axes.set_xlim(-1, None)
     axes.set_xlabel("time from EN rising (us)")
     axes.set_ylabel("V_REF (V)")
-    axes.set_title("Wake from power-down (solid) and after 1 us off (dashed), code 8, 5 pF",
-                   fontsize=10)
+    axes.set_title("Wake from power-down (solid), after 1 us off (dashed)", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")
     finish(figure, path, f"{source(wake)}; wake bench")

@@ -41,58 +41,74 @@ runs on its capacitance extraction; the other blocks are schematics with estimat
 ## Results
 
 Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each configuration)
-on a clean clone at commit 90ec86f, which took 1403 s on this machine's 8 cores (an earlier whole
-run at 2c0c83a, before comment-only changes, gave the same figures in 1460 s). "Extracted core"
-means the drawn core's capacitance extraction with the other blocks as schematics; "extracted core,
-alone" is the drawn core's extraction in its own bench. Mismatch rows give the range of 10
+on a clean clone at commit db571ae, which took 1348 s (22 min 28 s) on this machine's 8 cores.
+Both configurations end SIGNOFF PASS, and signoff/pending is empty. "Extracted core" means the
+drawn core's capacitance extraction with the other blocks as schematics; "extracted core, alone"
+is the drawn core's extraction in its own bench. "Model" figures come from the model bench, which
+fits the real-number model to block runs of the extracted-core netlists at that corner and runs
+it in Icarus with the register's RTL. "RTL" figures are the register in Icarus, and "flow" the
+register's gate netlist after the stock OpenROAD flow. Mismatch rows give the range of 10
 fixed-seed samples at each corner, and the sigma row 30 samples at tt. Where a row has several
-points (ramp lengths, dip depths and widths, codes), the worst is given. The project's own rows
-come from the review of the first cut (the design review's third table, in doc/); their limits are
-the project's.
+points (ramp lengths, dip depths and widths, codes, wakes), the worst is given. The model rows run
+at each corner's process, supply, R and C with the temperature at 27 C, and sweep temperature
+themselves. The project's own rows come from the design review (in doc/); their limits are the
+project's.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1990 V (code 8) | 1.2036 V (code 9) | 1.1976 V (code 7) | extracted core |
-| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 48.2 | 53.6 | 47.4 | extracted core |
-| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1961 to 1.2046 | 1.1963 to 1.2025 | 1.1958 to 1.2050 | extracted core |
-| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 73.2 | at most 72.9 | at most 80.1 | extracted core |
-| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 8.72 mV | | | extracted core |
-| wake to 1% after EN (wake) | at most 10 us | 5.34 us | 6.20 us | 4.09 us | extracted core |
+| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1991 V (code 8) | 1.2036 V (code 9) | 1.1977 V (code 7) | extracted core |
+| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 48.2 | 52.9 | 47.4 | extracted core |
+| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1959 to 1.2036 | 1.1972 to 1.2049 | 1.1971 to 1.2035 | extracted core |
+| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 73.1 | at most 73.4 | at most 63.2 | extracted core |
+| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 8.33 mV | | | extracted core |
+| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 5.42 us | 6.20 us | 4.76 us | extracted core |
 | settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 3.71 / 0 us | 5.34 / 0 us | 3.35 / 0 us | extracted core |
-| PSRR at 100 Hz (psrr) | at most -50 dB | -57.8 dB | -54.6 dB | -59.2 dB | extracted core |
+| PSRR at 100 Hz (psrr) | at most -50 dB | -57.8 dB | -54.6 dB | -59.1 dB | extracted core |
 | enabled VDDA current (idd_on) | at most 50 uA at tt | 24.4 uA | | | extracted core |
-| power-down VDDA current, worse of FSTART 0 and 1 (idd_off) | at most 200 nA at ff_hot, 85 C | | | 2.50 nA | extracted core |
-| buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 67.7 deg | 69.3 deg | 66.1 deg | extracted core |
+| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1 (idd_off) | at most 200 nA at ff_hot, 85 C | | | 14.7 nA (2.56 + 12.10) | extracted core, register's gate netlist |
+| buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 67.7 deg | 69.2 deg | 65.4 deg | extracted core |
 | V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
 | whole macro, register acting (function_tt, function) | 1.125 to 1.275 V | 1.1991 V | 1.1888 V | 1.2018 V | extracted core |
+| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.45 mV | 0.50 mV | 0.41 mV | model |
+| code of the model's tester search against ngspice's (model_code) | 0 codes | 0 (margin 3.15 mV) | 0 (margin 1.54 mV) | 0 (margin 1.88 mV) | model |
+| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1991 V | 1.2036 V | 1.1977 V | model |
+| failed checks of the model's bench (model_bench) | 0 | 0 | 0 | 0 | model |
+| failed checks of the register's own bench (register_bench) | 0 | 0 | | | RTL |
+| outputs unknown after reset (register_reset) | 0 bits | 0 | | | RTL |
+| setup / hold slack, slow Liberty corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 6.40 / 0.836 ns | | | flow |
+| setup / hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 7.23 / 0.197 ns | | | flow |
+| derate of those slacks (flow_derate) | at least 5% | 5% | | | flow |
+| routing DRC / antenna violations (flow_drc, flow_antenna) | 0 | 0 / 0 | | | flow |
 | I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.38 mV | 83.34 mV | 85.96 mV | extracted core, alone |
-| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 69.3 deg | 66.6 deg | 72.6 deg | extracted core |
-| VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.57 mV | 0.65 mV | 0.50 mV | extracted core |
-| V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.19% | 0.00% | extracted core |
+| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 69.3 deg | 66.7 deg | 72.6 deg | extracted core |
+| VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.62 mV | 0.50 mV | extracted core |
+| V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.52% | 0.00% | extracted core |
 | the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.13% | 0.52% | 0.00% | extracted core |
-| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 3.81 us | 4.43 us | 3.97 us | extracted core |
+| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 3.81 us | 4.43 us | 3.98 us | extracted core |
 | V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.78% | 2.24% | 3.34% | extracted core |
 | lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.010 V | -0.011 V | -0.008 V | extracted core |
-| lowest of 47 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.058 V | -0.070 V | -0.062 V | extracted core |
-| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.050 V | -0.067 V | -0.032 V | extracted core |
+| lowest of 47 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.071 V | -0.070 V | -0.069 V | extracted core |
+| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.049 V | -0.067 V | -0.032 V | extracted core |
 | string copy after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 0.92 | 1.12 | extracted core |
 | current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.10 nA | extracted core |
-| model, register bench and flow rows | | not built | | | |
 
-The drawn core: DRC clean, LVS matched by Netgen (the core's configuration, SIGNOFF PASS), 21689
-um2. Both planted circuit faults and the layout fault are caught: MS's gate on EN by startup_ms
-(80 to 154 uA), M2 with three units by core_ir (65.6 to 67.4 mV), an M2 source on VDDA by LVS.
+The drawn core: DRC clean, LVS matched by Netgen (the core's configuration), 21689 um2. Every
+planted fault is caught: MS's gate on EN by startup_ms (80 to 154 uA), M2 with three units by
+core_ir (65.6 to 67.4 mV) and by the model's trim, which its search can't bring above 1.136 to
+1.145 V, an M2 source on VDDA by LVS, and the register's override select inverted by
+register_bench (6804 failed checks).
 
-The power-down figure is VDDA alone: the register's VDDD leakage is not simulated yet (see
-signoff/pending). The ramp's 1 ms case is already settled when VDDA crosses 1.7 V. The thinnest
-margins are the drift with mismatch at ff_hot (80.1 of 120 ppm/C), the V_REF sigma (8.72 of 10
-mV) and, at the crossing of ss, -40 C, 1.7 V with low R and C, the lowest node at wake (-0.096 V
-against -0.1 V; the crossings record in doc/, `make crossings` at commit 6f3ec45, where every
-row is met).
-
-Open in signoff/pending: the real-number model and its four rows, the register's own bench,
-reset test and flow rows, the planted register fault, the register's VDDD leakage, the model
-entry of the three-unit fault, and the datasheet.
+The wake bench wakes the macro twice, from power-down and again after EN was low for 1 us: the
+pair's and the copies' drains float in power-down, so the wake depends on how long EN was low
+(3.9 to 5.5 us at tt in scratch runs, doc/failures.md). The power-down row is VDDA plus VDDD,
+the register being simulated as the flow's gate netlist on the kit's cell netlists. The kit's
+Liberty puts that netlist's leakage at 642 nA at ff, 100 C, 1.95 V, against 12.1 nA from its
+transistors at ff_hot in ngspice; the row uses the ngspice figure, and the datasheet gives both.
+The register is 88 cells after the flow (16 of them the flow's port buffers and 3 clock
+buffers), against the plan's 40. The thinnest margins are the V_REF sigma (8.33 of 10 mV), the
+model's decision margin at ss_cold (1.54 mV, printed beside code_diff) and, at the crossing of
+ss, -40 C, 1.7 V with low R and C, the lowest node at wake (-0.095 V against -0.1 V; the
+crossings record in doc/, `make crossings` at commit db571ae, where every row is met).
 
 ## Set-up
 
@@ -107,6 +123,10 @@ signoff/pending, which `make test` prints.
     make layout       # draws the core into build/layout/tavref_core.gds (Magic, the kit's generators)
     make layout-plot  # redraws doc/tavref_core_layout.png from that GDS (KLayout)
     make crossings    # once, outside CI: the blocks' benches at the ranges' crossings, recorded in doc/
+    make sweep        # outside CI: the model over every code, corner, temperature and supply, in doc/
+    make plots        # the datasheet's curves from a signoff output folder (OUT=, default CI's)
+    make tar          # the register's own Icarus bench and reset test
+    make flow         # the register through the stock OpenROAD flow; rewrites its gate netlist
 
 signoff/tavref.toml is the whole circuit; signoff/tavref_core.toml is the drawn core alone (DRC,
 LVS by Netgen, extraction, its own row and two planted faults). While working, one bench at one
@@ -161,10 +181,47 @@ tester waits at least 100 us after selecting V_d before it reads: with the pin a
 within 40 uV 56 us after the select at tt and 75 us at ss_cold (tmux bench's transient, failure
 notes).
 
+## Model
+
+model/tavref_model.sv is the macro's real-number view for SoC simulation (Icarus, -g2012). Once
+the wake delay after EN has passed, V_REF settles with one time constant towards
+
+    V_REF = [V_d(T) + (N_S + code) * V_u(T) + V_os(T)] * (1 + S * (VDDA - 1.8))
+
+with V_d a junction on a PTAT current (V_d0 at 27 C, its 0 K intercept and a curvature term in
+U_T ln(T/T0)), V_u the tap step with a resistor's first and second temperature coefficients,
+N_S = 40 string units below T0, V_os the buffer's offset and S the line sensitivity. VTEST
+follows the selected channel's source resistance into the tester's 10 Mohm and 100 pF, and
+V_REF is not valid while FSTART is held. The parameters' defaults are the fit at tt; the model
+bench prints every corner's fit. At tt, 27 C it gives V_d0 0.7596 V, V_u 9.157 mV, V_os -0.077
+mV, S 0.113 %/V, a wake delay of 3.45 us with a 0.41 us time constant, and channels of 4.45,
+16.2 and 371 kohm for V_REF, V_d and VPTAT (CI run at db571ae).
+
+The model bench (benches/model.py) runs tavref_analog in ngspice at its corner: the code table at
+VTEST at 27 C, the chosen code's V_REF and channels, VDDA at 1.7 and 1.9 V, one operating point
+every 5 C from -40 to 85 C and a wake transient. It fits the model and runs Icarus on the model,
+the register's RTL and model/tavref_model_tb.sv, which trims the model as a tester would
+through TCK, TDI and TLD. `make sweep` takes the model over every code, corner, temperature and
+supply and over EN timing; its record is doc/sweep.md.
+
+## Register hardening
+
+rtl/tavref_tar.sv goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/config.mk,
+flow/tavref_tar.sdc with TCK at 20 ns and a 5% derate, `make flow`), timed at the slow
+(ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners. The flow bench runs it again in CI and
+fails if flow/tavref_tar.spice, the generated gate netlist that the supply bench simulates on
+VDDD, differs from what the flow makes. The register's own testbench (rtl/tavref_tar_tb.sv,
+`make tar`) checks every word against every TRIM code, TDO bit by bit, outputs that move only on
+the strobe, TRST_N at every point of a write, and unknown outputs after reset.
+
 ## Files
 
 cells/ holds one leaf block a file, with tavref_analog and tavref wiring them; layout/ the core's
-Magic script and its plot script; rtl/ the register; benches/ the decks, the trim command bench
-and the measurement code; crossings/ the configuration and recorder for `make crossings`; tests/
-the unit tests and, in tests/faults/, the planted faults; doc/ the failure notes, the design
-review tables, the crossings' record and the plots.
+Magic script and its plot script; rtl/ the register and its own testbench; model/ the
+real-number model, its tester testbench, the sweep's testbench and its recorder; flow/ the
+register's flow configuration, SDC, script and its generated gate netlist; benches/ the decks,
+the trim and model command benches, the register's bench and the measurement code; curves/ the
+configuration of the noise deck, which no row judges; crossings/ the configuration and recorder
+for `make crossings`; tests/ the unit tests, their inputs in tests/cases/ and, in tests/faults/,
+the planted faults; doc/ the datasheet and its plotting script, the failure notes, the design
+review tables, the records of the crossings and of the model sweep, and the plots.

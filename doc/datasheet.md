@@ -15,27 +15,28 @@ VTEST.
 
 ## Main figures
 
-Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit 90ec86f on the drawn
+Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit db571ae on the drawn
 core's capacitance extraction. The limits are the specification's.
 
 | parameter | condition | typical | limit | unit |
 |---|---|---|---|---|
 | supply VDDA, VDDD | | 1.8 | 1.7 to 1.9 | V |
 | temperature | | | -40 to 85 | C |
-| V_REF after trim | 27 C, every corner | 1.1990 | 1.188 to 1.212 | V |
+| V_REF after trim | 27 C, every corner | 1.1991 | 1.188 to 1.212 | V |
 | drift after trim | box method, -40 to 85 C | 48.2 | at most 120 | ppm/C |
-| wake to 1% | from EN rising | 5.34 | at most 10 | us |
+| wake to 1% | from EN rising, worse of two wakes | 5.42 | at most 10 | us |
 | PSRR | 100 Hz | -57.8 | at most -50 | dB |
 | VDDA current, running | | 24.4 | at most 50 | uA |
-| VDDA current, power-down | ff, 1.9 V, 85 C | 2.50 | at most 200 | nA |
+| VDDA plus VDDD current, power-down | ff, 1.9 V, 85 C | 14.7 | at most 200 | nA |
 | buffer phase margin | 5 pF on VREF | 67.7 | at least 50 | deg |
 | load on VREF | | 5 | | pF |
-| trim step | | 9.15 | | mV |
-| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 72.8 | | uV rms |
-| output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 295 | | uV rms |
+| trim step | | 9.16 | | mV |
+| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 72.9 | | uV rms |
+| output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 296 | | uV rms |
 | core area | drawn core | 21689 | | um2 |
 
-The trim step and the noise figures come from the runs named under "Curves".
+The power-down figure is at ff_hot, the row's corner. The trim step is the trim bench's, and the
+noise figures come from the noise deck that `make plots` runs in the same CI run.
 
 ## Pins
 
@@ -60,14 +61,22 @@ EN, TRIM, TCK, TDI, TLD and TRST_N are CMOS inputs on VDDD.
 
 ### Power-down
 With EN low the core, the bias, the string, the buffer and the mux are off, VREF is held at VSS
-and the mux disconnects VTEST. The VDDA current is then 2.50 nA at ff, 1.9 V and 85 C. The
-register's own VDDD leakage is not simulated yet and comes on top of that figure.
+and the mux disconnects VTEST. At ff, 1.9 V and 85 C the VDDA current is then 2.56 nA and the
+register's VDDD leakage 12.1 nA, with TRST_N, TCK, TDI and TLD low and a code on TRIM: 14.7 nA
+in all. The register is simulated there as the flow's gate netlist on the kit's transistor
+netlists of the cells. The kit's Liberty gives the same netlist 642 nA at ff, 100 C and 1.95 V
+(the sum of its cells' leakage, which OpenROAD's power report confirms); for one dfrtp_1,
+ngspice gives 0.62 nA at 100 C against the Liberty's 18.1 nA. The power-down row uses the
+ngspice figure. A power budget taken from the Liberty view would exceed the 200 nA limit on the
+register alone.
 
 ### Running
 When EN rises, the start-up senses the level of the pair's gate line and kicks it until the
 core carries about 0.4 of its PTAT current. The buffer holds its output low until a sense copy
-reports the core running, so V_REF rises once, with at most 0.19% overshoot, and is within 1% of
-its final value 4.1 to 6.2 us after EN. A supply dip with EN high is handled the same way. The
+reports the core running, so V_REF rises once, with at most 0.52% overshoot, and is within 1% of
+its final value 4.1 to 6.2 us after EN. The pair's and the copies' drains float in power-down,
+so the wake depends on how long EN was low: after 1 us off it takes 5.42 / 5.24 / 4.76 us at tt
+/ ss_cold / ff_hot, and at tt 3.9 us after 200 us off (scratch runs). A supply dip with EN high is handled the same way. The
 trim code comes from the TRIM pins unless the register overrides it.
 
 ### Test
@@ -82,8 +91,11 @@ The register is an 8-bit shift register followed by an 8-bit holding register, b
 the rising edge of TCK. While TLD is low each rising TCK shifts TDI into bit 0 and moves the
 word up by one bit, so the tester sends bit 7 first. A rising TCK with TLD high copies the shift
 register into the holding register, which drives the outputs, so nothing moves while a word is
-shifted in. TDO is bit 7 of the shift register. TRST_N low clears both registers at once. The top
-bench writes the register with a TCK period of 40 ns.
+shifted in. TDO is bit 7 of the shift register, and reads 0 while TRST_N is low. TRST_N low
+clears both registers at once. The register is timed for a TCK period of 20 ns with the tester
+launching TDI and TLD on the falling edge and sampling TDO on the next rising edge; after the
+stock OpenROAD flow it has 6.40 ns of setup and 0.836 ns of hold slack at the slow corner and
+7.23 / 0.197 ns at the fast one, with a 5% derate. The top bench writes it with a 40 ns period.
 
 | bits | field | values |
 |---|---|---|
@@ -129,7 +141,10 @@ vtest_diff_mv), and the trim rule is applied to the reading, as the trim bench d
 9. Write 0x00 and lower TRST_N. The register is cleared and VTEST is off.
 
 The search makes four or five reads, and the trim bench applies the same rule to its own code
-table. In the CI run at commit 90ec86f it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot.
+table. In the CI run at commit db571ae it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot, and
+the model bench's tester, trimming the real-number model through the register's RTL, landed on
+the same codes. At ss_cold 1.200 V lies 1.54 mV from the midpoint of codes 9 and 10, the closest
+decision of the three.
 
 V_d and VPTAT can be read in the same session, before step 9, for characterisation. Write
 0x09 + 16·code for V_d and wait 100 us, or 0x0A + 16·code for VPTAT and wait 500 us. V_REF
@@ -168,53 +183,88 @@ the code driven at their pins through 1 kohm with 200 ps edges, and VTEST into 1
 their corner supplies, R and C at 27 C. The tmux bench's own transient at ss_cold (-40 C) gave
 75 us for V_d within 40 uV, which the 100 us wait also covers.
 
+## Real-number model
+
+model/tavref_model.sv models the macro for SoC simulation in SystemVerilog reals. Its inputs are
+EN, C[3:0], the three channel selects, FSTART, the die temperature and VDDA, and its outputs
+VREF and VTEST. While EN is high and FSTART low, V_REF stays at 0 for the wake delay and then
+settles with one time constant towards
+
+    V_REF = [V_d(T) + (40 + code)·V_u(T) + V_os(T)]·(1 + S·(VDDA - 1.8 V))
+
+where V_d is the junction on a PTAT current, V_u the tap step and V_os the buffer's offset. VTEST
+follows the selected source through its channel resistance into the tester's 10 Mohm and
+100 pF. The defaults are the tt fit. The model bench fits every corner from ngspice runs of
+that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C:
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| V_d at 27 C | 0.7596 V | 0.7604 V | 0.7592 V |
+| tap step V_u at 27 C | 9.157 mV | 9.050 mV | 9.326 mV |
+| V_u first-order coefficient | 3531 ppm/C | 3528 ppm/C | 3530 ppm/C |
+| buffer offset V_os at 27 C | -0.077 mV | -0.110 mV | -0.049 mV |
+| line sensitivity S | 0.113 %/V | 0.112 %/V | 0.117 %/V |
+| wake delay, time constant | 3.45, 0.41 us | 4.05, 0.43 us | 2.86, 0.38 us |
+| V_REF, V_d, VPTAT channel | 4.45, 16.2, 371 kohm | 5.03, 18.4, 484 kohm | 3.83, 13.8, 272 kohm |
+
+The model's wake is fitted to the first wake from power-down; it drops V_REF to 0 as EN falls,
+so its wake does not depend on how long EN was low. doc/sweep.md records the model over every
+code, corner, temperature from -40 to 85 C and VDDA from 1.7 to 1.9 V.
+
 ## Results by corner
 
 Every figure in this table is from one whole CI run, `bash .ci/run` on a clean clone at commit
-90ec86f (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
-high R and C, and ff_hot is ff at 1.9 V and 85 C with low R and C. "Extracted core" means the
-drawn core's capacitance extraction with the other blocks as schematics. Mismatch rows give the
-range of 10 fixed-seed samples at each corner, and where a row has several points the worst is
-given.
+db571ae (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
+high R and C, and ff_hot is ff at 1.9 V and 85 C with low R and C; the trim, the model and the
+core's I·R run at each corner's process, supply, R and C at 27 C. "Extracted core" means the
+drawn core's capacitance extraction with the other blocks as schematics. "Model" figures come
+from the model bench, which fits the real-number model to ngspice runs of the same netlists and
+runs it in Icarus with the register's RTL; "RTL" is the register alone in Icarus, and "flow" its
+gate netlist after the stock OpenROAD flow. Mismatch rows give the range of 10 fixed-seed
+samples at each corner, and where a row has several points the worst is given.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| V_REF after trim at 27 C | 1.188 to 1.212 V | 1.1990 V (code 8) | 1.2036 V (code 9) | 1.1976 V (code 7) | extracted core |
-| drift after trim, -40 to 85 C | at most 120 ppm/C | 48.2 | 53.6 | 47.4 | extracted core |
-| V_REF after trim, mismatch | 1.188 to 1.212 V | 1.1961 to 1.2046 | 1.1963 to 1.2025 | 1.1958 to 1.2050 | extracted core |
-| drift after trim, mismatch | at most 120 ppm/C | 73.2 | 72.9 | 80.1 | extracted core |
-| V_REF sigma before trim (30 samples, stretch) | at most 10 mV | 8.72 mV | | | extracted core |
-| wake to 1% after EN | at most 10 us | 5.34 us | 6.20 us | 4.09 us | extracted core |
+| V_REF after trim at 27 C | 1.188 to 1.212 V | 1.1991 V (code 8) | 1.2036 V (code 9) | 1.1977 V (code 7) | extracted core |
+| drift after trim, -40 to 85 C | at most 120 ppm/C | 48.2 | 52.9 | 47.4 | extracted core |
+| V_REF after trim, mismatch | 1.188 to 1.212 V | 1.1959 to 1.2036 | 1.1972 to 1.2049 | 1.1971 to 1.2035 | extracted core |
+| drift after trim, mismatch | at most 120 ppm/C | 73.1 | 73.4 | 63.2 | extracted core |
+| V_REF sigma before trim (30 samples, stretch) | at most 10 mV | 8.33 mV | | | extracted core |
+| wake to 1% after EN, worse of two wakes | at most 10 us | 5.42 us | 6.20 us | 4.76 us | extracted core |
 | settling after VDDA crosses 1.7 V, 1 us ramp | at most 10 us | 3.71 us | 5.34 us | 3.35 us | extracted core |
-| PSRR at 100 Hz | at most -50 dB | -57.8 dB | -54.6 dB | -59.2 dB | extracted core |
+| PSRR at 100 Hz | at most -50 dB | -57.8 dB | -54.6 dB | -59.1 dB | extracted core |
 | VDDA current, running | at most 50 uA at tt | 24.4 uA | | | extracted core |
-| VDDA current, power-down | at most 200 nA at ff_hot | | | 2.50 nA | extracted core |
-| buffer phase margin into 5 pF | at least 50 deg | 67.7 deg | 69.3 deg | 66.1 deg | extracted core |
-| buffer phase margin, V_REF on the tester's load | at least 50 deg | 69.3 deg | 66.6 deg | 72.6 deg | extracted core |
-| VTEST - V_REF, V_REF channel | at most 1 mV | 0.57 mV | 0.65 mV | 0.50 mV | extracted core |
+| VDDA plus VDDD current, power-down, 85 C | at most 200 nA at ff_hot | | | 14.7 nA | extracted core, register's gate netlist |
+| buffer phase margin into 5 pF | at least 50 deg | 67.7 deg | 69.2 deg | 65.4 deg | extracted core |
+| buffer phase margin, V_REF on the tester's load | at least 50 deg | 69.3 deg | 66.7 deg | 72.6 deg | extracted core |
+| VTEST - V_REF, V_REF channel | at most 1 mV | 0.55 mV | 0.62 mV | 0.50 mV | extracted core |
 | V_d at VTEST into 10 Mohm (stretch) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
 | whole macro with the register acting | 1.125 to 1.275 V | 1.1991 V | 1.1888 V | 1.2018 V | extracted core |
-| overshoot at wake | at most 5% | 0.00% | 0.19% | 0.00% | extracted core |
+| overshoot at wake | at most 5% | 0.00% | 0.52% | 0.00% | extracted core |
 | overshoot on supply ramps of 1 us and 1 ms | at most 5% | 0.13% | 0.52% | 0.00% | extracted core |
-| settling after a supply dip | at most 10 us | 3.81 us | 4.43 us | 3.97 us | extracted core |
+| settling after a supply dip | at most 10 us | 3.81 us | 4.43 us | 3.98 us | extracted core |
 | overshoot through a supply dip | at most 5% | 2.78% | 2.24% | 3.34% | extracted core |
 | I·R of the pair at 27 C | 71.7 to 93.2 mV | 84.38 mV | 83.34 mV | 85.96 mV | extracted core, alone |
+| model against transistors at the trimmed code, -40 to 85 C | at most 3 mV | 0.45 mV | 0.50 mV | 0.41 mV | model |
+| model's tester search against ngspice's code | 0 codes | 0 | 0 | 0 | model |
+| model's V_REF at its code | 1.188 to 1.212 V | 1.1991 V | 1.2036 V | 1.1977 V | model |
+| failed checks of the model's bench | 0 | 0 | 0 | 0 | model |
+| failed checks of the register's own bench | 0 | 0 | | | RTL |
+| outputs unknown after reset | 0 bits | 0 | | | RTL |
+| setup slack, slow / fast Liberty corner | at least 0 ns | 6.40 / 7.23 ns | | | flow |
+| hold slack, slow / fast Liberty corner | at least 0 ns | 0.836 / 0.197 ns | | | flow |
+| derate of the slack figures | at least 5% | 5% | | | flow |
+| routing DRC and antenna violations | 0 | 0 and 0 | | | flow |
 
 The 1 ms ramp is already settled when VDDA crosses 1.7 V. The dips go to 0.6, 1.0 and 1.5 V
-for 1 and 20 us, with EN high.
-
-The model, register and flow figures are pending and will be added from the model bench, the
-register's own bench and its OpenROAD flow.
+for 1 and 20 us, with EN high. The flow's slow corner is ss_n40C_1v60 and its fast corner
+ff_100C_1v95; the register takes 88 cells, 16 of them the flow's port buffers.
 
 ## Curves
 
-The curves were drawn by `make plots OUT=build/w3` from one run of
-`signoff sim curves/tavref_curves.toml trim wake brownout psrr buf_pm noise --corner tt,ss_cold,ff_hot --samples 0 --out build/w3 -j 2`
-on the tree of commit 5488564, with the extracted core. The target runs the noise bench once
-more into build/noise and draws its curve from there. The wake, dip, PSRR and loop figures of
-that run equal those of the CI run above. The trim bench's operating points changed at
-5488564, and its figures moved by up to 0.1 mV and 0.7 ppm/C (drift 52.9 ppm/C at ss_cold
-against 53.6). CI draws the same plots into build/plots from its own run.
+The curves were drawn by `make plots` inside the CI run above (commit db571ae), from that run's
+own records and the noise deck it runs through curves/tavref_curves.toml. The wake plot was then
+drawn again from the same records with a shorter title (doc/plots.py at the commit after).
 
 ![V_REF against temperature](vref_temperature.png)
 
@@ -228,7 +278,8 @@ The lower panel is the pin's reading less V_REF itself.
 
 ![Wake](wake.png)
 
-V_REF after EN rises, at code 8 with 5 pF.
+V_REF after EN rises, at code 8 with 5 pF: from power-down (solid) and again after EN was low
+for 1 us (dashed), each from its own EN edge.
 
 ![Supply dips](brownout.png)
 
@@ -248,13 +299,13 @@ The buffer's follower loop gain at codes 0 and 15, into 5 pF and with V_REF on t
 
 Output noise density at VREF, code 8, 5 pF. This is an estimate from ngspice's small-signal
 .noise analysis at the operating point, not a transient measurement. The noise bench integrates
-it to 72.8 / 67.5 / 75.4 uV rms from 0.1 to 10 Hz and 295 / 260 / 314 uV rms from 10 Hz to
+it to 72.9 / 67.5 / 76.2 uV rms from 0.1 to 10 Hz and 296 / 260 / 317 uV rms from 10 Hz to
 100 kHz at tt / ss_cold / ff_hot. The kit's res_high_po does make thermal noise in .noise. The
 bench checks one string unit alone against sqrt(4kTR) and finds a ratio of 1.000 at every
-corner. Below about 10 kHz the density is flicker noise. A per-device breakdown at tt (scratch
-copy of the same deck with ngspice's noise summary) puts 85 to 90% of the noise power in the
-bias block's NMOS mirror. Its two lower devices (xmn1 and xmn2) give 48 uV rms each from 0.1 to
-10 Hz and 189 uV rms each from 10 Hz to 100 kHz. The buffer gives at most 2% of the power in
+corner. Below about 10 kHz the density is flicker noise. A per-device breakdown at tt (a
+scratch copy of the same deck with ngspice's noise summary, on the tree of commit 5488564) puts
+85 to 90% of the noise power in the bias block's NMOS mirror. Its two lower devices (xmn1 and
+xmn2) give 48 uV rms each from 0.1 to 10 Hz and 189 uV rms each from 10 Hz to 100 kHz. The buffer gives at most 2% of the power in
 either band, and all the poly resistors together 56 uV rms from 10 Hz to 100 kHz.
 
 ## Layout

@@ -111,6 +111,21 @@ bias node and every core port): -0.060 / -0.069 / -0.065 V at tt / ss_cold / ff_
 wake_node_min). With every source held, the cascode wells went back to their sources, for 1.0 to
 1.6 dB of PSRR (-54.7 dB at ss_cold).
 
+### Mirror drains X1, X2 below VSS at a re-wake
+The wake bench woke the macro once, from an operating point whose floating nodes (the pair's and
+the copies' drains) sit wherever the solver leaves them. Scratch transients at tt that woke it
+again after EN was low for 0.5 to 200 us gave 5.35, 5.47, 5.43, 5.24, 4.84 and 3.88 us (0.5, 1,
+2, 5, 20 and 200 us off), against 5.34 us from the operating point; a 100 us transient op as
+the start gave 4.12 us. With a second wake after 1 us off in the bench, wake_node_min failed at
+-0.18 V at tt: the NMOS mirror's lower drains X1 and X2 float in power-down, and the fall of NG
+and N2 as EN falls pushed them to -0.16 V, where they still sat at the next wake. Fix: an NMOS
+from each of X1 and X2 to VSS with its gate on ENB, which the start-up now brings out. At W 0.5
+the node still dipped to -0.104 V at ss_cold for 3 ns as EN fell, because NG falls through a
+switch of W 2; at W 2 the lowest node is -0.071 / -0.070 / -0.069 V at tt / ss_cold / ff_hot
+and the worse wake 5.42 / 6.20 / 4.76 us (`signoff sim signoff/tavref.toml wake --corner
+tt,ss_cold,ff_hot`, at commit db571ae). The wake bench keeps the re-wake case. The other drains
+still float, so the first wake's time depends on how long EN was low (3.9 to 5.5 us at tt).
+
 ### Overshoot after a deep brown-out
 After a dip to 0.6 V for 20 us, V_REF peaked 22 to 38% over its settled value: IB's node kept its
 charge through the dip, so the buffer's bias detector saw IB as up, while OUT1, held to VREF by
@@ -279,6 +294,29 @@ TRST_N held low from the start gave no falling edge; the flip-flops stayed unkno
 instead of TRIM. Fix: TRST_N also gates the output fields, and the top bench gives TRST_N a
 falling edge at 10 ns, as a power-on reset would.
 
+### TDO unknown under reset from time zero
+The register's own bench, with TRST_N low from time 0 and TCK not yet risen, found TDO unknown:
+TDO is the shift register's last bit, and a TRST_N that starts low gives no edge, so that bit
+stays unknown in simulation (the other outputs were already gated). Fix: TDO is gated by TRST_N
+as the fields are. The hardware is unchanged in effect, as the bit is 0 under reset anyway.
+
+### Hold buffers from clock uncertainty
+With 0.5 ns of uncertainty for setup and hold alike, the stock flow added 17 delay cells on the
+shift and hold paths (fast hold slack 0.167 ns). A tester's jitter shortens a period but moves
+both ends of a hold path alike, so the SDC now gives 0.5 ns for setup and 0.1 ns for hold; no
+delay cells remain, and the fast hold slack is 0.20 ns.
+
+### Supply bench slowed by the register's cells
+With the gate netlist on VDDD, the supply bench's 10 ns step limit took 7 min at ff_hot, eight
+times longer. At a 100 ns limit idd_on and the VDDD current are unchanged, the VDDA power-down
+current moves from 2.494 to 2.527 nA, and a run takes about 35 s.
+
+### Scratch decks misread the cells' sizes
+A run.sp copied out of a signoff run folder and run without signoff's .spiceinit (which sets
+ngbehavior=hsa) read the standard cells' `w=420000u` sizes otherwise and gave 13.45 nA of VDDD
+leakage at ff_hot instead of 11.96 nA; without it a buffer pfet at ss also stopped ngspice with a
+negative Pclm. Fix: scratch copies take that .spiceinit with them.
+
 ## Core layout
 
 ### Inner fingers merged under lambda snap
@@ -300,3 +338,48 @@ via centres are rounded to the grid first.
 Every DC point of the temperature sweep needs gmin stepping with the start-up in place, so 1 C
 steps took 82 s at tt. 5 C steps take about 20 s a corner, and I*R read at 27 C between 25 and
 30 C agrees with the 1 C sweep within 1 uV.
+
+## Model and its bench
+
+### Model's wake 1.2 us fast
+The first fit gave a wake of 4.12 us at tt against the wake bench's 5.34 us: the model bench's
+wake transient started from the trim bench's 100 us transient op, which leaves power-down's
+floating drains elsewhere than the default operating point does (see the re-wake note). Fix: that
+one run starts from ngspice's default operating point, as the wake bench does, with its EN edge
+and record length; it gives 5.342 us.
+
+### Icarus 13 and the testbench
+A queue of reals in an automatic task crashed vvp; a fixed-size array, which fails its check if
+the record overflows, replaced it. `$isunknown` returned 1 for a fully known concatenation of the
+register's outputs, so the check is `(^{...}) === 1'bx`. TRST_N initialised to 0 in its
+declaration gave no edge and left the register unknown; the testbench drives it from x to 0.
+
+### VPTAT channel read 31.9 mV high
+The VPTAT channel is about 370 kohm into the tester's 100 pF (37 us), and the testbench waited
+100 us. It waits 500 us, and the bench compares each channel's reading with the fit's equations,
+so a short wait is counted as a failure.
+
+### No 27 C point in the sweep
+The fit first failed on the 5 C sweep from -40 C, which has no 27 C point. It uses the 27 C
+operating point at the chosen code, which err_mv also covers.
+
+### Ramp cases of the sweep judged from the wrong time
+With EN rising after VDDA crossed 1.7 V, counting from the crossing gave six false failures of
+60 to 1061 us. Each case is judged from the later of EN and the 1.7 V crossing, as the ramp row
+is worded.
+
+## Datasheet curves
+
+### Noise deck read the wrong plot
+`setplot previous` went back to the previously selected plot rather than the newest spectrum, and
+indexing a one-point spectrum failed. Fix: a one-point `.noise` run leaves its spectrum as the
+current plot, read without an index, and the wide sweep's spectrum is named.
+
+### Poly unit's noise check read 0
+R was taken from the unit's 50 uV drop into 1 Gohm, below the solver's tolerance in the whole
+macro's deck. Fix: a twin unit into a 0 V source gives R; the unit's noise is then 0.99999 to
+1.000 of sqrt(4kTR) at the three corners.
+
+### A bench that no row uses is not run
+`signoff run` skips such a bench ("not run, as no row uses them"), so the noise deck runs through
+its own configuration (curves/tavref_curves.toml), called by `make plots`.
