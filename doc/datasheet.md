@@ -66,9 +66,9 @@ register's VDDD leakage 12.1 nA, with TRST_N, TCK, TDI and TLD low and a code on
 in all. The register is simulated there as the flow's gate netlist on the kit's transistor
 netlists of the cells. The kit's Liberty gives the same netlist 642 nA at ff, 100 C and 1.95 V
 (the sum of its cells' leakage, 1.25 uW; OpenROAD's power report for that corner gave 1.17 uW
-in a run of the flow while it was built); for one dfrtp_1 at
-ff, 1.95 V, a scratch ngspice run gives 0.62 nA at 100 C against the Liberty's 18.1 nA. The power-down row uses the
-ngspice figure. A power budget taken from the Liberty view would exceed the 200 nA limit on the
+in a run of the flow while it was built). For one dfrtp_1 at ff and 1.95 V, a scratch ngspice
+run gives 0.62 nA at 100 C against the Liberty's 18.1 nA. The power-down row uses the ngspice
+figure. A power budget taken from the Liberty view would exceed the 200 nA limit on the
 register alone.
 
 ### Running
