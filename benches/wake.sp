@@ -4,8 +4,9 @@ tavref wake: V_REF after EN rises from power-down, and again after 1 us off, VDD
 * SUPPLY AND PINS
 vdda VDDA 0 {vdd}
 * EN rises at 2 us, falls at 22 us and rises again at 23 us. The pair's and the copies' drains
-* float in power-down, so the wake depends on how long EN was low: at tt it took 3.9 us after
-* 200 us off and 5.47 us after 1 us off, the slowest of the off times tried.
+* float in power-down, so the wake depends on how long EN was low: in scratch runs at tt, before
+* the mirror drains X1 and X2 were switched to VSS, it took 3.9 us after 200 us off and 5.47 us
+* after 1 us off, the slowest of the off times tried (0.5 to 200 us).
 ven en_drv 0 pwl(0 0 2u 0 2.0002u {vddd} 22u {vddd} 22.0002u 0 23u 0 23.0002u {vddd})
 ren en_drv EN 1k
 vfs fs_drv 0 0

@@ -13,7 +13,9 @@ xmn1c VC N2 X1 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.5
 * MIRROR DRAIN SWITCHES
 * X1 and X2 float between off devices in power-down, and the fall of NG and N2 as EN falls
 * pushed them to -0.16 V, where they still sat at a wake 1 us later. ENB holds them at VSS.
-* Off in operation, each leaks some pA against 2.1 uA.
+* W 2, as NG's own switch: at W 0.5 they still dipped to -0.104 V for 3 ns as EN fell (ss_cold).
+* Off in operation, each leaks 0.13 pA at tt and 0.22 pA at ff_hot against 2.1 uA (trim bench's
+* operating point at 27 C).
 xmx1 X1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmx2 X2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
