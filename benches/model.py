@@ -1,5 +1,4 @@
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -454,15 +453,7 @@ def wake_times(times, vref, enable, copy, temp_c):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        high = float(os.environ["SIGNOFF_VDDD"])
-        vdda = float(os.environ["SIGNOFF_VDD"])
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise MeasureError(f"signoff environment missing or garbled: {error}") from error
+    header, netlist, folder, high, vdda, temp_c = trim.environment()
     if temp_c != T0_C:
         raise MeasureError(f"the model's code table and trim run at 27 C, not {temp_c} C")
     units = base_units((ROOT / "cells" / "tavref_core.spice").read_text())

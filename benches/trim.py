@@ -164,15 +164,18 @@ def decide(table, readings):
     return chosen, searched, (readings[chosen][0] - table[chosen][0]) * 1e3
 
 
-def main():
+def environment():
+    """signoff's header, netlist, run folder, VDDD, VDDA and temperature for a command bench."""
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        high = float(os.environ["SIGNOFF_VDDD"])
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDDD"]),
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
     except (KeyError, ValueError) as error:
         raise MeasureError(f"signoff environment missing or garbled: {error}") from error
+
+
+def main():
+    header, netlist, folder, high, _, temp_c = environment()
     if temp_c != 27:
         raise MeasureError(f"the trim rule runs at 27 C, not {temp_c} C")
 

@@ -91,3 +91,32 @@ def test_sweep_missing_reordered_or_repeated_fails(temps):
 def test_sweep_garbled_or_short_line_fails(line):
     with pytest.raises(MeasureError):
         trim.sweep_table(sweep_log(extra=line), TEMPS + [-25])
+
+
+SIGNOFF_ENV = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": "run",
+               "SIGNOFF_VDDD": "1.7", "SIGNOFF_VDD": "1.9", "SIGNOFF_TEMP": "27"}
+
+
+def test_environment_reads_every_variable(monkeypatch):
+    for name, value in SIGNOFF_ENV.items():
+        monkeypatch.setenv(name, value)
+    header, netlist, folder, high, vdda, temp_c = trim.environment()
+    assert (header, netlist, folder.name) == ("h.spice", "n.spice", "run")
+    assert (high, vdda, temp_c) == (1.7, 1.9, 27.0)
+
+
+@pytest.mark.parametrize("name", sorted(SIGNOFF_ENV))
+def test_environment_missing_variable_fails(monkeypatch, name):
+    for other, value in SIGNOFF_ENV.items():
+        monkeypatch.setenv(other, value)
+    monkeypatch.delenv(name)
+    with pytest.raises(MeasureError):
+        trim.environment()
+
+
+def test_environment_garbled_number_fails(monkeypatch):
+    for name, value in SIGNOFF_ENV.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.9V")
+    with pytest.raises(MeasureError):
+        trim.environment()
