@@ -42,7 +42,8 @@ runs on its capacitance extraction; the other blocks are schematics with estimat
 
 Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each configuration)
 on a clean clone at commit db571ae, which took 1348 s (22 min 28 s) on this machine's 8 cores.
-Both configurations end SIGNOFF PASS, and signoff/pending is empty. "Extracted core" means the
+Both configurations end SIGNOFF PASS, and signoff/pending is empty. A second whole run at commit
+d73a674, after comment, document and bench-refactoring commits, gave the same figures in 1458 s. "Extracted core" means the
 drawn core's capacitance extraction with the other blocks as schematics; "extracted core, alone"
 is the drawn core's extraction in its own bench. "Model" figures come from the model bench, which
 fits the real-number model to block runs of the extracted-core netlists at that corner and runs
