@@ -37,9 +37,8 @@ save v(VREF) v(VDDA) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]
 + v(xana.T6) v(xana.T7) v(xana.T8) v(xana.T9) v(xana.T10) v(xana.T11) v(xana.T12) v(xana.T13)
 + v(xana.T14) v(xana.xbias.N2) v(xana.xbias.X1) v(xana.xbias.X2) v(xana.xbias.P3) v(xana.xbias.P4)
 + v(xana.xbias.P5) v(xana.xbias.CS) v(xana.xbias.rx1) v(xana.xbias.rx2) v(xana.xbias.rx3)
-+ v(xana.xbias.rx4) v(xana.xbias.rx5) v(xana.xbias.rx6) v(xana.xbias.rx7) v(xana.xbias.rx8)
-+ v(xana.xbias.rx9) v(xana.xbias.rx10) v(xana.xbias.rx11) v(xana.xbias.rx12) v(xana.xbias.rx13)
-+ v(xana.xbias.rx14) v(xana.xbias.rx15)
++ v(xana.xbias.rx4) v(xana.xbias.rx5) v(xana.xbias.rx6) v(xana.xbias.rx7) v(xana.xbias.S1)
++ v(xana.xbias.S2N) v(xana.xbias.s1m) v(xana.xbias.s2m)
 tran 5n $&tend
 let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
 wrdata brownout.txt v(VREF) v(VDDA) icopy
@@ -55,8 +54,7 @@ wrdata nodes.txt v(xana.G) v(xana.D1) v(xana.D2) v(xana.NG) v(xana.VC) v(xana.T1
 + v(xana.T13) v(xana.T14) v(xana.xbias.N2) v(xana.xbias.X1) v(xana.xbias.X2) v(xana.xbias.P3)
 + v(xana.xbias.P4) v(xana.xbias.P5) v(xana.xbias.CS) v(xana.xbias.rx1) v(xana.xbias.rx2)
 + v(xana.xbias.rx3) v(xana.xbias.rx4) v(xana.xbias.rx5) v(xana.xbias.rx6) v(xana.xbias.rx7)
-+ v(xana.xbias.rx8) v(xana.xbias.rx9) v(xana.xbias.rx10) v(xana.xbias.rx11) v(xana.xbias.rx12)
-+ v(xana.xbias.rx13) v(xana.xbias.rx14) v(xana.xbias.rx15)
++ v(xana.xbias.S1) v(xana.xbias.S2N) v(xana.xbias.s1m) v(xana.xbias.s2m)
 unset wr_vecnames
 unset wr_singlescale
 .endc

@@ -42,15 +42,16 @@ xmsrc X RP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.5
 
 * LEVEL SENSE
 * An uncascoded eighth of M1 on G reads the core's current at once from G's own level, without
-* waiting for the NMOS mirror; four times it is drawn from X. The source (0.48 uA at tt) is 0.4
-* of that at the working point, so the kick fades out with the core at about 0.4 of I_PTAT, and
-* in steady state the sense sinks 2.3 to 2.6 times the source at tt, ss_cold and ff_hot.
+* waiting for the NMOS mirror; three times it is drawn from X. The source (0.48 uA at tt) is
+* 0.54 of that at the working point, so the kick fades out with the core at about half of
+* I_PTAT, and in steady state the sense can sink 1.65 to 2.16 times the source (tt, ss_cold,
+* ff_hot and the crossings). With four units the kick ended at 0.4 of I_PTAT, and with the
+* degenerated NMOS mirror the core's own last approach took the wake to 7.4 us at ss_cold.
 xmgc GD G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmgd GD GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgs1 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgs2 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgs3 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgs4 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * KICK
 * What the sense leaves of the source runs in the diode on X, and MS sinks twenty times it
