@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -157,7 +158,113 @@ def supply(folder, temp_c):
     return figures
 
 
-BENCHES = {"wake": wake, "ramp": ramp, "brownout": brownout, "buf_pm": buf_pm, "supply": supply}
+# NOISE SHARES
+
+# ngspice's noise summary names each element flattened, after its type letter, with its noise
+# sources one level below: onoise_total.m.xana.xbias.xmn1.msky130_fd_pr__nfet_01v8 and its .id,
+# .1overf, ...; onoise_total_r.xana.xcore.x64.x0.rbody and its _thermal, _1overf; onoise_total_rtest.
+MACRO = "xana"
+BLOCKS = {"xcore": "tavref_core", "xbias": "tavref_bias", "xstart": "tavref_start",
+          "xtrim": "tavref_trim", "xbuf": "tavref_buf", "xtmux": "tavref_tmux"}
+SUM_TOLERANCE = 1e-4    # the summary prints 11 digits
+BAND_TOLERANCE = 0.03   # summary at 5 points a decade against the bands at 20
+
+
+def read_noise_summary(path):
+    """(total rms, {entry: rms}) from the onoise_total lines of ngspice's 'print all'."""
+    pattern = re.compile(r"^(onoise_total\S*)\s*=\s*(\S+)\s*$")
+    total, entries = None, {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if not line.startswith("onoise_total"):
+            continue
+        match = pattern.match(line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasureError(f"{path}: garbled line {line!r}")
+        name = match.group(1)
+        if name == "onoise_total" and total is None:
+            total = value
+        elif name not in entries and name != "onoise_total":
+            entries[name] = value
+        else:
+            raise MeasureError(f"{path}: {name} listed twice")
+    if total is None or total <= 0 or not entries:
+        raise MeasureError(f"{path}: no output noise total and devices")
+    return total, entries
+
+
+def element_totals(entries, path="summary"):
+    """Each element's rms: entries less the noise sources listed under an element."""
+    sources = {}
+    for name in entries:
+        for separator in "._":
+            cut = name.rfind(separator)
+            if cut > 0 and name[:cut] in entries and "." not in name[cut + 1:]:
+                sources.setdefault(name[:cut], []).append(name)
+                break
+    listed = {name for group in sources.values() for name in group}
+    elements = {name: value for name, value in entries.items() if name not in listed}
+    for name, group in sources.items():
+        power = sum(entries[source] ** 2 for source in group)
+        if name in elements and abs(power - entries[name] ** 2) > SUM_TOLERANCE * max(power, 1e-30):
+            raise MeasureError(f"{path}: the noise sources of {name} don't add up to it")
+    return elements
+
+
+def device_of(entry):
+    """(block, kit device) of a summary element: under the macro, its leaf block and the device's
+    instance there (the kit's resistor body and head are one device); in the bench, its name."""
+    path = entry[len("onoise_total") + 1:]
+    path = re.sub(r"^[a-z]\.", "", path)
+    parts = path.split(".")
+    if parts[0] != MACRO:
+        return "other", parts[0]
+    if len(parts) < 3 or parts[1] not in BLOCKS:
+        raise MeasureError(f"{entry}: not a device of a known block of {MACRO}")
+    return BLOCKS[parts[1]], ".".join(parts[:3])
+
+
+def noise_shares(total, entries, path="summary"):
+    """Share of the output noise power, percent, of each block and of the largest device."""
+    elements = element_totals(entries, path)
+    power = sum(value ** 2 for value in elements.values())
+    if abs(power - total ** 2) > SUM_TOLERANCE * total ** 2:
+        raise MeasureError(f"{path}: the devices give {math.sqrt(power):.6g} V rms against a total"
+                           f" of {total:.6g}")
+    blocks = {block: 0.0 for block in [*BLOCKS.values(), "other"]}
+    devices = {}
+    for name, value in elements.items():
+        block, device = device_of(name)
+        blocks[block] += value ** 2
+        devices[device] = devices.get(device, 0.0) + value ** 2
+    top = max(devices, key=devices.get)
+    figures = {f"share_{block.removeprefix('tavref_')}_pct": 100 * value / total ** 2
+               for block, value in blocks.items()}
+    figures["share_top_pct"] = 100 * devices[top] / total ** 2
+    return figures, top
+
+
+def noise(folder, temp_c):
+    """Block shares over 0.1 Hz-100 kHz, the summary held to the deck's own band integrals."""
+    total, entries = read_noise_summary(folder / "summary.txt")
+    printed = read_figures(folder / "run.log")
+    bands = [printed.get(name) for name in ("noise_lf_uv", "noise_band_uv")]
+    if any(value is None for value in bands):
+        raise MeasureError("a band's rms missing from the log")
+    both = math.sqrt(sum(value ** 2 for value in bands)) * 1e-6
+    if abs(total ** 2 - both ** 2) > BAND_TOLERANCE * both ** 2:
+        raise MeasureError(f"summary total {total:.6g} V rms against {both:.6g} from the bands")
+    figures, top = noise_shares(total, entries, folder / "summary.txt")
+    print(f"top device: {top}")
+    figures["noise_total_uv"] = total * 1e6
+    return figures
+
+
+BENCHES = {"wake": wake, "ramp": ramp, "brownout": brownout, "buf_pm": buf_pm, "supply": supply,
+           "noise": noise}
 
 
 def main(argv):

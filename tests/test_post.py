@@ -305,3 +305,107 @@ def test_read_figures_skips_other_lines(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("x = 1.5\nmeas = 2 from=1\n y=3e-3 \nname = nan\n")
     assert post.read_figures(path) == {"x": 1.5, "y": 3e-3}
+
+
+# NOISE SHARES
+
+CASES = Path(__file__).resolve().parent / "cases"
+SUMMARY = (CASES / "noise_summary.txt").read_text()
+NOISE_LOG = (CASES / "noise_run.log").read_text()
+
+
+def noise_record(path, summary=SUMMARY, log=NOISE_LOG):
+    (path / "summary.txt").write_text(summary)
+    (path / "run.log").write_text(log)
+    return path
+
+
+def test_noise_shares_known_answer(tmp_path, capsys):
+    figures = post.noise(noise_record(tmp_path), 27.0)
+    assert figures["share_bias_pct"] == pytest.approx(52.0, abs=1e-6)
+    assert figures["share_core_pct"] == pytest.approx(32.0, abs=1e-6)
+    assert figures["share_buf_pct"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["share_other_pct"] == pytest.approx(4.0, abs=1e-6)
+    for block in ("start", "trim", "tmux"):
+        assert figures[f"share_{block}_pct"] == 0.0
+    assert figures["share_top_pct"] == pytest.approx(36.0, abs=1e-6)
+    assert figures["noise_total_uv"] == pytest.approx(50.0, rel=1e-9)
+    assert "top device: xana.xbias.xmn1\n" in capsys.readouterr().out
+
+
+def test_noise_shares_in_reverse_order(tmp_path, capsys):
+    summary = "\n".join(reversed(SUMMARY.splitlines())) + "\n"
+    figures = post.noise(noise_record(tmp_path, summary), 27.0)
+    assert figures["share_bias_pct"] == pytest.approx(52.0, abs=1e-6)
+    assert figures["share_top_pct"] == pytest.approx(36.0, abs=1e-6)
+    assert "top device: xana.xbias.xmn1\n" in capsys.readouterr().out
+
+
+def swap(text, first, second):
+    return text.replace(first, "@").replace(second, first).replace("@", second)
+
+
+def test_noise_top_device_the_other_way(tmp_path, capsys):
+    summary = swap(SUMMARY, "xbias.xmn1", "xbias.xmn2")
+    figures = post.noise(noise_record(tmp_path, summary), 27.0)
+    assert figures["share_top_pct"] == pytest.approx(36.0, abs=1e-6)
+    assert "top device: xana.xbias.xmn2\n" in capsys.readouterr().out
+
+
+def test_noise_top_device_adds_body_and_head(tmp_path, capsys):
+    # Each of x64's two elements is below xmn1, together they are above it.
+    summary = SUMMARY
+    for element, old, new in (("rbody", "1.6", "2.4"), ("rhead", "1.2", "2.0")):
+        for suffix in ("", "_thermal"):
+            line = f"onoise_total_r.xana.xcore.x64.x0.{element}{suffix} = "
+            summary = summary.replace(line + old, line + new)
+    total = math.sqrt(30.76) * 1e-5
+    summary = summary.replace("onoise_total = 5.0000000000e-05", f"onoise_total = {total:.10e}")
+    log = NOISE_LOG.replace("noise_band_uv = 4.000000e+01",
+                            f"noise_band_uv = {math.sqrt(30.76e2 - 900):.6e}")
+    figures = post.noise(noise_record(tmp_path, summary, log), 27.0)
+    assert figures["share_top_pct"] == pytest.approx(100 * 9.76 / 30.76, abs=1e-6)
+    assert figures["share_core_pct"] == pytest.approx(100 * 13.76 / 30.76, abs=1e-6)
+    assert "top device: xana.xcore.x64\n" in capsys.readouterr().out
+
+
+def test_noise_missing_summary_fails(tmp_path):
+    (tmp_path / "run.log").write_text(NOISE_LOG)
+    with pytest.raises((MeasureError, OSError)):
+        post.noise(tmp_path, 27.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("onoise_total = 5.0000000000e-05\n", ""),
+    ("onoise_total_ren = 1.0000000000e-05\nonoise_total_ren_1overf = 0.0000000000e+00\n"
+     "onoise_total_ren_thermal = 1.0000000000e-05\n", ""),
+    ("onoise_total_ren = 1.0000000000e-05", "onoise_total_ren = 1.0e-05x"),
+    ("onoise_total_ren = 1.0000000000e-05", "onoise_total_ren = nan"),
+    ("onoise_total_ren = 1.0000000000e-05", "onoise_total_ren ="),
+    ("id = 1.8000000000e-05", "id = 0.9000000000e-05"),
+    ("xana.xbuf.xrn1", "xana.xfilter.xrn1"),
+    ("onoise_total_rtest = 0.0000000000e+00", "onoise_total = 5.0000000000e-05"),
+    ("onoise_total_rtest = 0.0000000000e+00", "onoise_total_ren = 1.0000000000e-05"),
+])
+def test_noise_garbled_summary_fails(tmp_path, old, new):
+    assert old in SUMMARY
+    with pytest.raises(MeasureError):
+        post.noise(noise_record(tmp_path, SUMMARY.replace(old, new)), 27.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("noise_lf_uv = 3.000000e+01\n", ""),
+    ("noise_band_uv = 4.000000e+01", "noise_band_uv = 2.000000e+01"),
+    ("noise_band_uv = 4.000000e+01", "noise_band_uv = 8.000000e+01"),
+])
+def test_noise_summary_against_the_bands(tmp_path, old, new):
+    assert old in NOISE_LOG
+    with pytest.raises(MeasureError):
+        post.noise(noise_record(tmp_path, log=NOISE_LOG.replace(old, new)), 27.0)
+
+
+def test_noise_main_prints_the_shares(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(noise_record(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert post.main(["post.py", "noise"]) == 0
+    assert "share_bias_pct = 52\n" in capsys.readouterr().out
