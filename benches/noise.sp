@@ -1,4 +1,4 @@
-tavref noise: output noise density and integrated noise at VREF, code 8, EN high, 5 pF load
+tavref noise: output noise density, integrated noise and block shares at VREF, code 8, EN high, 5 pF load
 .include cells/tavref_analog.spice
 
 * SUPPLY AND PINS
@@ -39,27 +39,39 @@ vtwin PS 0 0
 
 .control
 set num_threads=1
-* The figures stand only where the operating point has the core running (the string copy of
-* M1 within 50% of its PTAT nominal), so a zero-current solution can't pass.
-op
-let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
-let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
-let kelvin = @rtest[temp] + 273.15
-let runit = v(PD) / abs(i(vtwin))
-if icopy > 0.5 * inom & icopy < 1.5 * inom
 
-  * DENSITY
-  * A swept noise run leaves its integral as the current plot and its spectrum before it, so
-  * the first run's spectrum is noise1; a one-point run leaves only its spectrum.
+* CORE RUNNING
+* The figures stand only where the operating point has the core running: the pair's I*R,
+* read at S2 (a label of the drawn core), within 50% of its PTAT nominal, so a zero-current
+* solution can't pass. No device inside a block is probed: extraction renumbers them.
+op
+let kelvin = @rtest[temp] + 273.15
+let core_ir = v(VDDA) - v(xana.xcore.s2)
+let core_ratio = core_ir / (84.4m * kelvin / 300.15)
+let runit = v(PD) / abs(i(vtwin))
+if core_ratio > 0.5 & core_ratio < 1.5
+  echo "core_ratio = $&core_ratio"
+
+  * NOISE SUMMARY
+  * Each device's and each noise source's rms over 0.1 Hz-100 kHz, summed by block in post.py.
+  * The first swept run leaves its spectrum as noise1 and its integrals as noise2.
+  noise v(VREF) vdda dec 5 0.1 100k 1
+  setplot noise2
+  print all > summary.txt
+
+  * SPECTRUM
   noise v(VREF) vdda dec 20 0.1 1meg
-  setplot noise1
+  setplot noise3
   wrdata noise.txt onoise_spectrum
-  noise v(VREF) vdda lin 1 1k 1k
-  let density_1khz_nv = onoise_spectrum * 1e9
-  echo "density_1khz_nv = $&density_1khz_nv"
-  noise v(VREF) vdda lin 1 10 10
-  let density_10hz_nv = onoise_spectrum * 1e9
-  echo "density_10hz_nv = $&density_10hz_nv"
+
+  * DENSITIES
+  * A one-point run leaves only its spectrum.
+  noise v(VREF) vdda lin 1 100 100
+  let density_100hz_nv = onoise_spectrum * 1e9
+  echo "density_100hz_nv = $&density_100hz_nv"
+  noise v(VREF) vdda lin 1 100k 100k
+  let density_100khz_nv = onoise_spectrum * 1e9
+  echo "density_100khz_nv = $&density_100khz_nv"
 
   * INTEGRATED
   noise v(VREF) vdda dec 20 0.1 10
@@ -74,7 +86,7 @@ if icopy > 0.5 * inom & icopy < 1.5 * inom
   let poly_ratio = onoise_spectrum / sqrt(4 * const.boltz * op1.kelvin * op1.runit)
   echo "poly_noise_ratio = $&poly_ratio"
 else
-  echo "core not running: string copy current = $&icopy"
+  echo "core not running: I*R $&core_ratio of its PTAT nominal"
 end
 .endc
 .end
