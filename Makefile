@@ -34,15 +34,12 @@ test: build unit
 	exit $$status
 
 # DATASHEET CURVES
-# From a signoff output folder that holds trim, wake, brownout, psrr and buf_pm at tt, ss_cold
-# and ff_hot: make plots OUT=build/w3 redraws doc/*.png. The noise deck runs here through its own
-# configuration, because `signoff run` skips a bench that no row uses.
+# From a signoff output folder that holds trim, wake, brownout, psrr, buf_pm and noise at tt,
+# ss_cold and ff_hot: make plots OUT=build/w3 redraws doc/*.png.
 OUT ?= build/signoff/tavref
 PLOTS ?= doc
-plots: build
-	$(SIGNOFF) sim curves/tavref_curves.toml noise --corner tt,ss_cold,ff_hot --samples 0 \
-	  --out build/noise -j 2
-	$(PYTHON) doc/plots.py $(OUT) $(PLOTS) --noise build/noise
+plots:
+	$(PYTHON) doc/plots.py $(OUT) $(PLOTS)
 
 # CROSSINGS, ONCE OUTSIDE CI
 # Each block's benches at the corners of crossings/corners.toml; doc/crossings.md is written

@@ -23,6 +23,7 @@ TARGET_V = 1.200
 AGREE_V = 50e-6
 AGREE_DB = 0.05
 AGREE_DEG = 0.05
+AGREE_UV = 0.01
 POLY_NOISE_TOLERANCE = 0.05
 
 
@@ -182,8 +183,9 @@ def loop_records(folder, values):
     return result
 
 
-def noise_records(folder):
-    """Output noise density at VREF; the deck's own integrals are printed in its log."""
+def noise_records(folder, values):
+    """Output noise density at VREF; the deck's own integrals are printed in its log, and its
+    rows judge them at tt."""
     result = {}
     for corner in CORNERS:
         path = run_folder(folder, "noise", corner)
@@ -198,6 +200,9 @@ def noise_records(folder):
             raise MeasureError(f"{path / 'run.log'}: a lone res_high_po unit gives"
                                f" {figures['poly_noise_ratio']:.3g} of sqrt(4kTR), so the poly"
                                " resistors' noise is missing from the estimate")
+        if corner == "tt":
+            for name, row in (("noise_lf_uv", "noise_lf"), ("noise_band_uv", "noise_band")):
+                agree(f"{row} at tt", figures[name], value_of(values, row, corner), AGREE_UV)
         result[corner] = {"freq": freqs, "density": density, "netlist": netlist_of(path),
                           **figures}
     return result
@@ -358,8 +363,6 @@ def main(argv):
                                      " output folder.")
     parser.add_argument("folder", type=Path, help="signoff output folder (holds spec/)")
     parser.add_argument("target", type=Path, help="folder for the PNGs")
-    parser.add_argument("--noise", type=Path, help="signoff output folder of the noise bench"
-                        " (default: the first folder)")
     args = parser.parse_args(argv)
 
     # READ EVERYTHING FIRST
@@ -371,7 +374,7 @@ def main(argv):
         brownout = brownout_records(args.folder, values)
         psrr = psrr_records(args.folder, values)
         loops = loop_records(args.folder, values)
-        noise = noise_records(args.noise or args.folder)
+        noise = noise_records(args.folder, values)
     except (MeasureError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -108,6 +108,8 @@ def build(folder, cells=EXTRACTED):
         write_columns(path / "noise.txt", [freqs, 2e-6 * (1 + 10 / np.sqrt(freqs))])
         (path / "run.log").write_text("noise_lf_uv = 72.8\nnoise_band_uv = 295.5\n"
                                       "poly_noise_ratio = 0.99999\n")
+        if corner == "tt":
+            rows += ["noise_lf,tt,72.8,uV,schematic", "noise_band,tt,295.5,uV,schematic"]
 
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
     return folder
@@ -262,10 +264,16 @@ def test_silent_poly_resistors_fail(folder, tmp_path, ratio):
     assert draw(folder, tmp_path / "png") == 1
 
 
-def test_noise_from_its_own_folder(folder, tmp_path):
-    other = build(tmp_path / "other")
-    for corner in CORNERS:
-        for path in (folder / "spec" / "noise" / corner).iterdir():
-            path.unlink()
-    assert draw(folder, tmp_path / "png") == 1
-    assert plots.main([str(folder), str(tmp_path / "png"), "--noise", str(other)]) == 0
+@pytest.mark.parametrize("row, value", [("noise_lf", 145.6), ("noise_band", 295.6)])
+def test_noise_off_the_table_fails(folder, row, value):
+    values = plots.read_values(folder)
+    values[(row, "tt")] = value
+    with pytest.raises(MeasureError, match="not from one run"):
+        plots.noise_records(folder, values)
+
+
+def test_noise_without_its_rows_fails(folder):
+    values = plots.read_values(folder)
+    del values[("noise_band", "tt")]
+    with pytest.raises(MeasureError, match="noise_band"):
+        plots.noise_records(folder, values)
