@@ -280,5 +280,7 @@ built, and in reading their first runs.
        little of it.
      - Low
      - None: the specification sets no noise limit. The estimate is from .noise and is said so.
-     - noise deck (``make plots``): 72.9 / 67.5 / 76.2 uV rms, 296 / 260 / 317 uV rms from 10 Hz
-       to 100 kHz.
+       Later the project set its own rows at tt, noise_lf (at most 35 uV rms) and noise_band (at
+       most 160 uV rms), which this circuit misses; both stand in signoff/pending.
+     - noise deck (``make plots``), now the noise bench: 72.9 / 67.5 / 76.2 uV rms, 296 / 260 /
+       317 uV rms from 10 Hz to 100 kHz; bias block 85% of the noise power at tt.

@@ -111,6 +111,17 @@ model's decision margin at ss_cold (1.54 mV, printed beside code_diff) and, at t
 ss, -40 C, 1.7 V with low R and C, the lowest node at wake (-0.095 V against -0.1 V; the
 crossings record in doc/, `make crossings` at commit db571ae, where every row is met).
 
+The noise bench joined the sign-off after those runs, with three rows of the project's own:
+noise_lf (0.1 to 10 Hz, at most 35 uV rms) and noise_band (10 Hz to 100 kHz, at most 160 uV
+rms) at tt, and poly_noise (one res_high_po unit alone against sqrt(4kTR), 0.9 to 1.1) at every
+corner. ngspice's .noise is a small-signal figure at the operating point. On the extracted core
+at code 8 into 5 pF (`signoff sim` of the noise bench at commit e2f3654), V_REF's noise is
+72.87 / 67.48 / 76.18 uV rms from 0.1 to 10 Hz and 295.6 / 260.1 / 317.3 uV rms from 10 Hz to
+100 kHz at tt / ss_cold / ff_hot, and poly_noise reads 1.000 at all three. The bias block gives
+85% of the noise power from 0.1 Hz to 100 kHz, its NMOS mirror's two lower devices (xmn1,
+xmn2) 41% each, the core 14% and the buffer 1.0 to 1.4%. Both noise rows stand in
+signoff/pending, so a whole run now ends SIGNOFF OPEN.
+
 ## Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help` is its
@@ -221,8 +232,7 @@ cells/ holds one leaf block a file, with tavref_analog and tavref wiring them; l
 Magic script and its plot script; rtl/ the register and its own testbench; model/ the
 real-number model, its tester testbench, the sweep's testbench and its recorder; flow/ the
 register's flow configuration, SDC, script and its generated gate netlist; benches/ the decks,
-the trim and model command benches, the register's bench and the measurement code; curves/ the
-configuration of the noise deck, which no row judges; crossings/ the configuration and recorder
-for `make crossings`; tests/ the unit tests, their inputs in tests/cases/ and, in tests/faults/,
+the trim and model command benches, the register's bench and the measurement code;
+crossings/ the configuration and recorder for `make crossings`; tests/ the unit tests, their inputs in tests/cases/ and, in tests/faults/,
 the planted faults; doc/ the datasheet and its plotting script, the failure notes, the design
 review tables, the records of the crossings and of the model sweep, and the plots.

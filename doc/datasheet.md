@@ -31,12 +31,14 @@ core's capacitance extraction. The limits are the specification's.
 | buffer phase margin | 5 pF on VREF | 67.7 | at least 50 | deg |
 | load on VREF | | 5 | | pF |
 | trim step | | 9.16 | | mV |
-| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 72.9 | | uV rms |
-| output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 296 | | uV rms |
+| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 72.9 | at most 35 (pending) | uV rms |
+| output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 296 | at most 160 (pending) | uV rms |
 | core area | drawn core | 21689 | | um2 |
 
 The power-down figure is at ff_hot, the row's corner. The trim step is the trim bench's, and the
-noise figures come from the noise deck that `make plots` runs in the same CI run.
+noise figures come from the noise deck that `make plots` ran beside that CI run; the deck is now
+the sign-off's noise bench, which gives the same figures at tt. Its limits are the project's own
+rows at tt (noise_lf, noise_band), not met by this circuit and listed in signoff/pending.
 
 ## Pins
 
@@ -264,7 +266,8 @@ ff_100C_1v95; the register takes 88 cells, 16 of them the flow's port buffers.
 ## Curves
 
 The curves were drawn by `make plots` inside the CI run above (commit db571ae), from that run's
-own records and the noise deck it runs through curves/tavref_curves.toml. The wake plot was then
+own records and the noise deck it then ran through a configuration of its own (today the noise
+bench runs in the sign-off and the curves read it from the same folder). The wake plot was then
 drawn again from the same records with a shorter title (doc/plots.py at the commit after).
 
 ![V_REF against temperature](vref_temperature.png)
@@ -303,11 +306,12 @@ Output noise density at VREF, code 8, 5 pF. This is an estimate from ngspice's s
 it to 72.9 / 67.5 / 76.2 uV rms from 0.1 to 10 Hz and 296 / 260 / 317 uV rms from 10 Hz to
 100 kHz at tt / ss_cold / ff_hot. The kit's res_high_po does make thermal noise in .noise. The
 bench checks one string unit alone against sqrt(4kTR) and finds a ratio of 1.000 at every
-corner. Below about 10 kHz the density is flicker noise. A per-device breakdown at tt (a
-scratch copy of the same deck with ngspice's noise summary, on the tree of commit 5488564) puts
-85 to 90% of the noise power in the bias block's NMOS mirror. Its two lower devices (xmn1 and
-xmn2) give 48 uV rms each from 0.1 to 10 Hz and 189 uV rms each from 10 Hz to 100 kHz. The buffer gives at most 2% of the power in
-either band, and all the poly resistors together 56 uV rms from 10 Hz to 100 kHz.
+corner (row poly_noise, 0.9 to 1.1). Below about 10 kHz the density is flicker noise. The noise bench sums ngspice's noise
+summary from 0.1 Hz to 100 kHz by block: at tt the bias block gives 85.2% of the noise power,
+the core 13.6%, the buffer 1.2%, and the start-up, trim tree and test mux under 0.01% each
+(ss_cold 84.6 / 13.9 / 1.4%, ff_hot 85.3 / 13.7 / 1.0%). The largest devices are the NMOS
+mirror's two lower devices, xmn1 and xmn2, 41% each. The density is 4.79 uV/rtHz at 100 Hz and
+0.729 uV/rtHz at 100 kHz at tt (4.44 and 0.619 at ss_cold, 5.00 and 0.801 at ff_hot).
 
 ## Layout
 

@@ -381,5 +381,16 @@ macro's deck. Fix: a twin unit into a 0 V source gives R; the unit's noise is th
 1.000 of sqrt(4kTR) at the three corners.
 
 ### A bench that no row uses is not run
-`signoff run` skips such a bench ("not run, as no row uses them"), so the noise deck runs through
-its own configuration (curves/tavref_curves.toml), called by `make plots`.
+`signoff run` skips such a bench ("not run, as no row uses them"), so the noise deck ran through
+its own configuration (curves/tavref_curves.toml), called by `make plots`. Since the noise bench
+has rows of its own (noise_lf, noise_band, poly_noise), it runs in the sign-off, the curves read
+it from the sign-off's folder, and that configuration is gone.
+
+## Noise bench
+
+### Noise summary lists every source under its element
+ngspice's noise summary (`print all` on the integral plot) gives each element's rms and, under
+it, each of its noise sources (`.id`, `.1overf`, `_thermal`, ...). The squares of every
+onoise_total line add up to 2.000 times the total's at tt. Fix: post.py keeps the elements,
+checks that each one's sources add up to it and that the elements add up to onoise_total, and
+fails otherwise.
