@@ -232,7 +232,8 @@ cells/ holds one leaf block a file, with tavref_analog and tavref wiring them; l
 Magic script and its plot script; rtl/ the register and its own testbench; model/ the
 real-number model, its tester testbench, the sweep's testbench and its recorder; flow/ the
 register's flow configuration, SDC, script and its generated gate netlist; benches/ the decks,
-the trim and model command benches, the register's bench and the measurement code;
-crossings/ the configuration and recorder for `make crossings`; tests/ the unit tests, their inputs in tests/cases/ and, in tests/faults/,
-the planted faults; doc/ the datasheet and its plotting script, the failure notes, the design
-review tables, the records of the crossings and of the model sweep, and the plots.
+the trim and model command benches, the register's bench and the measurement code; crossings/
+the configuration and recorder for `make crossings`; tests/ the unit tests, their inputs in
+tests/cases/ and, in tests/faults/, the planted faults; doc/ the datasheet and its plotting
+script, the failure notes, the design review tables, the records of the crossings and of the
+model sweep, and the plots.
