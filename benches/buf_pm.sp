@@ -58,12 +58,12 @@ cw_vtest VTEST 0 80f
 
 .control
 set num_threads=1
-save v(VREF) v(FB) v(VTEST) vloop#branch vbuf#branch
+save v(VREF) v(FB) v(VTEST) vloop#branch vbuf#branch v(VDDA) v(xcore.S2)
 let high = @ven[dc]
 
-* Each figure stands only where the operating point has the core running (the string copy of
-* M1 within 50% of its PTAT nominal), so a zero-current solution writes no loop gain and the
-* bench fails.
+* Each figure stands only where the operating point has the core running (its I*R,
+* V(VDDA) - V(S2), within 50% of its PTAT nominal), so a zero-current solution writes no loop
+* gain and the bench fails.
 foreach channel 0 1
   alter vsr dc = $channel * const.high
   foreach code 0 15
@@ -72,10 +72,10 @@ foreach channel 0 1
     alter vc2 dc = $code / 15 * const.high
     alter vc3 dc = $code / 15 * const.high
     op
-    let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
-    let icopy = abs(@m.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
-    if icopy < 0.5 * inom | icopy > 1.5 * inom
-      echo "core not running at code {$code}: string copy current = $&icopy"
+    let irnom = 84.4m * (@rtest[temp] + 273.15) / 300.15
+    let ir = v(VDDA) - v(xcore.S2)
+    if ir < 0.5 * irnom | ir > 1.5 * irnom
+      echo "core not running at code {$code}: I*R = $&ir"
       quit
     end
 

@@ -39,12 +39,12 @@ REPRODUCE_V = 2e-3
 MODEL_FILES = [ROOT / "model" / "tavref_model.sv", ROOT / "rtl" / "tavref_tar.sv",
                ROOT / "model" / "tavref_model_tb.sv"]
 
-# One op row: VTEST or VREF, the string copy, V_d, T15 - T0, T0 - V_d, VREF - VSEL, VPTAT.
-PROBES = ["level", "icopy", "vd", "span", "base", "offset", "vptat"]
+# One op row: VTEST or VREF, the core's I*R, V_d, T15 - T0, T0 - V_d, VREF - VSEL, VPTAT.
+PROBES = ["level", "ir", "vd", "span", "base", "offset", "vptat"]
 
 
 def probe_lines(tag, key, node):
-    return [f"let level = v({node})", f"let icopy = abs({trim.COPY})",
+    return [f"let level = v({node})", f"let ir = {trim.CORE_IR}",
             "let vd = v(xana.VD)", "let span = v(xana.T15) - v(xana.T0)",
             "let base = v(xana.T0) - v(xana.VD)", "let offset = v(VREF) - v(xana.VSEL)",
             "let vptat = v(xana.VPTAT)",
@@ -100,7 +100,7 @@ def rows_of(text, tag, keys, count=len(PROBES)):
 
 def check_running(rows, temp_of):
     for key, row in rows.items():
-        check_core_running(row["icopy"], temp_of(key))
+        check_core_running(row["ir"], temp_of(key))
 
 
 def decision_margin(readings, target=TARGET_V):
@@ -414,7 +414,7 @@ def point_run(folder, header, netlist, high, code, vdda):
     line = rows_of(text, "supply", [0, 1])
     sweep = rows_of(text, "temp", TEMPS)
     for row in (off, vd_channel, ptat_channel, line[0], line[1]):
-        check_core_running(row["icopy"], T0_C)
+        check_core_running(row["ir"], T0_C)
     check_running(sweep, lambda temp: temp)
     return off, vd_channel, ptat_channel, line, sweep
 
@@ -431,21 +431,21 @@ def wake_run(folder, header, netlist, high, code):
         # which left power-down's floating nodes elsewhere and made the wake 1.2 us faster.
         DEFAULT_OPERATING_POINT,
         "option reltol=1e-3",
-        f"save v(VREF) v(EN) {trim.COPY}",
+        "save v(VREF) v(EN) v(VDDA) v(xana.xcore.S2)",
         f"tran 5n {WAKE_STOP_US}u",
-        f"let icopy = abs({trim.COPY})",
-        "wrdata model_wake.txt v(VREF) v(EN) icopy"]))
+        f"let ir = {trim.CORE_IR}",
+        "wrdata model_wake.txt v(VREF) v(EN) ir"]))
     text = titled(text.replace(trim.BENCH, bench))
     path = folder / "model_wake.txt"
     if path.exists():
         path.unlink()
     trim.run(folder, "model_wake", text)
-    times, (vref, enable, copy) = read_wrdata(path, ["r", "r", "r"])
-    return times, vref, enable, copy
+    times, (vref, enable, ir) = read_wrdata(path, ["r", "r", "r"])
+    return times, vref, enable, ir
 
 
-def wake_times(times, vref, enable, copy, temp_c):
-    check_core_running(float(copy[-1]), temp_c)
+def wake_times(times, vref, enable, ir, temp_c):
+    check_core_running(float(ir[-1]), temp_c)
     start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
     settle = settle_time(times, vref, start, tol=0.01)
     rise = crossing_time(times, vref, 0.1 * float(vref[-1]), rising=True, after=start) - start

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -11,21 +12,35 @@ from measure import (  # noqa: E402
     MeasureError, crossing_time, lowest_node, overshoot, phase_margin, read_named_wrdata, read_wrdata,
     settle_time)
 
-NOMINAL_COPY_A = 2.1e-6  # string copy of I_PTAT at 27 C
+# CORE RUNNING
+# The core's own I*R, V(VDDA) - V(S2), on its PTAT law: 84.4 mV at 27 C (core_ir at tt, 84.38 mV).
+# S2 is a labelled net of the drawn core, so the check survives extraction of every block.
+NOMINAL_IR_V = 84.4e-3
+NOMINAL_IR_K = 300.15
 
 
-def nominal_copy(temp_c):
-    return NOMINAL_COPY_A * (temp_c + 273.15) / 300.15
+def nominal_ir(temp_c):
+    kelvin = float(temp_c) + 273.15
+    if not kelvin > 0:
+        raise MeasureError(f"temperature {temp_c} C is not above absolute zero")
+    return NOMINAL_IR_V * kelvin / NOMINAL_IR_K
 
 
 def core_running(ratio):
     return 0.5 < ratio < 1.5
 
 
-def check_core_running(current, temp_c):
-    nominal = nominal_copy(temp_c)
-    if not core_running(current / nominal):
-        raise MeasureError(f"core not running: copy current {current:.3e} A against {nominal:.3e} A")
+def check_core_running(ir_v, temp_c):
+    """Raises unless the core's I*R lies within 50% of its PTAT nominal at temp_c."""
+    try:
+        ir_v, temp_c = float(ir_v), float(temp_c)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"core's I*R or temperature garbled: {ir_v!r}, {temp_c!r}") from error
+    if not (math.isfinite(ir_v) and math.isfinite(temp_c)):
+        raise MeasureError(f"core's I*R or temperature not finite: {ir_v}, {temp_c}")
+    nominal = nominal_ir(temp_c)
+    if not core_running(ir_v / nominal):
+        raise MeasureError(f"core not running: I*R {ir_v * 1e3:.3g} mV against {nominal * 1e3:.3g} mV")
 
 
 def read_figures(path):
@@ -44,11 +59,11 @@ def read_figures(path):
 
 # BENCHES
 
-# A core off its point prints only its current against nominal: the settling figures go
+# A core off its point prints only its I*R against nominal: the settling figures go
 # missing and their rows fail, while the bench's other figures are still judged.
 
-def settling(bench, times, vref, copy, start, temp_c, peak_from=None):
-    figures = {"core_ratio": float(copy[-1]) / nominal_copy(temp_c)}
+def settling(bench, times, vref, ir, start, temp_c, peak_from=None):
+    figures = {"core_ratio": float(ir[-1]) / nominal_ir(temp_c)}
     if not core_running(figures["core_ratio"]):
         print(f"{bench}: core off its point at the end, {figures['core_ratio']:.3g} of nominal",
               file=sys.stderr)
@@ -87,13 +102,13 @@ def wake_windows(times, enable):
 
 def wake(folder, temp_c):
     """The worse of every wake in the record: the first from power-down, then each re-wake."""
-    times, (vref, enable, copy) = read_wrdata(folder / "wake.txt", ["r", "r", "r"])
+    times, (vref, enable, ir) = read_wrdata(folder / "wake.txt", ["r", "r", "r"])
     figures = node_floor(folder)
     windows = wake_windows(times, enable)
     settles, peaks = [], []
     for index, (start, end) in enumerate(windows):
         keep = times <= end
-        part = settling("wake", times[keep], vref[keep], copy[keep], start, temp_c, peak_from=start)
+        part = settling("wake", times[keep], vref[keep], ir[keep], start, temp_c, peak_from=start)
         if "t_settle_us" not in part:
             figures["core_ratio"] = part["core_ratio"]
             return figures
@@ -107,19 +122,19 @@ def wake(folder, temp_c):
 
 
 def ramp(folder, temp_c):
-    times, (vref, supply, copy) = read_wrdata(folder / "ramp.txt", ["r", "r", "r"])
+    times, (vref, supply, ir) = read_wrdata(folder / "ramp.txt", ["r", "r", "r"])
     start = crossing_time(times, supply, 1.7, rising=True)
-    return settling("ramp", times, vref, copy, start, temp_c, peak_from=times[0])
+    return settling("ramp", times, vref, ir, start, temp_c, peak_from=times[0])
 
 
 def brownout(folder, temp_c):
-    times, (vref, supply, copy) = read_wrdata(folder / "brownout.txt", ["r", "r", "r"])
+    times, (vref, supply, ir) = read_wrdata(folder / "brownout.txt", ["r", "r", "r"])
     if supply.min() >= 1.7:
         raise MeasureError("supply never dips below 1.7 V")
     bottom = times[int(np.argmin(supply))]
     start = crossing_time(times, supply, 1.7, rising=True, after=bottom)
     figures = node_floor(folder)
-    figures.update(settling("brownout", times, vref, copy, start, temp_c, peak_from=times[0]))
+    figures.update(settling("brownout", times, vref, ir, start, temp_c, peak_from=times[0]))
     return figures
 
 

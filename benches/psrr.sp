@@ -29,19 +29,19 @@ rtest VTEST 0 10meg
 
 .control
 set num_threads=1
-* The figure stands only where the operating point has the core running (the string copy of
-* M1 within 50% of its PTAT nominal), so a zero-current solution can't pass.
+* The figure stands only where the operating point has the core running (its I*R,
+* V(VDDA) - V(S2), within 50% of its PTAT nominal), so a zero-current solution can't pass.
 op
-let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
-let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
-if icopy > 0.5 * inom & icopy < 1.5 * inom
+let ir = v(VDDA) - v(xana.xcore.S2)
+let irnom = 84.4m * (@rtest[temp] + 273.15) / 300.15
+if ir > 0.5 * irnom & ir < 1.5 * irnom
   ac dec 20 1 1meg
   meas ac gain_100hz find vdb(VREF) at=100
   let psrr_100hz_db = gain_100hz
   echo "psrr_100hz_db = $&psrr_100hz_db"
   wrdata psrr.txt v(VREF)
 else
-  echo "core not running: string copy current = $&icopy"
+  echo "core not running: I*R = $&ir"
 end
 .endc
 .end

@@ -33,11 +33,11 @@ rtest VTEST 0 10meg
 
 .control
 set num_threads=1
-save v(VREF) v(VDDA) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
+save v(VREF) v(VDDA) v(xana.xcore.S2) @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
 tran 10n $&tend 0 50n
-let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
+let ir = v(VDDA) - v(xana.xcore.S2)
 let ims = abs(@m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id])
-wrdata ramp.txt v(VREF) v(VDDA) icopy
+wrdata ramp.txt v(VREF) v(VDDA) ir
 meas tran ms_a find ims at=$&tlast
 let ms_na = ms_a * 1e9
 echo "ms_na = $&ms_na"

@@ -60,19 +60,19 @@ cw_vddd VDDD 0 100f
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(VREF) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]
+save i(vdda) i(vddd) v(VREF) v(VDDA) v(xana.xcore.S2)
 * A 100 ns step limit, not 10 ns: the register's cells make each point eight times dearer, and
 * the idle averages moved by under 1.5% (ff_hot).
 tran 100n 85u
-let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
-meas tran icopy_on find icopy at=35u
-let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
-if icopy_on > 0.5 * inom & icopy_on < 1.5 * inom
+let ir = v(VDDA) - v(xana.xcore.S2)
+meas tran ir_on find ir at=35u
+let irnom = 84.4m * (@rtest[temp] + 273.15) / 300.15
+if ir_on > 0.5 * irnom & ir_on < 1.5 * irnom
   meas tran idd_on avg i(vdda) from=25u to=35u
   let idd_on_ua = -idd_on * 1e6
   echo "idd_on_ua = $&idd_on_ua"
 else
-  echo "core not running: string copy current = $&icopy_on"
+  echo "core not running: I*R = $&ir_on"
 end
 meas tran idd_off0 avg i(vdda) from=60u to=85u
 meas tran iddd_off0 avg i(vddd) from=60u to=85u

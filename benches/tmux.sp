@@ -32,21 +32,21 @@ ctest VTEST 0 100p
 
 .control
 set num_threads=1
-save v(VTEST) v(xana.vd) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]
+save v(VTEST) v(xana.vd) v(VDDA) v(xana.xcore.S2)
 tran 10n 130u
-let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
-meas tran icopy_off avg icopy from=20u to=24u
-meas tran icopy_on avg icopy from=120u to=130u
-let inom = 2.1u * (@rtest[temp] + 273.15) / 300.15
+let ir = v(VDDA) - v(xana.xcore.S2)
+meas tran ir_off avg ir from=20u to=24u
+meas tran ir_on avg ir from=120u to=130u
+let irnom = 84.4m * (@rtest[temp] + 273.15) / 300.15
 let running = 1
-if icopy_off < 0.5 * inom | icopy_off > 1.5 * inom
+if ir_off < 0.5 * irnom | ir_off > 1.5 * irnom
   let running = 0
 end
-if icopy_on < 0.5 * inom | icopy_on > 1.5 * inom
+if ir_on < 0.5 * irnom | ir_on > 1.5 * irnom
   let running = 0
 end
 if running = 0
-  echo "core not running: string copy current = $&icopy_off, $&icopy_on"
+  echo "core not running: I*R = $&ir_off, $&ir_on"
 end
 
 * CHANNEL OFF, THEN ON

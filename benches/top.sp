@@ -88,23 +88,23 @@ rref_test REF_VTEST 0 10meg
 
 .control
 set num_threads=1
-save v(VREF) v(VTEST) v(REF_VREF) v(REF_VTEST) v(TDO)
-+ @m.xtavref.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]
-+ @m.xreference.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]
+save v(VREF) v(VTEST) v(REF_VREF) v(REF_VTEST) v(TDO) v(VDDA)
++ v(xtavref.xana.xcore.S2) v(xreference.xcore.S2)
 tran 10n 59u
 
-* CORE CURRENTS
-let icopy_macro = abs(@m.xtavref.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
-let icopy_ref = abs(@m.xreference.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
-meas tran icopy_macro_min1 min icopy_macro from=11u to=28u
-meas tran icopy_macro_min2 min icopy_macro from=42u to=59u
-meas tran icopy_ref_min1 min icopy_ref from=11u to=28u
-meas tran icopy_ref_min2 min icopy_ref from=42u to=59u
+* CORE RUNNING
+* Each core's I*R, V(VDDA) - V(S2), must stay above half its nominal at 27 C (84.4 mV).
+let ir_macro = v(VDDA) - v(xtavref.xana.xcore.S2)
+let ir_ref = v(VDDA) - v(xreference.xcore.S2)
+meas tran ir_macro_min1 min ir_macro from=11u to=28u
+meas tran ir_macro_min2 min ir_macro from=42u to=59u
+meas tran ir_ref_min1 min ir_ref from=11u to=28u
+meas tran ir_ref_min2 min ir_ref from=42u to=59u
 let running = 1
-if icopy_macro_min1 < 1.05e-6 | icopy_macro_min2 < 1.05e-6
+if ir_macro_min1 < 42.2m | ir_macro_min2 < 42.2m
   let running = 0
 end
-if icopy_ref_min1 < 1.05e-6 | icopy_ref_min2 < 1.05e-6
+if ir_ref_min1 < 42.2m | ir_ref_min2 < 42.2m
   let running = 0
 end
 

@@ -52,7 +52,8 @@ rtest VTEST 0 10meg
 ctest VTEST 0 100p
 """
 
-COPY = "@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]"
+# The core's own I*R, V(VDDA) - V(S2), for the check that it runs.
+CORE_IR = "v(VDDA) - v(xana.xcore.S2)"
 
 # Every op here fails Newton, gmin and source stepping and ends in ngspice's transient op, whose
 # default 10 us left V_REF 0.08 to 0.13 mV low (string copy 0.01% low) at all three corners;
@@ -124,7 +125,7 @@ def lines_of(text, tag, count):
 
 
 def sweep_table(text, temps):
-    """V_REF and the string copy's current at each temperature, each once and in order."""
+    """V_REF and the core's I*R at each temperature, each once and in order."""
     lines = [line for line in text.splitlines() if line.split()[:1] == ["temp"]]
     rows = lines_of(text, "temp", 2)
     if [int(line.split()[1]) for line in lines if len(line.split()) > 1] != list(temps):
@@ -137,8 +138,8 @@ def sweep_table(text, temps):
 def code_table(text, temp_c):
     """V_REF with the test channel off, the VTEST reading with it on, and the pair's headroom.
 
-    Each of the first two maps a code to (volts, string copy current); every code must be
-    there once, with the core running.
+    Each of the first two maps a code to (volts, the core's I*R); every code must be there
+    once, with the core running.
     """
     table = lines_of(text, "off", 2)
     readings = lines_of(text, "test", 2)
@@ -185,13 +186,13 @@ def main():
     steps = []
     for code in CODES:
         steps += [set_code(code, high), set_channel(False, high), "op",
-                  "let level = v(VREF)", f"let icopy = abs({COPY})",
-                  f"echo \"off {code} $&level $&icopy\""]
+                  "let level = v(VREF)", f"let ir = {CORE_IR}",
+                  f"echo \"off {code} $&level $&ir\""]
         if code in (0, 15):
             steps.append(pair_probe(code))
         steps += [set_channel(True, high), "op",
-                  "let level = v(VTEST)", f"let icopy = abs({COPY})",
-                  f"echo \"test {code} $&level $&icopy\""]
+                  "let level = v(VTEST)", f"let ir = {CORE_IR}",
+                  f"echo \"test {code} $&level $&ir\""]
     text = run(folder, "codes", deck(header, netlist, high, "\n".join(steps)))
     table, readings, pairs = code_table(text, temp_c)
     chosen, searched, offset_mv = decide(table, readings)
@@ -205,15 +206,15 @@ def main():
     steps = [set_code(chosen, high), set_channel(False, high), "op",
              "let vref = v(VREF)", f"echo \"check {chosen} $&vref\""]
     for temp in temps:
-        steps += [f"option temp={temp}", "op", "let vref = v(VREF)", f"let icopy = abs({COPY})",
-                  f"echo \"temp {temp} $&vref $&icopy\""]
+        steps += [f"option temp={temp}", "op", "let vref = v(VREF)", f"let ir = {CORE_IR}",
+                  f"echo \"temp {temp} $&vref $&ir\""]
     text = run(folder, "sweep", deck(header, netlist, high, "\n".join(steps)))
     check = lines_of(text, "check", 1)
     if check.get(chosen, [None])[0] is None or abs(check[chosen][0] - table[chosen][0]) > 1e-6:
         raise MeasureError("the sweep's run does not reproduce the code table at 27 C")
-    vref, copy = sweep_table(text, temps)
-    for temp, current in zip(temps, copy):
-        check_core_running(current, temp)
+    vref, ir = sweep_table(text, temps)
+    for temp, value in zip(temps, ir):
+        check_core_running(value, temp)
     drift = box_drift(temps, vref, t_nom=27.0)
 
     print(f"code = {chosen}")

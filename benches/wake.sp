@@ -33,7 +33,7 @@ rtest VTEST 0 10meg
 
 .control
 set num_threads=1
-save v(VREF) v(EN) v(xana.VD) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
+save v(VREF) v(EN) v(xana.VD) v(VDDA) v(xana.xcore.S2) @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
 + v(xana.G) v(xana.D1) v(xana.D2) v(xana.NG) v(xana.VC) v(xana.T15) v(xana.VPTAT) v(xana.IB)
 + v(xana.CR) v(xana.VD) v(xana.T0) v(xana.T1) v(xana.T2) v(xana.T3) v(xana.T4) v(xana.T5)
 + v(xana.T6) v(xana.T7) v(xana.T8) v(xana.T9) v(xana.T10) v(xana.T11) v(xana.T12) v(xana.T13)
@@ -43,9 +43,9 @@ save v(VREF) v(EN) v(xana.VD) @m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id] @m
 + v(xana.xbias.rx9) v(xana.xbias.rx10) v(xana.xbias.rx11) v(xana.xbias.rx12) v(xana.xbias.rx13)
 + v(xana.xbias.rx14) v(xana.xbias.rx15)
 tran 5n 41u
-let icopy = abs(@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id])
+let ir = v(VDDA) - v(xana.xcore.S2)
 let ims = abs(@m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id])
-wrdata wake.txt v(VREF) v(EN) icopy
+wrdata wake.txt v(VREF) v(EN) ir
 
 * NODE FLOOR
 * Every node of the bias block and every signal port of the core; the post-script prints the

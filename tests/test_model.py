@@ -51,7 +51,7 @@ def test_string_with_a_branch_fails():
 
 # ROWS
 
-def row_line(tag, key, values=(1.2, 2.1e-6, 0.76, 0.137, 0.366, -1e-6, 0.244)):
+def row_line(tag, key, values=(1.2, 0.0844, 0.76, 0.137, 0.366, -1e-6, 0.244)):
     return f"{tag} {key} " + " ".join(str(value) for value in values)
 
 
@@ -71,12 +71,22 @@ def test_rows_missing_reordered_or_repeated_fail(keys, expected):
         model.rows_of(text, "temp", expected)
 
 
-@pytest.mark.parametrize("line", ["temp -40 1.2 2.1e-6 garbled 0.137 0.366 -1e-6 0.244",
-                                  "temp -40 1.2 2.1e-6",
-                                  "temp -40 1.2 2.1e-6 nan 0.137 0.366 -1e-6 0.244"])
+@pytest.mark.parametrize("line", ["temp -40 1.2 0.0656 garbled 0.137 0.366 -1e-6 0.244",
+                                  "temp -40 1.2 0.0656",
+                                  "temp -40 1.2 0.0656 nan 0.137 0.366 -1e-6 0.244"])
 def test_rows_garbled_short_or_nan_fail(line):
     with pytest.raises(MeasureError):
         model.rows_of(line, "temp", [-40])
+
+
+def test_check_running_reads_each_rows_temperature():
+    text = "\n".join([row_line("temp", -40, (1.2, 0.04, 0.76, 0.137, 0.366, -1e-6, 0.244)),
+                      row_line("temp", 85, (1.2, 0.14, 0.76, 0.137, 0.366, -1e-6, 0.244))])
+    rows = model.rows_of(text, "temp", [-40, 85])
+    model.check_running(rows, lambda temp: temp)
+    for wrong in (-40, 85):
+        with pytest.raises(MeasureError):
+            model.check_running(rows, lambda temp: wrong)
 
 
 # DECISION MARGIN

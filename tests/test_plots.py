@@ -60,14 +60,14 @@ def build(folder, cells=EXTRACTED):
         path = run("trim", f"{corner}_temp_27")
         lines = []
         for code in range(16):
-            lines.append(f"off {code} {vref_of(code):.6f} 2.1e-06")
+            lines.append(f"off {code} {vref_of(code):.6f} 0.0844")
             if code in (0, 15):
                 lines.append(f"pair {code} 0.8 0.8")
-            lines.append(f"test {code} {vref_of(code) - 0.0005:.6f} 2.1e-06")
+            lines.append(f"test {code} {vref_of(code) - 0.0005:.6f} 0.0844")
         (path / "codes.log").write_text("\n".join(lines) + "\n")
         sweep = [f"check 8 {vref_of(8):.6f}"]
-        sweep += [f"temp {temp} {vref_of(8) + 1e-6 * (temp - 27) ** 2 / 10:.6f} 2.1e-06"
-                  for temp in TEMPS]
+        sweep += [f"temp {temp} {vref_of(8) + 1e-6 * (temp - 27) ** 2 / 10:.6f} "
+                  f"{0.0844 * (temp + 273.15) / 300.15:.6f}" for temp in TEMPS]
         (path / "sweep.log").write_text("\n".join(sweep) + "\n")
         rows += [f"vref_trim,{corner} temp=27,{vref_of(8):.6f},V,schematic",
                  f"drift,{corner} temp=27,48.0,ppm/C,schematic"]
@@ -76,7 +76,7 @@ def build(folder, cells=EXTRACTED):
         times = np.linspace(0, 20e-6, 401)
         enable = np.interp(times, [0, 1.9e-6, 2.1e-6, 20e-6], [0, 0, 1.8, 1.8])
         vref = np.where(times >= 2e-6, 1.2 * (1 - np.exp(-(times - 2e-6) / 1e-6)), 0.0)
-        write_columns(path / "wake.txt", [times, vref, times, enable, times, 2.1e-6 + 0 * times])
+        write_columns(path / "wake.txt", [times, vref, times, enable, times, 0.0844 + 0 * times])
         rows.append(f"wake,{corner},4.6,us,schematic")
 
         for dip_us in plots.DIP_US:
@@ -85,7 +85,7 @@ def build(folder, cells=EXTRACTED):
                 path = run("brownout", point)
                 supply = np.where((times > 3e-6) & (times < 4e-6 + dip_us * 1e-6), dip_v, 1.8)
                 write_columns(path / "brownout.txt",
-                              [times, 1.2 + 0 * times, times, supply, times, 2.1e-6 + 0 * times])
+                              [times, 1.2 + 0 * times, times, supply, times, 0.0844 + 0 * times])
                 rows.append(f"brownout,{corner} dip_us={dip_us} dip_v={dip_v},3.0,us,schematic")
 
         path = run("psrr", corner)
@@ -150,7 +150,7 @@ def test_missing_record_fails_and_draws_nothing(folder, tmp_path, record, capsys
     ("spec/psrr/tt/psrr.txt", "1.0 garbled 2.0\n"),
     ("spec/wake/tt/wake.txt", "0 1.2 0 0\n1e-6 1.2 1e-6 0\n"),
     ("spec/values.csv", "row,where,value,unit,netlist\nwake,tt,fast,us,schematic\n"),
-    ("spec/trim/tt_temp_27/sweep.log", "check 8 1.2\ntemp -40 1.19 2e-6\n"),
+    ("spec/trim/tt_temp_27/sweep.log", "check 8 1.2\ntemp -40 1.19 0.0656\n"),
     ("spec/noise/tt/run.log", "noise_lf_uv = 72.8\n"),
 ])
 def test_garbled_record_fails(folder, tmp_path, record, text):
@@ -231,7 +231,7 @@ def test_rewake_is_drawn_from_its_own_enable(folder):
     times = np.linspace(0, 40e-6, 801)
     enable = np.where((times < 2e-6) | ((times >= 22e-6) & (times < 23e-6)), 0.0, 1.8)
     vref = np.where(enable > 0, 1.2, 0.0)
-    write_columns(path / "wake.txt", [times, vref, times, enable, times, 2.1e-6 + 0 * times])
+    write_columns(path / "wake.txt", [times, vref, times, enable, times, 0.0844 + 0 * times])
     wake = plots.wake_records(folder, plots.read_values(folder))["tt"]
     assert wake["time"][-1] == pytest.approx(20e-6, abs=0.1e-6)
     assert len(wake["rewake"]) == 1

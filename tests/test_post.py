@@ -137,13 +137,13 @@ def write_nodes(path, lows=(-0.02, -0.07)):
     (path / "nodes.txt").write_text("\n".join(rows) + "\n")
 
 
-def wake_record(tmp_path, tau, copy=2.1e-6, peak=None, nodes=True):
+def wake_record(tmp_path, tau, ir=0.0844, peak=None, nodes=True):
     times = np.linspace(0, 30e-6, 30001)
     enable = np.where(times < 2e-6, 0.0, 1.8)
     vref = np.where(times < 2e-6, 0.0, 1.2 * (1 - np.exp(-(times - 2e-6) / tau)))
     if peak is not None:
         vref = np.where(np.abs(times - 8e-6) < 0.2e-6, peak, vref)
-    write_real(tmp_path / "wake.txt", times, vref, enable, np.full(times.size, copy))
+    write_real(tmp_path / "wake.txt", times, vref, enable, np.full(times.size, ir))
     if nodes:
         write_nodes(tmp_path)
 
@@ -174,7 +174,7 @@ def rewake_record(tmp_path, first_tau, second_tau, off_end=True):
     vref[first] = 1.2 * (1 - np.exp(-(times[first] - 2e-6) / first_tau))
     second = times >= 23e-6
     vref[second] = 1.2 * (1 - np.exp(-(times[second] - 23e-6) / second_tau))
-    write_real(tmp_path / "wake.txt", times, vref, enable, np.full(times.size, 2.1e-6))
+    write_real(tmp_path / "wake.txt", times, vref, enable, np.full(times.size, 0.0844))
     write_nodes(tmp_path)
 
 
@@ -193,11 +193,11 @@ def test_wake_without_the_rise_after_en_falls_fails(tmp_path):
         post.wake(tmp_path, 27.0)
 
 
-@pytest.mark.parametrize("copy", [1e-9, 6.3e-6])
-def test_wake_core_off_point_prints_only_its_ratio_and_floor(tmp_path, copy):
-    wake_record(tmp_path, 1e-6, copy=copy)
+@pytest.mark.parametrize("ir", [1e-5, 0.2532, -0.0844])
+def test_wake_core_off_point_prints_only_its_ratio_and_floor(tmp_path, ir):
+    wake_record(tmp_path, 1e-6, ir=ir)
     figures = post.wake(tmp_path, 27.0)
-    assert figures == {"core_ratio": pytest.approx(copy / 2.1e-6, rel=1e-6),
+    assert figures == {"core_ratio": pytest.approx(ir / 0.0844, rel=1e-6),
                        "node_min_v": pytest.approx(-0.07, abs=1e-3)}
 
 
@@ -226,7 +226,7 @@ def test_ramp_counts_from_1v7(tmp_path):
     supply = np.minimum(1.9 * times / 10e-6, 1.9)
     crossing = 10e-6 * 1.7 / 1.9
     vref = np.where(times < crossing, 0.0, 1.2 * (1 - np.exp(-(times - crossing) / 0.5e-6)))
-    write_real(tmp_path / "ramp.txt", times, vref, supply, np.full(times.size, 2.6e-6))
+    write_real(tmp_path / "ramp.txt", times, vref, supply, np.full(times.size, 0.1))
     figures = post.ramp(tmp_path, 85.0)
     assert figures["t_settle_us"] == pytest.approx(0.5 * math.log(100), rel=5e-3)
     assert figures["overshoot_pct"] == 0.0
@@ -237,18 +237,18 @@ def test_ramp_overshoot_before_1v7_counts(tmp_path):
     supply = np.minimum(1.9 * times / 10e-6, 1.9)
     vref = np.where(times < 5e-6, 0.0, 1.2)
     vref = np.where(np.abs(times - 7e-6) < 0.2e-6, 1.32, vref)
-    write_real(tmp_path / "ramp.txt", times, vref, supply, np.full(times.size, 2.6e-6))
+    write_real(tmp_path / "ramp.txt", times, vref, supply, np.full(times.size, 0.1))
     assert post.ramp(tmp_path, 85.0)["overshoot_pct"] == pytest.approx(10.0, rel=1e-6)
 
 
-def brownout_record(tmp_path, level, tau=1e-6, copy=1.5e-6, peak=None):
+def brownout_record(tmp_path, level, tau=1e-6, ir=0.066, peak=None):
     times = np.linspace(0, 40e-6, 40001)
     supply = np.interp(times, [0, 3e-6, 3.5e-6, 8.5e-6, 9e-6, 40e-6], [1.7, 1.7, level, level, 1.7, 1.7])
     vref = np.where(times < 3e-6, 1.188, 0.8)
     vref = np.where(times < 9e-6, vref, 1.188 - 0.388 * np.exp(-(times - 9e-6) / tau))
     if peak is not None:
         vref = np.where(np.abs(times - peak[0]) < 0.1e-6, peak[1], vref)
-    write_real(tmp_path / "brownout.txt", times, vref, supply, np.full(times.size, copy))
+    write_real(tmp_path / "brownout.txt", times, vref, supply, np.full(times.size, ir))
     write_nodes(tmp_path)
 
 
@@ -275,7 +275,7 @@ def test_brownout_without_a_dip_fails(tmp_path):
 
 
 def test_brownout_dead_core_prints_only_its_ratio_and_floor(tmp_path):
-    brownout_record(tmp_path, 0.6, copy=2e-8)
+    brownout_record(tmp_path, 0.6, ir=1e-3)
     assert set(post.brownout(tmp_path, -40.0)) == {"core_ratio", "node_min_v"}
 
 
@@ -286,12 +286,57 @@ def test_brownout_garbled_node_record_fails(tmp_path):
         post.brownout(tmp_path, -40.0)
 
 
+# CORE RUNNING
+
+# The I*R law: 84.4 mV at 27 C, in proportion to absolute temperature.
+@pytest.mark.parametrize("temp_c, nominal", [(27.0, 84.4e-3), (-40.0, 84.4e-3 * 233.15 / 300.15),
+                                             (85.0, 100.709e-3), (-273.15 + 300.15 / 2, 42.2e-3)])
+def test_nominal_ir_known_answer(temp_c, nominal):
+    assert post.nominal_ir(temp_c) == pytest.approx(nominal, rel=1e-5)
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 27.0, 85.0])
+@pytest.mark.parametrize("ratio, running", [(1.0, True), (0.501, True), (1.499, True),
+                                            (0.499, False), (1.501, False), (2.0, False),
+                                            (0.25, False), (-1.0, False), (0.0, False)])
+def test_core_check_window_at_each_temperature(temp_c, ratio, running):
+    ir = ratio * post.nominal_ir(temp_c)
+    if running:
+        post.check_core_running(ir, temp_c)
+    else:
+        with pytest.raises(MeasureError, match="core not running"):
+            post.check_core_running(ir, temp_c)
+
+
 def test_core_check_scales_with_temperature():
-    post.check_core_running(1.7e-6, -40.0)
+    # Windows: 32.8 to 98.3 mV at -40 C, 50.4 to 151.1 mV at 85 C.
+    post.check_core_running(60e-3, -40.0)
+    post.check_core_running(60e-3, 85.0)
     with pytest.raises(MeasureError):
-        post.check_core_running(0.7e-6, -40.0)
+        post.check_core_running(45e-3, 85.0)
+    post.check_core_running(45e-3, -40.0)
     with pytest.raises(MeasureError):
-        post.check_core_running(4.5e-6, 85.0)
+        post.check_core_running(140e-3, -40.0)
+    post.check_core_running(140e-3, 85.0)
+
+
+def test_core_check_takes_volts_not_amperes():
+    with pytest.raises(MeasureError):
+        post.check_core_running(2.1e-6, 27.0)
+
+
+@pytest.mark.parametrize("ir, temp_c", [("garbled", 27.0), (None, 27.0), (float("nan"), 27.0),
+                                        (float("inf"), 27.0), (0.0844, "hot"), (0.0844, None),
+                                        (0.0844, float("nan")), (0.0844, -300.0)])
+def test_core_check_garbled_input_fails(ir, temp_c):
+    with pytest.raises(MeasureError):
+        post.check_core_running(ir, temp_c)
+
+
+def test_wake_core_ratio_reads_the_temperature(tmp_path):
+    wake_record(tmp_path, 1e-6, ir=post.nominal_ir(85.0))
+    assert post.wake(tmp_path, 85.0)["core_ratio"] == pytest.approx(1.0, rel=1e-9)
+    assert post.wake(tmp_path, 27.0)["core_ratio"] == pytest.approx(358.15 / 300.15, rel=1e-6)
 
 
 def test_main_without_environment_fails(monkeypatch):

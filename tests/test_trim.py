@@ -15,15 +15,15 @@ def vref_of(code):
     return 1.1957 + 0.009 * (code - 7)
 
 
-def codes_log(drop=None, copy=2.1e-6, extra=""):
+def codes_log(drop=None, ir=0.0844, extra=""):
     lines = ["Circuit: tavref trim"]
     for code in range(16):
         if drop != ("off", code):
-            lines.append(f"off {code} {vref_of(code):.6f} {copy:.4e}")
+            lines.append(f"off {code} {vref_of(code):.6f} {ir:.4e}")
         if code in (0, 15) and drop != ("pair", code):
             lines.append(f"pair {code} 0.8 0.8")
         if drop != ("test", code):
-            lines.append(f"test {code} {vref_of(code) - 0.0005:.6f} {copy:.4e}")
+            lines.append(f"test {code} {vref_of(code) - 0.0005:.6f} {ir:.4e}")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -51,19 +51,20 @@ def test_missing_line_fails(drop):
 
 def test_repeated_line_fails():
     with pytest.raises(MeasureError):
-        trim.code_table(codes_log(extra="test 4 1.3 2.1e-6\n"), 27.0)
+        trim.code_table(codes_log(extra="test 4 1.3 0.0844\n"), 27.0)
 
 
-@pytest.mark.parametrize("line", ["test 4 garbled 2.1e-6\n", "off 4 1.17\n"])
+@pytest.mark.parametrize("line", ["test 4 garbled 0.0844\n", "off 4 1.17\n"])
 def test_garbled_or_short_line_fails(line):
     text = codes_log(drop=("test" if line.startswith("test") else "off", 4), extra=line)
     with pytest.raises(MeasureError):
         trim.code_table(text, 27.0)
 
 
-def test_dead_core_fails():
+@pytest.mark.parametrize("ir", [1e-5, 0.2, -0.0844])
+def test_core_off_its_point_fails(ir):
     with pytest.raises(MeasureError):
-        trim.code_table(codes_log(copy=1e-9), 27.0)
+        trim.code_table(codes_log(ir=ir), 27.0)
 
 
 # A sweep whose V_REF rises 20 uV per degree from 1.19 V at -40 C.
@@ -71,14 +72,14 @@ TEMPS = [-40, -35, -30]
 
 
 def sweep_log(temps=TEMPS, extra=""):
-    lines = ["check 8 1.2"] + [f"temp {t} {1.19 + 20e-6 * (t + 40):.6f} 2.1e-06" for t in temps]
+    lines = ["check 8 1.2"] + [f"temp {t} {1.19 + 20e-6 * (t + 40):.6f} 0.0656" for t in temps]
     return "\n".join(lines) + "\n" + extra
 
 
 def test_sweep_reads_each_temperature():
-    vref, copy = trim.sweep_table(sweep_log(), TEMPS)
+    vref, ir = trim.sweep_table(sweep_log(), TEMPS)
     assert vref == pytest.approx([1.19, 1.1901, 1.1902])
-    assert copy == pytest.approx([2.1e-6] * 3)
+    assert ir == pytest.approx([0.0656] * 3)
 
 
 @pytest.mark.parametrize("temps", [[-40, -30], [-40, -30, -35], [-40, -35, -35, -30]])
