@@ -31,15 +31,25 @@ xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
 cload VREF 0 5p
 rtest VTEST 0 10meg
 
+* MS SENSE UNIT
+* A twin of the start-up's source unit KS into a 0 V source gives its R at this corner and
+* temperature; MS's current is V(KS) over it. The twin draws its own mismatch, a few percent.
+vks KD 0 1m
+xks KD KT 0 sky130_fd_pr__res_high_po w=0.69 l=1
+vkt KT 0 0
+
 .control
 set num_threads=1
-save v(VREF) v(VDDA) v(xana.xcore.S2) @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
+save v(VREF) v(VDDA) v(xana.xcore.S2) v(xana.xstart.KS) v(KD) vkt#branch
 tran 10n $&tend 0 50n
 let ir = v(VDDA) - v(xana.xcore.S2)
-let ims = abs(@m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id])
+let rks = v(KD) / abs(i(vkt))
+let ims = v(xana.xstart.KS) / rks
 wrdata ramp.txt v(VREF) v(VDDA) ir
-meas tran ms_a find ims at=$&tlast
-let ms_na = ms_a * 1e9
+* V(KS) is averaged with its sign over the last microsecond: KS settles far faster than a
+* time step, and the trapezoidal rule rings on it, tens of uV up and down on alternate steps.
+meas tran ms_a avg ims from=$&tlast to=$&tend
+let ms_na = abs(ms_a) * 1e9
 echo "ms_na = $&ms_na"
 .endc
 .end

@@ -31,9 +31,16 @@ xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
 cload VREF 0 5p
 rtest VTEST 0 10meg
 
+* MS SENSE UNIT
+* A twin of the start-up's source unit KS into a 0 V source gives its R at this corner and
+* temperature; MS's current is V(KS) over it. The twin draws its own mismatch, a few percent.
+vks KD 0 1m
+xks KD KT 0 sky130_fd_pr__res_high_po w=0.69 l=1
+vkt KT 0 0
+
 .control
 set num_threads=1
-save v(VREF) v(EN) v(xana.VD) v(VDDA) v(xana.xcore.S2) @m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id]
+save v(VREF) v(EN) v(xana.VD) v(VDDA) v(xana.xcore.S2) v(xana.xstart.KS) v(KD) vkt#branch
 + v(xana.G) v(xana.D1) v(xana.D2) v(xana.NG) v(xana.VC) v(xana.T15) v(xana.VPTAT) v(xana.IB)
 + v(xana.CR) v(xana.VD) v(xana.T0) v(xana.T1) v(xana.T2) v(xana.T3) v(xana.T4) v(xana.T5)
 + v(xana.T6) v(xana.T7) v(xana.T8) v(xana.T9) v(xana.T10) v(xana.T11) v(xana.T12) v(xana.T13)
@@ -44,7 +51,8 @@ save v(VREF) v(EN) v(xana.VD) v(VDDA) v(xana.xcore.S2) @m.xana.xstart.xms.msky13
 + v(xana.xbias.rx14) v(xana.xbias.rx15)
 tran 5n 41u
 let ir = v(VDDA) - v(xana.xcore.S2)
-let ims = abs(@m.xana.xstart.xms.msky130_fd_pr__nfet_01v8[id])
+let rks = v(KD) / abs(i(vkt))
+let ims = v(xana.xstart.KS) / rks
 wrdata wake.txt v(VREF) v(EN) ir
 
 * NODE FLOOR
@@ -65,9 +73,11 @@ unset wr_singlescale
 
 * START-UP FIGURES
 * MS's current once settled, and the lowest VD over the whole run (the kick once pulled it
-* below VSS through the cascodes' gates).
-meas tran ms_a find ims at=40.5u
-let ms_na = ms_a * 1e9
+* below VSS through the cascodes' gates). V(KS) is averaged with its sign over the last
+* microsecond: KS settles far faster than a time step, and the trapezoidal rule rings on it,
+* tens of uV up and down on alternate steps.
+meas tran ms_a avg ims from=40u to=41u
+let ms_na = abs(ms_a) * 1e9
 echo "ms_na = $&ms_na"
 meas tran vd_low min v(xana.VD) from=0 to=41u
 let vd_min_v = vd_low

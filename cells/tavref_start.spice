@@ -57,10 +57,16 @@ xmgs4 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 * from G: up to 9.5 uA at tt, fading as the core's current approaches the trip, so G never
 * passes its working level. The kick acts on G, not on the cascode gates VC: a fast step on
 * VC dragged the cascodes' sources, N2, NG and VD below VSS through their gates.
-xmxd X X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxd X X XS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * xmxc clamps X low in power-down.
 xmxc X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms G X VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xms G X KS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* MS's source runs to VSS through one short unit (1.0 kohm), so MS's current reads as V(KS): the
+* 20 nA allowed after wake gives 20 uV, twenty times ngspice's node tolerance. Alone, that unit
+* took 21% off the kick's peak and 0.4 us onto the wake at tt; the diode's source on twenty
+* times it (20 kohm) keeps the 20:1 ratio, and the peak within 4%.
+xks KS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1
+xkx XS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41
 
 * DIP CLAMP
 * G carries some 25 pF of PMOS gates to VDDA, so a fast supply dip drags it below VSS (-0.43 V
@@ -113,6 +119,8 @@ xmf G FON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd
 cw_x X VSS 10f
 cw_gd GD VSS 5f
 cw_g G VSS 20f
+cw_ks KS VSS 2f
+cw_xs XS VSS 2f
 cw_crb CRB VSS 3f
 cw_ready READY VSS 20f
 cw_rg RG VSS 5f

@@ -191,6 +191,22 @@ The bias block's resistor chain used nodes x1..x15 beside the mirror node X1; ng
 so the chain joined the mirror and the operating point came out at 10 uA with the copies in triode.
 Fix: the chain's nodes are rx1..rx15.
 
+### MS's sense unit took a fifth of the kick
+MS's current is read as V(KS) across a 1.0 kohm res_high_po unit in its source, so the benches
+need no device probe. The unit alone took the kick's peak from 11.7 to 9.3 uA at tt, and the
+wake to 1% from 5.33 to 5.72 us (first wake). A 0.39 kohm unit kept more of the kick (10.5 uA,
+5.50 us), but would put the 20 nA limit at 8 uV, within ten times ngspice's 1 uV node tolerance.
+Fix: the 1.0 kohm unit, with the mirror diode xmxd's source on 20 kohm, so the 20:1 ratio holds under
+degeneration; the peak is 11.3 uA and the wake 5.37 / 5.48 us (first / re-wake) at tt, 6.33 us
+at ss_cold (scratch runs of the wake bench).
+
+### Trapezoidal ringing on KS
+The ramp bench read 31 nA in MS at tt and 92 nA at ss_cold, 29 us after a 1 us ramp, where the
+device carried 2.5 pA. KS settles in picoseconds against a 50 ns step, and the trapezoidal rule
+rang on it, +31 and -31 uV on alternate steps (a 5 ns step left 0.2 nV). Fix: the wake and ramp
+benches average V(KS) with its sign over their last microsecond; both then read MS as the device
+probe did (0.0025279 nA at tt in the wake bench).
+
 ## Output buffer
 
 ### Phase margin 31 degrees on the first cut
