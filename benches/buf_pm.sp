@@ -59,7 +59,15 @@ cw_vtest VTEST 0 80f
 .control
 set num_threads=1
 save v(VREF) v(FB) v(VTEST) vloop#branch vbuf#branch v(VDDA) v(xcore.S2)
++ v(xbuf.FOLD1) v(xbuf.FOLD2) v(xbuf.TAIL)
 let high = @ven[dc]
+
+* PAIR V_DSSAT
+* The largest V_DSsat of xmpair1 and xmpair2 at codes 0 and 15: 81.57 mV (xmpair2, ff_hot,
+* code 15), against 63.3 mV at tt and 45.0 mV at ss_cold. Read from the devices' own vdsat in
+* this bench's operating points at commit 5428997, run at tt, ss_cold and ff_hot. The margins
+* below are V_DS from the buffer's labelled nodes less this figure.
+let pair_vdsat = 0.0816
 
 * Each figure stands only where the operating point has the core running (its I*R,
 * V(VDDA) - V(S2), within 50% of its PTAT nominal), so a zero-current solution writes no loop
@@ -81,8 +89,8 @@ foreach channel 0 1
 
     * PAIR HEADROOM AND TEST PIN ERROR
     if $channel = 0
-      let margin_in = @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair1.msky130_fd_pr__nfet_01v8[vdsat]
-      let margin_fb = @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmpair2.msky130_fd_pr__nfet_01v8[vdsat]
+      let margin_in = v(xbuf.FOLD1) - v(xbuf.TAIL) - pair_vdsat
+      let margin_fb = v(xbuf.FOLD2) - v(xbuf.TAIL) - pair_vdsat
       let ibuf = i(vbuf) * 1e6
       echo "pair_margin_c{$code}_v = $&margin_in"
       echo "pair_margin_fb_c{$code}_v = $&margin_fb"

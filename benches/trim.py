@@ -15,8 +15,12 @@ MID_CODE = 8
 CODES = range(16)
 SWEEP = (-40, 85, 5)
 
-# Buffer input pair, for the pair's V_DS - V_DSsat at codes 0 and 15.
-PAIR = ["xana.xbuf.xmpair1", "xana.xbuf.xmpair2"]
+# BUFFER PAIR HEADROOM
+# V_DS of each side from the buffer's labelled nodes, less the pair's largest V_DSsat over tt,
+# ss_cold and ff_hot: 81.57 mV (xmpair2, ff_hot, code 15), the devices' own vdsat in the buf_pm
+# bench at commit 5428997, stated there as pair_vdsat.
+PAIR_VDS = ["v(xana.xbuf.FOLD1) - v(xana.xbuf.TAIL)", "v(xana.xbuf.FOLD2) - v(xana.xbuf.TAIL)"]
+PAIR_VDSAT_V = 0.0816
 
 BENCH = """
 * PRECISION
@@ -70,10 +74,7 @@ def set_channel(on, high):
 
 
 def pair_probe(code):
-    lines = []
-    for index, device in enumerate(PAIR):
-        model = f"@m.{device}.msky130_fd_pr__nfet_01v8"
-        lines.append(f"let margin{index} = abs({model}[vds]) - abs({model}[vdsat])")
+    lines = [f"let margin{index} = {vds} - {PAIR_VDSAT_V}" for index, vds in enumerate(PAIR_VDS)]
     lines.append(f"echo \"pair {code} $&margin0 $&margin1\"")
     return "\n".join(lines)
 

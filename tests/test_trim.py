@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -65,6 +66,24 @@ def test_garbled_or_short_line_fails(line):
 def test_core_off_its_point_fails(ir):
     with pytest.raises(MeasureError):
         trim.code_table(codes_log(ir=ir), 27.0)
+
+
+# PAIR HEADROOM
+
+def test_pair_probe_reads_labelled_nodes_less_vdsat():
+    probe = trim.pair_probe(15)
+    assert "@m" not in probe
+    assert f"v(xana.xbuf.FOLD1) - v(xana.xbuf.TAIL) - {trim.PAIR_VDSAT_V}" in probe
+    assert f"v(xana.xbuf.FOLD2) - v(xana.xbuf.TAIL) - {trim.PAIR_VDSAT_V}" in probe
+    assert 'echo "pair 15 $&margin0 $&margin1"' in probe
+
+
+def test_pair_vdsat_agrees_with_the_buffer_bench():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "buf_pm.sp").read_text()
+    values = re.findall(r"^let pair_vdsat = ([0-9.eE+-]+)$", deck, re.MULTILINE)
+    assert len(values) == 1
+    assert float(values[0]) == trim.PAIR_VDSAT_V
+    assert 0.05 < trim.PAIR_VDSAT_V < 0.15
 
 
 # A sweep whose V_REF rises 20 uV per degree from 1.19 V at -40 C.
