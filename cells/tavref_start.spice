@@ -55,7 +55,7 @@ xmgs3 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 
 * KICK
 * What the sense leaves of the source runs in the diode on X, and MS sinks twenty times it
-* from G: up to 9.5 uA at tt, fading as the core's current approaches the trip, so G never
+* from G: up to about 11 uA at tt, fading as the core's current approaches the trip, so G never
 * passes its working level. The kick acts on G, not on the cascode gates VC: a fast step on
 * VC dragged the cascodes' sources, N2, NG and VD below VSS through their gates.
 xmxd X X XS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
