@@ -207,6 +207,36 @@ rang on it, +31 and -31 uV on alternate steps (a 5 ns step left 0.2 nV). Fix: th
 benches average V(KS) with its sign over their last microsecond; both then read MS as the device
 probe did (0.0025279 nA at tt in the wake bench).
 
+### Mirror noise: 82% of V_REF's noise power
+The undegenerated NMOS mirror (MN1, MN2 at gm/Id near 17 /V) gave 72.9 uVrms from 0.1 to 10 Hz
+and 296 uVrms from 10 Hz to 100 kHz at tt, 82% of the power in those two devices. Fix: two
+84 kohm units under each, gm*R_S 3.0 at every corner, and Rn shortened to 87 kohm so that X1 and
+X2 share the stack under VC. Noise bench at tt: 29.1 and 153 uVrms, with the core's pair and R
+now the larger part (52%).
+
+### Degeneration left MN1c in triode at the crossings
+With the plan's 15/2 PMOS cascodes and Rx of 16 units, MN1c kept 20 mV over V_DSsat at sf_cold
+and 23 mV at ss_cold with low R and C, and PSRR fell to -43 dB there (scratch operating points,
+7 corners). MN1, MN1c and R_S must fit under VC = G - I*Rx. Fix: cascodes at W/L 30, which puts
+their V_SG about n*U_T*ln 4 below M1's, and Rx halved to the core's R, so VC rises by I*R and
+every PMOS keeps its V_SD. MN1c then keeps 69 mV at sf_cold and PSRR is -54.7 dB there.
+
+### Wide cascodes slowed the wake
+The W/L 30 cascodes first drawn as 60/2 took the wake to 8.4 us at tt and 10.3 us at ss_cold: the
+kick drags VC down, and the fourfold gate and overlap capacitance held D2, and so the NMOS side,
+down for 2 us longer. 15/0.5 gave 6.9 us but let D2 reach -0.105 V; 30/1, the old gate area,
+gave 7.4 us at ss_cold. Fix: 30/1 with the start-up change below.
+
+### Kick ended too early for the degenerated mirror
+With four sense units the kick fades at 0.4 of I_PTAT, and the degenerated mirror's slower
+regeneration carried the last approach for 2 us (NG creeping with a 1.5 us time constant). Fix:
+three sense units, so the kick lasts to about half of I_PTAT; the sense still sinks 1.65 to 2.16
+times the source in steady state. Wake 5.9 / 6.0 / 5.1 us at tt / ss_cold / ff_hot (wake bench).
+
+### Mirror sources below VSS as EN fell
+S1 and S2N sit on 84 kohm, and NG's fall through MN1 and MN2's gates pulled them to -0.39 V (tt)
+and -0.42 V (ss_cold) at the wake bench's EN fall. Fix: two ENB switches like those on X1 and X2.
+
 ## Output buffer
 
 ### Phase margin 31 degrees on the first cut
