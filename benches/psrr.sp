@@ -35,6 +35,20 @@ op
 let ir = v(VDDA) - v(xana.xcore.S2)
 let irnom = 84.4m * (@rtest[temp] + 273.15) / 300.15
 if ir > 0.5 * irnom & ir < 1.5 * irnom
+
+  * MIRROR HEADROOM
+  * V_DS of the NMOS mirror's devices from labelled nodes of the bias block; the post-script
+  * holds each to its V_DSsat at this corner.
+  let vds_mn1 = v(xana.xbias.X1) - v(xana.xbias.S1)
+  let vds_mn2 = v(xana.xbias.X2) - v(xana.xbias.S2N)
+  let vds_mn1c = v(xana.VC) - v(xana.xbias.X1)
+  let vds_mn2c = v(xana.NG) - v(xana.xbias.X2)
+  echo "mirror_vds_mn1_v = $&vds_mn1"
+  echo "mirror_vds_mn2_v = $&vds_mn2"
+  echo "mirror_vds_mn1c_v = $&vds_mn1c"
+  echo "mirror_vds_mn2c_v = $&vds_mn2c"
+
+  * SUPPLY REJECTION
   ac dec 20 1 1meg
   meas ac gain_100hz find vdb(VREF) at=100
   let psrr_100hz_db = gain_100hz

@@ -454,3 +454,51 @@ def test_noise_main_prints_the_shares(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert post.main(["post.py", "noise"]) == 0
     assert "share_bias_pct = 52\n" in capsys.readouterr().out
+
+
+# MIRROR HEADROOM
+
+def mirror_log(path, mn1=0.20, mn2=0.21, mn1c=0.15, mn2c=0.50):
+    path.write_text(f"mirror_vds_mn1_v = {mn1}\nmirror_vds_mn2_v = {mn2}\n"
+                    f"mirror_vds_mn1c_v = {mn1c}\nmirror_vds_mn2c_v = {mn2c}\n")
+
+
+def test_mirror_margin_known_answer(tmp_path, monkeypatch):
+    mirror_log(tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    figures = post.psrr(tmp_path, -40.0)
+    assert figures["mirror_margin_mn1_v"] == pytest.approx(0.20 - 0.0683)
+    assert figures["mirror_margin_mn1c_v"] == pytest.approx(0.15 - 0.0463)
+    assert figures["mirror_margin_v"] == pytest.approx(0.15 - 0.0463)
+
+
+def test_mirror_margin_uses_the_corner(tmp_path, monkeypatch):
+    mirror_log(tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    figures = post.psrr(tmp_path, 85.0)
+    assert figures["mirror_margin_v"] == pytest.approx(0.15 - 0.0815)
+
+
+@pytest.mark.parametrize("low", ["mn1", "mn2", "mn1c", "mn2c"])
+def test_mirror_margin_picks_the_lowest_in_any_place(low):
+    values = {"mn1": 0.30, "mn2": 0.31, "mn1c": 0.32, "mn2c": 0.33}
+    values[low] = 0.12
+    printed = {f"mirror_vds_{device}_v": value for device, value in values.items()}
+    figures, lowest = post.mirror_margins(printed, "tt")
+    assert lowest == low
+    kind = 0 if low in ("mn1", "mn2") else 1
+    assert figures["mirror_margin_v"] == pytest.approx(0.12 - post.MIRROR_VDSAT_V["tt"][kind])
+
+
+def test_mirror_margin_unknown_corner_fails():
+    printed = {f"mirror_vds_{device}_v": 0.3 for device in post.MIRROR}
+    with pytest.raises(MeasureError):
+        post.mirror_margins(printed, "nocorner")
+
+
+def test_mirror_margin_missing_or_garbled_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    (tmp_path / "run.log").write_text("mirror_vds_mn1_v = 0.2\nmirror_vds_mn2_v = 0.2\n"
+                                      "mirror_vds_mn1c_v = 0.2\nmirror_vds_mn2c_v = zz\n")
+    with pytest.raises(MeasureError):
+        post.psrr(tmp_path, 27.0)
