@@ -103,8 +103,11 @@ xmci2n READY CRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.
 * FSTART pulls G low beside MS, and only while EN is high: FON = NOR(FSB, ENB). The 0.42/2
 * switch sinks about 18 uA at tt, twice MS's full kick, and the core runs near ten times I_PTAT
 * while it is held.
-xmfp1 FN1 FSB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfp2 FON ENB FN1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ENB's PMOS sits on top, so in operation (EN high, FSTART low) it holds FN1 at VDDA. With FSB's
+* on top, FN1 sat between two off devices at a level set by leakage (0.53 to 0.78 V over the
+* corners), still drifting 300 us into a transient.
+xmfp1 FN1 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfp2 FON FSB FN1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfn1 FON FSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmfn2 FON ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmf G FON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
