@@ -384,11 +384,13 @@ def model_checks(readings, parameters, vdda):
 # NGSPICE RUNS
 
 def code_run(folder, header, netlist, high):
-    steps = [trim.set_channel(True, high)]
+    steps = []
     for code in CODES:
-        steps += [trim.set_code(code, high), "op"] + probe_lines("test", code, "VTEST")
+        steps += ([] if code == CODES[0] else trim.carry(code))
+        steps += [trim.set_channel(True, high), trim.set_code(code, high), "op"]
+        steps += probe_lines("test", code, "VTEST")
         steps += ["let vref = v(VREF)", f"echo \"source {code} $&vref\""]
-    text = trim.run(folder, "model_codes", titled(trim.deck(header, netlist, high, "\n".join(steps))))
+    text = trim.run(folder, "model_codes", titled(trim.deck(header, netlist, high, "\n".join(steps), CODES[0])))
     table = rows_of(text, "test", CODES)
     sources = rows_of(text, "source", CODES, count=1)
     check_running(table, lambda code: T0_C)
@@ -397,17 +399,27 @@ def code_run(folder, header, netlist, high):
 
 def point_run(folder, header, netlist, high, code, vdda):
     """At the chosen code: V_REF off the pin, both other channels, two supplies, the sweep."""
-    steps = [trim.set_code(code, high), trim.set_channel(False, high), "op"]
-    steps += probe_lines("off", code, "VREF")
-    steps += ["alter vsd dc = " + str(high), "op"] + probe_lines("vdch", code, "VTEST")
-    steps += ["alter vsd dc = 0", "alter vsp dc = " + str(high), "op"]
-    steps += probe_lines("ptatch", code, "VTEST") + ["alter vsp dc = 0"]
+    # Each op after the first is seeded by the one before it (trim.carry); the supply steps move
+    # the seed with VDDA, and the sweep walks down from 27 C, then up from it, printing its
+    # rows in order at the end.
+    state = [trim.set_code(code, high), trim.set_channel(False, high)]
+    steps = state + ["op"] + probe_lines("off", code, "VREF") + trim.keep("nominal")
+    steps += trim.carry(code) + state + ["alter vsd dc = " + str(high), "op"]
+    steps += probe_lines("vdch", code, "VTEST")
+    steps += trim.carry(code) + state + ["alter vsp dc = " + str(high), "op"]
+    steps += probe_lines("ptatch", code, "VTEST")
     for index, supply in enumerate(LINE_VDDA):
-        steps += [f"alter vdda dc = {supply}", "op"] + probe_lines("supply", index, "VREF")
-    steps.append(f"alter vdda dc = {vdda}")
-    for temp in TEMPS:
-        steps += [f"option temp={temp}", "op"] + probe_lines("temp", temp, "VREF")
-    text = trim.run(folder, "model_point", titled(trim.deck(header, netlist, high, "\n".join(steps))))
+        steps += trim.carry(code, supply) + state + [f"alter vdda dc = {supply}", "op"]
+        steps += probe_lines("supply", index, "VREF")
+    below = sorted((temp for temp in TEMPS if temp < T0_C), reverse=True)
+    above = sorted(temp for temp in TEMPS if temp > T0_C)
+    for temp in below + above:
+        seed = trim.restore("nominal") if temp in (below[0], above[0]) else trim.carry(code)
+        row = probe_lines("temp", temp, "VREF")
+        steps += seed + state + [f"alter vdda dc = {vdda}", f"option temp={temp}", "op"]
+        steps += row[:-1] + [f"set row{TEMPS.index(temp)} = {row[-1][len('echo '):]}"]
+    steps += [f"echo \"$row{index}\"" for index in range(len(TEMPS))]
+    text = trim.run(folder, "model_point", titled(trim.deck(header, netlist, high, "\n".join(steps), code)))
     off = rows_of(text, "off", [code])[code]
     vd_channel = rows_of(text, "vdch", [code])[code]
     ptat_channel = rows_of(text, "ptatch", [code])[code]

@@ -21,8 +21,9 @@ PAIR = ["xana.xbuf.xmpair1", "xana.xbuf.xmpair2"]
 BENCH = """
 * PRECISION
 * The search decides between codes 9 mV apart, as close as 1.7 mV to the midpoint. At the
-* default reltol of 1e-3 the logic nodes sat 9 mV outside the rails.
-.option reltol=1e-5
+* default reltol of 1e-3 the logic nodes sat 9 mV outside the rails. Newton stops within reltol
+* of V_REF: at 1e-5 two ops of one state, seeded differently, ended 8 uV apart.
+.option reltol=1e-7
 * SUPPLY AND PINS
 vdda VDDA 0 {vdd}
 ven en_drv 0 {vddd}
@@ -54,10 +55,88 @@ ctest VTEST 0 100p
 
 COPY = "@m.xana.xbias.xmcs.msky130_fd_pr__pfet_01v8[id]"
 
-# Every op here fails Newton, gmin and source stepping and ends in ngspice's transient op, whose
-# default 10 us left V_REF 0.08 to 0.13 mV low (string copy 0.01% low) at all three corners;
-# 100 us agrees with 2 ms within 10 uV. So each op goes straight to a 100 us transient.
-OPERATING_POINT = "optran 0 0 0 1u 100u 0"
+# OPERATING POINT
+# Newton from zero fails on this macro, and so do gmin and source stepping. Failed source stepping
+# leaves 1 pS from every node to ground in ngspice's matrix for the rest of the run, which pulls
+# V_REF 0.08 mV low (0.12 mV at ss_cold). So each op is Newton, seeded by the running state
+# below; should a seed miss, the op falls back to a 100 us transient op with no stepping
+# (optran's first three fields: Newton on, gmin and source stepping off), which reaches what a
+# wake reaches. V_REF at the trimmed code matches a wake's, 200 to 300 us after EN, within 1 uV
+# at tt and ss_cold.
+OPERATING_POINT = "optran 1 0 0 1u 100u 0"
+
+# RUNNING STATE
+# The bias, buffer and string nodes at 27 C: each is VDDA less the figure where it follows the
+# supply, else the figure itself (tt; ss and ff at 1.7 and 1.9 V land within 20 mV of it).
+# Every op after the first in a deck is seeded by the last op's own values of these nodes
+# (alterparam, then reset, which restores the sources and optran: each op sets its own code,
+# channel and temperature again). The tree moves with the code and is not seeded.
+RUNNING = [
+    ("G", 1.107, True), ("VC", 1.276, True), ("NG", 0.610, False), ("D1", 0.184, True),
+    ("D2", 0.268, True), ("IB", 1.094, False), ("CR", 0.041, True), ("READY", 0.0, True),
+    ("xbias.N2", 0.810, False), ("xbias.X1", 0.200, False), ("xbias.X2", 0.201, False),
+    ("xbias.P3", 0.184, True), ("xbias.P4", 0.188, True), ("xbias.P5", 0.187, True),
+    ("xbias.CS", 0.033, True), ("xbuf.NB", 0.694, False), ("xbuf.VBP", 1.325, True),
+    ("xbuf.VCP", 1.517, True), ("xbuf.OUT1", 0.922, True), ("xbuf.MIRROR", 0.882, False),
+    ("xbuf.LOAD1", 0.442, False), ("xbuf.LOAD2", 0.442, False), ("xbuf.FOLD1", 0.426, True),
+    ("xbuf.FOLD2", 0.426, True), ("xbuf.TAIL", 0.537, False), ("xbuf.NT", 0.691, False),
+    ("VPTAT", 0.244, False), ("VD", 0.760, False), ("xtrim.VDDT", 0.0, True),
+] + [(f"T{tap}", round(1.126 + 0.00916 * tap, 3), False) for tap in range(16)]
+
+# The buffer's input and output sit at the chosen tap, so each op seeds them with that tap's
+# level: from the table in the first op of a deck, from the last op's string after it. Left
+# unseeded, they started Newton with the whole tap voltage across the pair. VDDT above is the
+# tree's well rail: unseeded, it started at 0 V with every tap's junction into it forward-biased.
+FOLLOWERS = ["VSEL", "VREF"]
+
+
+def seed_name(node):
+    return "ns_" + node.lower().replace(".", "_")
+
+
+def nodesets(code):
+    lines = []
+    levels = [(node, f"vdd-{value:.3f}" if on_supply else f"{value:.3f}")
+              for node, value, on_supply in RUNNING]
+    tap = {node: value for node, value, _ in RUNNING}[f"T{code}"]
+    levels += [(node, f"{tap:.3f}") for node in FOLLOWERS]
+    for node, level in levels:
+        lines += [f".param {seed_name(node)}={{{level}}}",
+                  f".nodeset v({follower(node)})={{{seed_name(node)}}}"]
+    return "\n".join(lines)
+
+
+def follower(node):
+    """The node's name from the bench's top level."""
+    return node if node == "VREF" else f"xana.{node}"
+
+
+def carry(code, supply=None):
+    """Control lines that seed the next op, at this code, with the last op's running state.
+
+    With supply set, the nodes that follow VDDA move by the step to that supply.
+    """
+    lines = []
+    for node, _, on_supply in RUNNING:
+        shift = f" - v(VDDA) + {supply}" if supply is not None and on_supply else ""
+        lines += [f"let seed = v(xana.{node}){shift}", f"alterparam {seed_name(node)} = $&seed"]
+    lines.append(f"let seed = v(xana.T{code})")
+    lines += [f"alterparam {seed_name(node)} = $&seed" for node in FOLLOWERS]
+    return lines + ["reset", OPERATING_POINT]
+
+
+def keep(tag):
+    """Control lines that keep the last op's running state in variables named by tag."""
+    lines = []
+    for node in [node for node, _, _ in RUNNING] + FOLLOWERS:
+        lines += [f"let seed = v({follower(node)})", f"set {tag}_{seed_name(node)} = \"$&seed\""]
+    return lines
+
+
+def restore(tag):
+    """Control lines that seed the next op with a state kept by keep()."""
+    return [f"alterparam {seed_name(node)} = ${tag}_{seed_name(node)}"
+            for node in [node for node, _, _ in RUNNING] + FOLLOWERS] + ["reset", OPERATING_POINT]
 
 
 def set_code(code, high):
@@ -77,13 +156,14 @@ def pair_probe(code):
     return "\n".join(lines)
 
 
-def deck(header, netlist, high, control):
+def deck(header, netlist, high, control, code=None):
     return "\n".join([
         "tavref trim: the trim rule at 27 C, then -40..85 C at the chosen code",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'tavref_analog.spice'}",
         BENCH,
+        "" if code is None else nodesets(code),
         ".control",
         "set num_threads=1",
         OPERATING_POINT,
@@ -184,15 +264,16 @@ def main():
     # channel off, as the macro runs once trimmed.
     steps = []
     for code in CODES:
-        steps += [set_code(code, high), set_channel(False, high), "op",
-                  "let level = v(VREF)", f"let icopy = abs({COPY})",
-                  f"echo \"off {code} $&level $&icopy\""]
+        steps += ([] if code == CODES[0] else carry(code)) + [
+            set_code(code, high), set_channel(False, high), "op",
+            "let level = v(VREF)", f"let icopy = abs({COPY})",
+            f"echo \"off {code} $&level $&icopy\""]
         if code in (0, 15):
             steps.append(pair_probe(code))
-        steps += [set_channel(True, high), "op",
-                  "let level = v(VTEST)", f"let icopy = abs({COPY})",
-                  f"echo \"test {code} $&level $&icopy\""]
-    text = run(folder, "codes", deck(header, netlist, high, "\n".join(steps)))
+        steps += carry(code) + [set_code(code, high), set_channel(True, high), "op",
+                            "let level = v(VTEST)", f"let icopy = abs({COPY})",
+                            f"echo \"test {code} $&level $&icopy\""]
+    text = run(folder, "codes", deck(header, netlist, high, "\n".join(steps), CODES[0]))
     table, readings, pairs = code_table(text, temp_c)
     chosen, searched, offset_mv = decide(table, readings)
 
@@ -200,14 +281,20 @@ def main():
     # One op analysis at each temperature. ngspice's dc temp sweep gave wrong points: at tt,
     # with one mismatch sample, V_d came out 60 mV low at the same string current at -40 to
     # -30 C and then jumped back, a drift of 428 ppm/C; op at -40 C alone gives the right V_d.
+    # Each op is seeded by its neighbour 5 C nearer 27 C: the sweep walks down from 27 C, then
+    # up from it, and the readings are printed in order at the end.
     start, stop, step = SWEEP
     temps = list(range(start, stop + 1, step))
     steps = [set_code(chosen, high), set_channel(False, high), "op",
-             "let vref = v(VREF)", f"echo \"check {chosen} $&vref\""]
-    for temp in temps:
-        steps += [f"option temp={temp}", "op", "let vref = v(VREF)", f"let icopy = abs({COPY})",
-                  f"echo \"temp {temp} $&vref $&icopy\""]
-    text = run(folder, "sweep", deck(header, netlist, high, "\n".join(steps)))
+             "let vref = v(VREF)", f"echo \"check {chosen} $&vref\""] + keep("nominal")
+    walk = sorted((t for t in temps if t < 27), reverse=True) + sorted(t for t in temps if t > 27)
+    for temp in walk:
+        seed = restore("nominal") if temp == min(t for t in temps if t > 27) else carry(chosen)
+        steps += seed + [set_code(chosen, high), set_channel(False, high), f"option temp={temp}",
+                         "op", "let vref = v(VREF)", f"let icopy = abs({COPY})",
+                         f"set reading{temps.index(temp)} = \"$&vref $&icopy\""]
+    steps += [f"echo \"temp {temp} $reading{index}\"" for index, temp in enumerate(temps)]
+    text = run(folder, "sweep", deck(header, netlist, high, "\n".join(steps), chosen))
     check = lines_of(text, "check", 1)
     if check.get(chosen, [None])[0] is None or abs(check[chosen][0] - table[chosen][0]) > 1e-6:
         raise MeasureError("the sweep's run does not reproduce the code table at 27 C")

@@ -120,3 +120,28 @@ def test_environment_garbled_number_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.9V")
     with pytest.raises(MeasureError):
         trim.environment()
+
+
+# SEEDED OPERATING POINTS
+
+def test_nodesets_seed_rail_and_follower():
+    text = trim.nodesets(8)
+    assert ".param ns_xtrim_vddt={vdd-0.000}" in text
+    assert ".nodeset v(xana.xtrim.VDDT)={ns_xtrim_vddt}" in text
+    assert ".param ns_vref={1.199}" in text
+    assert ".nodeset v(VREF)={ns_vref}" in text
+    assert ".nodeset v(xana.VSEL)={ns_vsel}" in text
+
+
+def test_carry_moves_only_supply_nodes_with_the_supply():
+    lines = trim.carry(3, supply=1.7)
+    assert "let seed = v(xana.G) - v(VDDA) + 1.7" in lines
+    assert "let seed = v(xana.NG)" in lines
+    assert "let seed = v(xana.T3)" in lines
+    assert lines[-2:] == ["reset", trim.OPERATING_POINT]
+
+
+def test_restore_sets_every_kept_seed():
+    kept = [line for line in trim.keep("nominal") if line.startswith("set ")]
+    restored = [line for line in trim.restore("nominal") if line.startswith("alterparam ")]
+    assert len(kept) == len(restored) == len(trim.RUNNING) + len(trim.FOLLOWERS)
