@@ -383,3 +383,54 @@ macro's deck. Fix: a twin unit into a 0 V source gives R; the unit's noise is th
 ### A bench that no row uses is not run
 `signoff run` skips such a bench ("not run, as no row uses them"), so the noise deck runs through
 its own configuration (curves/tavref_curves.toml), called by `make plots`.
+
+## Operating points
+
+### Every operating point ended in ngspice's transient fallback
+Every op of the whole macro failed Newton, gmin stepping and source stepping, and ngspice ended it
+in its transient op: each op of the trim bench took about 2 s (121 s a run at tt), and psrr,
+buf_pm and brownout started from that fallback. Two states 0.08 mV apart turned up at tt, code 8
+(psrr deck): V_REF 1.1991020 V with the tree's rail VDDT at 1.7999574 V, and 1.1990209 V with
+VDDT at 1.7997443 V.
+
+The second is not a state of the circuit. Failed source stepping leaves 1 pS (gmin's value) from
+every node to ground in ngspice's matrix, and it stays there through the transient op and every
+later analysis of the run. Split by 0 V sources, each PMOS well of the tree drew 5.40 pA more in
+it, the same at every tap, while its junctions (ibd + ibs) stayed at 1.35 pA: three internal body
+nodes at 1.80 V through 1 pS each. The string's base, which holds no device, lost 20.8, 18.9 and
+17.1 pA every ten units (two nodes a unit at about 1 V through 1 pS), where the other state
+carries its current unchanged to 1 fA. Only source stepping leads there (`optran 0 0 1` does,
+`0 1 0` and `1 0 0` don't), and a 3 ms transient from it holds it at any step and integration
+method. A wake from power-down, the 300 us transient op and Newton all give the first state; a
+wake whose power-down op had gone through source stepping settled 0.12 mV low at ss_cold, against
+a decision margin of 1.54 mV there. The trim bench went straight to its transient op and was
+right; the 0.1 mV of "Trim bench's operating points 0.1 mV apart" was this shunt on the default
+path. The default 10 us transient op is not settled either (VDDT, 1 Mohm behind, 1.1 mV low at
+tight tolerances), and its branch currents carry capacitor currents: buf_pm read the buffer's
+supply at 16.3 uA at ff_hot, against 18.1 uA in DC.
+
+Newton failed for three reasons. VDDT started at 0 V, with every tap's junction into its wells
+forward-biased once the string rose; the buffer's pair started with the whole tap voltage across
+it, and its mirror node LOAD2 swung to -224 V; and the core's gates, in weak inversion, need a
+seed within about 20 mV (no single expression of the supply held both ss_cold at -40 C and
+ff_hot at 85 C).
+
+Fix: psrr, buf_pm and brownout seed the bias and buffer nodes with their running state at tt,
+ss_cold and ff_hot, picked by the supply, and VDDT at VDDA; `optran 1 0 0 1u 100u 0` leaves out
+gmin and source stepping, so a missed seed falls back to a clean transient op. psrr and buf_pm
+run at reltol 1e-6 (at 1e-3 Newton stopped with the PSRR 0.28 dB off at ss_cold), brownout at
+1e-4 (V_REF started 0.24 mV off). The trim and model benches seed their first op with the
+state at 27 C as offsets from VDDA, which holds at all three corners, and every later op with
+the last op's own state (alterparam, reset); the sweep walks out from 27 C in 5 C steps, and the
+trim decks run at reltol 1e-7 (at 1e-5 two ops of one state ended 8 uV apart). Every op of these
+five benches now converges by Newton at tt, ss_cold and ff_hot, mismatch samples included; the
+trim bench takes 19 s, the model bench 24 s. V_REF at the trimmed code is 1.1991022 V at tt and
+1.2035821 V at ss_cold, and a wake gives 1.199102 and 1.203582 V from 200 to 300 us after EN.
+Rows that moved: PSRR at ff_hot -59.11 to -59.10 dB, the buffer's margin at ff_hot 65.4 to
+65.9 deg (65.8 deg from a 2 ms transient op), the tester-pin margin at tt 69.3 to 69.5 deg, the
+VREF channel's error at ss_cold 0.62 to 0.65 mV (`signoff sim`, each bench at each corner).
+
+### FSTART's NOR left a node to leakage
+In the start-up's NOR, FN1 sat between two off PMOS in operation (EN high, FSTART low), at a level
+set by leakage: 0.53 to 0.78 V over the corners, still drifting 300 us into a transient. Fix: the
+PMOS gated by ENB on top, which holds FN1 at VDDA in operation; the gate's function is the same.
