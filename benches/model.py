@@ -439,8 +439,8 @@ def wake_run(folder, header, netlist, high, code):
     text = trim.deck(header, netlist, high, "\n".join([
         trim.set_code(code, high), trim.set_channel(False, high),
         # The wake starts from power-down's own operating point, as the wake bench does:
-        # ngspice's default optran here, in place of the trim deck's 100 us transient op,
-        # which left power-down's floating nodes elsewhere and made the wake 1.2 us faster.
+        # ngspice's default optran here and no seeds, in place of the trim deck's: its old 100 us
+        # transient op left power-down's floating nodes elsewhere and made the wake 1.2 us faster.
         DEFAULT_OPERATING_POINT,
         "option reltol=1e-3",
         f"save v(VREF) v(EN) {trim.COPY}",
