@@ -57,42 +57,37 @@ cw_vref VREF 0 80f
 cw_vtest VTEST 0 80f
 
 * OPERATING POINT
-* Newton from zero fails on this macro, and so do gmin and source stepping; failed source
-* stepping leaves 1 pS from every node to ground in ngspice's matrix for the rest of the run
-* (V_REF 0.08 mV low). These nodesets name the running state of the bias and buffer nodes at
-* tt, ss_cold and ff_hot, picked by the corner's supply (1.8, 1.7, 1.9 V), and Newton converges
-* from them at codes 0 to 15. Elsewhere the op falls back to a 100 us transient op with no
-* stepping (optran below), which reaches the same state as a wake.
-* The tree's well rail VDDT is seeded at VDDA: left at 0 V, it starts Newton with every tap's
-* junction into it forward-biased (buf_pm fell back at ss_cold, code 15, test pin on).
-* Newton stops within reltol of each node: at the default 1e-3 the PSRR read 0.28 dB off at
-* ss_cold, and from 1e-6 down it moves by under 0.001 dB.
+* Newton, seeded by the running state, with gmin and source stepping off (optran below). The
+* values are those of running.inc, named from this deck's own instances of the blocks.
+* Newton stops within reltol of each node: from 1e-6 down the margins move by under 0.01 deg.
 .option reltol=1e-6
-.nodeset v(G)={vdd < 1.75 ? 0.499 : vdd < 1.85 ? 0.693 : 0.871}
-.nodeset v(VC)={vdd < 1.75 ? 0.368 : vdd < 1.85 ? 0.524 : 0.670}
-.nodeset v(NG)={vdd < 1.75 ? 0.649 : vdd < 1.85 ? 0.610 : 0.583}
-.nodeset v(D1)={vdd < 1.75 ? 1.558 : vdd < 1.85 ? 1.616 : 1.679}
-.nodeset v(D2)={vdd < 1.75 ? 1.493 : vdd < 1.85 ? 1.532 : 1.579}
-.nodeset v(IB)={vdd < 1.75 ? 1.043 : vdd < 1.85 ? 1.094 : 1.142}
-.nodeset v(CR)={vdd < 1.75 ? 1.669 : vdd < 1.85 ? 1.759 : 1.847}
+.nodeset v(G)={vdd < 1.75 ? 0.499 : vdd < 1.85 ? 0.694 : 0.872}
+.nodeset v(VC)={vdd < 1.75 ? 0.434 : vdd < 1.85 ? 0.609 : 0.771}
+.nodeset v(NG)={vdd < 1.75 ? 0.818 : vdd < 1.85 ? 0.828 : 0.844}
+.nodeset v(D1)={vdd < 1.75 ? 1.540 : vdd < 1.85 ? 1.595 : 1.658}
+.nodeset v(D2)={vdd < 1.75 ? 1.477 : vdd < 1.85 ? 1.516 : 1.570}
+.nodeset v(IB)={vdd < 1.75 ? 1.043 : vdd < 1.85 ? 1.093 : 1.140}
+.nodeset v(CR)={vdd < 1.75 ? 1.672 : vdd < 1.85 ? 1.764 : 1.854}
 .nodeset v(READY)={vdd < 1.75 ? 1.700 : vdd < 1.85 ? 1.800 : 1.900}
-.nodeset v(xbias.N2)={vdd < 1.75 ? 0.804 : vdd < 1.85 ? 0.810 : 0.822}
-.nodeset v(xbias.X1)={vdd < 1.75 ? 0.149 : vdd < 1.85 ? 0.200 : 0.246}
-.nodeset v(xbias.X2)={vdd < 1.75 ? 0.151 : vdd < 1.85 ? 0.201 : 0.245}
-.nodeset v(xbias.P3)={vdd < 1.75 ? 1.559 : vdd < 1.85 ? 1.616 : 1.680}
-.nodeset v(xbias.P4)={vdd < 1.75 ? 1.555 : vdd < 1.85 ? 1.612 : 1.674}
-.nodeset v(xbias.P5)={vdd < 1.75 ? 1.556 : vdd < 1.85 ? 1.613 : 1.675}
+.nodeset v(xbias.N2)={vdd < 1.75 ? 0.961 : vdd < 1.85 ? 1.013 : 1.064}
+.nodeset v(xbias.X1)={vdd < 1.75 ? 0.279 : vdd < 1.85 ? 0.368 : 0.446}
+.nodeset v(xbias.X2)={vdd < 1.75 ? 0.281 : vdd < 1.85 ? 0.369 : 0.446}
+.nodeset v(xbias.S1)={vdd < 1.75 ? 0.137 : vdd < 1.85 ? 0.177 : 0.211}
+.nodeset v(xbias.S2N)={vdd < 1.75 ? 0.137 : vdd < 1.85 ? 0.177 : 0.211}
+.nodeset v(xbias.P3)={vdd < 1.75 ? 1.542 : vdd < 1.85 ? 1.597 : 1.659}
+.nodeset v(xbias.P4)={vdd < 1.75 ? 1.540 : vdd < 1.85 ? 1.594 : 1.657}
+.nodeset v(xbias.P5)={vdd < 1.75 ? 1.541 : vdd < 1.85 ? 1.596 : 1.659}
 .nodeset v(xbias.CS)={vdd < 1.75 ? 1.675 : vdd < 1.85 ? 1.767 : 1.859}
 .nodeset v(xbuf.NB)={vdd < 1.75 ? 0.734 : vdd < 1.85 ? 0.694 : 0.664}
-.nodeset v(xbuf.VBP)={vdd < 1.75 ? 0.342 : vdd < 1.85 ? 0.475 : 0.594}
-.nodeset v(xbuf.VCP)={vdd < 1.75 ? 0.199 : vdd < 1.85 ? 0.283 : 0.362}
-.nodeset v(xbuf.OUT1)={vdd < 1.75 ? 0.637 : vdd < 1.85 ? 0.878 : 1.095}
-.nodeset v(xbuf.MIRROR)={vdd < 1.75 ? 0.856 : vdd < 1.85 ? 0.882 : 0.921}
-.nodeset v(xbuf.LOAD1)={vdd < 1.75 ? 0.353 : vdd < 1.85 ? 0.442 : 0.519}
-.nodeset v(xbuf.LOAD2)={vdd < 1.75 ? 0.354 : vdd < 1.85 ? 0.442 : 0.518}
-.nodeset v(xbuf.FOLD1)={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.374 : 1.380}
-.nodeset v(xbuf.FOLD2)={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.374 : 1.379}
-.nodeset v(xbuf.TAIL)={vdd < 1.75 ? 0.486 : vdd < 1.85 ? 0.537 : 0.572}
+.nodeset v(xbuf.VBP)={vdd < 1.75 ? 0.342 : vdd < 1.85 ? 0.475 : 0.595}
+.nodeset v(xbuf.VCP)={vdd < 1.75 ? 0.199 : vdd < 1.85 ? 0.284 : 0.363}
+.nodeset v(xbuf.OUT1)={vdd < 1.75 ? 0.637 : vdd < 1.85 ? 0.878 : 1.096}
+.nodeset v(xbuf.MIRROR)={vdd < 1.75 ? 0.856 : vdd < 1.85 ? 0.882 : 0.920}
+.nodeset v(xbuf.LOAD1)={vdd < 1.75 ? 0.353 : vdd < 1.85 ? 0.441 : 0.517}
+.nodeset v(xbuf.LOAD2)={vdd < 1.75 ? 0.354 : vdd < 1.85 ? 0.441 : 0.516}
+.nodeset v(xbuf.FOLD1)={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.375 : 1.381}
+.nodeset v(xbuf.FOLD2)={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.375 : 1.380}
+.nodeset v(xbuf.TAIL)={vdd < 1.75 ? 0.486 : vdd < 1.85 ? 0.536 : 0.571}
 .nodeset v(xbuf.NT)={vdd < 1.75 ? 0.729 : vdd < 1.85 ? 0.691 : 0.662}
 .nodeset v(xtrim.VDDT)={vdd}
 

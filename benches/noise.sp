@@ -37,8 +37,14 @@ rpoly PN 0 1g noisy=0
 xtwin PD PS 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
 vtwin PS 0 0
 
+* OPERATING POINT
+* Newton, seeded by the running state (running.inc), with gmin and source stepping off.
+.option reltol=1e-6
+.include benches/running.inc
+
 .control
 set num_threads=1
+optran 1 0 0 1u 100u 0
 
 * CORE RUNNING
 * The figures stand only where the operating point has the core running: the pair's I*R,

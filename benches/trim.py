@@ -77,16 +77,17 @@ OPERATING_POINT = "optran 1 0 0 1u 100u 0"
 # (alterparam, then reset, which restores the sources and optran: each op sets its own code,
 # channel and temperature again). The tree moves with the code and is not seeded.
 RUNNING = [
-    ("G", 1.107, True), ("VC", 1.276, True), ("NG", 0.610, False), ("D1", 0.184, True),
-    ("D2", 0.268, True), ("IB", 1.094, False), ("CR", 0.041, True), ("READY", 0.0, True),
-    ("xbias.N2", 0.810, False), ("xbias.X1", 0.200, False), ("xbias.X2", 0.201, False),
-    ("xbias.P3", 0.184, True), ("xbias.P4", 0.188, True), ("xbias.P5", 0.187, True),
+    ("G", 1.106, True), ("VC", 1.191, True), ("NG", 0.828, False), ("D1", 0.205, True),
+    ("D2", 0.284, True), ("IB", 1.093, False), ("CR", 0.036, True), ("READY", 0.0, True),
+    ("xbias.N2", 1.013, False), ("xbias.X1", 0.368, False), ("xbias.X2", 0.369, False),
+    ("xbias.S1", 0.177, False), ("xbias.S2N", 0.177, False),
+    ("xbias.P3", 0.203, True), ("xbias.P4", 0.206, True), ("xbias.P5", 0.204, True),
     ("xbias.CS", 0.033, True), ("xbuf.NB", 0.694, False), ("xbuf.VBP", 1.325, True),
-    ("xbuf.VCP", 1.517, True), ("xbuf.OUT1", 0.922, True), ("xbuf.MIRROR", 0.882, False),
-    ("xbuf.LOAD1", 0.442, False), ("xbuf.LOAD2", 0.442, False), ("xbuf.FOLD1", 0.426, True),
-    ("xbuf.FOLD2", 0.426, True), ("xbuf.TAIL", 0.537, False), ("xbuf.NT", 0.691, False),
+    ("xbuf.VCP", 1.516, True), ("xbuf.OUT1", 0.922, True), ("xbuf.MIRROR", 0.882, False),
+    ("xbuf.LOAD1", 0.441, False), ("xbuf.LOAD2", 0.441, False), ("xbuf.FOLD1", 0.425, True),
+    ("xbuf.FOLD2", 0.425, True), ("xbuf.TAIL", 0.536, False), ("xbuf.NT", 0.691, False),
     ("VPTAT", 0.244, False), ("VD", 0.760, False), ("xtrim.VDDT", 0.0, True),
-] + [(f"T{tap}", round(1.126 + 0.00916 * tap, 3), False) for tap in range(16)]
+] + [(f"T{tap}", round(1.125 + 0.00914 * tap, 3), False) for tap in range(16)]
 
 # The buffer's input and output sit at the chosen tap, so each op seeds them with that tap's
 # level: from the table in the first op of a deck, from the last op's string after it. Left

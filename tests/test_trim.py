@@ -148,7 +148,7 @@ def test_nodesets_seed_rail_and_follower():
     text = trim.nodesets(8)
     assert ".param ns_xtrim_vddt={vdd-0.000}" in text
     assert ".nodeset v(xana.xtrim.VDDT)={ns_xtrim_vddt}" in text
-    assert ".param ns_vref={1.199}" in text
+    assert ".param ns_vref={1.198}" in text
     assert ".nodeset v(VREF)={ns_vref}" in text
     assert ".nodeset v(xana.VSEL)={ns_vsel}" in text
 
