@@ -30,15 +30,15 @@ cload VREF 0 5p
 rtest VTEST 0 10meg
 
 * OPERATING POINT
-* The run starts enabled at the corner's supply, in the running state: Newton seeded by
-* running.inc, with gmin and source stepping off (optran below). At the default reltol Newton
-* stopped with V_REF 0.24 mV off its settled value (ss_cold); at 1e-4 it starts within 1 uV.
+* The run starts enabled at the corner's supply, in the running state, from a transient op with
+* Newton and stepping off (optran below): Newton from zero fails here, and failed source stepping
+* leaves 1 pS from every node to ground in ngspice's matrix for the whole transient. At the
+* default reltol the start sat 0.24 mV off its settled value (ss_cold); at 1e-4 within 1 uV.
 .option reltol=1e-4
-.include benches/running.inc
 
 .control
 set num_threads=1
-optran 1 0 0 1u 100u 0
+optran 0 0 0 1u 100u 0
 save v(VREF) v(VDDA) v(xana.xcore.S2)
 + v(xana.G) v(xana.D1) v(xana.D2) v(xana.NG) v(xana.VC) v(xana.T15) v(xana.VPTAT) v(xana.IB)
 + v(xana.CR) v(xana.VD) v(xana.T0) v(xana.T1) v(xana.T2) v(xana.T3) v(xana.T4) v(xana.T5)

@@ -57,45 +57,71 @@ cw_vref VREF 0 80f
 cw_vtest VTEST 0 80f
 
 * OPERATING POINT
-* Newton, seeded by the running state, with gmin and source stepping off (optran below). The
-* values are those of running.inc, named from this deck's own instances of the blocks.
+* The seeds of Newton's operating point, as in running.inc, named from this deck's own instances
+* of the blocks; the control section sets them to the state that a transient op finds.
 * Newton stops within reltol of each node: from 1e-6 down the margins move by under 0.01 deg.
 .option reltol=1e-6
-.nodeset v(G)={vdd < 1.75 ? 0.499 : vdd < 1.85 ? 0.694 : 0.872}
-.nodeset v(VC)={vdd < 1.75 ? 0.434 : vdd < 1.85 ? 0.609 : 0.771}
-.nodeset v(NG)={vdd < 1.75 ? 0.818 : vdd < 1.85 ? 0.828 : 0.844}
-.nodeset v(D1)={vdd < 1.75 ? 1.540 : vdd < 1.85 ? 1.595 : 1.658}
-.nodeset v(D2)={vdd < 1.75 ? 1.477 : vdd < 1.85 ? 1.516 : 1.570}
-.nodeset v(IB)={vdd < 1.75 ? 1.043 : vdd < 1.85 ? 1.093 : 1.140}
-.nodeset v(CR)={vdd < 1.75 ? 1.672 : vdd < 1.85 ? 1.764 : 1.854}
-.nodeset v(READY)={vdd < 1.75 ? 1.700 : vdd < 1.85 ? 1.800 : 1.900}
-.nodeset v(xbias.N2)={vdd < 1.75 ? 0.961 : vdd < 1.85 ? 1.013 : 1.064}
-.nodeset v(xbias.X1)={vdd < 1.75 ? 0.279 : vdd < 1.85 ? 0.368 : 0.446}
-.nodeset v(xbias.X2)={vdd < 1.75 ? 0.281 : vdd < 1.85 ? 0.369 : 0.446}
-.nodeset v(xbias.S1)={vdd < 1.75 ? 0.137 : vdd < 1.85 ? 0.177 : 0.211}
-.nodeset v(xbias.S2N)={vdd < 1.75 ? 0.137 : vdd < 1.85 ? 0.177 : 0.211}
-.nodeset v(xbias.P3)={vdd < 1.75 ? 1.542 : vdd < 1.85 ? 1.597 : 1.659}
-.nodeset v(xbias.P4)={vdd < 1.75 ? 1.540 : vdd < 1.85 ? 1.594 : 1.657}
-.nodeset v(xbias.P5)={vdd < 1.75 ? 1.541 : vdd < 1.85 ? 1.596 : 1.659}
-.nodeset v(xbias.CS)={vdd < 1.75 ? 1.675 : vdd < 1.85 ? 1.767 : 1.859}
-.nodeset v(xbuf.NB)={vdd < 1.75 ? 0.734 : vdd < 1.85 ? 0.694 : 0.664}
-.nodeset v(xbuf.VBP)={vdd < 1.75 ? 0.342 : vdd < 1.85 ? 0.475 : 0.595}
-.nodeset v(xbuf.VCP)={vdd < 1.75 ? 0.199 : vdd < 1.85 ? 0.284 : 0.363}
-.nodeset v(xbuf.OUT1)={vdd < 1.75 ? 0.637 : vdd < 1.85 ? 0.878 : 1.096}
-.nodeset v(xbuf.MIRROR)={vdd < 1.75 ? 0.856 : vdd < 1.85 ? 0.882 : 0.920}
-.nodeset v(xbuf.LOAD1)={vdd < 1.75 ? 0.353 : vdd < 1.85 ? 0.441 : 0.517}
-.nodeset v(xbuf.LOAD2)={vdd < 1.75 ? 0.354 : vdd < 1.85 ? 0.441 : 0.516}
-.nodeset v(xbuf.FOLD1)={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.375 : 1.381}
-.nodeset v(xbuf.FOLD2)={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.375 : 1.380}
-.nodeset v(xbuf.TAIL)={vdd < 1.75 ? 0.486 : vdd < 1.85 ? 0.536 : 0.571}
-.nodeset v(xbuf.NT)={vdd < 1.75 ? 0.729 : vdd < 1.85 ? 0.691 : 0.662}
-.nodeset v(xtrim.VDDT)={vdd}
+.param ns_g={vdd < 1.75 ? 0.499 : vdd < 1.85 ? 0.694 : 0.872}
+.nodeset v(G)={ns_g}
+.param ns_vc={vdd < 1.75 ? 0.434 : vdd < 1.85 ? 0.609 : 0.771}
+.nodeset v(VC)={ns_vc}
+.param ns_ng={vdd < 1.75 ? 0.818 : vdd < 1.85 ? 0.828 : 0.844}
+.nodeset v(NG)={ns_ng}
+.param ns_d1={vdd < 1.75 ? 1.540 : vdd < 1.85 ? 1.595 : 1.658}
+.nodeset v(D1)={ns_d1}
+.param ns_d2={vdd < 1.75 ? 1.477 : vdd < 1.85 ? 1.516 : 1.570}
+.nodeset v(D2)={ns_d2}
+.param ns_ib={vdd < 1.75 ? 1.043 : vdd < 1.85 ? 1.093 : 1.140}
+.nodeset v(IB)={ns_ib}
+.param ns_cr={vdd < 1.75 ? 1.672 : vdd < 1.85 ? 1.764 : 1.854}
+.nodeset v(CR)={ns_cr}
+.param ns_ready={vdd < 1.75 ? 1.700 : vdd < 1.85 ? 1.800 : 1.900}
+.nodeset v(READY)={ns_ready}
+.param ns_n2={vdd < 1.75 ? 0.961 : vdd < 1.85 ? 1.013 : 1.064}
+.nodeset v(xbias.N2)={ns_n2}
+.param ns_x1={vdd < 1.75 ? 0.279 : vdd < 1.85 ? 0.368 : 0.446}
+.nodeset v(xbias.X1)={ns_x1}
+.param ns_x2={vdd < 1.75 ? 0.281 : vdd < 1.85 ? 0.369 : 0.446}
+.nodeset v(xbias.X2)={ns_x2}
+.param ns_s1={vdd < 1.75 ? 0.137 : vdd < 1.85 ? 0.177 : 0.211}
+.nodeset v(xbias.S1)={ns_s1}
+.param ns_s2n={vdd < 1.75 ? 0.137 : vdd < 1.85 ? 0.177 : 0.211}
+.nodeset v(xbias.S2N)={ns_s2n}
+.param ns_p3={vdd < 1.75 ? 1.542 : vdd < 1.85 ? 1.597 : 1.659}
+.nodeset v(xbias.P3)={ns_p3}
+.param ns_p4={vdd < 1.75 ? 1.540 : vdd < 1.85 ? 1.594 : 1.657}
+.nodeset v(xbias.P4)={ns_p4}
+.param ns_p5={vdd < 1.75 ? 1.541 : vdd < 1.85 ? 1.596 : 1.659}
+.nodeset v(xbias.P5)={ns_p5}
+.param ns_cs={vdd < 1.75 ? 1.675 : vdd < 1.85 ? 1.767 : 1.859}
+.nodeset v(xbias.CS)={ns_cs}
+.param ns_nb={vdd < 1.75 ? 0.734 : vdd < 1.85 ? 0.694 : 0.664}
+.nodeset v(xbuf.NB)={ns_nb}
+.param ns_vbp={vdd < 1.75 ? 0.342 : vdd < 1.85 ? 0.475 : 0.595}
+.nodeset v(xbuf.VBP)={ns_vbp}
+.param ns_vcp={vdd < 1.75 ? 0.199 : vdd < 1.85 ? 0.284 : 0.363}
+.nodeset v(xbuf.VCP)={ns_vcp}
+.param ns_out1={vdd < 1.75 ? 0.637 : vdd < 1.85 ? 0.878 : 1.096}
+.nodeset v(xbuf.OUT1)={ns_out1}
+.param ns_mirror={vdd < 1.75 ? 0.856 : vdd < 1.85 ? 0.882 : 0.920}
+.nodeset v(xbuf.MIRROR)={ns_mirror}
+.param ns_load1={vdd < 1.75 ? 0.353 : vdd < 1.85 ? 0.441 : 0.517}
+.nodeset v(xbuf.LOAD1)={ns_load1}
+.param ns_load2={vdd < 1.75 ? 0.354 : vdd < 1.85 ? 0.441 : 0.516}
+.nodeset v(xbuf.LOAD2)={ns_load2}
+.param ns_fold1={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.375 : 1.381}
+.nodeset v(xbuf.FOLD1)={ns_fold1}
+.param ns_fold2={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.375 : 1.380}
+.nodeset v(xbuf.FOLD2)={ns_fold2}
+.param ns_tail={vdd < 1.75 ? 0.486 : vdd < 1.85 ? 0.536 : 0.571}
+.nodeset v(xbuf.TAIL)={ns_tail}
+.param ns_nt={vdd < 1.75 ? 0.729 : vdd < 1.85 ? 0.691 : 0.662}
+.nodeset v(xbuf.NT)={ns_nt}
+.param ns_vddt={vdd}
+.nodeset v(xtrim.VDDT)={ns_vddt}
 
 .control
 set num_threads=1
-optran 1 0 0 1u 100u 0
-save v(VREF) v(FB) v(VTEST) vloop#branch vbuf#branch v(VDDA) v(xcore.S2)
-+ v(xbuf.FOLD1) v(xbuf.FOLD2) v(xbuf.TAIL)
 let high = @ven[dc]
 
 * PAIR V_DSSAT
@@ -104,6 +130,32 @@ let high = @ven[dc]
 * this bench's operating points at commit 5428997, run at tt, ss_cold and ff_hot. The margins
 * below are V_DS from the buffer's labelled nodes less this figure.
 let pair_vdsat = 0.0816
+
+* OPERATING POINT
+* A transient op with Newton and stepping off finds the running state; the seeds above are then
+* set to it, and every later op converges by Newton from them.
+optran 0 0 0 1u 100u 0
+op
+foreach node G VC NG D1 D2 IB CR READY
+  let seed = v($node)
+  alterparam ns_$node = $&seed
+end
+foreach node N2 X1 X2 S1 S2N P3 P4 P5 CS
+  let seed = v(xbias.$node)
+  alterparam ns_$node = $&seed
+end
+foreach node NB VBP VCP OUT1 MIRROR LOAD1 LOAD2 FOLD1 FOLD2 TAIL NT
+  let seed = v(xbuf.$node)
+  alterparam ns_$node = $&seed
+end
+let seed = v(xtrim.VDDT)
+alterparam ns_vddt = $&seed
+reset
+optran 1 0 0 1u 100u 0
+
+save v(VREF) v(FB) v(VTEST) vloop#branch vbuf#branch v(VDDA) v(xcore.S2)
++ v(xbuf.FOLD1) v(xbuf.FOLD2) v(xbuf.TAIL)
+
 
 * Each figure stands only where the operating point has the core running (its I*R,
 * V(VDDA) - V(S2), within 50% of its PTAT nominal), so a zero-current solution writes no loop

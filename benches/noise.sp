@@ -38,13 +38,15 @@ xtwin PD PS 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
 vtwin PS 0 0
 
 * OPERATING POINT
-* Newton, seeded by the running state (running.inc), with gmin and source stepping off.
+* Every op here, the noise analyses' own included, is a transient op with Newton and stepping
+* off (optran below): Newton from zero fails on this macro, and failed source stepping leaves
+* 1 pS from every node to ground in ngspice's matrix. Seeding Newton as the psrr deck does needs
+* a reset, which renumbers the noise plots read below.
 .option reltol=1e-6
-.include benches/running.inc
 
 .control
 set num_threads=1
-optran 1 0 0 1u 100u 0
+optran 0 0 0 1u 100u 0
 
 * CORE RUNNING
 * The figures stand only where the operating point has the core running: the pair's I*R,

@@ -28,15 +28,35 @@ cload VREF 0 5p
 rtest VTEST 0 10meg
 
 * OPERATING POINT
-* Newton, seeded by the running state (running.inc), with gmin and source stepping off (optran
-* below). Newton stops within reltol of each node: at the default 1e-3 the PSRR read 0.28 dB off
-* at ss_cold, and from 1e-6 down it moves by under 0.001 dB.
+* Newton stops within reltol of each node: at the default 1e-3 the PSRR read 0.28 dB off at
+* ss_cold, and from 1e-6 down it moves by under 0.001 dB.
 .option reltol=1e-6
 .include benches/running.inc
 
 .control
 set num_threads=1
+* OPERATING POINT
+* A transient op with Newton and stepping off finds the running state; running.inc's seeds are
+* then set to it, and every later op converges by Newton from them.
+optran 0 0 0 1u 100u 0
+op
+foreach node G VC NG D1 D2 IB CR READY
+  let seed = v(xana.$node)
+  alterparam ns_$node = $&seed
+end
+foreach node N2 X1 X2 S1 S2N P3 P4 P5 CS
+  let seed = v(xana.xbias.$node)
+  alterparam ns_$node = $&seed
+end
+foreach node NB VBP VCP OUT1 MIRROR LOAD1 LOAD2 FOLD1 FOLD2 TAIL NT
+  let seed = v(xana.xbuf.$node)
+  alterparam ns_$node = $&seed
+end
+let seed = v(xana.xtrim.VDDT)
+alterparam ns_vddt = $&seed
+reset
 optran 1 0 0 1u 100u 0
+
 * The figure stands only where the operating point has the core running (its I*R,
 * V(VDDA) - V(S2), within 50% of its PTAT nominal), so a zero-current solution can't pass.
 op

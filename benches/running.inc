@@ -1,38 +1,70 @@
-* Running state of tavref_analog (instance xana) for the decks' first operating point.
+* Running state of tavref_analog (instance xana), the seed of Newton's operating point.
 * Newton from zero fails on this macro, and so do gmin and source stepping; failed source
 * stepping leaves 1 pS from every node to ground in ngspice's matrix for the rest of the run
-* (V_REF 0.08 mV low). These nodesets name the running state of the bias and buffer nodes at tt,
-* ss_cold and ff_hot, picked by the corner's supply (1.8, 1.7, 1.9 V), from a 300 us transient op
-* of the psrr deck at each corner (commit 8542b98). Elsewhere (the crossings) Newton may miss and
-* the deck's op falls back to its 100 us transient op with no stepping, which reaches the state
-* that a wake reaches. The tree's well rail VDDT is seeded at VDDA: left at 0 V, it starts Newton
-* with every tap's junction into it forward-biased.
-.nodeset v(xana.G)={vdd < 1.75 ? 0.499 : vdd < 1.85 ? 0.694 : 0.872}
-.nodeset v(xana.VC)={vdd < 1.75 ? 0.434 : vdd < 1.85 ? 0.609 : 0.771}
-.nodeset v(xana.NG)={vdd < 1.75 ? 0.818 : vdd < 1.85 ? 0.828 : 0.844}
-.nodeset v(xana.D1)={vdd < 1.75 ? 1.540 : vdd < 1.85 ? 1.595 : 1.658}
-.nodeset v(xana.D2)={vdd < 1.75 ? 1.477 : vdd < 1.85 ? 1.516 : 1.570}
-.nodeset v(xana.IB)={vdd < 1.75 ? 1.043 : vdd < 1.85 ? 1.093 : 1.140}
-.nodeset v(xana.CR)={vdd < 1.75 ? 1.672 : vdd < 1.85 ? 1.764 : 1.854}
-.nodeset v(xana.READY)={vdd < 1.75 ? 1.700 : vdd < 1.85 ? 1.800 : 1.900}
-.nodeset v(xana.xbias.N2)={vdd < 1.75 ? 0.961 : vdd < 1.85 ? 1.013 : 1.064}
-.nodeset v(xana.xbias.X1)={vdd < 1.75 ? 0.279 : vdd < 1.85 ? 0.368 : 0.446}
-.nodeset v(xana.xbias.X2)={vdd < 1.75 ? 0.281 : vdd < 1.85 ? 0.369 : 0.446}
-.nodeset v(xana.xbias.S1)={vdd < 1.75 ? 0.137 : vdd < 1.85 ? 0.177 : 0.211}
-.nodeset v(xana.xbias.S2N)={vdd < 1.75 ? 0.137 : vdd < 1.85 ? 0.177 : 0.211}
-.nodeset v(xana.xbias.P3)={vdd < 1.75 ? 1.542 : vdd < 1.85 ? 1.597 : 1.659}
-.nodeset v(xana.xbias.P4)={vdd < 1.75 ? 1.540 : vdd < 1.85 ? 1.594 : 1.657}
-.nodeset v(xana.xbias.P5)={vdd < 1.75 ? 1.541 : vdd < 1.85 ? 1.596 : 1.659}
-.nodeset v(xana.xbias.CS)={vdd < 1.75 ? 1.675 : vdd < 1.85 ? 1.767 : 1.859}
-.nodeset v(xana.xbuf.NB)={vdd < 1.75 ? 0.734 : vdd < 1.85 ? 0.694 : 0.664}
-.nodeset v(xana.xbuf.VBP)={vdd < 1.75 ? 0.342 : vdd < 1.85 ? 0.475 : 0.595}
-.nodeset v(xana.xbuf.VCP)={vdd < 1.75 ? 0.199 : vdd < 1.85 ? 0.284 : 0.363}
-.nodeset v(xana.xbuf.OUT1)={vdd < 1.75 ? 0.637 : vdd < 1.85 ? 0.878 : 1.096}
-.nodeset v(xana.xbuf.MIRROR)={vdd < 1.75 ? 0.856 : vdd < 1.85 ? 0.882 : 0.920}
-.nodeset v(xana.xbuf.LOAD1)={vdd < 1.75 ? 0.353 : vdd < 1.85 ? 0.441 : 0.517}
-.nodeset v(xana.xbuf.LOAD2)={vdd < 1.75 ? 0.354 : vdd < 1.85 ? 0.441 : 0.516}
-.nodeset v(xana.xbuf.FOLD1)={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.375 : 1.381}
-.nodeset v(xana.xbuf.FOLD2)={vdd < 1.75 ? 1.381 : vdd < 1.85 ? 1.375 : 1.380}
-.nodeset v(xana.xbuf.TAIL)={vdd < 1.75 ? 0.486 : vdd < 1.85 ? 0.536 : 0.571}
-.nodeset v(xana.xbuf.NT)={vdd < 1.75 ? 0.729 : vdd < 1.85 ? 0.691 : 0.662}
-.nodeset v(xana.xtrim.VDDT)={vdd}
+* (V_REF 0.08 mV low). A deck that includes this first finds the state by a transient op with
+* Newton and stepping off (optran 0 0 0), which reaches what a wake reaches at any corner, then
+* sets these parameters to that state (alterparam, then reset), so every later op and the op of
+* every ac analysis converges by Newton from it. A seed far from the state is worse
+* than none: after a failed Newton from seeds 40 mV off (the ss_cold seeds at fs_cold) ngspice's
+* transient op failed, or the ac analysis's own op settled on the seeds and the PSRR read 17 dB
+* high. The values below are the state at tt (a 300 us transient op of the psrr deck, commit
+* 8542b98); the tree's well rail VDDT starts at VDDA, not at 0 V with every tap's junction into
+* it forward-biased.
+.param ns_g=0.6935
+.nodeset v(xana.G)={ns_g}
+.param ns_vc=0.6092
+.nodeset v(xana.VC)={ns_vc}
+.param ns_ng=0.8283
+.nodeset v(xana.NG)={ns_ng}
+.param ns_d1=1.5951
+.nodeset v(xana.D1)={ns_d1}
+.param ns_d2=1.5165
+.nodeset v(xana.D2)={ns_d2}
+.param ns_ib=1.0933
+.nodeset v(xana.IB)={ns_ib}
+.param ns_cr=1.7635
+.nodeset v(xana.CR)={ns_cr}
+.param ns_ready=1.8000
+.nodeset v(xana.READY)={ns_ready}
+.param ns_n2=1.0130
+.nodeset v(xana.xbias.N2)={ns_n2}
+.param ns_x1=0.3676
+.nodeset v(xana.xbias.X1)={ns_x1}
+.param ns_x2=0.3689
+.nodeset v(xana.xbias.X2)={ns_x2}
+.param ns_s1=0.1768
+.nodeset v(xana.xbias.S1)={ns_s1}
+.param ns_s2n=0.1768
+.nodeset v(xana.xbias.S2N)={ns_s2n}
+.param ns_p3=1.5967
+.nodeset v(xana.xbias.P3)={ns_p3}
+.param ns_p4=1.5943
+.nodeset v(xana.xbias.P4)={ns_p4}
+.param ns_p5=1.5961
+.nodeset v(xana.xbias.P5)={ns_p5}
+.param ns_cs=1.7670
+.nodeset v(xana.xbias.CS)={ns_cs}
+.param ns_nb=0.6943
+.nodeset v(xana.xbuf.NB)={ns_nb}
+.param ns_vbp=0.4750
+.nodeset v(xana.xbuf.VBP)={ns_vbp}
+.param ns_vcp=0.2839
+.nodeset v(xana.xbuf.VCP)={ns_vcp}
+.param ns_out1=0.8778
+.nodeset v(xana.xbuf.OUT1)={ns_out1}
+.param ns_mirror=0.8818
+.nodeset v(xana.xbuf.MIRROR)={ns_mirror}
+.param ns_load1=0.4412
+.nodeset v(xana.xbuf.LOAD1)={ns_load1}
+.param ns_load2=0.4412
+.nodeset v(xana.xbuf.LOAD2)={ns_load2}
+.param ns_fold1=1.3747
+.nodeset v(xana.xbuf.FOLD1)={ns_fold1}
+.param ns_fold2=1.3747
+.nodeset v(xana.xbuf.FOLD2)={ns_fold2}
+.param ns_tail=0.5362
+.nodeset v(xana.xbuf.TAIL)={ns_tail}
+.param ns_nt=0.6910
+.nodeset v(xana.xbuf.NT)={ns_nt}
+.param ns_vddt={vdd}
+.nodeset v(xana.xtrim.VDDT)={ns_vddt}

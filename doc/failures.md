@@ -487,6 +487,18 @@ Rows that moved: PSRR at ff_hot -59.11 to -59.10 dB, the buffer's margin at ff_h
 65.9 deg (65.8 deg from a 2 ms transient op), the tester-pin margin at tt 69.3 to 69.5 deg, the
 VREF channel's error at ss_cold 0.62 to 0.65 mV (`signoff sim`, each bench at each corner).
 
+### Seeds by supply failed at the crossings
+With the supply-picked seeds of the three corners, the crossings (all at 1.7 V) got ss_cold's
+seeds. Newton failed there, and in that fallback ngspice kept the nodesets: the transient op
+failed (timestep too small) for psrr at fs_cold and buf_pm at ss_cold with low R and C, and
+with a supply ramp it ran but the ac analysis's own op settled on the seeds, so the PSRR at
+fs_cold read -42.9 dB against -60.4 dB from a clean op. Without nodesets the same fallback gave
+-60.4 dB. Fix: psrr and buf_pm first find the state by a transient op with Newton off
+(`optran 0 0 0`), set the seeds to it (alterparam, reset) and go on by Newton; brownout and the
+noise deck, with one op or analyses that each make their own, use that transient op alone. All
+seven corners then give the clean op's figures (psrr -54.7 to -62.3 dB; `signoff sim
+crossings/tavref_crossings.toml psrr buf_pm noise`).
+
 ### FSTART's NOR left a node to leakage
 In the start-up's NOR, FN1 sat between two off PMOS in operation (EN high, FSTART low), at a level
 set by leakage: 0.53 to 0.78 V over the corners, still drifting 300 us into a transient. Fix: the
