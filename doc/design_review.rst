@@ -281,6 +281,63 @@ built, and in reading their first runs.
      - Low
      - None: the specification sets no noise limit. The estimate is from .noise and is said so.
        Later the project set its own rows at tt, noise_lf (at most 35 uV rms) and noise_band (at
-       most 160 uV rms), which this circuit misses; both stand in signoff/pending.
+       most 160 uV rms), which this circuit missed; the degenerated mirror meets them (L2).
      - noise deck (``make plots``), now the noise bench: 72.9 / 67.5 / 76.2 uV rms, 296 / 260 /
        317 uV rms from 10 Hz to 100 kHz; bias block 85% of the noise power at tt.
+
+Review of the low-noise mode and the next drawn blocks
+------------------------------------------------------
+
+L1 to L5 came from reading the plan for the chopped buffer and for drawing the bias block and
+the buffer, with scratch runs on a copy. The figures below are from the whole CI run at commit
+bcd54d3 (``bash .ci/run`` on a clean clone) unless a run is named; the crossings are
+``make crossings`` at commit 98d4407, the record in doc/crossings.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result so far
+   * - L1
+     - A higher NG puts MN1c in triode: its drain VC = G - I*Rx does not rise with NG, and
+       PSRR fell to -48.9 dB at ss_cold with MN1 and MN2 at 4/20.
+     - High
+     - MN1 and MN2 keep W/L 16/8 and take source degeneration of 84 kohm (gm*R_S 3.0 at
+       every corner), Rn 87 kohm. With the plan's 15/2 cascodes MN1c still kept only 20 mV
+       at sf_cold and PSRR was -43 dB there, so the PMOS cascodes went to W/L 30 (30/1) and Rx
+       to 8 units, which lifts VC by I*R (failure notes).
+     - psrr: -61.9 / -58.9 / -62.3 dB at tt / ss_cold / ff_hot; row mirror_margin (lowest
+       V_DS - V_DSsat of MN1, MN2, MN1c, MN2c, at least 50 mV): 92.5 / 73.6 / 105.4 mV.
+       Crossings: PSRR -54.7 to -60.4 dB, mirror margin 68.8 mV at sf_cold. Met.
+   * - L2
+     - Strong inversion can't meet the band budget: the mirror's channel noise follows gm/Id,
+       not area (203 uV rms from 10 Hz to 100 kHz at 4/20).
+     - Medium
+     - Degeneration as in L1, in weak inversion.
+     - noise: 29.1 / 26.5 / 31.1 uV rms from 0.1 to 10 Hz and 153 / 137 / 164 uV rms from
+       10 Hz to 100 kHz (rows: 35 and 160 at tt and ss_cold, 40 and 185 at ff_hot); the core
+       now gives 52% of the noise power, the bias block 43%. Met.
+   * - L3
+     - The chopper runs below the buffer's crossover, so VREF is a square wave of 2|V_os|.
+     - High
+     - Synchronous ripple removal, with the chopped buffer.
+     - Not built: listed in signoff/pending (chop_ripple_cancel).
+   * - L4
+     - Drawing the bias block and the buffer renumbers the devices that every bench probed.
+     - High
+     - Every bench reads labelled nodes: the core's I*R as V(VDDA) - V(S2), MS's current
+       across a 1 kohm unit in its source (KS), the buffer pair's margin as V(FOLD1) - V(TAIL)
+       less a stated V_DSsat, the mirror's V_DS from X1, X2, S1, S2N, VC and NG.
+     - No bench probes a device of tavref_bias, tavref_start or tavref_buf (``grep @m
+       benches``); every bench ran on the current netlists in the CI run. Met; the run on
+       drawn blocks waits for their layout.
+   * - L5
+     - A chopper slip that latches every bench with CHOP static is not what a chopped-mode
+       row catches.
+     - Low
+     - Plant the phase generator not gated by EN, caught by idd_off with CHOP toggling.
+     - Not built: listed in signoff/pending (fault_chop_phase_en).

@@ -4,36 +4,36 @@
 // Defaults are the model bench's fit at tt; each corner's fit replaces them.
 module tavref_model #(
     // JUNCTION
-    parameter real VD0_V             = 0.75963,    // V_d at 27 C
-    parameter real VGAP_V            = 1.0828,     // V_d extrapolated to 0 K
-    parameter real ETA               = 5.7786,     // V_d curvature, in U_T ln(T/T0)
+    parameter real VD0_V             = 0.75958,    // V_d at 27 C
+    parameter real VGAP_V            = 1.0826,     // V_d extrapolated to 0 K
+    parameter real ETA               = 5.7856,     // V_d curvature, in U_T ln(T/T0)
 
     // STRING
     parameter int  BASE_UNITS        = 40,         // units from the junction to T0
-    parameter real STEP0_V           = 9.1574e-3,  // tap step at 27 C
-    parameter real STEP_TC1          = 3.5311e-3,  // 1/K
-    parameter real STEP_TC2          = -2.2219e-6, // 1/K^2
+    parameter real STEP0_V           = 9.1441e-3,  // tap step at 27 C
+    parameter real STEP_TC1          = 3.5330e-3,  // 1/K
+    parameter real STEP_TC2          = -2.2577e-6, // 1/K^2
 
     // BUFFER
-    parameter real OFFSET0_V         = -7.70e-5,
-    parameter real OFFSET_TC1        = 6.77e-8,    // V/K
-    parameter real OFFSET_TC2        = 2.43e-11,   // V/K^2
+    parameter real OFFSET0_V         = -7.67e-5,
+    parameter real OFFSET_TC1        = 6.99e-8,    // V/K
+    parameter real OFFSET_TC2        = 1.08e-10,   // V/K^2
 
     // SUPPLY
-    parameter real LINE_PER_V        = 1.126e-3,   // relative change of V_REF per volt of VDDA
+    parameter real LINE_PER_V        = 7.093e-4,   // relative change of V_REF per volt of VDDA
     parameter real START_V           = 1.2,        // lowest VDDA at which the start-up kicks
 
     // WAKE
-    parameter real WAKE_DELAY_NS     = 3450.9,
-    parameter real WAKE_TAU_NS       = 410.6,
+    parameter real WAKE_DELAY_NS     = 3175.2,
+    parameter real WAKE_TAU_NS       = 590.1,
 
     // TEST PIN
-    parameter real VPTAT0_V          = 0.24415,
-    parameter real VPTAT_TC1         = 3.1100e-3,  // 1/K
-    parameter real VPTAT_TC2         = -1.9705e-6, // 1/K^2
-    parameter real VD_CHANNEL_OHM    = 16166.0,    // V_d's own source resistance and its gate
-    parameter real VPTAT_CHANNEL_OHM = 371351.0,
-    parameter real VREF_CHANNEL_OHM  = 4451.6,     // isolation poly and its gate
+    parameter real VPTAT0_V          = 0.24369,
+    parameter real VPTAT_TC1         = 3.1152e-3,  // 1/K
+    parameter real VPTAT_TC2         = -2.0164e-6, // 1/K^2
+    parameter real VD_CHANNEL_OHM    = 16206.0,    // V_d's own source resistance and its gate
+    parameter real VPTAT_CHANNEL_OHM = 232541.0,
+    parameter real VREF_CHANNEL_OHM  = 4443.4,     // isolation poly and its gate
     parameter real TESTER_OHM        = 10.0e6,
     parameter real TESTER_F          = 100.0e-12,
 

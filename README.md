@@ -4,13 +4,14 @@ tavref is a 1.20 V reference hard macro for SKY130 on the 1.8 V core supply of a
 radio. It wakes from power-down to within 1% in under 10 us, is trimmed once at 27 C by a
 production tester through a serial test-access register, and drives 5 pF.
 
-The core is a PMOS beta multiplier with a 1:4 pair in moderate-to-weak inversion. Its PTAT
-current, copied through cascoded long-channel mirrors, runs down a res_high_po string into one
+The core is a PMOS beta multiplier with a 1:4 pair in moderate-to-weak inversion and a
+source-degenerated NMOS wide-swing mirror. Its PTAT current, copied through cascoded
+long-channel mirrors, runs down a res_high_po string into one
 diode-connected pnp_05v5_W0p68L0p68, so V_REF = I_PTAT * L * R + V_d. Sixteen taps of the string
 give the trim; a top load of like resistors from the string's top to ground takes a nearly
 constant share of the copy, which brings the zero-slope voltage to 1.20 V. A two-stage Miller OTA
 with a folded NMOS input pair buffers the chosen tap, and a test mux brings V_d, VPTAT or V_REF to
-a test pin. The start-up senses G's own level and kicks G until the core carries about 0.4 of
+a test pin. The start-up senses G's own level and kicks G until the core carries about half of
 I_PTAT; the buffer holds its output until a sense copy reports the core running (READY), so
 V_REF rises once at wake and after a brown-out, with at most 0.6% overshoot at wake and on supply
 ramps.
@@ -27,7 +28,7 @@ runs on its capacitance extraction; the other blocks are schematics with estimat
                       │ G, NG, CR                                         tavref_buf ──► VREF (5 pF)
                       ▼                                                   folded NMOS pair, Miller
   tavref_core ◄── G ── tavref_bias ──────── IB ─────────────────────────► 2nd stage, held until
-  M1 (1) / M2 (4)      NMOS wide-swing mirror, VC = G - I*Rx,              READY; supply feedforward
+  M1 (1) / M2 (4)      NMOS wide-swing mirror, R_S, VC = G - I*Rx,         READY; supply feedforward
   pfet pair, R,        cascoded copies: x1 into the string, x1/2 VPTAT,      ▲ VSEL
   string T0..T15,      x1/2 IB, x1/4 CR; drain clamps from VDDA              │
   top load, Q1 pnp                                                           │
@@ -41,38 +42,39 @@ runs on its capacitance extraction; the other blocks are schematics with estimat
 ## Results
 
 Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each configuration)
-on a clean clone at commit db571ae, which took 1348 s (22 min 28 s) on this machine's 8 cores.
-Both configurations end SIGNOFF PASS, and signoff/pending is empty. A second whole run at commit
-d73a674, after comment, document and bench-refactoring commits, gave the same figures in 1458 s. "Extracted core" means the
-drawn core's capacitance extraction with the other blocks as schematics; "extracted core, alone"
-is the drawn core's extraction in its own bench. "Model" figures come from the model bench, which
-fits the real-number model to block runs of the extracted-core netlists at that corner and runs
-it in Icarus with the register's RTL. "RTL" figures are the register in Icarus, and "flow" the
+on a clean clone at commit bcd54d3, which took 487 s (8 min 7 s) on this machine's 8 cores.
+Both configurations end SIGNOFF PASS. signoff/pending holds only the chopped buffer's ripple
+removal and its planted fault, which are not built yet. "Extracted core" means the drawn core's
+capacitance extraction with the other blocks as schematics; "extracted core, alone" is the drawn
+core's extraction in its own bench. "Model" figures come from the model bench, which fits the
+real-number model to block runs of the extracted-core netlists at that corner and runs it in
+Icarus with the register's RTL. "RTL" figures are the register in Icarus, and "flow" the
 register's gate netlist after the stock OpenROAD flow. Mismatch rows give the range of 10
 fixed-seed samples at each corner, and the sigma row 30 samples at tt. Where a row has several
 points (ramp lengths, dip depths and widths, codes, wakes), the worst is given. The model rows run
 at each corner's process, supply, R and C with the temperature at 27 C, and sweep temperature
 themselves. The project's own rows come from the design review (in doc/); their limits are the
-project's.
+project's. The noise rows are estimates from ngspice's .noise, a small-signal analysis at the
+operating point.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1991 V (code 8) | 1.2036 V (code 9) | 1.1977 V (code 7) | extracted core |
-| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 48.2 | 52.9 | 47.4 | extracted core |
-| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1959 to 1.2036 | 1.1972 to 1.2049 | 1.1971 to 1.2035 | extracted core |
-| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 73.1 | at most 73.4 | at most 63.2 | extracted core |
-| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 8.33 mV | | | extracted core |
-| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 5.42 us | 6.20 us | 4.76 us | extracted core |
-| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 3.71 / 0 us | 5.34 / 0 us | 3.35 / 0 us | extracted core |
-| PSRR at 100 Hz (psrr) | at most -50 dB | -57.8 dB | -54.6 dB | -59.1 dB | extracted core |
+| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2031 V (code 9) | 1.1968 V (code 7) | extracted core |
+| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.2 | 52.3 | 48.1 | extracted core |
+| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1972 to 1.2046 | 1.1959 to 1.2046 | 1.1961 to 1.2049 | extracted core |
+| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 74.2 | at most 68.0 | at most 72.2 | extracted core |
+| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 5.79 mV | | | extracted core |
+| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 5.89 us | 6.03 us | 5.09 us | extracted core |
+| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.13 / 0 us | 5.54 / 0 us | 4.71 / 0 us | extracted core |
+| PSRR at 100 Hz (psrr) | at most -50 dB | -61.9 dB | -58.9 dB | -62.3 dB | extracted core |
 | enabled VDDA current (idd_on) | at most 50 uA at tt | 24.4 uA | | | extracted core |
-| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1 (idd_off) | at most 200 nA at ff_hot, 85 C | | | 14.7 nA (2.56 + 12.10) | extracted core, register's gate netlist |
-| buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 67.7 deg | 69.2 deg | 65.4 deg | extracted core |
+| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1 (idd_off) | at most 200 nA at ff_hot, 85 C | | | 14.7 nA (2.55 + 12.10) | extracted core, register's gate netlist |
+| buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 67.7 deg | 69.2 deg | 65.9 deg | extracted core |
 | V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
-| whole macro, register acting (function_tt, function) | 1.125 to 1.275 V | 1.1991 V | 1.1888 V | 1.2018 V | extracted core |
-| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.45 mV | 0.50 mV | 0.41 mV | model |
-| code of the model's tester search against ngspice's (model_code) | 0 codes | 0 (margin 3.15 mV) | 0 (margin 1.54 mV) | 0 (margin 1.88 mV) | model |
-| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1991 V | 1.2036 V | 1.1977 V | model |
+| whole macro, register acting (function_tt, function) | 1.125 to 1.275 V | 1.1984 V | 1.1883 V | 1.2008 V | extracted core |
+| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.46 mV | 0.49 mV | 0.41 mV | model |
+| code of the model's tester search against ngspice's (model_code) | 0 codes | 0 (margin 2.46 mV) | 0 (margin 2.07 mV) | 0 (margin 1.00 mV) | model |
+| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1984 V | 1.2031 V | 1.1968 V | model |
 | failed checks of the model's bench (model_bench) | 0 | 0 | 0 | 0 | model |
 | failed checks of the register's own bench (register_bench) | 0 | 0 | | | RTL |
 | outputs unknown after reset (register_reset) | 0 bits | 0 | | | RTL |
@@ -80,47 +82,80 @@ project's.
 | setup / hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 7.23 / 0.197 ns | | | flow |
 | derate of those slacks (flow_derate) | at least 5% | 5% | | | flow |
 | routing DRC / antenna violations (flow_drc, flow_antenna) | 0 | 0 / 0 | | | flow |
-| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.38 mV | 83.34 mV | 85.96 mV | extracted core, alone |
-| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 69.3 deg | 66.7 deg | 72.6 deg | extracted core |
-| VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.62 mV | 0.50 mV | extracted core |
-| V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.52% | 0.00% | extracted core |
-| the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.13% | 0.52% | 0.00% | extracted core |
-| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 3.81 us | 4.43 us | 3.98 us | extracted core |
-| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.78% | 2.24% | 3.34% | extracted core |
-| lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.010 V | -0.011 V | -0.008 V | extracted core |
-| lowest of 47 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.071 V | -0.070 V | -0.069 V | extracted core |
-| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.049 V | -0.067 V | -0.032 V | extracted core |
-| string copy after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 0.92 | 1.12 | extracted core |
-| current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.10 nA | extracted core |
+| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted core, alone |
+| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 92.5 mV | 73.6 mV | 105.4 mV | extracted core |
+| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 69.5 deg | 66.6 deg | 73.7 deg | extracted core |
+| VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted core |
+| V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.00% | 0.00% | extracted core |
+| the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.01% | 0.01% | 0.01% | extracted core |
+| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.51 us | 4.47 us | 4.23 us | extracted core |
+| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.59% | 1.98% | 3.24% | extracted core |
+| lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.012 V | -0.013 V | -0.010 V | extracted core |
+| lowest of 43 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.080 V | -0.081 V | -0.078 V | extracted core |
+| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.006 V | -0.009 V | -0.005 V | extracted core |
+| core's I*R after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 1.00 | 1.00 | extracted core |
+| current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted core |
+| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 29.1 uV | 26.5 uV | 31.1 uV | extracted core |
+| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 153.2 uV | 137.4 uV | 163.6 uV | extracted core |
+| one res_high_po unit's noise against sqrt(4kTR) (poly_noise) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | kit |
 
 The drawn core: DRC clean, LVS matched by Netgen (the core's configuration), 21689 um2. Every
-planted fault is caught: MS's gate on EN by startup_ms (80 to 154 uA), M2 with three units by
-core_ir (65.6 to 67.4 mV) and by the model's trim, which its search can't bring above 1.136 to
-1.145 V, an M2 source on VDDA by LVS, and the register's override select inverted by
+planted fault is caught: MS's gate on EN by startup_ms (201 to 297 uA), M2 with three units by
+core_ir (65.3 to 67.0 mV) and by the model's trim, which its search can't bring above 1.134 to
+1.143 V, an M2 source on VDDA by LVS, and the register's override select inverted by
 register_bench (6804 failed checks).
 
-The wake bench wakes the macro twice, from power-down and again after EN was low for 1 us: the
-pair's and the copies' drains float in power-down, so the wake depends on how long EN was low
-(3.9 to 5.5 us at tt in scratch runs, doc/failures.md). The power-down row is VDDA plus VDDD,
-the register being simulated as the flow's gate netlist on the kit's cell netlists. The kit's
+The NMOS mirror is degenerated (gm*R_S 3.0 at every corner), which took V_REF's noise from 72.9 to
+29.1 uV rms (0.1 to 10 Hz) and from 296 to 153 uV rms (10 Hz to 100 kHz) at tt. The core's pair
+and R now give 52% of the noise power, the bias block 43% (its largest device the string copy
+xmcs, 10.5%), the buffer 4.4%. The wake bench wakes the macro twice, from power-down and again
+after EN was low for 1 us: the pair's and the copies' drains float in power-down, so the wake
+depends on how long EN was low (doc/failures.md). The power-down row is VDDA plus VDDD, the
+register being simulated as the flow's gate netlist on the kit's cell netlists. The kit's
 Liberty puts that netlist's leakage at 642 nA at ff, 100 C, 1.95 V, against 12.1 nA from its
 transistors at ff_hot in ngspice; the row uses the ngspice figure, and the datasheet gives both.
 The register is 88 cells after the flow (16 of them the flow's port buffers and 3 clock
-buffers), against the plan's 40. The thinnest margins are the V_REF sigma (8.33 of 10 mV), the
-model's decision margin at ss_cold (1.54 mV, printed beside code_diff) and, at the crossing of
-ss, -40 C, 1.7 V with low R and C, the lowest node at wake (-0.095 V against -0.1 V; the
-crossings record in doc/, `make crossings` at commit db571ae, where every row is met).
+buffers), against the plan's 40. The thinnest margins are the model's decision margin at ff_hot
+(1.00 mV, printed beside code_diff), the band noise at tt (153 of 160 uV rms) and, at the
+crossings, the mirror's margin at sf_cold (68.8 mV) and the lowest node at wake; every crossing
+row is met (`make crossings` at commit 98d4407, doc/crossings.md). There the tt and ss_cold
+noise rows are also judged at ff_hot with low supply, whose 177 uV rms meets the hot corner's
+185.
 
-The noise bench joined the sign-off after those runs, with three rows of the project's own:
-noise_lf (0.1 to 10 Hz, at most 35 uV rms) and noise_band (10 Hz to 100 kHz, at most 160 uV
-rms) at tt, and poly_noise (one res_high_po unit alone against sqrt(4kTR), 0.9 to 1.1) at every
-corner. ngspice's .noise is a small-signal figure at the operating point. On the extracted core
-at code 8 into 5 pF (`signoff sim` of the noise bench at commit e2f3654), V_REF's noise is
-72.87 / 67.48 / 76.18 uV rms from 0.1 to 10 Hz and 295.6 / 260.1 / 317.3 uV rms from 10 Hz to
-100 kHz at tt / ss_cold / ff_hot, and poly_noise reads 1.000 at all three. The bias block gives
-85% of the noise power from 0.1 Hz to 100 kHz, its NMOS mirror's two lower devices (xmn1,
-xmn2) 41% each, the core 14% and the buffer 1.0 to 1.4%. Both noise rows stand in
-signoff/pending, so a whole run now ends SIGNOFF OPEN.
+### Operating points and bench times
+
+Every operating point of the whole macro fails Newton from zero, and ngspice's gmin and source
+stepping fail too; failed source stepping leaves 1 pS from every node to ground in ngspice's
+matrix, which moved V_REF by 0.08 mV (doc/failures.md). The benches therefore never step: psrr
+and buf_pm find the state by a transient op with Newton off (`optran 0 0 0`), set the seeds of
+benches/running.inc to it and go on by Newton; the trim and model benches seed Newton with the
+state at 27 C and then with each op's own; brownout, noise and the core's bench use the
+transient op alone, which signoff notes as a fallback. The dc sweep of VDDA that once landed
+1.1 mV low at VD was this shunt; line regulation is taken from transients (datasheet).
+
+Each bench's time in that CI run, per run at its slowest corner and summed over its runs:
+
+| bench | runs | slowest run | all runs |
+|---|---|---|---|
+| trim | 53 | 19 s | 969 s |
+| top | 3 | 39 s | 115 s |
+| ramp | 6 | 28 s | 89 s |
+| noise | 3 | 28 s | 83 s |
+| brownout | 18 | 13 s | 177 s |
+| model | 3 | 23 s | 68 s |
+| flow | 1 | 57 s | 57 s |
+| supply | 2 | 29 s | 54 s |
+| tmux | 3 | 19 s | 54 s |
+| wake | 3 | 13 s | 39 s |
+| buf_pm | 3 | 13 s | 23 s |
+| psrr | 3 | 4 s | 11 s |
+| tar | 1 | 0.1 s | 0.1 s |
+| core (drawn core alone) | 3 | 78 s | 234 s |
+
+The tavref configuration's rows took 232 s and its three faults 48 s; the core's took 86 s and
+its two faults 87 s. The core bench's runs have since come down to about 2 s each (each point
+of its temperature sweep a transient op without stepping). The previous CI run took 23 min,
+most of it the trim bench at 2.7 minutes a run.
 
 ## Set-up
 
@@ -205,9 +240,9 @@ U_T ln(T/T0)), V_u the tap step with a resistor's first and second temperature c
 N_S = 40 string units below T0, V_os the buffer's offset and S the line sensitivity. VTEST
 follows the selected channel's source resistance into the tester's 10 Mohm and 100 pF, and
 V_REF is not valid while FSTART is held. The parameters' defaults are the fit at tt; the model
-bench prints every corner's fit. At tt, 27 C it gives V_d0 0.7596 V, V_u 9.157 mV, V_os -0.077
-mV, S 0.113 %/V, a wake delay of 3.45 us with a 0.41 us time constant, and channels of 4.45,
-16.2 and 371 kohm for V_REF, V_d and VPTAT (CI run at db571ae).
+bench prints every corner's fit. At tt, 27 C it gives V_d0 0.7596 V, V_u 9.144 mV, V_os -0.077
+mV, S 0.071 %/V, a wake delay of 3.18 us with a 0.59 us time constant, and channels of 4.44,
+16.2 and 233 kohm for V_REF, V_d and VPTAT (CI run at bcd54d3).
 
 The model bench (benches/model.py) runs tavref_analog in ngspice at its corner: the code table at
 VTEST at 27 C, the chosen code's V_REF and channels, VDDA at 1.7 and 1.9 V, one operating point

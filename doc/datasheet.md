@@ -5,8 +5,9 @@ reference of a duty-cycled radio's 1.8 V core supply, so it is switched off betw
 is back within 1% of its value in under 10 us after enable. It is trimmed once at 27 C by a
 production tester through a serial test-access register, and it drives 5 pF.
 
-The reference is a weak-inversion PMOS beta multiplier with a 1:4 pair. Its PTAT current is
-copied through cascoded long-channel mirrors into a res_high_po string that ends in one
+The reference is a weak-inversion PMOS beta multiplier with a 1:4 pair and a
+source-degenerated NMOS wide-swing mirror. Its PTAT current is copied through cascoded
+long-channel mirrors into a res_high_po string that ends in one
 diode-connected pnp_05v5_W0p68L0p68, so V_REF = I_PTAT·L·R + V_d. A load of like resistors from
 the top of the string to ground brings the zero-slope voltage to 1.20 V. The string has 16 taps
 about 9.2 mV apart, and a tree of transmission gates selects one of them. A two-stage Miller OTA
@@ -15,47 +16,34 @@ VTEST.
 
 ## Main figures
 
-Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit db571ae on the drawn
-core's capacitance extraction. The limits are the specification's.
+Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit bcd54d3 on the drawn
+core's capacitance extraction. The limits are the specification's, except the noise limits,
+which are the project's own.
 
 | parameter | condition | typical | limit | unit |
 |---|---|---|---|---|
 | supply VDDA, VDDD | | 1.8 | 1.7 to 1.9 | V |
 | temperature | | | -40 to 85 | C |
-| V_REF after trim | 27 C, every corner | 1.1991 | 1.188 to 1.212 | V |
-| drift after trim | box method, -40 to 85 C | 48.2 | at most 120 | ppm/C |
-| wake to 1% | from EN rising, worse of two wakes | 5.42 | at most 10 | us |
-| PSRR | 100 Hz | -57.8 | at most -50 | dB |
+| V_REF after trim | 27 C, every corner | 1.1984 | 1.188 to 1.212 | V |
+| drift after trim | box method, -40 to 85 C | 49.2 | at most 120 | ppm/C |
+| wake to 1% | from EN rising, worse of two wakes | 5.89 | at most 10 | us |
+| PSRR | 100 Hz | -61.9 | at most -50 | dB |
+| line regulation | VDDA 1.7 to 1.9 V, settled | 0.89 | | mV/V |
 | VDDA current, running | | 24.4 | at most 50 | uA |
 | VDDA plus VDDD current, power-down | ff, 1.9 V, 85 C | 14.7 | at most 200 | nA |
 | buffer phase margin | 5 pF on VREF | 67.7 | at least 50 | deg |
 | load on VREF | | 5 | | pF |
-| trim step | | 9.16 | | mV |
-| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 72.9 | at most 35 (pending) | uV rms |
-| output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 296 | at most 160 (pending) | uV rms |
+| trim step | | 9.14 | | mV |
+| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 29.1 | at most 35 | uV rms |
+| output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 153 | at most 160 | uV rms |
 | core area | drawn core | 21689 | | um2 |
 
-The power-down figure is at ff_hot, the row's corner. The trim step is the trim bench's, and the
-noise figures come from the noise deck that `make plots` ran beside that CI run; the deck is now
-the sign-off's noise bench, which gives the same figures at tt. Its limits are the project's own
-rows at tt (noise_lf, noise_band), not met by this circuit and listed in signoff/pending.
-
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| VDDA | supply | analog supply of the reference, 1.7 to 1.9 V |
-| VDDD | supply | supply of the test-access register, 1.7 to 1.9 V |
-| VSS | ground | common ground and substrate tap |
-| EN | input | high to run, low for power-down |
-| TRIM[3:0] | input | trim code from the SoC's fuses or NVM; code 0 gives the lowest V_REF |
-| VREF | output | 1.20 V into 5 pF |
-| VTEST | output | test pin, off or one of V_d, VPTAT and V_REF |
-| TCK | input | register clock |
-| TDI | input | register data in |
-| TLD | input | register update strobe |
-| TRST_N | input | register reset, active low and asynchronous |
-| TDO | output | register data out |
+The power-down figure is at ff_hot, the row's corner. The trim step is the trim bench's. Line
+regulation is from transients, not from a dc sweep of VDDA: V_REF at code 8 averaged from 200 to
+300 us after EN at VDDA 1.7, 1.8 and 1.9 V gives 0.89 / 0.83 / 1.31 mV/V at tt / ss_cold /
+ff_hot (scratch runs of the wake bench's netlists at commit ac668f0, each corner at its own
+temperature). A dc sweep of VDDA in ngspice carries the shunt that its failed source stepping
+leaves, and once read 6.1 mV/V.
 
 EN, TRIM, TCK, TDI, TLD and TRST_N are CMOS inputs on VDDD.
 
@@ -75,11 +63,11 @@ register alone.
 
 ### Running
 When EN rises, the start-up senses the level of the pair's gate line and kicks it until the
-core carries about 0.4 of its PTAT current. The buffer holds its output low until a sense copy
-reports the core running, so V_REF rises once, with at most 0.52% overshoot, and is within 1% of
-its final value 4.1 to 6.2 us after EN. The pair's and the copies' drains float in power-down,
-so the wake depends on how long EN was low: after 1 us off it takes 5.42 / 5.24 / 4.76 us at tt
-/ ss_cold / ff_hot, and at tt 3.9 us after 200 us off (scratch runs). A supply dip with EN high is handled the same way. The
+core carries about half of its PTAT current. The buffer holds its output low until a sense copy
+reports the core running, so V_REF rises once, with no measurable overshoot, and is within 1% of
+its final value 5.1 to 6.0 us after EN from power-down. The pair's and the copies' drains float
+in power-down, so the wake depends on how long EN was low: after 1 us off it takes 5.17 / 5.51 /
+4.79 us at tt / ss_cold / ff_hot. A supply dip with EN high is handled the same way. The
 trim code comes from the TRIM pins unless the register overrides it.
 
 ### Test
@@ -144,9 +132,9 @@ vtest_diff_mv), and the trim rule is applied to the reading, as the trim bench d
 9. Write 0x00 and lower TRST_N. The register is cleared and VTEST is off.
 
 The search makes four or five reads, and the trim bench applies the same rule to its own code
-table. In the CI run at commit db571ae it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot, and
+table. In the CI run at commit bcd54d3 it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot, and
 the model bench's tester, trimming the real-number model through the register's RTL, landed on
-the same codes. At ss_cold 1.200 V lies 1.54 mV from the midpoint of codes 9 and 10, the closest
+the same codes. At ff_hot 1.200 V lies 1.00 mV from the midpoint of codes 7 and 8, the closest
 decision of the three.
 
 V_d and VPTAT can be read in the same session, before step 9, for characterisation. Write
@@ -158,8 +146,8 @@ after reselecting the V_REF channel.
 
 The tester's 100 pF must be charged through the selected channel before a read. The table gives
 the time for VTEST to come within 0.1 mV of its final value at 27 C, and the wait used above. A
-tenth of a millivolt is a sixteenth of the smallest decision margin of the search (1.7 mV, at
-ss_cold).
+tenth of a millivolt is a tenth of the smallest decision margin of the search (1.00 mV, at
+ff_hot).
 
 | read | pin before | within 0.1 mV after, tt / ss / ff | wait |
 |---|---|---|---|
@@ -202,13 +190,13 @@ that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C:
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| V_d at 27 C | 0.7596 V | 0.7604 V | 0.7592 V |
-| tap step V_u at 27 C | 9.157 mV | 9.050 mV | 9.326 mV |
-| V_u first-order coefficient | 3531 ppm/C | 3528 ppm/C | 3530 ppm/C |
-| buffer offset V_os at 27 C | -0.077 mV | -0.110 mV | -0.049 mV |
-| line sensitivity S | 0.113 %/V | 0.112 %/V | 0.117 %/V |
-| wake delay, time constant | 3.45, 0.41 us | 4.05, 0.43 us | 2.86, 0.38 us |
-| V_REF, V_d, VPTAT channel | 4.45, 16.2, 371 kohm | 5.03, 18.4, 484 kohm | 3.83, 13.8, 272 kohm |
+| V_d at 27 C | 0.7596 V | 0.7603 V | 0.7592 V |
+| tap step V_u at 27 C | 9.144 mV | 9.040 mV | 9.309 mV |
+| V_u first-order coefficient | 3533 ppm/C | 3527 ppm/C | 3535 ppm/C |
+| buffer offset V_os at 27 C | -0.077 mV | -0.120 mV | -0.050 mV |
+| line sensitivity S | 0.071 %/V | 0.071 %/V | 0.079 %/V |
+| wake delay, time constant | 3.18, 0.59 us | 3.84, 0.62 us | 2.55, 0.54 us |
+| V_REF, V_d, VPTAT channel | 4.44, 16.2, 233 kohm | 5.04, 18.5, 261 kohm | 3.84, 13.8, 202 kohm |
 
 The model's wake is fitted to the first wake from power-down; it drops V_REF to 0 as EN falls,
 so its wake does not depend on how long EN was low. doc/sweep.md records the model over every
@@ -217,7 +205,7 @@ code, corner, temperature from -40 to 85 C and VDDA from 1.7 to 1.9 V.
 ## Results by corner
 
 Every figure in this table is from one whole CI run, `bash .ci/run` on a clean clone at commit
-db571ae (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
+bcd54d3 (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
 high R and C, and ff_hot is ff at 1.9 V and 85 C with low R and C; the trim, the model and the
 core's I·R run at each corner's process, supply, R and C at 27 C. "Extracted core" means the
 drawn core's capacitance extraction with the other blocks as schematics. "Model" figures come
@@ -228,29 +216,32 @@ samples at each corner, and where a row has several points the worst is given.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| V_REF after trim at 27 C | 1.188 to 1.212 V | 1.1991 V (code 8) | 1.2036 V (code 9) | 1.1977 V (code 7) | extracted core |
-| drift after trim, -40 to 85 C | at most 120 ppm/C | 48.2 | 52.9 | 47.4 | extracted core |
-| V_REF after trim, mismatch | 1.188 to 1.212 V | 1.1959 to 1.2036 | 1.1972 to 1.2049 | 1.1971 to 1.2035 | extracted core |
-| drift after trim, mismatch | at most 120 ppm/C | 73.1 | 73.4 | 63.2 | extracted core |
-| V_REF sigma before trim (30 samples, stretch) | at most 10 mV | 8.33 mV | | | extracted core |
-| wake to 1% after EN, worse of two wakes | at most 10 us | 5.42 us | 6.20 us | 4.76 us | extracted core |
-| settling after VDDA crosses 1.7 V, 1 us ramp | at most 10 us | 3.71 us | 5.34 us | 3.35 us | extracted core |
-| PSRR at 100 Hz | at most -50 dB | -57.8 dB | -54.6 dB | -59.1 dB | extracted core |
+| V_REF after trim at 27 C | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2031 V (code 9) | 1.1968 V (code 7) | extracted core |
+| drift after trim, -40 to 85 C | at most 120 ppm/C | 49.2 | 52.3 | 48.1 | extracted core |
+| V_REF after trim, mismatch | 1.188 to 1.212 V | 1.1972 to 1.2046 | 1.1959 to 1.2046 | 1.1961 to 1.2049 | extracted core |
+| drift after trim, mismatch | at most 120 ppm/C | 74.2 | 68.0 | 72.2 | extracted core |
+| V_REF sigma before trim (30 samples, stretch) | at most 10 mV | 5.79 mV | | | extracted core |
+| wake to 1% after EN, worse of two wakes | at most 10 us | 5.89 us | 6.03 us | 5.09 us | extracted core |
+| settling after VDDA crosses 1.7 V, 1 us ramp | at most 10 us | 5.13 us | 5.54 us | 4.71 us | extracted core |
+| PSRR at 100 Hz | at most -50 dB | -61.9 dB | -58.9 dB | -62.3 dB | extracted core |
 | VDDA current, running | at most 50 uA at tt | 24.4 uA | | | extracted core |
 | VDDA plus VDDD current, power-down, 85 C | at most 200 nA at ff_hot | | | 14.7 nA | extracted core, register's gate netlist |
-| buffer phase margin into 5 pF | at least 50 deg | 67.7 deg | 69.2 deg | 65.4 deg | extracted core |
-| buffer phase margin, V_REF on the tester's load | at least 50 deg | 69.3 deg | 66.7 deg | 72.6 deg | extracted core |
-| VTEST - V_REF, V_REF channel | at most 1 mV | 0.55 mV | 0.62 mV | 0.50 mV | extracted core |
+| buffer phase margin into 5 pF | at least 50 deg | 67.7 deg | 69.2 deg | 65.9 deg | extracted core |
+| buffer phase margin, V_REF on the tester's load | at least 50 deg | 69.5 deg | 66.6 deg | 73.7 deg | extracted core |
+| VTEST - V_REF, V_REF channel | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted core |
 | V_d at VTEST into 10 Mohm (stretch) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
-| whole macro with the register acting | 1.125 to 1.275 V | 1.1991 V | 1.1888 V | 1.2018 V | extracted core |
-| overshoot at wake | at most 5% | 0.00% | 0.52% | 0.00% | extracted core |
-| overshoot on supply ramps of 1 us and 1 ms | at most 5% | 0.13% | 0.52% | 0.00% | extracted core |
-| settling after a supply dip | at most 10 us | 3.81 us | 4.43 us | 3.98 us | extracted core |
-| overshoot through a supply dip | at most 5% | 2.78% | 2.24% | 3.34% | extracted core |
-| I·R of the pair at 27 C | 71.7 to 93.2 mV | 84.38 mV | 83.34 mV | 85.96 mV | extracted core, alone |
-| model against transistors at the trimmed code, -40 to 85 C | at most 3 mV | 0.45 mV | 0.50 mV | 0.41 mV | model |
+| whole macro with the register acting | 1.125 to 1.275 V | 1.1984 V | 1.1883 V | 1.2008 V | extracted core |
+| overshoot at wake | at most 5% | 0.00% | 0.00% | 0.00% | extracted core |
+| overshoot on supply ramps of 1 us and 1 ms | at most 5% | 0.01% | 0.01% | 0.01% | extracted core |
+| settling after a supply dip | at most 10 us | 4.51 us | 4.47 us | 4.23 us | extracted core |
+| overshoot through a supply dip | at most 5% | 2.59% | 1.98% | 3.24% | extracted core |
+| NMOS mirror's lowest V_DS - V_DSsat | at least 50 mV | 92.5 mV | 73.6 mV | 105.4 mV | extracted core |
+| noise, 0.1 to 10 Hz | at most 35 / 35 / 40 uV rms | 29.1 uV | 26.5 uV | 31.1 uV | extracted core |
+| noise, 10 Hz to 100 kHz | at most 160 / 160 / 185 uV rms | 153 uV | 137 uV | 164 uV | extracted core |
+| I·R of the pair at 27 C | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted core, alone |
+| model against transistors at the trimmed code, -40 to 85 C | at most 3 mV | 0.46 mV | 0.49 mV | 0.41 mV | model |
 | model's tester search against ngspice's code | 0 codes | 0 | 0 | 0 | model |
-| model's V_REF at its code | 1.188 to 1.212 V | 1.1991 V | 1.2036 V | 1.1977 V | model |
+| model's V_REF at its code | 1.188 to 1.212 V | 1.1984 V | 1.2031 V | 1.1968 V | model |
 | failed checks of the model's bench | 0 | 0 | 0 | 0 | model |
 | failed checks of the register's own bench | 0 | 0 | | | RTL |
 | outputs unknown after reset | 0 bits | 0 | | | RTL |
@@ -265,10 +256,8 @@ ff_100C_1v95; the register takes 88 cells, 16 of them the flow's port buffers.
 
 ## Curves
 
-The curves were drawn by `make plots` inside the CI run above (commit db571ae), from that run's
-own records and the noise deck it then ran through a configuration of its own (today the noise
-bench runs in the sign-off and the curves read it from the same folder). The wake plot was then
-drawn again from the same records with a shorter title (doc/plots.py at the commit after).
+The curves were drawn by `make plots` from the records of the CI run above (commit bcd54d3),
+noise included, since the noise bench runs in the sign-off.
 
 ![V_REF against temperature](vref_temperature.png)
 
@@ -303,15 +292,18 @@ The buffer's follower loop gain at codes 0 and 15, into 5 pF and with V_REF on t
 
 Output noise density at VREF, code 8, 5 pF. This is an estimate from ngspice's small-signal
 .noise analysis at the operating point, not a transient measurement. The noise bench integrates
-it to 72.9 / 67.5 / 76.2 uV rms from 0.1 to 10 Hz and 296 / 260 / 317 uV rms from 10 Hz to
-100 kHz at tt / ss_cold / ff_hot. The kit's res_high_po does make thermal noise in .noise. The
-bench checks one string unit alone against sqrt(4kTR) and finds a ratio of 1.000 at every
-corner (row poly_noise, 0.9 to 1.1). Below about 10 kHz the density is flicker noise. The noise bench sums ngspice's noise
-summary from 0.1 Hz to 100 kHz by block: at tt the bias block gives 85.2% of the noise power,
-the core 13.6%, the buffer 1.2%, and the start-up, trim tree and test mux under 0.01% each
-(ss_cold 84.6 / 13.9 / 1.4%, ff_hot 85.3 / 13.7 / 1.0%). The largest devices are the NMOS
-mirror's two lower devices, xmn1 and xmn2, 41% each. The density is 4.79 uV/rtHz at 100 Hz and
-0.729 uV/rtHz at 100 kHz at tt (4.44 and 0.619 at ss_cold, 5.00 and 0.801 at ff_hot).
+it to 29.1 / 26.5 / 31.1 uV rms from 0.1 to 10 Hz and 153 / 137 / 164 uV rms from 10 Hz to
+100 kHz at tt / ss_cold / ff_hot (CI run at commit bcd54d3). The kit's res_high_po does make
+thermal noise in .noise: the bench checks one string unit alone against sqrt(4kTR) and finds a
+ratio of 1.000 at every corner (row poly_noise). The NMOS mirror's lower devices carry source
+degeneration of 84 kohm each (gm·R_S 3.0), which divides their channel and flicker noise by 16;
+undegenerated they gave 82% of the noise power and V_REF 72.9 and 296 uV rms at tt. The noise
+bench sums ngspice's noise summary from 0.1 Hz to 100 kHz by block: at tt the core (the pair and
+R) gives 52.2% of the noise power, the bias block 43.3% (the string copy xmcs 10.5%, the mirror's
+degeneration units and MN1, MN2 most of the rest), the buffer 4.4%, and the start-up, trim tree
+and test mux under 0.03% each (ss_cold 51.4 / 43.2 / 5.3%, ff_hot 52.8 / 43.2 / 4.0%). The
+density is 1.65 uV/rtHz at 100 Hz and 0.423 uV/rtHz at 100 kHz at tt (1.52 and 0.371 at
+ss_cold, 1.76 and 0.458 at ff_hot).
 
 ## Layout
 
