@@ -65,9 +65,11 @@ CORE_IR = "v(VDDA) - v(xana.xcore.S2)"
 # leaves 1 pS from every node to ground in ngspice's matrix for the rest of the run, which pulls
 # V_REF 0.08 mV low (0.12 mV at ss_cold). So each op is Newton, seeded by the running state
 # below; should a seed miss, the op falls back to a 100 us transient op with no stepping
-# (optran's first three fields: Newton on, gmin and source stepping off), which reaches what a
-# wake reaches. V_REF at the trimmed code matches a wake's, 200 to 300 us after EN, within 1 uV
-# at tt and ss_cold.
+# (optran's first three fields: Newton on, gmin and source stepping off). That fallback keeps the
+# seeds in ngspice's matrix, which spoilt an ac analysis after it (failure notes); this bench
+# reads only node voltages, which held at the crossings, where the first op of a deck fell back.
+# V_REF at the trimmed code matches a wake's, 200 to 300 us after EN, within 1 uV at tt and
+# ss_cold.
 OPERATING_POINT = "optran 1 0 0 1u 100u 0"
 
 # RUNNING STATE
