@@ -43,7 +43,9 @@ runs on its capacitance extraction; the other blocks are schematics with estimat
 
 Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each configuration)
 on a clean clone at commit bcd54d3, which took 487 s (8 min 7 s) on this machine's 8 cores.
-Both configurations end SIGNOFF PASS. signoff/pending holds only the chopped buffer's ripple
+A second whole run at commit 087a2ad, after the core bench's operating-point change and the
+document commits, gave the same figures (core_ir within 2 uV) in 332 s (5 min 32 s); the
+bench times below are from it. Both configurations end SIGNOFF PASS. signoff/pending holds only the chopped buffer's ripple
 removal and its planted fault, which are not built yet. "Extracted core" means the drawn core's
 capacitance extraction with the other blocks as schematics; "extracted core, alone" is the drawn
 core's extraction in its own bench. "Model" figures come from the model bench, which fits the
@@ -133,29 +135,30 @@ state at 27 C and then with each op's own; brownout, noise and the core's bench 
 transient op alone, which signoff notes as a fallback. The dc sweep of VDDA that once landed
 1.1 mV low at VD was this shunt; line regulation is taken from transients (datasheet).
 
-Each bench's time in that CI run, per run at its slowest corner and summed over its runs:
+Each bench's time in the run at 087a2ad, per run at its slowest corner and summed over its runs:
 
 | bench | runs | slowest run | all runs |
 |---|---|---|---|
-| trim | 53 | 19 s | 969 s |
+| trim | 53 | 19 s | 937 s |
+| brownout | 18 | 14 s | 193 s |
 | top | 3 | 39 s | 115 s |
-| ramp | 6 | 28 s | 89 s |
-| noise | 3 | 28 s | 83 s |
-| brownout | 18 | 13 s | 177 s |
-| model | 3 | 23 s | 68 s |
-| flow | 1 | 57 s | 57 s |
-| supply | 2 | 29 s | 54 s |
-| tmux | 3 | 19 s | 54 s |
+| ramp | 6 | 29 s | 89 s |
+| noise | 3 | 30 s | 88 s |
+| model | 3 | 24 s | 69 s |
+| supply | 2 | 32 s | 63 s |
+| flow | 1 | 61 s | 61 s |
+| tmux | 3 | 18 s | 53 s |
 | wake | 3 | 13 s | 39 s |
 | buf_pm | 3 | 13 s | 23 s |
-| psrr | 3 | 4 s | 11 s |
+| psrr | 3 | 4 s | 12 s |
 | tar | 1 | 0.1 s | 0.1 s |
-| core (drawn core alone) | 3 | 78 s | 234 s |
+| core (drawn core alone) | 3 | 5 s | 15 s |
 
-The tavref configuration's rows took 232 s and its three faults 48 s; the core's took 86 s and
-its two faults 87 s. The core bench's runs have since come down to about 2 s each (each point
-of its temperature sweep a transient op without stepping). The previous CI run took 23 min,
-most of it the trim bench at 2.7 minutes a run.
+The tavref configuration's rows took 233 s and its three faults 49 s, the core's rows 6 s and
+its two faults 8 s, in parallel jobs on 8 cores; the bench runs add up to about 1,800 CPU
+seconds, so a 2-core machine needs some 15 minutes for them. The CI run before these changes
+took 23 min, most of it the trim bench at 2.7 minutes a run, and the core bench took 78 s a
+corner.
 
 ## Set-up
 
