@@ -132,8 +132,10 @@ let high = @ven[dc]
 let pair_vdsat = 0.0816
 
 * OPERATING POINT
-* A transient op with Newton and stepping off finds the running state; the seeds above are then
-* set to it, and every later op converges by Newton from them.
+* A transient op with Newton and stepping off finds the running state at code 0; the seeds above
+* are then set to it, and the later ops start Newton from them. At ss_cold and fs_cold some ops
+* of the other code and the test pin still fall back to the transient op; the margins then
+* agree with runs whose every op converged by Newton within 0.001 deg.
 optran 0 0 0 1u 100u 0
 op
 foreach node G VC NG D1 D2 IB CR READY
