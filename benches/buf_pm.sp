@@ -12,6 +12,8 @@ ven en_drv 0 {vddd}
 ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
+vchop chop_drv 0 0
+rchop chop_drv CHOP 1k
 vc0 c0_drv 0 0
 rc0 c0_drv C0 1k
 vc1 c1_drv 0 0
@@ -41,7 +43,7 @@ xtmux VDDA 0 EN SVD SPTAT SVREF VD VPTAT VREF VTEST tavref_tmux
 * point is the follower's own; one run injects its voltage, the other injects iinj into VREF.
 * vbuf reads the buffer's own supply current.
 vbuf VDDA VDDB 0
-xbuf VDDB 0 EN READY IB VSEL FB VREF tavref_buf
+xbuf VDDB 0 EN CHOP READY IB VSEL FB VREF tavref_buf
 vloop FB VREF dc 0 ac 1
 iinj 0 VREF dc 0 ac 0
 

@@ -11,6 +11,8 @@ ven en_drv 0 {vddd}
 ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
+vchop chop_drv 0 0
+rchop chop_drv CHOP 1k
 vc0 c0_drv 0 0
 rc0 c0_drv C0 1k
 vc1 c1_drv 0 0
@@ -31,7 +33,7 @@ xcore VDDA 0 G D1 D2 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VD VP
 xbias VDDA 0 G D1 D2 NG VC T15 VPTAT IB CR ENB tavref_bias
 xstart VDDA 0 EN FSTART G NG CR READY ENB tavref_start
 xtrim VDDA 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 C0 C1 C2 C3 VSEL tavref_trim
-xbuf VDDA 0 EN READY IB VSEL VREF VREF tavref_buf
+xbuf VDDA 0 EN CHOP READY IB VSEL VREF VREF tavref_buf
 xtmux VDDA 0 EN SVD SPTAT SVREF VD VPTAT VREF VTEST tavref_tmux
 cload VREF 0 5p
 rtest VTEST 0 10meg

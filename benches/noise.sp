@@ -7,6 +7,8 @@ ven en_drv 0 {vddd}
 ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
+vchop chop_drv 0 0
+rchop chop_drv CHOP 1k
 vc0 c0_drv 0 0
 rc0 c0_drv C0 1k
 vc1 c1_drv 0 0
@@ -23,7 +25,7 @@ vsr sr_drv 0 0
 rsr sr_drv SVREF 1k
 
 * MACRO AND LOADS
-xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
+xana VDDA 0 EN CHOP FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
 cload VREF 0 5p
 rtest VTEST 0 10meg
 

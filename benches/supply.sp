@@ -14,6 +14,8 @@ ven en_drv 0 pwl(0 0 2u 0 2.0002u {vddd} 40u {vddd} 40.0002u 0)
 ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
+vchop chop_drv 0 0
+rchop chop_drv CHOP 1k
 vtrim0 trim0_drv 0 0
 rtrim0 trim0_drv TRIM0 1k
 vtrim1 trim1_drv 0 0
@@ -35,7 +37,7 @@ rtld tld_drv TLD 1k
 * Wire loads as estimated in the macro's netlist; the register's own FSTART output is loaded only.
 xtar VDDD 0 TCK TDI TLD TRST_N TRIM3 TRIM2 TRIM1 TRIM0 TDO C3 C2 C1 C0 SVD SPTAT SVREF FSTART_TAR
 + tavref_tar
-xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
+xana VDDA 0 EN CHOP FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
 cload VREF 0 5p
 rtest VTEST 0 10meg
 cw_c0 C0 0 50f

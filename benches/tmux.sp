@@ -8,6 +8,8 @@ ven en_drv 0 pwl(0 0 2u 0 2.0002u {vddd})
 ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
+vchop chop_drv 0 0
+rchop chop_drv CHOP 1k
 vc0 c0_drv 0 0
 rc0 c0_drv C0 1k
 vc1 c1_drv 0 0
@@ -24,7 +26,7 @@ vsr sr_drv 0 0
 rsr sr_drv SVREF 1k
 
 * MACRO AND LOADS
-xana VDDA 0 EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
+xana VDDA 0 EN CHOP FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
 cload VREF 0 5p
 * A tester's pin and cable on VTEST: 10 Mohm in parallel with 100 pF.
 rtest VTEST 0 10meg

@@ -48,9 +48,13 @@ vtrim3 trim3_drv 0 pwl(0 0 24u 0 24.0002u {vddd} 28u {vddd} 28.0002u 0)
 rtrim3 trim3_drv TRIM3 1k
 ven en_drv 0 pwl(0 0 1u 0 1.0002u {vddd} 28u {vddd} 28.0002u 0 31u 0 31.0002u {vddd})
 ren en_drv EN 1k
+* The buffer runs chopped at 1 MHz from the start, through both wakes, in the macro and in its
+* reference alike.
+vchop chop_drv 0 pulse(0 {vddd} 0.25u 2n 2n 0.498u 1u)
+rchop chop_drv CHOP 1k
 
 * MACRO AND LOADS
-xtavref VDDA VDDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF VTEST TCK TDI TLD TRST_N TDO tavref
+xtavref VDDA VDDD 0 EN CHOP TRIM0 TRIM1 TRIM2 TRIM3 VREF VTEST TCK TDI TLD TRST_N TDO tavref
 cload VREF 0 5p
 rtest VTEST 0 10meg
 ctdo TDO 0 1p
@@ -58,6 +62,7 @@ ctdo TDO 0 1p
 * REFERENCE
 * The analog blocks alone, driven with the bits the register should give, changing at each strobe.
 rref_en en_drv REF_EN 1k
+rref_chop chop_drv REF_CHOP 1k
 vref_fs ref_fs_drv 0 0
 rref_fs ref_fs_drv REF_FSTART 1k
 vref_c0 ref_c0_drv 0 pwl(0 {vddd} 16u {vddd} 16.0002u 0 43.32u 0 43.3202u {vddd} 47.32u {vddd}
@@ -79,7 +84,7 @@ rref_sptat ref_sptat_drv REF_SPTAT 1k
 vref_svref ref_svref_drv 0 pwl(0 0 30.32u 0 30.3202u {vddd} 43.32u {vddd} 43.3202u 0
 + 51.32u 0 51.3202u {vddd} 55.32u {vddd} 55.3202u 0)
 rref_svref ref_svref_drv REF_SVREF 1k
-xreference VDDA 0 REF_EN REF_FSTART REF_C0 REF_C1 REF_C2 REF_C3 REF_SVD REF_SPTAT REF_SVREF
+xreference VDDA 0 REF_EN REF_CHOP REF_FSTART REF_C0 REF_C1 REF_C2 REF_C3 REF_SVD REF_SPTAT REF_SVREF
 + REF_VREF REF_VTEST tavref_analog
 cref_load REF_VREF 0 5p
 rref_test REF_VTEST 0 10meg

@@ -1,5 +1,5 @@
 * tavref: 1.20 V reference macro, test-access register and analog blocks
-.subckt tavref VDDA VDDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VREF VTEST TCK TDI TLD TRST_N TDO
+.subckt tavref VDDA VDDD VSS EN CHOP TRIM0 TRIM1 TRIM2 TRIM3 VREF VTEST TCK TDI TLD TRST_N TDO
 
 * TEST-ACCESS REGISTER
 * tavref_tar runs in Icarus through d_cosim; the deck gives the model line, because $ROOT is
@@ -35,7 +35,7 @@ xrsvref SVREF_DRIVE SVREF VSS sky130_fd_pr__res_high_po w=0.69 l=3
 xrfstart FSTART_DRIVE FSTART VSS sky130_fd_pr__res_high_po w=0.69 l=3
 
 * ANALOG BLOCKS
-xana VDDA VSS EN FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
+xana VDDA VSS EN CHOP FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
 
 * WIRE LOADS (estimates, not extracted)
 * Register outputs run across the macro to the tree, the mux and the start-up; pins to the edge.
@@ -49,6 +49,7 @@ cw_svref SVREF VSS 50f
 cw_fstart FSTART VSS 50f
 cw_tdo TDO VSS 50f
 cw_en EN VSS 50f
+cw_chop CHOP VSS 50f
 cw_tck TCK VSS 20f
 cw_tdi TDI VSS 20f
 cw_tld TLD VSS 20f

@@ -1,5 +1,5 @@
 * tavref_buf: two-stage Miller OTA follower driving VREF
-.subckt tavref_buf VDDA VSS EN READY IB VSEL FB VREF
+.subckt tavref_buf VDDA VSS EN CHOP READY IB VSEL FB VREF
 
 * LOCAL INVERTER
 xminvp ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,11 +45,48 @@ xmtailn NT NT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.
 xmtail1 TAIL NT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtail2 TAIL NT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* CHOPPER PHASES
+* CHOP reaches the phases only through CK = CHOP and EN, so in power-down they rest in phase 1
+* and nothing toggles. Each NOR waits for the other phase's buffered output: the dead time is a
+* NOR and two inverters, a few ns.
+xmckp1 CKB CHOP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmckp2 CKB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmckn1 CKB CHOP CKN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmckn2 CKN EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmckip CK CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmckin CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* N1 = NOR(CK, P2), N2 = NOR(CKB, P1)
+xmn1p1 N1A CK VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1p2 N1 P2 N1A VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1n1 N1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn1n2 N1 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn2p1 N2A CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2p2 N2 P1 N2A VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2n1 N2 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn2n2 N2 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* P1B and P2B drive the PMOS switches, P1 and P2 the NMOS ones
+xmp1bp P1B N1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1bn P1B N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp1p P1 P1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1n P1 P1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp2bp P2B N2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2bn P2B N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp2p P2 P2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2n P2 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* INPUT CHOPPER
+* Low-threshold PMOS: at VSEL 1.1 V the core PMOS gives 40 kohm at ss_cold and an NMOS is off;
+* this one gives 12 kohm, a pole near 45 MHz with the pair's 0.29 pF of gate.
+xmci1a G1 P1B VSEL VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmci1b G2 P1B FB VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmci2a G1 P2B FB VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmci2b G2 P2B VSEL VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * INPUT PAIR
 * 64 um2 a side: sigma(Vth) 0.42 mV. Moderate inversion at 1 uA; the folded drains leave
 * V_DS - V_DSsat of 0.81 V at ss_cold, code 15.
-xmpair1 FOLD1 VSEL TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmpair2 FOLD2 FB TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmpair1 FOLD1 G1 TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmpair2 FOLD2 G2 TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * TOP SOURCES
 * W 4 against the diode's 3.2: each side carries 1.2 times the tail, so slewing never empties
@@ -59,19 +96,35 @@ xmtop1b FOLD1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.1
 xmtop2a FOLD2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtop2b FOLD2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* OUTPUT CHOPPER
+* Between the folding nodes and the cascodes' sources, 1.4 V: PMOS with V_SG near 1.4 V,
+* about 4 kohm against the cascodes' 1/gm of 40 kohm.
+xmco1a SF1 P1B FOLD1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmco1b SF2 P1B FOLD2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmco2a SF2 P2B FOLD1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmco2b SF1 P2B FOLD2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * PMOS CASCODES
 * Wide and short, in weak inversion: their V_SG stays below the diode's and leaves the top
 * sources 0.13 V above V_DSsat at ss_cold.
-xmfold1 OUT1 VCP FOLD1 VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmfold2 MIRROR VCP FOLD2 VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmfold1 OUT1 VCP SF1 VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmfold2 MIRROR VCP SF2 VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * NMOS CASCODE MIRROR
 xmcasc1 OUT1 IB LOAD1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmcasc2 MIRROR IB LOAD2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 12.6 um2, long and narrow: 0.33 mV of offset each. A larger area (W 3, L 15) put the mirror
 * pole inside the loop and cost 10 degrees of margin.
-xmload1 LOAD1 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmload2 LOAD2 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmload1 LD1 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmload2 LD2 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* LOAD CHOPPER
+* The loads share their gate, so swapping their drains under the cascodes chops their offset
+* (sigma 0.47 mV) with the pair's. NMOS at 0.44 V: a few kohm, 5 mV off the loads' headroom.
+xmcl1a LOAD1 P1 LD1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcl1b LOAD2 P1 LD2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcl2a LOAD2 P2 LD1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcl2b LOAD1 P2 LD2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SECOND STAGE
 * W/L 120 holds 5.5 uA in moderate inversion: gm 95 uS with only 0.11 pF on OUT1.
@@ -123,6 +176,96 @@ xrff FF LOAD1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
 xmffk VDDA NB FF VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmffq FF Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* DEMODULATOR PHASES
+* The loop takes about 150 ns to carry VREF from one phase's offset to the other's. Clocked with
+* the main choppers, the demodulator at 1 MHz read half of each half period on the wrong sign and
+* settled with 1.4 mV of ripple left, so its phases follow CK through an RC of the kit's poly and
+* MIM (190 kohm, 1 pF, about 130 ns), which tracks the loop's own R and C over corners. A starved
+* inverter on VBP and NB did the same but kicked VBP by 13 mV at each edge and VREF by 1.5 mV.
+xrdl1 CK rdl VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdl2 rdl CKR VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xcdl CKR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* long first inverter: CKR ramps for 130 ns through its threshold
+xmdip CKDB CKR VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmdin CKDB CKR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdjp CKD CKDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdjn CKD CKDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* R1 = NOR(CKD, Q2), R2 = NOR(CKDB, Q1)
+xmr1p1 R1A CKD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr1p2 R1 Q2 R1A VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr1n1 R1 CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmr1n2 R1 Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmr2p1 R2A CKDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr2p2 R2 Q1 R2A VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr2n1 R2 CKDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmr2n2 R2 Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmq1bp Q1B R1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq1bn Q1B R1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmq1p Q1 Q1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq1n Q1 Q1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmq2bp Q2B R2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq2bn Q2B R2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmq2p Q2 Q2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq2n Q2 Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* RIPPLE REDUCTION LOOP
+* The chopped offset makes VSEL - FB a square wave at CHOP. A chopped sense pair demodulates it
+* onto INT, an integrator to VDDA, and a second pair injects the DC that cancels the offset into
+* the folding nodes, between the choppers. Only the sense pair's own offset reaches INT as a
+* square wave, which the integrator turns into a triangle of Vos * T/2 / tau. With CHOP held,
+* the loop servoes VREF to the sense pair's offset instead of the main pair's.
+xmrt3 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrs3a D3A FB T3 VSS sky130_fd_pr__nfet_01v8 w=16 l=12 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmrs3b D3B VSEL T3 VSS sky130_fd_pr__nfet_01v8 w=16 l=12 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* demodulator and the mirror's chopper: low-threshold gates, at most 18 kohm from 0.5 to 1.3 V
+* at every corner, where X3 and VI sit
+xmrd1ap VI Q1B D3A VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd1an VI Q1 D3A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd1bp X3 Q1B D3B VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd1bn X3 Q1 D3B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd2ap X3 Q2B D3A VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd2an X3 Q2 D3A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd2bp VI Q2B D3B VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd2bn VI Q2 D3B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mirror, low-threshold to keep X3 near 1 V and the sense pair out of triode at ss_cold
+xmrm3a L3A X3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrm3b L3B X3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrl1ap X3 Q1B L3A VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrl1an X3 Q1 L3A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrl1bp VI Q1B L3B VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrl1bn VI Q1 L3B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrl2ap VI Q2B L3A VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrl2an VI Q2 L3A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrl2bp X3 Q2B L3B VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrl2bn X3 Q2 L3B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* integrator: a Miller stage holds VI, the node the switches swap against X3, within a few mV
+* of X3. With the capacitor straight on the switched node, its charge moved by INT - X3 through
+* the nodes' 20 fF at every edge, a leak that left 0.35 mV of offset at 1 MHz.
+* The stage copies the sense side: its load is the sense tail's twin and it has two of the
+* mirror's devices, so VI rests at X3. At half the density VI sat 0.2 V off X3, and the nodes
+* swapped between them carried 9 fC into the integrator at each edge.
+xmrcs1 INT VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrcs2 INT VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrcl INT NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcint1 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcint2 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcint3 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcint4 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* INT rests on VI until the core runs and VREF has had time to arrive, so each wake starts with
+* no correction and the slew does not wind the integrator up.
+xmrdp DLY VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdly DLY VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmrdn DLY HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrd1p DLYB DLY VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd1n DLYB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd2p RRLON DLYB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrd2n RRLON DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrres INT RRLON VI VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* correction pair, weak inversion: 0.26 uA steers at most 5.9 mV at the main pair's input
+xmrt4 T4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrc4a FOLD1 X3 T4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrc4b FOLD2 INT T4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * POWER-DOWN AND HOLD
 xmoffg OUT1 RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffn NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -153,4 +296,24 @@ cw_q Q VSS 3f
 cw_qb QB VSS 3f
 cw_hold HOLD VSS 3f
 cw_run RUN VSS 3f
+cw_g1 G1 VSS 5f
+cw_g2 G2 VSS 5f
+cw_sf1 SF1 VSS 5f
+cw_sf2 SF2 VSS 5f
+cw_ld1 LD1 VSS 3f
+cw_ld2 LD2 VSS 3f
+cw_int INT VSS 5f
+cw_x3 X3 VSS 5f
+cw_vi VI VSS 5f
+cw_chop CHOP VSS 5f
+cw_ck CK VSS 3f
+cw_ckb CKB VSS 3f
+cw_p1 P1 VSS 10f
+cw_p2 P2 VSS 10f
+cw_p1b P1B VSS 20f
+cw_p2b P2B VSS 20f
+cw_q1 Q1 VSS 10f
+cw_q2 Q2 VSS 10f
+cw_q1b Q1B VSS 10f
+cw_q2b Q2B VSS 10f
 .ends tavref_buf
