@@ -180,24 +180,49 @@ xmffq FF Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.5
 * The loop takes about 150 ns to carry VREF from one phase's offset to the other's. Clocked with
 * the main choppers, the demodulator at 1 MHz read half of each half period on the wrong sign and
 * settled with 1.4 mV of ripple left, so its phases follow CK through an RC of the kit's poly and
-* MIM (190 kohm, 1 pF, about 130 ns), which tracks the loop's own R and C over corners. A starved
+* MIM (750 kohm, 0.25 pF, about 130 ns), which tracks the loop's own R and C over corners. A starved
 * inverter on VBP and NB did the same but kicked VBP by 13 mV at each edge and VREF by 1.5 mV.
-xrdl1 CK rdl VSS sky130_fd_pr__res_high_po w=0.69 l=200
-xrdl2 rdl CKR VSS sky130_fd_pr__res_high_po w=0.69 l=200
-xcdl CKR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* long first inverter: CKR ramps for 130 ns through its threshold
-xmdip CKDB CKR VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmdin CKDB CKR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdjp CKD CKDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdjn CKD CKDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* R1 = NOR(CKD, Q2), R2 = NOR(CKDB, Q1)
+* Each phase ends on a rising edge delayed by its own RC cell and falls back at once (the NMOS
+* across the capacitor), so both ends see the same delay whatever the inverters' threshold. One
+* RC for both edges gave 130 and 270 ns at ss_cold: a 36% duty on the demodulator, which left
+* 28% of the sense pair's offset unchopped and 1 mV of ripple. With 1 pF in each cell their
+* charge cost 3.6 uA at 1 MHz.
+xrdl1 CK rdl1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdl2 rdl1 rdl2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdl3 rdl2 rdl3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdl4 rdl3 rdl4 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdl5 rdl4 rdl5 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdl6 rdl5 rdl6 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdl7 rdl6 rdl7 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdl8 rdl7 CKR VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xcdl CKR VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xmdr CKR CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdip CKRB CKR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdin CKRB CKR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdjp CKD CKRB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdjn CKD CKRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdm1 CKB rdm1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdm2 rdm1 rdm2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdm3 rdm2 rdm3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdm4 rdm3 rdm4 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdm5 rdm4 rdm5 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdm6 rdm5 rdm6 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdm7 rdm6 rdm7 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrdm8 rdm7 CKBR VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xcdm CKBR VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xmdm CKBR CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdkp CKBRB CKBR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdkn CKBRB CKBR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdlp CKBD CKBRB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdln CKBD CKBRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* R1 = NOR(CKD, Q2), R2 = NOR(CKBD, Q1)
 xmr1p1 R1A CKD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr1p2 R1 Q2 R1A VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr1n1 R1 CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmr1n2 R1 Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr2p1 R2A CKDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr2p1 R2A CKBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr2p2 R2 Q1 R2A VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr2n1 R2 CKDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmr2n1 R2 CKBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmr2n2 R2 Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmq1bp Q1B R1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmq1bn Q1B R1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -215,6 +240,7 @@ xmq2n Q2 Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 
 * square wave, which the integrator turns into a triangle of Vos * T/2 / tau. With CHOP held,
 * the loop servoes VREF to the sense pair's offset instead of the main pair's.
 xmrt3 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt3b T3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrs3a D3A FB T3 VSS sky130_fd_pr__nfet_01v8 w=16 l=12 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmrs3b D3B VSEL T3 VSS sky130_fd_pr__nfet_01v8 w=16 l=12 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * demodulator and the mirror's chopper: low-threshold gates, at most 18 kohm from 0.5 to 1.3 V
@@ -228,8 +254,8 @@ xmrd2an X3 Q2 D3A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 a
 xmrd2bp VI Q2B D3B VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrd2bn VI Q2 D3B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * mirror, low-threshold to keep X3 near 1 V and the sense pair out of triode at ss_cold
-xmrm3a L3A X3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrm3b L3B X3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrm3a L3A X3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrm3b L3B X3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmrl1ap X3 Q1B L3A VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrl1an X3 Q1 L3A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrl1bp VI Q1B L3B VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -246,11 +272,16 @@ xmrl2bn X3 Q2 L3B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 a
 * swapped between them carried 9 fC into the integrator at each edge.
 xmrcs1 INT VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrcs2 INT VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrcs3 INT VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrcs4 INT VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrcl INT NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrclb INT NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcint1 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcint2 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcint3 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcint4 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcint5 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcint6 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * INT rests on VI until the core runs and VREF has had time to arrive, so each wake starts with
 * no correction and the slew does not wind the integrator up.
 xmrdp DLY VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -263,7 +294,7 @@ xmrd2n RRLON DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0
 xmrres INT RRLON VI VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * correction pair, weak inversion: 0.26 uA steers at most 5.9 mV at the main pair's input
 xmrt4 T4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmrc4a FOLD1 X3 T4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrc4a FOLD1 VI T4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrc4b FOLD2 INT T4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * POWER-DOWN AND HOLD
