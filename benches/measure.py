@@ -195,12 +195,20 @@ def lowest_node(names, columns):
 
 # PHASE MARGIN
 
+# The gain's slope at the lowest frequency is read over this span (decades).
+SLOPE_SPAN_DEC = 0.25
+
+
 def phase_margin(freqs, loop):
     """Phase margin in degrees of a loop gain L(jw), negative-feedback convention.
 
     The closed loop is A/(1+L); PM = 180 + angle(L) at |L| = 1, the phase unwrapped from the
-    lowest frequency, where it must lie within 90 degrees of zero. With several unity crossings
-    the smallest margin is returned. Returns (pm_deg, crossover_hz).
+    lowest frequency. There the phase must lie within 90 degrees of 90 times the gain's slope in
+    decades per decade, as it does for a minimum-phase loop (Bode's gain-phase relation): 0 deg
+    on a flat gain, -180 deg in a band where two integrators act, as a ripple loop's integrator
+    makes below the main loop's dominant pole. An inverted loop is 180 deg off wherever the
+    sweep starts, and the phase's turn is taken nearest that figure. With several unity
+    crossings the smallest margin is returned. Returns (pm_deg, crossover_hz).
     """
     freqs = _increasing(freqs, "frequencies")
     if freqs[0] <= 0:
@@ -209,13 +217,21 @@ def phase_margin(freqs, loop):
     if loop.shape != freqs.shape or not np.all(np.isfinite(loop)):
         raise MeasureError("loop gain missing, garbled or of another length")
     magnitude = np.abs(loop)
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"low-frequency phase {phase[0]:.0f} deg: not a negative-feedback loop gain")
+    if not np.all(magnitude > 0):
+        raise MeasureError("loop gain is zero at some frequency")
     if magnitude[0] <= 1 or magnitude[-1] >= 1:
         raise MeasureError("loop gain does not cross unity inside the sweep")
     log_f = np.log10(freqs)
     log_m = np.log10(magnitude)
+    if log_f[-1] - log_f[0] < SLOPE_SPAN_DEC:
+        raise MeasureError("sweep too short to read the gain's slope")
+    slope = (np.interp(log_f[0] + SLOPE_SPAN_DEC, log_f, log_m) - log_m[0]) / SLOPE_SPAN_DEC
+    expected = 90.0 * slope
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase += 360.0 * round((expected - phase[0]) / 360.0)
+    if abs(phase[0] - expected) > 90:
+        raise MeasureError(f"low-frequency phase {phase[0]:.0f} deg against {expected:.0f} deg from"
+                           " the gain's slope: not a negative-feedback loop gain")
     best = None
     for index in range(1, freqs.size):
         if (log_m[index - 1] > 0) != (log_m[index] > 0):

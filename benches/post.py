@@ -138,22 +138,29 @@ def brownout(folder, temp_c):
     return figures
 
 
+# Phase 1 (CHOP low) and phase 2 (CHOP high), each into 5 pF and with the tester on VTEST.
+BUF_PM_PHASES = ("", "ph2_")
+
+
 def buf_pm(folder, temp_c):
+    """Worst margin over codes 0 and 15 in each case, and the test pin's error in each phase."""
     figures = {}
-    for case in ("", "test_"):
-        for code in (0, 15):
-            freqs, (loop,) = read_wrdata(folder / f"loop_{case}c{code}.txt", ["c"])
-            margin, crossing = phase_margin(freqs, loop)
-            figures[f"pm_{case}c{code}_deg"] = margin
-            figures[f"crossover_{case}c{code}_khz"] = crossing / 1e3
-        figures[f"pm_{case}deg"] = min(figures[f"pm_{case}c0_deg"], figures[f"pm_{case}c15_deg"])
+    for phase in BUF_PM_PHASES:
+        for case in (phase, f"test_{phase}"):
+            for code in (0, 15):
+                freqs, (loop,) = read_wrdata(folder / f"loop_{case}c{code}.txt", ["c"])
+                margin, crossing = phase_margin(freqs, loop)
+                figures[f"pm_{case}c{code}_deg"] = margin
+                figures[f"crossover_{case}c{code}_khz"] = crossing / 1e3
+            figures[f"pm_{case}deg"] = min(figures[f"pm_{case}c0_deg"], figures[f"pm_{case}c15_deg"])
 
     # TEST PIN ERROR
     printed = read_figures(folder / "run.log")
-    errors = [printed.get(f"vtest_err_c{code}_mv") for code in (0, 15)]
-    if any(value is None for value in errors):
-        raise MeasureError("test pin error of one code missing from the log")
-    figures["vtest_err_mv"] = max(abs(value) for value in errors)
+    for phase in BUF_PM_PHASES:
+        errors = [printed.get(f"vtest_err_{phase}c{code}_mv") for code in (0, 15)]
+        if any(value is None for value in errors):
+            raise MeasureError(f"test pin error of one code missing from the log, phase {2 if phase else 1}")
+        figures[f"vtest_err_{phase}mv"] = max(abs(value) for value in errors)
     return figures
 
 

@@ -39,7 +39,9 @@ rtest VTEST 0 10meg
 set num_threads=1
 * OPERATING POINT
 * A transient op with Newton and stepping off finds the running state; running.inc's seeds are
-* then set to it, and every later op converges by Newton from them.
+* then set to it, and every later op converges by Newton from them. Every node of the ripple
+* reduction loop's integrator path is among them: should Newton fail, the transient op that
+* follows starts from its last iterate, not from zero, and fails too.
 optran 0 0 0 1u 100u 0
 op
 foreach node G VC NG D1 D2 IB CR READY
@@ -50,21 +52,31 @@ foreach node N2 X1 X2 S1 S2N P3 P4 P5 CS
   let seed = v(xana.xbias.$node)
   alterparam ns_$node = $&seed
 end
-foreach node NB VBP VCP OUT1 MIRROR LOAD1 LOAD2 FOLD1 FOLD2 TAIL NT
+foreach node NB VBP VCP OUT1 MIRROR LOAD1 LOAD2 FOLD1 FOLD2 TAIL NT INT VI X3 D3A D3B L3A L3B T3 T4
   let seed = v(xana.xbuf.$node)
   alterparam ns_$node = $&seed
+end
+foreach node N1 N2 R1 R2
+  let seed = v(xana.xbuf.$node)
+  alterparam ns_nor_$node = $&seed
 end
 let seed = v(xana.xtrim.VDDT)
 alterparam ns_vddt = $&seed
 reset
 optran 1 0 0 1u 100u 0
 
-* The figure stands only where the operating point has the core running (its I*R,
-* V(VDDA) - V(S2), within 50% of its PTAT nominal), so a zero-current solution can't pass.
+* The figures stand only where the operating point has the core running (its I*R,
+* V(VDDA) - V(S2), within 50% of its PTAT nominal) and the ripple reduction loop settled (INT
+* within 50 mV of X3, VREF within 1 mV of VSEL), so a zero-current solution or a railed
+* integrator can't pass.
 op
 let ir = v(VDDA) - v(xana.xcore.S2)
 let irnom = 84.4m * (@rtest[temp] + 273.15) / 300.15
-if ir > 0.5 * irnom & ir < 1.5 * irnom
+let rrl_int_x3_mv = (v(xana.xbuf.INT) - v(xana.xbuf.X3)) * 1e3
+let vref_vsel_mv = (v(VREF) - v(xana.VSEL)) * 1e3
+echo "rrl_int_x3_mv = $&rrl_int_x3_mv"
+echo "vref_vsel_mv = $&vref_vsel_mv"
+if ir > 0.5 * irnom & ir < 1.5 * irnom & abs(rrl_int_x3_mv) < 50 & abs(vref_vsel_mv) < 1
 
   * MIRROR HEADROOM
   * V_DS of the NMOS mirror's devices from labelled nodes of the bias block; the post-script
@@ -85,7 +97,7 @@ if ir > 0.5 * irnom & ir < 1.5 * irnom
   echo "psrr_100hz_db = $&psrr_100hz_db"
   wrdata psrr.txt v(VREF)
 else
-  echo "core not running: I*R = $&ir"
+  echo "core not running or ripple loop not settled: I*R = $&ir"
 end
 .endc
 .end

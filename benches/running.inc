@@ -10,6 +10,12 @@
 * high. The values below are the state at tt (a 300 us transient op of the psrr deck, commit
 * 8542b98); the tree's well rail VDDT starts at VDDA, not at 0 V with every tap's junction into
 * it forward-biased.
+* The ripple reduction loop's nodes close a second DC loop through the integrator's output INT,
+* with a gain near 120 dB. Left at 0 V, they took Newton to NaN, and the transient op after it
+* started from that failed iterate and stopped on a step too small. Their values are the tt state
+* of the psrr deck's transient op, CHOP low; INT and VI rest within a few mV of X3. The chopper
+* phase logic's NOR pairs (N1, N2 and R1, R2) latch on each other; from 0 V they failed Newton
+* in the buf_pm deck at ss_cold. Their seeds hold phase 1.
 .param ns_g=0.6935
 .nodeset v(xana.G)={ns_g}
 .param ns_vc=0.6092
@@ -68,3 +74,29 @@
 .nodeset v(xana.xbuf.NT)={ns_nt}
 .param ns_vddt={vdd}
 .nodeset v(xana.xtrim.VDDT)={ns_vddt}
+.param ns_int=1.0452
+.nodeset v(xana.xbuf.INT)={ns_int}
+.param ns_vi=1.0421
+.nodeset v(xana.xbuf.VI)={ns_vi}
+.param ns_x3=1.0454
+.nodeset v(xana.xbuf.X3)={ns_x3}
+.param ns_d3a=1.0371
+.nodeset v(xana.xbuf.D3A)={ns_d3a}
+.param ns_d3b=1.0403
+.nodeset v(xana.xbuf.D3B)={ns_d3b}
+.param ns_l3a=1.0507
+.nodeset v(xana.xbuf.L3A)={ns_l3a}
+.param ns_l3b=1.0473
+.nodeset v(xana.xbuf.L3B)={ns_l3b}
+.param ns_t3=0.5493
+.nodeset v(xana.xbuf.T3)={ns_t3}
+.param ns_t4=0.4300
+.nodeset v(xana.xbuf.T4)={ns_t4}
+.param ns_nor_n1={vdd}
+.nodeset v(xana.xbuf.N1)={ns_nor_n1}
+.param ns_nor_n2=0
+.nodeset v(xana.xbuf.N2)={ns_nor_n2}
+.param ns_nor_r1={vdd}
+.nodeset v(xana.xbuf.R1)={ns_nor_r1}
+.param ns_nor_r2=0
+.nodeset v(xana.xbuf.R2)={ns_nor_r2}

@@ -341,7 +341,7 @@ def plot_loop(plt, loops, path):
     axes[0, 0].set_ylabel("|loop gain| (dB)", fontsize=8)
     axes[1, 0].set_ylabel("phase (deg)", fontsize=8)
     figure.suptitle("Output buffer's follower loop gain (margin at the dot)", fontsize=10)
-    finish(figure, path, f"{source(loops)}; buf_pm bench, loop broken at the feedback input")
+    finish(figure, path, f"{source(loops)}; buf_pm bench, loop broken at the buffer's output pin")
 
 
 def plot_noise(plt, noise, path):

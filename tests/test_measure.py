@@ -324,6 +324,81 @@ def test_pm_inverted_sign_fails():
         phase_margin(freqs, -two_pole(freqs, 1e4, 100.0, 2e6))
 
 
+# A follower loop with a ripple loop's integrator: the integrator leaks at 0.1 Hz, the main
+# loop's dominant pole is at 1 Hz, and the integrator's path gives way to the main loop at a
+# zero at 3 kHz. Between 1 Hz and 3 kHz the phase lies near -180 deg.
+TYPE_TWO = {"gain": 4.5e10, "leak": 0.1, "pole1": 1.0, "zero": 3e3, "pole2": 2e6}
+
+
+def type_two(freqs, lag=None):
+    s = 2j * np.pi * np.asarray(freqs, dtype=float)
+    w = {name: 2 * np.pi * value for name, value in TYPE_TWO.items() if name != "gain"}
+    loop = TYPE_TWO["gain"] * (1 + s / w["zero"]) / (
+        (1 + s / w["leak"]) * (1 + s / w["pole1"]) * (1 + s / w["pole2"]))
+    if lag is not None:
+        pole, zero = lag
+        loop = loop * (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+    return loop
+
+
+def type_two_margin(lag=None):
+    dense = np.logspace(5, 7, 200001)
+    magnitude = np.abs(type_two(dense, lag))
+    f_unity = dense[np.argmin(np.abs(magnitude - 1))]
+    return 180 + math.degrees(np.angle(type_two(f_unity, lag))), f_unity
+
+
+@pytest.mark.parametrize("start", [1e-3, 10.0])
+def test_pm_type_two_known_answer(start):
+    # From below the leak, and from inside the band near -180 deg.
+    freqs = np.logspace(math.log10(start), 9, 1200)
+    expected, f_unity = type_two_margin()
+    pm, crossing = phase_margin(freqs, type_two(freqs))
+    assert pm == pytest.approx(expected, abs=0.1)
+    assert crossing == pytest.approx(f_unity, rel=0.01)
+    assert 45 < pm < 60
+    if start > 1:
+        assert abs(math.degrees(np.angle(type_two(start)))) > 170
+
+
+def test_pm_type_two_band_past_180():
+    # A lag doublet takes the band to -213 deg, where the sweep starts: angle() reads +147.
+    lag = (100.0, 400.0)
+    freqs = np.logspace(math.log10(200), 9, 1000)
+    assert math.degrees(np.angle(type_two(200.0, lag))) > 90
+    expected, f_unity = type_two_margin(lag)
+    pm, crossing = phase_margin(freqs, type_two(freqs, lag))
+    assert pm == pytest.approx(expected, abs=0.1)
+    assert crossing == pytest.approx(f_unity, rel=0.01)
+
+
+@pytest.mark.parametrize("start", [1e-3, 10.0])
+def test_pm_type_two_inverted_fails(start):
+    freqs = np.logspace(math.log10(start), 9, 1200)
+    with pytest.raises(MeasureError, match="not a negative-feedback"):
+        phase_margin(freqs, -type_two(freqs))
+
+
+def test_pm_type_two_garbled_fails():
+    freqs = np.logspace(-3, 9, 1200)
+    loop = type_two(freqs)
+    holed = loop.copy()
+    holed[600] = np.nan
+    zeroed = loop.copy()
+    zeroed[300] = 0
+    for bad_freqs, bad_loop in [(freqs, holed), (freqs, zeroed), (freqs[:-1], loop),
+                                (freqs[::-1], loop), (freqs[:20], loop[:20])]:
+        with pytest.raises(MeasureError):
+            phase_margin(bad_freqs, bad_loop)
+
+
+def test_pm_sweep_too_short_for_the_slope_fails():
+    freqs = np.logspace(6, 6.2, 50)
+    loop = 10 ** (6.1 - np.log10(freqs))
+    with pytest.raises(MeasureError, match="too short"):
+        phase_margin(freqs, loop.astype(complex))
+
+
 def test_pm_no_crossing_fails():
     freqs = np.logspace(0, 3, 300)
     with pytest.raises(MeasureError):

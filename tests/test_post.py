@@ -32,36 +32,49 @@ def two_pole(freqs, pole2):
 
 # BUFFER PHASE MARGIN
 
-def buf_pm_record(path, poles, errors=(-0.4, -0.6)):
+# Second poles of every case: well-placed (4 MHz, 2 MHz with the tester) unless changed.
+GOOD = {"c0": 4e6, "c15": 4e6, "test_c0": 2e6, "test_c15": 2e6,
+        "ph2_c0": 4e6, "ph2_c15": 4e6, "test_ph2_c0": 2e6, "test_ph2_c15": 2e6}
+
+
+def buf_pm_record(path, poles, errors=(-0.4, -0.6), errors_ph2=(-0.5, -0.3), drop=()):
     freqs = np.logspace(0, 9, 1800)
-    for name, pole2 in poles.items():
-        write_complex(path / f"loop_{name}.txt", freqs, two_pole(freqs, pole2))
-    (path / "run.log").write_text(
-        "Circuit: tavref buf_pm\n"
-        f"vtest_err_c0_mv = {errors[0]}\n"
-        "ibuf_ua = 13.3\n"
-        f"vtest_err_c15_mv = {errors[1]}\n")
+    for name, pole2 in {**GOOD, **poles}.items():
+        if name not in drop:
+            write_complex(path / f"loop_{name}.txt", freqs, two_pole(freqs, pole2))
+    lines = ["Circuit: tavref buf_pm",
+             f"vtest_err_c0_mv = {errors[0]}", "ibuf_ua = 13.3", f"vtest_err_c15_mv = {errors[1]}",
+             f"vtest_err_ph2_c0_mv = {errors_ph2[0]}", f"vtest_err_ph2_c15_mv = {errors_ph2[1]}"]
+    (path / "run.log").write_text("\n".join(line for line in lines if line.split()[0] not in drop)
+                                  + "\n")
 
 
+@pytest.mark.parametrize("phase", ["", "ph2_"])
 @pytest.mark.parametrize("worse", [0, 15])
-def test_buf_pm_takes_the_worse_code(tmp_path, worse):
+def test_buf_pm_takes_the_worse_code(tmp_path, phase, worse):
     buf_pm_record(tmp_path, {
-        "c0": 1e6 if worse == 0 else 4e6, "c15": 1e6 if worse == 15 else 4e6,
-        "test_c0": 0.5e6 if worse == 0 else 2e6, "test_c15": 0.5e6 if worse == 15 else 2e6})
+        f"{phase}c0": 1e6 if worse == 0 else 4e6, f"{phase}c15": 1e6 if worse == 15 else 4e6,
+        f"test_{phase}c0": 0.5e6 if worse == 0 else 2e6,
+        f"test_{phase}c15": 0.5e6 if worse == 15 else 2e6})
     figures = post.buf_pm(tmp_path, 27.0)
-    assert figures["pm_deg"] == figures[f"pm_c{worse}_deg"]
-    assert figures["pm_deg"] < figures[f"pm_c{15 - worse}_deg"]
-    assert 45 < figures["pm_deg"] < 60
-    assert figures["pm_test_deg"] == figures[f"pm_test_c{worse}_deg"]
-    assert figures["pm_test_deg"] < figures[f"pm_test_c{15 - worse}_deg"]
-    assert 30 < figures["pm_test_deg"] < 45
+    assert figures[f"pm_{phase}deg"] == figures[f"pm_{phase}c{worse}_deg"]
+    assert figures[f"pm_{phase}deg"] < figures[f"pm_{phase}c{15 - worse}_deg"]
+    assert 45 < figures[f"pm_{phase}deg"] < 60
+    assert figures[f"pm_test_{phase}deg"] == figures[f"pm_test_{phase}c{worse}_deg"]
+    assert figures[f"pm_test_{phase}deg"] < figures[f"pm_test_{phase}c{15 - worse}_deg"]
+    assert 30 < figures[f"pm_test_{phase}deg"] < 45
+    other = "ph2_" if phase == "" else ""
+    assert figures[f"pm_{other}deg"] > 60
+    assert figures[f"pm_test_{other}deg"] > 45
 
 
 def test_buf_pm_keeps_the_cases_apart(tmp_path):
-    buf_pm_record(tmp_path, {"c0": 4e6, "c15": 4e6, "test_c0": 0.5e6, "test_c15": 0.5e6})
+    buf_pm_record(tmp_path, {"test_c0": 0.5e6, "test_c15": 0.5e6, "ph2_c0": 1e6, "ph2_c15": 1e6})
     figures = post.buf_pm(tmp_path, 27.0)
     assert figures["pm_deg"] > 60
     assert figures["pm_test_deg"] < 45
+    assert 45 < figures["pm_ph2_deg"] < 60
+    assert 60 < figures["pm_test_ph2_deg"] < 70
 
 
 def test_buf_pm_missing_code_fails(tmp_path):
@@ -71,20 +84,45 @@ def test_buf_pm_missing_code_fails(tmp_path):
         post.buf_pm(tmp_path, 27.0)
 
 
-def test_buf_pm_missing_test_case_fails(tmp_path):
-    buf_pm_record(tmp_path, {"c0": 4e6, "c15": 4e6, "test_c0": 2e6})
+@pytest.mark.parametrize("case", ["test_c15", "ph2_c0", "test_ph2_c15"])
+def test_buf_pm_missing_case_fails(tmp_path, case):
+    buf_pm_record(tmp_path, {}, drop=(case,))
     with pytest.raises((MeasureError, OSError)):
+        post.buf_pm(tmp_path, 27.0)
+
+
+def test_buf_pm_inverted_phase_two_fails(tmp_path):
+    buf_pm_record(tmp_path, {})
+    freqs = np.logspace(0, 9, 1800)
+    write_complex(tmp_path / "loop_ph2_c15.txt", freqs, -two_pole(freqs, 4e6))
+    with pytest.raises(MeasureError):
         post.buf_pm(tmp_path, 27.0)
 
 
 @pytest.mark.parametrize("errors, worst", [((-0.4, -0.7), 0.7), ((-0.7, -0.4), 0.7), ((0.2, -0.1), 0.2)])
 def test_buf_pm_test_pin_error_takes_the_larger(tmp_path, errors, worst):
-    buf_pm_record(tmp_path, {"c0": 4e6, "c15": 4e6, "test_c0": 2e6, "test_c15": 2e6}, errors)
-    assert post.buf_pm(tmp_path, 27.0)["vtest_err_mv"] == pytest.approx(worst)
+    buf_pm_record(tmp_path, {}, errors, errors_ph2=errors[::-1])
+    figures = post.buf_pm(tmp_path, 27.0)
+    assert figures["vtest_err_mv"] == pytest.approx(worst)
+    assert figures["vtest_err_ph2_mv"] == pytest.approx(worst)
+
+
+def test_buf_pm_test_pin_error_keeps_the_phases_apart(tmp_path):
+    buf_pm_record(tmp_path, {}, (-0.4, -0.6), (-0.9, 0.1))
+    figures = post.buf_pm(tmp_path, 27.0)
+    assert figures["vtest_err_mv"] == pytest.approx(0.6)
+    assert figures["vtest_err_ph2_mv"] == pytest.approx(0.9)
 
 
 def test_buf_pm_garbled_test_pin_error_fails(tmp_path):
-    buf_pm_record(tmp_path, {"c0": 4e6, "c15": 4e6, "test_c0": 2e6, "test_c15": 2e6}, ("-0.4", "nan"))
+    buf_pm_record(tmp_path, {}, ("-0.4", "nan"))
+    with pytest.raises(MeasureError):
+        post.buf_pm(tmp_path, 27.0)
+
+
+@pytest.mark.parametrize("name", ["vtest_err_ph2_c0_mv", "vtest_err_c15_mv"])
+def test_buf_pm_missing_test_pin_error_fails(tmp_path, name):
+    buf_pm_record(tmp_path, {}, drop=(name,))
     with pytest.raises(MeasureError):
         post.buf_pm(tmp_path, 27.0)
 

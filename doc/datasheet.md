@@ -286,7 +286,7 @@ V_REF over VDDA, code 8, 5 pF.
 ![Buffer loop gain](buffer_loop.png)
 
 The buffer's follower loop gain at codes 0 and 15, into 5 pF and with V_REF on the test pin's
-10 Mohm and 100 pF. The loop is broken at the feedback input by double injection.
+10 Mohm and 100 pF. The loop is broken at the buffer's output pin by double injection.
 
 ![Output noise](noise.png)
 
