@@ -40,38 +40,68 @@ xtwin PD PS 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
 vtwin PS 0 0
 
 * OPERATING POINT
-* Every op here, the noise analyses' own included, is a transient op with Newton and stepping
-* off (optran below): Newton from zero fails on this macro, and failed source stepping leaves
-* 1 pS from every node to ground in ngspice's matrix. Seeding Newton as the psrr deck does needs
-* a reset, which renumbers the noise plots read below.
+* Newton from zero fails on this macro, and failed source stepping leaves 1 pS from every node
+* to ground in ngspice's matrix. As in the psrr deck, a transient op with Newton and stepping
+* off finds the running state, running.inc's seeds are set to it, and the op below and the
+* noise analyses' own converge by Newton from them. With every op a transient op the bench took
+* 55 s at tt, eight ops of 100 us.
 .option reltol=1e-6
+.include benches/running.inc
 
 .control
 set num_threads=1
 optran 0 0 0 1u 100u 0
+op
+foreach node G VC NG D1 D2 IB CR READY
+  let seed = v(xana.$node)
+  alterparam ns_$node = $&seed
+end
+foreach node N2 X1 X2 S1 S2N P3 P4 P5 CS
+  let seed = v(xana.xbias.$node)
+  alterparam ns_$node = $&seed
+end
+foreach node NB VBP VCP OUT1 MIRROR LOAD1 LOAD2 FOLD1 FOLD2 TAIL NT INT VI X3 D3A D3B L3A L3B T3 T4
+  let seed = v(xana.xbuf.$node)
+  alterparam ns_$node = $&seed
+end
+foreach node N1 N2 R1 R2
+  let seed = v(xana.xbuf.$node)
+  alterparam ns_nor_$node = $&seed
+end
+let seed = v(xana.xtrim.VDDT)
+alterparam ns_vddt = $&seed
+reset
+optran 1 0 0 1u 100u 0
 
 * CORE RUNNING
 * The figures stand only where the operating point has the core running: the pair's I*R,
 * read at S2 (a label of the drawn core), within 50% of its PTAT nominal, so a zero-current
-* solution can't pass. No device inside a block is probed: extraction renumbers them.
+* solution can't pass; and where the ripple reduction loop has settled, INT within 50 mV of X3
+* and VREF within 1 mV of VSEL, not railed. No device inside a block is probed: extraction
+* renumbers them.
 op
+set oplot = "$curplot"
 let kelvin = @rtest[temp] + 273.15
 let core_ir = v(VDDA) - v(xana.xcore.s2)
 let core_ratio = core_ir / (84.4m * kelvin / 300.15)
 let runit = v(PD) / abs(i(vtwin))
-if core_ratio > 0.5 & core_ratio < 1.5
+let rrl_int_x3_mv = (v(xana.xbuf.INT) - v(xana.xbuf.X3)) * 1e3
+let vref_vsel_mv = (v(VREF) - v(xana.VSEL)) * 1e3
+echo "rrl_int_x3_mv = $&rrl_int_x3_mv"
+echo "vref_vsel_mv = $&vref_vsel_mv"
+if core_ratio > 0.5 & core_ratio < 1.5 & abs(rrl_int_x3_mv) < 50 & abs(vref_vsel_mv) < 1
   echo "core_ratio = $&core_ratio"
 
   * NOISE SUMMARY
   * Each device's and each noise source's rms over 0.1 Hz-100 kHz, summed by block in post.py.
-  * The first swept run leaves its spectrum as noise1 and its integrals as noise2.
+  * A swept run leaves its integrals as the current plot and its spectrum as the one before;
+  * the reset numbers them from noise2 on.
   noise v(VREF) vdda dec 5 0.1 100k 1
-  setplot noise2
   print all > summary.txt
 
   * SPECTRUM
   noise v(VREF) vdda dec 20 0.1 1meg
-  setplot noise3
+  setplot previous
   wrdata noise.txt onoise_spectrum
 
   * DENSITIES
@@ -93,10 +123,10 @@ if core_ratio > 0.5 & core_ratio < 1.5
 
   * POLY UNIT
   noise v(PN) vpoly lin 1 1k 1k
-  let poly_ratio = onoise_spectrum / sqrt(4 * const.boltz * op1.kelvin * op1.runit)
+  let poly_ratio = onoise_spectrum / sqrt(4 * const.boltz * {$oplot}.kelvin * {$oplot}.runit)
   echo "poly_noise_ratio = $&poly_ratio"
 else
-  echo "core not running: I*R $&core_ratio of its PTAT nominal"
+  echo "core not running or ripple loop not settled: I*R $&core_ratio of its PTAT nominal"
 end
 .endc
 .end

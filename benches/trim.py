@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -71,7 +72,11 @@ CORE_IR = "v(VDDA) - v(xana.xcore.S2)"
 # seeds in ngspice's matrix, which spoilt an ac analysis after it (failure notes); this bench
 # reads only node voltages, which held at the crossings, where the first op of a deck fell back.
 # V_REF at the trimmed code matches a wake's, 200 to 300 us after EN, within 1 uV at tt and
-# ss_cold.
+# ss_cold. With the buffer's ripple reduction loop, the sweep's ops at 0 and 5 C fall back at tt
+# even when seeded with their own state: the integrator's output INT, behind a DC loop gain near
+# 180 dB, does not settle within the 1.1 uV node tolerance (a 3 uV vntol removes every fallback,
+# and two transient ops of the 5 C state leave INT 1 uV apart). There Newton's last iterate is
+# within a few uV of the state, and the fallback ends with the loop settled (rrl figures).
 OPERATING_POINT = "optran 1 0 0 1u 100u 0"
 
 # RUNNING STATE
@@ -80,6 +85,10 @@ OPERATING_POINT = "optran 1 0 0 1u 100u 0"
 # Every op after the first in a deck is seeded by the last op's own values of these nodes
 # (alterparam, then reset, which restores the sources and optran: each op sets its own code,
 # channel and temperature again). The tree moves with the code and is not seeded.
+# The buffer's ripple reduction loop closes a second DC loop through its integrator INT, and
+# the chopper phase logic's NOR pairs (N1, N2 and R1, R2, phase 1 here) latch on each other:
+# unseeded, each failed Newton in the psrr and buf_pm decks. Its analog nodes ride on X3, a
+# diode from VDDA, and INT and VI rest within a few mV of it (psrr deck, tt).
 RUNNING = [
     ("G", 1.106, True), ("VC", 1.191, True), ("NG", 0.828, False), ("D1", 0.205, True),
     ("D2", 0.284, True), ("IB", 1.093, False), ("CR", 0.036, True), ("READY", 0.0, True),
@@ -91,6 +100,11 @@ RUNNING = [
     ("xbuf.LOAD1", 0.441, False), ("xbuf.LOAD2", 0.441, False), ("xbuf.FOLD1", 0.425, True),
     ("xbuf.FOLD2", 0.425, True), ("xbuf.TAIL", 0.536, False), ("xbuf.NT", 0.691, False),
     ("VPTAT", 0.244, False), ("VD", 0.760, False), ("xtrim.VDDT", 0.0, True),
+    ("xbuf.INT", 0.755, True), ("xbuf.VI", 0.758, True), ("xbuf.X3", 0.755, True),
+    ("xbuf.D3A", 0.763, True), ("xbuf.D3B", 0.760, True), ("xbuf.L3A", 0.749, True),
+    ("xbuf.L3B", 0.753, True), ("xbuf.T3", 0.549, False), ("xbuf.T4", 1.370, True),
+    ("xbuf.N1", 0.0, True), ("xbuf.N2", 0.0, False), ("xbuf.R1", 0.0, True),
+    ("xbuf.R2", 0.0, False),
 ] + [(f"T{tap}", round(1.125 + 0.00914 * tap, 3), False) for tap in range(16)]
 
 # The buffer's input and output sit at the chosen tap, so each op seeds them with that tap's
@@ -161,6 +175,31 @@ def pair_probe(code):
     lines = [f"let margin{index} = {vds} - {PAIR_VDSAT_V}" for index, vds in enumerate(PAIR_VDS)]
     lines.append(f"echo \"pair {code} $&margin0 $&margin1\"")
     return "\n".join(lines)
+
+
+# RIPPLE LOOP STATE
+# INT - X3 and VREF - VSEL in mV after the op with the test channel off, at three codes. Where
+# the loop runs, INT rests within a few mV of X3 and VREF within the sense pair's offset of VSEL;
+# an op with the integrator railed reads INT hundreds of mV away and VREF up to 6 mV off.
+RRL_CODES = (0, 8, 15)
+
+
+def rrl_probe(code):
+    return "\n".join(["let int_x3 = (v(xana.xbuf.INT) - v(xana.xbuf.X3)) * 1e3",
+                      "let vref_vsel = (v(VREF) - v(xana.VSEL)) * 1e3",
+                      f"echo \"rrl {code} $&int_x3 $&vref_vsel\""])
+
+
+def rrl_table(text):
+    """INT - X3 and VREF - VSEL in mV at each of RRL_CODES, each printed once."""
+    lines = [line for line in text.splitlines() if line.split()[:1] == ["rrl"]]
+    rows = lines_of(text, "rrl", 2)
+    if len(lines) != len(RRL_CODES) or sorted(rows) != list(RRL_CODES):
+        raise MeasureError(f"ripple loop state: {len(lines)} 'rrl' lines for codes {RRL_CODES}")
+    for code, row in rows.items():
+        if len(row) != 2 or not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"ripple loop state at code {code} short or not finite")
+    return rows
 
 
 def deck(header, netlist, high, control, code=None):
@@ -277,11 +316,14 @@ def main():
             f"echo \"off {code} $&level $&ir\""]
         if code in (0, 15):
             steps.append(pair_probe(code))
+        if code in RRL_CODES:
+            steps.append(rrl_probe(code))
         steps += carry(code) + [set_code(code, high), set_channel(True, high), "op",
                             "let level = v(VTEST)", f"let ir = {CORE_IR}",
                             f"echo \"test {code} $&level $&ir\""]
     text = run(folder, "codes", deck(header, netlist, high, "\n".join(steps), CODES[0]))
     table, readings, pairs = code_table(text, temp_c)
+    rrl = rrl_table(text)
     chosen, searched, offset_mv = decide(table, readings)
 
     # SWEEP AT THE CHOSEN CODE
@@ -325,6 +367,9 @@ def main():
     for code in (0, 15):
         print(f"pair_margin_c{code}_v = {pairs[code][0]:.4f}")
         print(f"pair_margin_fb_c{code}_v = {pairs[code][1]:.4f}")
+    for code in RRL_CODES:
+        print(f"rrl_int_x3_c{code}_mv = {rrl[code][0]:.4f}")
+        print(f"vref_vsel_c{code}_mv = {rrl[code][1]:.5f}")
 
 
 if __name__ == "__main__":

@@ -165,3 +165,34 @@ def test_restore_sets_every_kept_seed():
     kept = [line for line in trim.keep("nominal") if line.startswith("set ")]
     restored = [line for line in trim.restore("nominal") if line.startswith("alterparam ")]
     assert len(kept) == len(restored) == len(trim.RUNNING) + len(trim.FOLLOWERS)
+
+
+# RIPPLE LOOP STATE
+
+def rrl_log(rows):
+    return "Circuit: tavref trim\n" + "".join(f"rrl {code} {values}\n" for code, values in rows)
+
+
+def test_rrl_table_reads_each_code():
+    rows = trim.rrl_table(rrl_log([(0, "-0.28 0.016"), (8, "-0.25 0.014"), (15, "-0.22 0.013")]))
+    assert rows == {0: [-0.28, 0.016], 8: [-0.25, 0.014], 15: [-0.22, 0.013]}
+
+
+@pytest.mark.parametrize("rows", [
+    [(0, "-0.28 0.016"), (15, "-0.22 0.013")],
+    [(0, "-0.28 0.016"), (8, "-0.25 0.014"), (8, "-0.25 0.014"), (15, "-0.22 0.013")],
+    [(0, "-0.28 0.016"), (8, "-0.25"), (15, "-0.22 0.013")],
+    [(0, "-0.28 0.016"), (8, "-0.25 nan"), (15, "-0.22 0.013")],
+    [(0, "-0.28 0.016"), (8, "-0.25 x"), (15, "-0.22 0.013")],
+    [(0, "-0.28 0.016"), (7, "-0.25 0.014"), (15, "-0.22 0.013")],
+])
+def test_rrl_table_missing_or_garbled_fails(rows):
+    with pytest.raises(MeasureError):
+        trim.rrl_table(rrl_log(rows))
+
+
+def test_rrl_probe_reads_int_x3_and_vref_vsel():
+    probe = trim.rrl_probe(8)
+    assert "let int_x3 = (v(xana.xbuf.INT) - v(xana.xbuf.X3)) * 1e3" in probe
+    assert "let vref_vsel = (v(VREF) - v(xana.VSEL)) * 1e3" in probe
+    assert 'echo "rrl 8 $&int_x3 $&vref_vsel"' in probe

@@ -128,12 +128,13 @@ noise rows are also judged at ff_hot with low supply, whose 177 uV rms meets the
 
 Every operating point of the whole macro fails Newton from zero, and ngspice's gmin and source
 stepping fail too; failed source stepping leaves 1 pS from every node to ground in ngspice's
-matrix, which moved V_REF by 0.08 mV (doc/failures.md). The benches therefore never step: psrr
-and buf_pm find the state by a transient op with Newton off (`optran 0 0 0`), set the seeds of
-benches/running.inc to it and go on by Newton; the trim and model benches seed Newton with the
-state at 27 C and then with each op's own; brownout, noise and the core's bench use the
-transient op alone, which signoff notes as a fallback. The dc sweep of VDDA that once landed
-1.1 mV low at VD was this shunt; line regulation is taken from transients (datasheet).
+matrix, which moved V_REF by 0.08 mV (doc/failures.md). The benches therefore never step: psrr,
+noise and buf_pm (once for each code) find the state by a transient op with Newton off
+(`optran 0 0 0`), set the seeds of benches/running.inc to it and go on by Newton; the trim and
+model benches seed Newton with the state at 27 C and then with each op's own; brownout and the
+core's bench use the transient op alone, which signoff notes as a fallback. The dc sweep of
+VDDA that once landed 1.1 mV low at VD was this shunt; line regulation is taken from transients
+(datasheet).
 
 Each bench's time in the run at 087a2ad, per run at its slowest corner and summed over its runs:
 

@@ -503,3 +503,47 @@ crossings/tavref_crossings.toml psrr buf_pm noise`).
 In the start-up's NOR, FN1 sat between two off PMOS in operation (EN high, FSTART low), at a level
 set by leakage: 0.53 to 0.78 V over the corners, still drifting 300 us into a transient. Fix: the
 PMOS gated by ENB on top, which holds FN1 at VDDA in operation; the gate's function is the same.
+
+### The chopped buffer's new nodes failed Newton
+With the ripple reduction loop and the chopper phase logic in the buffer, psrr stopped at tt with
+"Transient op failed, timestep too small". The loop's nodes (INT, VI, X3, D3A, D3B, L3A, L3B, T3,
+T4) had no seed, and from 0 V Newton went to NaN; the transient op that follows a failed Newton
+(`optran 1 0 0`) starts from Newton's last iterate, not from zero, and failed there. In buf_pm
+every op failed Newton the same way, and its fallbacks landed anywhere: at code 0 the op left INT
+0.64 V above X3 and VREF 5.2 mV below VSEL, and the loop gain showed no integrator (124 dB and
+-38 deg at 1 Hz). At ss_cold two more misses: the phase logic's NOR pairs (N1, N2 and R1, R2),
+which latch on each other, failed from 0 V, and so did the op after the VREF channel turned on,
+with VTEST unseeded at 0 V. A first cut named the buffer's N2 seed ns_n2, the bias block's
+seed's name: the second .param replaced the first, the bias node was seeded at 0 V and Newton
+failed at ff_hot.
+
+Fix: running.inc, psrr, buf_pm, noise and trim seed the loop's nodes and the NOR pairs (names
+ns_nor_*); buf_pm finds each code's state by its own transient op, swaps the NOR seeds for phase
+2 and seeds VTEST at VREF for the VREF channel; psrr, noise and buf_pm print INT - X3 and VREF -
+VSEL and give no figure unless they are within 50 mV and 1 mV. Every op of psrr, noise and buf_pm
+but their transient ops converges by Newton at tt, ss_cold and ff_hot; INT sits within 0.7 mV
+of X3 and VREF within 30 uV of VSEL. The noise deck, whose every op had been a transient op
+(55 s at tt), now seeds Newton too: 8.5 s, with the integrals within 0.01%. The trim sweep's ops
+at 0 and 5 C still fall back at tt, even from their own state: INT, behind a DC loop gain near
+180 dB, does not settle within the node tolerance of 1.1 uV at reltol 1e-7 (a 3 uV vntol removes
+both fallbacks). Newton's last iterate is within a few uV there, and the fallback ends with the
+loop settled.
+
+### Buffer loop gain inverted below 0.3 Hz at ff_hot
+The loop gain with the ripple loop is type 2 between the main loop's dominant pole (about 1 Hz)
+and the integrator's path's zero (about 3 kHz), so its phase lies near -180 deg there; swept from
+1 Hz it failed phase_margin's check that the lowest point lies within 90 deg of 0. From 1 mHz
+the phase came back to 0 deg below the integrator's leak, except at ff_hot, code 15, test
+channel off, in both phases: 193.5 dB flat and -180 deg. Broken at FB, the loop gain kept a second
+path closed: the test mux's off switches carry 2.5e-5 of VREF to VTEST and on to VD and VPTAT,
+and the string then moves VSEL by 9.1e-10 of VREF (4.0e-10 at code 0). Against the follower's DC
+gain with the integrator, 1.4e9, that path's own loop gain is 1.3 at code 15 (0.6 at code 0);
+above 1 it turns the sign of the return ratio at FB and puts a pole near 0.35 Hz in the right
+half-plane. The closed loop is stable (the Nyquist curve goes once around -1 the other way).
+
+Fix: buf_pm breaks the loop at the buffer's output pin, where every path back to the inputs
+passes: 183 to 191 dB and 0 deg at 1 mHz in every case at the three corners. From 100 kHz to 5 MHz the two breaks agree
+within 0.001 dB and 0.01 deg, and the margins within 1e-5 deg where both could be read.
+phase_margin now takes the sign at the lowest frequency against 90 deg times the gain's slope
+there, so a sweep that starts inside a type-2 band reads a good loop right and still fails an
+inverted one, which the check against 0 deg passed.
