@@ -184,7 +184,8 @@ foreach code 0 15
   * fails hands its last iterate to the transient op that follows: with the ripple loop's nodes
   * unseeded every op here failed Newton, and at code 0 the transient op then left INT 0.64 V
   * above X3 and VREF 5.2 mV below VSEL, a loop gain with no integrator. Code 15 gets its own
-  * transient op, as Newton from code 0's state, 137 mV away, is not sure to converge.
+  * transient op: from code 0's state, 137 mV away, Newton fell back at ss_cold and fs_cold even
+  * before the ripple loop.
   reset
   optran 0 0 0 1u 100u 0
   alter vc0 dc = $code / 15 * const.high
@@ -214,6 +215,8 @@ foreach code 0 15
   set vref_seed = "$&seed"
 
   * Phase 1 (CHOP low) is the static mode of every other bench; phase 2 swaps the choppers.
+  * Each case sets its own seeds: the NOR pairs swap in phase 2, and VTEST sits at VREF with the
+  * VREF channel on.
   foreach phase 1 2
     foreach channel 0 1
       let swap = $phase - 1
