@@ -29,8 +29,26 @@ WAKE_EN_US = 2.0
 WAKE_STOP_US = 20.0
 DEFAULT_OPERATING_POINT = "optran 1 1 1 100n 10u 0"
 
-# Checks of the Icarus readings against the fit's own equations.
+# Chopped run: code 8 into 5 pF, CHOP at 1 MHz from the start and EN rising at 2 us. The ripple
+# loop settles about 100 us after EN, so the run stops at 120 us and the last four whole periods
+# are read; the last ten periods at tt each gave the same figures within 1.5 uV.
+# The peak to peak holds the glitches at CHOP's and the demodulator's edges: at tt, 262 uV
+# against 159 uV away from them.
+# At a 20 ns step limit and reltol 1e-3 the run takes about 60 s at tt. Against 5 ns and 1e-4
+# (190 s) the ripple moved by 0.1 uV and the residual mean by 1.1 uV.
+CHOP_CODE = 8
+CHOP_EN_US = 2.0
+CHOP_STOP_US = 120.0
+CHOP_PERIODS = 4
+CHOP_SOURCE = "vchop chop_drv 0 pulse(0 {vddd} 0.25u 2n 2n 498n 1u)"
+CHOP_PRECISION = "option reltol=1e-3"
+CHOP_STEP = "20n"
+CHOP_RECORD_US = 110.0
+
+# Checks of the Icarus readings against the fit's own equations. The chopped reading, a ripple
+# of some hundred uV and the mean under it, is printed to 1 nV.
 READ_TOLERANCE_V = 20e-6
+CHOP_TOLERANCE_V = 0.1e-6
 
 # The chosen code's V_REF, read again in the second run: solver paths differ by about 0.1 mV,
 # and another code would be 9 mV away.
@@ -196,8 +214,9 @@ def quadratic_fit(temps, values):
     return float(v0), float(c1), float(c2)
 
 
-def fit_parameters(table, readings, sweep, line, channels, wake, units, vdda):
-    """The model's parameters from the block runs; every voltage is referred to 1.8 V."""
+def fit_parameters(table, readings, sweep, line, channels, wake, chop, units, vdda):
+    """The model's parameters from the block runs; every voltage but the ripple is referred to
+    1.8 V. chop is the chopped run's (ripple, residual offset) in volts."""
     sensitivity = line_sensitivity(line[0], line[1])
     supply = 1.0 + sensitivity * (vdda - NOMINAL_VDDA)
     gain = TESTER_OHM / (TESTER_OHM + channels["vref_ohm"])
@@ -220,6 +239,7 @@ def fit_parameters(table, readings, sweep, line, channels, wake, units, vdda):
         "VD0_V": vd0, "VGAP_V": vgap, "ETA": eta,
         "BASE_UNITS": units, "STEP0_V": step, "STEP_TC1": step_tc1, "STEP_TC2": step_tc2,
         "OFFSET0_V": offset, "OFFSET_TC1": offset_tc1, "OFFSET_TC2": offset_tc2,
+        "CHOP_OFFSET_V": chop[1] / supply, "CHOP_RIPPLE_V": chop[0],
         "LINE_PER_V": sensitivity,
         "WAKE_DELAY_NS": wake[0] * 1e9, "WAKE_TAU_NS": wake[1] * 1e9,
         "VPTAT0_V": vptat0, "VPTAT_TC1": vptat_tc1 / vptat0, "VPTAT_TC2": vptat_tc2 / vptat0,
@@ -231,10 +251,13 @@ def fit_parameters(table, readings, sweep, line, channels, wake, units, vdda):
 # MODEL EQUATIONS
 # The same terms as model/tavref_model.sv, for the fit's residual and the check of its readings.
 
-def model_vref(parameters, temp, code, vdda):
+def model_vref(parameters, temp, code, vdda, chopped=False):
+    """V_REF, or with chopped its mean with CHOP toggling."""
     delta = temp - T0_C
     step = parameters["STEP0_V"] * (1.0 + parameters["STEP_TC1"] * delta + parameters["STEP_TC2"] * delta ** 2)
     offset = parameters["OFFSET0_V"] + parameters["OFFSET_TC1"] * delta + parameters["OFFSET_TC2"] * delta ** 2
+    if chopped:
+        offset = parameters["CHOP_OFFSET_V"]
     core = junction(temp, parameters["VD0_V"], parameters["VGAP_V"], parameters["ETA"])
     level = core + (parameters["BASE_UNITS"] + code) * step + offset
     return level * (1.0 + parameters["LINE_PER_V"] * (vdda - NOMINAL_VDDA))
@@ -271,6 +294,59 @@ def wake_fit(rise_10_s, settle_s):
     return delay, tau
 
 
+def _chop_record(times, *records):
+    times = np.asarray(times, dtype=float)
+    records = [np.asarray(record, dtype=float) for record in records]
+    if times.ndim != 1 or times.size < 2 or any(record.shape != times.shape for record in records):
+        raise MeasureError("chopped record: vectors missing or of unequal length")
+    if not all(np.all(np.isfinite(array)) for array in [times] + records):
+        raise MeasureError("chopped record holds NaN or infinity")
+    if not np.all(np.diff(times) > 0):
+        raise MeasureError("chopped record's times do not increase")
+    return times, records
+
+
+def chop_window(times, chop, periods=CHOP_PERIODS):
+    """Start and end of the last whole periods of CHOP, from rising edge to rising edge.
+
+    The periods must agree within 1%, so a clock that stopped or slipped inside them fails.
+    """
+    times, (chop,) = _chop_record(times, chop)
+    middle = 0.5 * (float(chop.max()) + float(chop.min()))
+    if not chop.max() - chop.min() > 0.5:
+        raise MeasureError("CHOP does not swing")
+    index = np.nonzero((chop[:-1] < middle) & (chop[1:] >= middle))[0]
+    edges = times[index] + (middle - chop[index]) / (chop[index + 1] - chop[index]) * (
+        times[index + 1] - times[index])
+    if edges.size < periods + 1:
+        raise MeasureError(f"CHOP has {edges.size} rising edges, {periods + 1} needed")
+    lengths = np.diff(edges[-periods - 1:])
+    if lengths.max() > 1.01 * lengths.min():
+        raise MeasureError("CHOP's last periods differ in length")
+    return float(edges[-periods - 1]), float(edges[-1])
+
+
+def _window_values(times, values, start, stop):
+    inside = (times > start) & (times < stop)
+    return (np.concatenate([[start], times[inside], [stop]]),
+            np.concatenate([[np.interp(start, times, values)], values[inside],
+                            [np.interp(stop, times, values)]]))
+
+
+def chop_figures(times, vref, vsel, chop, periods=CHOP_PERIODS):
+    """Ripple and residual offset over the last whole periods of CHOP.
+
+    Returns (peak to peak of V_REF, mean(V_REF) - mean(V_SEL), mean(V_REF)), in volts.
+    """
+    times, (vref, vsel, chop) = _chop_record(times, vref, vsel, chop)
+    start, stop = chop_window(times, chop, periods)
+    span, level = _window_values(times, vref, start, stop)
+    _, select = _window_values(times, vsel, start, stop)
+    mean = float(np.trapezoid(level, span)) / (stop - start)
+    offset = mean - float(np.trapezoid(select, span)) / (stop - start)
+    return float(level.max() - level.min()), offset, mean
+
+
 def agreement(temps, model, transistors):
     """Largest |model - transistors| over a temperature sweep, in volts, and where it falls."""
     if sorted(model) != sorted(transistors) or sorted(model) != sorted(temps) or not temps:
@@ -298,12 +374,12 @@ def parameter_include(parameters, vdda):
 
 
 def tb_readings(text):
-    """The Icarus bench's readings: failures, code, search reads, trim, channels and sweep."""
+    """The Icarus bench's readings: failures, code, search reads, trim, channels, sweep and chop."""
     failures = None
     code = None
-    reads, sweep, trimmed, channels, wake, echoed = {}, {}, None, {}, None, {}
+    reads, sweep, trimmed, channels, wake, echoed, chop = {}, {}, None, {}, None, {}, None
     widths = {"failures": 3, "code": 3, "read": 3, "trim": 4, "channel": 3, "sweep": 3, "wake": 3,
-              "parameter": 3}
+              "parameter": 3, "chop": 3}
     for line in text.splitlines():
         parts = line.split()
         if not parts or parts[0] not in widths:
@@ -329,16 +405,20 @@ def tb_readings(text):
                 wake = float(parts[2])
             elif parts[0] == "parameter" and len(parts) == 3:
                 echoed[parts[1]] = float(parts[2])
+            elif parts[0] == "chop" and len(parts) == 3:
+                if chop is not None:
+                    raise MeasureError("Icarus bench repeats its chopped reading")
+                chop = (float(parts[1]), float(parts[2]))
         except ValueError as error:
             raise MeasureError(f"Icarus line garbled: {line!r}") from error
     if failures is not None and failures != sum(line.startswith("failure:") for line in text.splitlines()):
         raise MeasureError("Icarus bench's failure count disagrees with its failure lines")
-    if failures is None or code is None or trimmed is None or wake is None:
-        raise MeasureError("Icarus bench ended without its failures, code, trim or wake line")
+    if failures is None or code is None or trimmed is None or wake is None or chop is None:
+        raise MeasureError("Icarus bench ended without its failures, code, trim, wake or chop line")
     if sorted(sweep) != TEMPS or not reads or sorted(channels) != ["vd", "vptat"]:
         raise MeasureError("Icarus bench's sweep, search or channel readings incomplete")
     return {"failures": failures, "code": code, "reads": reads, "trim": trimmed,
-            "channels": channels, "sweep": sweep, "wake_us": wake, "echoed": echoed}
+            "channels": channels, "sweep": sweep, "wake_us": wake, "echoed": echoed, "chop": chop}
 
 
 def run_icarus(folder, parameters, vdda):
@@ -374,6 +454,12 @@ def model_checks(readings, parameters, vdda):
         expected = model_channel(parameters, channel, T0_C, vdda)
         if abs(value - expected) > READ_TOLERANCE_V:
             misses.append(f"{channel} channel: {value:.6f} V, equations give {expected:.6f} V")
+    ripple, mean = readings["chop"]
+    if abs(ripple - parameters["CHOP_RIPPLE_V"]) > CHOP_TOLERANCE_V:
+        misses.append(f"chopped ripple: {ripple * 1e6:.3f} uV, fit gave {parameters['CHOP_RIPPLE_V'] * 1e6:.3f} uV")
+    expected = model_vref(parameters, T0_C, code, vdda, chopped=True)
+    if abs(mean - expected) > CHOP_TOLERANCE_V:
+        misses.append(f"chopped mean at code {code}: {mean:.9f} V, equations give {expected:.9f} V")
     for name, value in parameters.items():
         echoed = readings["echoed"].get(name)
         if echoed is None or abs(echoed - value) > 1e-9 * max(1.0, abs(value)):
@@ -464,6 +550,30 @@ def wake_times(times, vref, enable, ir, temp_c):
     return rise, settle
 
 
+def chop_run(folder, header, netlist, high, code=CHOP_CODE):
+    """The chopped block: V_REF, V_SEL and CHOP through the last microseconds of a wake."""
+    bench = trim.BENCH.replace(
+        "ven en_drv 0 {vddd}", f"ven en_drv 0 pulse(0 {{vddd}} {CHOP_EN_US}u 200p 200p 1 2)")
+    bench = bench.replace("vchop chop_drv 0 0", CHOP_SOURCE)
+    if bench.count("pulse(") != 2:
+        raise MeasureError("the trim bench's EN or CHOP source is not where the chopped run expects it")
+    text = trim.deck(header, netlist, high, "\n".join([
+        trim.set_code(code, high), trim.set_channel(False, high),
+        DEFAULT_OPERATING_POINT,
+        CHOP_PRECISION,
+        "save v(VREF) v(xana.VSEL) v(CHOP) v(VDDA) v(xana.xcore.S2)",
+        f"tran {CHOP_STEP} {CHOP_STOP_US}u {CHOP_RECORD_US}u",
+        f"let ir = {trim.CORE_IR}",
+        "wrdata model_chop.txt v(VREF) v(xana.VSEL) v(CHOP) ir"]))
+    text = titled(text.replace(trim.BENCH, bench))
+    path = folder / "model_chop.txt"
+    if path.exists():
+        path.unlink()
+    trim.run(folder, "model_chop", text)
+    times, (vref, vsel, chop, ir) = read_wrdata(path, ["r", "r", "r", "r"])
+    return times, vref, vsel, chop, ir
+
+
 def main():
     header, netlist, folder, high, vdda, temp_c = trim.environment()
     if temp_c != T0_C:
@@ -496,9 +606,15 @@ def main():
     rise, settle = wake_times(*wake_run(folder, header, netlist, high, chosen), temp_c)
     wake = wake_fit(rise, settle)
 
+    # CHOPPED
+    times, vref, vsel, chop, ir = chop_run(folder, header, netlist, high)
+    check_core_running(float(ir[-1]), temp_c)
+    chop_ripple, chop_offset, chop_vref = chop_figures(times, vref, vsel, chop)
+
     # FIT
     parameters, residuals = fit_parameters(
-        table, readings, points, (line[0]["level"], line[1]["level"]), channels, wake, units, vdda)
+        table, readings, points, (line[0]["level"], line[1]["level"]), channels, wake,
+        (chop_ripple, chop_offset), units, vdda)
     model_chosen, _ = trim_search(lambda code: model_vtest(parameters, T0_C, code, vdda), TARGET_V)
 
     # ICARUS
@@ -541,6 +657,10 @@ def main():
     print(f"wake_ngspice_us = {settle * 1e6:.4f}")
     print(f"wake_model_us = {bench['wake_us']:.4f}")
     print(f"step_measured_mv = {off['span'] / 15 * 1e3:.5f}")
+    print(f"chop_ripple_uv = {chop_ripple * 1e6:.4f}")
+    print(f"chop_offset_uv = {chop_offset * 1e6:.4f}")
+    print(f"chop_err_mv = {(model_vref(parameters, T0_C, CHOP_CODE, vdda, chopped=True) - chop_vref) * 1e3:.4f}")
+    print(f"chop_model_ripple_uv = {bench['chop'][0] * 1e6:.4f}")
 
     # PARAMETERS
     print(f"vd0_v = {parameters['VD0_V']:.6f}")

@@ -1,10 +1,13 @@
-tavref supply: VDDA current enabled, then VDDA and VDDD currents after EN falls, with FSTART low and high
+tavref supply: VDDA current enabled, then VDDA and VDDD currents after EN falls with CHOP toggling, FSTART low and high
 .include cells/tavref_analog.spice
 .include flow/tavref_tar.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND PINS
 * EN rises at 2 us and falls at 40 us; FSTART is low in the first run and high in the second.
+* CHOP is low while EN is high (idd_on is the unchopped current) and runs at 1 MHz from 41 us to
+* the end, as the SoC's clock may run through power-down. Its source stands for the SoC's driver:
+* the bench measures only vdda and vddd, so the driver's own current is not counted.
 * The register is held as the SoC holds it outside test: TRST_N, TCK, TDI and TLD low, the
 * fuses on TRIM with code 8, so C and the selects come from its gates. FSTART is driven from
 * the bench to stand for a register left at random.
@@ -14,7 +17,7 @@ ven en_drv 0 pwl(0 0 2u 0 2.0002u {vddd} 40u {vddd} 40.0002u 0)
 ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
-vchop chop_drv 0 0
+vchop chop_drv 0 pulse(0 {vddd} 41u 2n 2n 498n 1u)
 rchop chop_drv CHOP 1k
 vtrim0 trim0_drv 0 0
 rtrim0 trim0_drv TRIM0 1k
@@ -58,13 +61,16 @@ cw_trim1 TRIM1 0 20f
 cw_trim2 TRIM2 0 20f
 cw_trim3 TRIM3 0 20f
 cw_vddd VDDD 0 100f
+cw_chop CHOP 0 50f
 .csparam fs_high={vddd}
+.csparam chop_mid={vddd/2}
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(VREF) v(VDDA) v(xana.xcore.S2)
-* A 100 ns step limit, not 10 ns: the register's cells make each point eight times dearer, and
-* the idle averages moved by under 1.5% (ff_hot).
+save i(vdda) i(vddd) v(VREF) v(VDDA) v(xana.xcore.S2) v(CHOP)
+* A 100 ns step limit, not 10 ns: the register's cells make each point eight times dearer. With
+* CHOP toggling at ff_hot, 10 ns gave 3.69 nA on VDDA in power-down against 3.81 nA here, and
+* the same VDDD current: the sum moved by 0.8%.
 tran 100n 85u
 let ir = v(VDDA) - v(xana.xcore.S2)
 meas tran ir_on find ir at=35u
@@ -76,20 +82,36 @@ if ir_on > 0.5 * irnom & ir_on < 1.5 * irnom
 else
   echo "core not running: I*R = $&ir_on"
 end
-meas tran idd_off0 avg i(vdda) from=60u to=85u
-meas tran iddd_off0 avg i(vddd) from=60u to=85u
+* POWER-DOWN WINDOW
+* 60.75 to 84.75 us: 24 whole CHOP periods, from 20.75 us after EN falls. VDDA's current still
+* falls slowly there (5.5 nA in the first period to 2.9 nA in the last at ff_hot), so the average
+* lies above the settled current. Each end lies in CHOP's low phase, 250 ns from an edge, so the
+* charge that CHOP's edges couple into the rails cancels over the window and no edge is cut.
+* Without CHOP's 24 rising edges in the window its figures are not printed, and the row fails.
+meas tran chop_rise0 when v(CHOP)=$&chop_mid rise=24 from=60.75u to=84.75u
+meas tran idd_off0 avg i(vdda) from=60.75u to=84.75u
+meas tran iddd_off0 avg i(vddd) from=60.75u to=84.75u
 let idd_off_vdda_fs0_na = -idd_off0 * 1e9
 let idd_off_vddd_fs0_na = -iddd_off0 * 1e9
-echo "idd_off_vdda_fs0_na = $&idd_off_vdda_fs0_na"
-echo "idd_off_vddd_fs0_na = $&idd_off_vddd_fs0_na"
+if chop_rise0 > 0
+  echo "idd_off_vdda_fs0_na = $&idd_off_vdda_fs0_na"
+  echo "idd_off_vddd_fs0_na = $&idd_off_vddd_fs0_na"
+else
+  echo "CHOP not toggling in the power-down window (FSTART low)"
+end
 
 alter vfs dc = $&fs_high
 tran 100n 85u
-meas tran idd_off1 avg i(vdda) from=60u to=85u
-meas tran iddd_off1 avg i(vddd) from=60u to=85u
+meas tran chop_rise1 when v(CHOP)=$&chop_mid rise=24 from=60.75u to=84.75u
+meas tran idd_off1 avg i(vdda) from=60.75u to=84.75u
+meas tran iddd_off1 avg i(vddd) from=60.75u to=84.75u
 let idd_off_vdda_fs1_na = -idd_off1 * 1e9
 let idd_off_vddd_fs1_na = -iddd_off1 * 1e9
-echo "idd_off_vdda_fs1_na = $&idd_off_vdda_fs1_na"
-echo "idd_off_vddd_fs1_na = $&idd_off_vddd_fs1_na"
+if chop_rise1 > 0
+  echo "idd_off_vdda_fs1_na = $&idd_off_vdda_fs1_na"
+  echo "idd_off_vddd_fs1_na = $&idd_off_vddd_fs1_na"
+else
+  echo "CHOP not toggling in the power-down window (FSTART high)"
+end
 .endc
 .end

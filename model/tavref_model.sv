@@ -1,4 +1,4 @@
-// Real-number model of the tavref reference: V_REF and the test pin against temperature, supply, trim code and time.
+// Real-number model of the tavref reference: V_REF and the test pin against temperature, supply, trim code, CHOP and time.
 `timescale 1ns / 1ps
 
 // Defaults are the model bench's fit at tt; each corner's fit replaces them.
@@ -18,6 +18,11 @@ module tavref_model #(
     parameter real OFFSET0_V         = -7.67e-5,
     parameter real OFFSET_TC1        = 6.99e-8,    // V/K
     parameter real OFFSET_TC2        = 1.08e-10,   // V/K^2
+
+    // CHOPPED BUFFER (the bench's chopped run at tt, run alone)
+    parameter real CHOP_OFFSET_V     = -7.97e-7,   // V_REF - V_SEL left with CHOP toggling
+    parameter real CHOP_RIPPLE_V     = 2.617e-4,   // peak to peak, a square wave at CHOP's rate
+    parameter real CHOP_GAP_NS       = 10000.0,    // twice the half period at 100 kHz
 
     // SUPPLY
     parameter real LINE_PER_V        = 7.093e-4,   // relative change of V_REF per volt of VDDA
@@ -40,6 +45,7 @@ module tavref_model #(
     parameter real TICK_NS           = 10.0
 ) (
     input  logic       EN,
+    input  logic       CHOP,
     input  logic [3:0] C,
     input  logic       SVD,
     input  logic       SPTAT,
@@ -57,11 +63,18 @@ module tavref_model #(
   localparam real NOMINAL_VDDA = 1.8;
 
   real not_valid;
-  real level;      // buffer output
+  real level;      // buffer output, its mean when chopped
+  real ripple;     // chopped buffer's ripple about it
+  real buffer;     // buffer output with its ripple
   real pin;        // test pin into the tester's load
   realtime since;  // last start of a wake
   realtime last;   // last update
   logic ready;
+  logic running;   // buffer past its wake delay
+  logic chopped;   // CHOP toggling
+  logic chop_was;  // CHOP's last known level
+  realtime chop_edge;         // CHOP's last edge
+  realtime chop_edge_before;  // and the one before it
 
   // TERMS
   function automatic real junction(input real temp_c);
@@ -93,10 +106,13 @@ module tavref_model #(
     return 1.0 + LINE_PER_V * (vdda - NOMINAL_VDDA);
   endfunction
 
-  function automatic real settled(input real temp_c, input real vdda, input logic [3:0] code);
+  // Chopped, the buffer's own offset is gone and the fitted residual at 27 C stands for it at
+  // every temperature.
+  function automatic real settled(input real temp_c, input real vdda, input logic [3:0] code,
+                                  input logic chop);
     if ((^code) === 1'bx) return not_valid;
-    return (junction(temp_c) + (BASE_UNITS + code) * tap_step(temp_c) + offset(temp_c))
-           * line(vdda);
+    return (junction(temp_c) + (BASE_UNITS + code) * tap_step(temp_c)
+            + (chop ? CHOP_OFFSET_V : offset(temp_c))) * line(vdda);
   endfunction
 
   // First-order step of value towards target over dt.
@@ -115,6 +131,24 @@ module tavref_model #(
     level = 0.0;
   end
 
+  // CHOP
+  // CHOP toggles while its last two edges lie within CHOP_GAP_NS of each other and of now, so a
+  // held level or a single step leaves the buffer unchopped. The clock counts from its second
+  // edge and stops counting CHOP_GAP_NS after its last. The ripple loop's settling after EN
+  // (about 100 us) is not modelled. An unknown CHOP with EN high makes V_REF not valid.
+  // The ripple's high half falls in CHOP's low phase, as in the chopped run at tt; with mismatch
+  // its sign may differ.
+  always @(CHOP) begin
+    if ((CHOP === 1'b0 || CHOP === 1'b1) && chop_was === !CHOP) begin
+      chop_edge_before = chop_edge;
+      chop_edge = $realtime;
+    end
+    chop_was = CHOP;
+  end
+
+  always @* ripple = (ready && running && chopped) ? ((CHOP === 1'b1) ? -0.5 : 0.5) * CHOP_RIPPLE_V
+                                                   : 0.0;
+
   // UPDATE
   task automatic advance;
     realtime now;
@@ -124,13 +158,15 @@ module tavref_model #(
     real target;
     real tau;
     now = $realtime;
+    chopped = (now - chop_edge <= CHOP_GAP_NS) && (chop_edge - chop_edge_before <= CHOP_GAP_NS);
 
     // buffer output: held low until the wake delay, then settling
     start = since + WAKE_DELAY_NS;
+    running = ready && now > start;
     if (!ready) level = 0.0;
-    else if (now > start)
-      level = follow(level, settled(TEMP_C, VDDA, C), now - ((last > start) ? last : start),
-                     WAKE_TAU_NS);
+    else if (running)
+      level = follow(level, settled(TEMP_C, VDDA, C, chopped),
+                     now - ((last > start) ? last : start), WAKE_TAU_NS);
 
     // test pin: the selected node through its channel into the tester's 10 Mohm and 100 pF
     source = 0.0;
@@ -142,7 +178,7 @@ module tavref_model #(
       source = ptat(TEMP_C) * line(VDDA);
       ohm = VPTAT_CHANNEL_OHM;
     end else if (EN === 1'b1 && {SVD, SPTAT, SVREF} === 3'b001) begin
-      source = (FSTART !== 1'b0) ? not_valid : level;
+      source = buffer;
       ohm = VREF_CHANNEL_OHM;
     end else if (EN === 1'b1 && {SVD, SPTAT, SVREF} !== 3'b000) begin
       source = not_valid;  // two channels shorted, or a select unknown
@@ -164,6 +200,10 @@ module tavref_model #(
     pin = 0.0;
     since = 0.0;
     last = 0.0;
+    running = 1'b0;
+    chopped = 1'b0;
+    chop_edge = -1.0e12;
+    chop_edge_before = -2.0e12;
     forever begin
       #(TICK_NS);
       advance();
@@ -171,7 +211,9 @@ module tavref_model #(
   end
 
   // OUTPUTS
-  always @* VREF = (EN === 1'b1 && FSTART !== 1'b0) ? not_valid : level;
+  always @* buffer = (EN === 1'b1 && (FSTART !== 1'b0 || (CHOP !== 1'b0 && CHOP !== 1'b1)))
+                     ? not_valid : level + ripple;
+  always @* VREF = buffer;
   always @* VTEST = pin;
 
 endmodule

@@ -26,7 +26,7 @@ module tavref_model_sweep;
       .VD_CHANNEL_OHM(VD_CHANNEL_OHM), .VPTAT_CHANNEL_OHM(VPTAT_CHANNEL_OHM),
       .VREF_CHANNEL_OHM(VREF_CHANNEL_OHM)
   ) reference (
-      .EN, .C, .SVD(1'b0), .SPTAT(1'b0), .SVREF(1'b0), .FSTART(1'b0),
+      .EN, .CHOP(1'b0), .C, .SVD(1'b0), .SPTAT(1'b0), .SVREF(1'b0), .FSTART(1'b0),
       .TEMP_C(temperature), .VDDA(supply), .VREF, .VTEST);
 
   // Samples V_REF from now until stop; returns when it last left 1% of final_v, from origin

@@ -17,12 +17,15 @@ module tavref_model_tb;
   localparam real        WAKE_MAX_NS  = 10000.0;   // the specification's wake
   localparam real        SAMPLE_NS    = 10.0;
   localparam int         MAX_SAMPLES  = 10000;
+  localparam real        CHOP_GAP_NS  = 10000.0;   // the model's default
+  localparam real        CHOP_TOL_V   = 1.0e-9;
 
   logic       TCK = 1'b0;
   logic       TDI = 1'b0;
   logic       TLD = 1'b0;
   logic       TRST_N;
   logic       EN = 1'b0;
+  logic       CHOP = 1'b0;
   logic [3:0] TRIM = PINS;
   logic       TDO;
   logic [3:0] C;
@@ -47,13 +50,15 @@ module tavref_model_tb;
       .VD0_V(VD0_V), .VGAP_V(VGAP_V), .ETA(ETA),
       .BASE_UNITS(BASE_UNITS), .STEP0_V(STEP0_V), .STEP_TC1(STEP_TC1), .STEP_TC2(STEP_TC2),
       .OFFSET0_V(OFFSET0_V), .OFFSET_TC1(OFFSET_TC1), .OFFSET_TC2(OFFSET_TC2),
+      .CHOP_OFFSET_V(CHOP_OFFSET_V), .CHOP_RIPPLE_V(CHOP_RIPPLE_V), .CHOP_GAP_NS(CHOP_GAP_NS),
       .LINE_PER_V(LINE_PER_V),
       .WAKE_DELAY_NS(WAKE_DELAY_NS), .WAKE_TAU_NS(WAKE_TAU_NS),
       .VPTAT0_V(VPTAT0_V), .VPTAT_TC1(VPTAT_TC1), .VPTAT_TC2(VPTAT_TC2),
       .VD_CHANNEL_OHM(VD_CHANNEL_OHM), .VPTAT_CHANNEL_OHM(VPTAT_CHANNEL_OHM),
       .VREF_CHANNEL_OHM(VREF_CHANNEL_OHM)
   ) reference (
-      .EN, .C, .SVD, .SPTAT, .SVREF, .FSTART, .TEMP_C(temperature), .VDDA(supply), .VREF, .VTEST);
+      .EN, .CHOP, .C, .SVD, .SPTAT, .SVREF, .FSTART, .TEMP_C(temperature), .VDDA(supply), .VREF,
+      .VTEST);
 
   task automatic fail(input string what);
     failures++;
@@ -161,8 +166,50 @@ module tavref_model_tb;
         settle_ns = (index + 1) * SAMPLE_NS;
   endtask
 
+  // CHOP
+  task automatic chop_clock(input real half_ns, input int toggles);
+    repeat (toggles) #(half_ns) CHOP = !CHOP;
+  endtask
+
+  // V_REF's peak to peak and mean over span_ns, sampled between the clock's edges.
+  task automatic chop_read(input real span_ns, output real ripple_v, output real mean_v);
+    real low;
+    real high;
+    real sum;
+    int count;
+    #(SAMPLE_NS / 2);
+    low = VREF;
+    high = VREF;
+    sum = 0.0;
+    count = 0;
+    repeat ($rtoi(span_ns / SAMPLE_NS)) begin
+      if (VREF < low) low = VREF;
+      if (VREF > high) high = VREF;
+      sum += VREF;
+      count++;
+      #(SAMPLE_NS);
+    end
+    ripple_v = high - low;
+    mean_v = sum / count;
+  endtask
+
+  // Four whole periods of a clock of half period half_ns, after toggles - 8 of its edges.
+  task automatic chopped_run(input real half_ns, input int toggles, output real ripple_v,
+                             output real mean_v);
+    fork
+      chop_clock(half_ns, toggles);
+      begin
+        #((toggles - 8) * half_ns);
+        chop_read(8 * half_ns, ripple_v, mean_v);
+      end
+    join
+  endtask
+
   int chosen;
   real settle_ns;
+  real chopped_v;
+  real ripple_v;
+  real mean_v;
   real expected_ns;
   real reading;
   real held;
@@ -178,6 +225,8 @@ module tavref_model_tb;
     $display("parameter OFFSET0_V %.12e", OFFSET0_V);
     $display("parameter OFFSET_TC1 %.12e", OFFSET_TC1);
     $display("parameter OFFSET_TC2 %.12e", OFFSET_TC2);
+    $display("parameter CHOP_OFFSET_V %.12e", CHOP_OFFSET_V);
+    $display("parameter CHOP_RIPPLE_V %.12e", CHOP_RIPPLE_V);
     $display("parameter LINE_PER_V %.12e", LINE_PER_V);
     $display("parameter WAKE_DELAY_NS %.12e", WAKE_DELAY_NS);
     $display("parameter WAKE_TAU_NS %.12e", WAKE_TAU_NS);
@@ -254,17 +303,61 @@ module tavref_model_tb;
       $display("sweep %0d %.9f", temp_c, VREF);
     end
     temperature = 27.0;
+    #(SETTLE_NS);
+
+    // CHOPPED MODE AT THE CHOSEN CODE
+    // Toggling at 1 MHz, and at 100 kHz, the buffer's offset gives way to the chopped residual
+    // and V_REF carries the ripple. Stopped, or after a single step, V_REF is as it was held.
+    chopped_v = held + (CHOP_OFFSET_V - OFFSET0_V) * (1.0 + LINE_PER_V * (supply - 1.8));
+    chopped_run(500.0, 60, ripple_v, mean_v);
+    $display("chop %.9f %.9f", ripple_v, mean_v);
+    if (!(ripple_v >= CHOP_RIPPLE_V - CHOP_TOL_V && ripple_v <= CHOP_RIPPLE_V + CHOP_TOL_V))
+      fail($sformatf("ripple %.9f at 1 MHz, expected %.9f", ripple_v, CHOP_RIPPLE_V));
+    if (!(mean_v >= chopped_v - CHOP_TOL_V && mean_v <= chopped_v + CHOP_TOL_V))
+      fail($sformatf("VREF's mean %.9f at 1 MHz, expected %.9f", mean_v, chopped_v));
+    #(CHOP_GAP_NS + SETTLE_NS);
+    chop_read(1000.0, ripple_v, mean_v);
+    if (ripple_v != 0.0 || !(mean_v >= held - CHOP_TOL_V && mean_v <= held + CHOP_TOL_V))
+      fail($sformatf("VREF %.9f, ripple %.9f after CHOP stopped", mean_v, ripple_v));
+    CHOP = 1'b1;
+    #(CHOP_GAP_NS / 2);
+    chop_read(1000.0, ripple_v, mean_v);
+    if (ripple_v != 0.0 || !(mean_v >= held - CHOP_TOL_V && mean_v <= held + CHOP_TOL_V))
+      fail($sformatf("VREF %.9f, ripple %.9f after one step of CHOP", mean_v, ripple_v));
+    #(CHOP_GAP_NS);
+    CHOP = 1'b0;
+    #(SETTLE_NS);
+    if (!(VREF >= held - CHOP_TOL_V && VREF <= held + CHOP_TOL_V))
+      fail($sformatf("VREF %.9f after two steps of CHOP wider than its gap", VREF));
+    chopped_run(5000.0, 16, ripple_v, mean_v);
+    if (!(ripple_v >= CHOP_RIPPLE_V - CHOP_TOL_V && ripple_v <= CHOP_RIPPLE_V + CHOP_TOL_V)
+        || !(mean_v >= chopped_v - CHOP_TOL_V && mean_v <= chopped_v + CHOP_TOL_V))
+      fail($sformatf("VREF's mean %.9f, ripple %.9f at 100 kHz", mean_v, ripple_v));
+    CHOP = 1'bx;
+    #(SAMPLE_NS);
+    if (VREF == VREF) fail($sformatf("VREF %.6f reads valid with CHOP unknown", VREF));
+    CHOP = 1'b0;
+    #(CHOP_GAP_NS + SETTLE_NS);
+    if (!(VREF >= held - CHOP_TOL_V && VREF <= held + CHOP_TOL_V))
+      fail($sformatf("VREF %.9f after CHOP was unknown", VREF));
 
     // POWER-DOWN
     // The VREF channel is left selected: EN gates it, and the pin then falls through the tester.
+    // CHOP runs at 1 MHz throughout.
     write_word(word_of(chosen[3:0], 1'b1, 1'b0, 2'd3));
     #(SETTLE_NS);
     reading = VTEST;
-    EN = 1'b0;
-    #(2 * SAMPLE_NS);
-    if (VREF != 0.0) fail($sformatf("VREF %.6f after EN fell", VREF));
-    #(SETTLE_NS);
-    if (!(VTEST < reading)) fail("test pin not discharging in power-down");
+    fork
+      chop_clock(500.0, 2 * $rtoi(SETTLE_NS / 1000.0) + 4);
+      begin
+        EN = 1'b0;
+        #(2 * SAMPLE_NS);
+        if (VREF != 0.0) fail($sformatf("VREF %.6f after EN fell", VREF));
+        #(SETTLE_NS);
+        if (VREF != 0.0) fail($sformatf("VREF %.6f in power-down with CHOP toggling", VREF));
+        if (!(VTEST < reading)) fail("test pin not discharging in power-down");
+      end
+    join
 
     // RESET AGAIN
     TRST_N = 1'b0;

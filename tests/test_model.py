@@ -3,6 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -17,6 +18,7 @@ PARAMETERS = {
     "VD0_V": 0.7596, "VGAP_V": 1.21, "ETA": 3.4,
     "BASE_UNITS": 40, "STEP0_V": 9.155e-3, "STEP_TC1": 9.0e-4, "STEP_TC2": -4.0e-7,
     "OFFSET0_V": -0.3e-3, "OFFSET_TC1": 2.0e-6, "OFFSET_TC2": 1.0e-8,
+    "CHOP_OFFSET_V": 40e-6, "CHOP_RIPPLE_V": 120e-6,
     "LINE_PER_V": 1.5e-3,
     "WAKE_DELAY_NS": 2500.0, "WAKE_TAU_NS": 700.0,
     "VPTAT0_V": 0.2441, "VPTAT_TC1": 3.2e-3, "VPTAT_TC2": 1.0e-7,
@@ -195,6 +197,117 @@ def test_wake_fit_out_of_order_or_too_fast_fails(rise, settle):
         model.wake_fit(rise, settle)
 
 
+# CHOPPED RUN
+
+def chopped_record(ripple=120e-6, offset=-30e-6, periods=12, early=None, slip=0.0):
+    """1 MHz CHOP with 2 ns edges from 0.25 us, V_REF a square wave about V_SEL + offset.
+
+    early, if given, is V_REF's ripple before the last five periods; slip lengthens the
+    second-last period by that many seconds.
+    """
+    times = np.arange(0.0, (periods + 0.5) * 1e-6, 1e-9)
+    phase = np.mod(times - 0.25e-6, 1e-6)
+    if slip:
+        late = times > (periods - 1.75) * 1e-6
+        phase[late] = np.mod(times[late] - 0.25e-6 - slip, 1e-6)
+    chop = np.clip(phase / 2e-9, 0, 1) * 1.8 - np.clip((phase - 0.5e-6) / 2e-9, 0, 1) * 1.8
+    chop[times < 0.25e-6] = 0.0
+    high = chop > 0.9
+    vsel = np.full(times.size, 1.2)
+    size = np.full(times.size, ripple)
+    if early is not None:
+        size[times < (periods - 5) * 1e-6] = early
+    vref = vsel + offset + np.where(high, 0.5, -0.5) * size
+    return times, vref, vsel, chop
+
+
+def test_chop_figures_known():
+    ripple, offset, mean = model.chop_figures(*chopped_record())
+    assert ripple == pytest.approx(120e-6, rel=1e-6)
+    assert offset == pytest.approx(-30e-6, abs=0.5e-6)
+    assert mean == pytest.approx(1.2 - 30e-6, abs=0.5e-6)
+
+
+@pytest.mark.parametrize("ripple, offset", [(240e-6, 30e-6), (60e-6, -60e-6)])
+def test_chop_figures_follow_a_doubled_or_halved_ripple_and_either_sign(ripple, offset):
+    figures = model.chop_figures(*chopped_record(ripple, offset))
+    assert figures[0] == pytest.approx(ripple, rel=1e-6)
+    assert figures[1] == pytest.approx(offset, abs=0.5e-6)
+
+
+def test_chop_figures_subtract_the_select_input():
+    times, vref, vsel, chop = chopped_record(offset=0.0)
+    ripple, offset, _ = model.chop_figures(times, vref + 1e-3, vsel + 1.05e-3, chop)
+    assert offset == pytest.approx(-50e-6, abs=0.5e-6)
+    _, offset, _ = model.chop_figures(times, vref + 1.05e-3, vsel + 1e-3, chop)
+    assert offset == pytest.approx(50e-6, abs=0.5e-6)
+
+
+def test_chop_figures_read_the_last_four_periods_only():
+    ripple, _, _ = model.chop_figures(*chopped_record(early=1e-3))
+    assert ripple == pytest.approx(120e-6, rel=1e-6)
+
+
+def test_chop_window_spans_four_whole_periods_to_the_last_rising_edge():
+    times, _, _, chop = chopped_record(periods=12)
+    start, stop = model.chop_window(times, chop)
+    assert stop - start == pytest.approx(4e-6, rel=1e-4)
+    assert stop == pytest.approx(12.251e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("change", ["few", "flat", "nan", "short", "slip", "backwards"])
+def test_chop_record_missing_garbled_or_slipped_fails(change):
+    times, vref, vsel, chop = chopped_record(periods=12 if change != "few" else 3,
+                                             slip=0.2e-6 if change == "slip" else 0.0)
+    if change == "flat":
+        chop = np.zeros(times.size)
+    elif change == "nan":
+        vref = vref.copy()
+        vref[-100] = math.nan
+    elif change == "short":
+        vsel = vsel[:-1]
+    elif change == "backwards":
+        times = times.copy()
+        times[-50] = times[-52]
+    with pytest.raises(MeasureError):
+        model.chop_figures(times, vref, vsel, chop)
+
+
+def fit_inputs(vdda=1.9):
+    """Block readings made from PARAMETERS' own equations, for fit_parameters."""
+    supply = 1.0 + PARAMETERS["LINE_PER_V"] * (vdda - 1.8)
+    gain = 10e6 / (10e6 + PARAMETERS["VREF_CHANNEL_OHM"])
+    vd27 = model.junction(27.0, PARAMETERS["VD0_V"], PARAMETERS["VGAP_V"], PARAMETERS["ETA"]) * supply
+    readings = {code: model.model_vtest(PARAMETERS, 27.0, code, vdda) for code in range(16)}
+    table = {code: {"vd": vd27} for code in range(16)}
+    sweep = {}
+    for temp in model.FIT_TEMPS:
+        delta = temp - 27.0
+        step = PARAMETERS["STEP0_V"] * (1 + PARAMETERS["STEP_TC1"] * delta + PARAMETERS["STEP_TC2"] * delta ** 2)
+        sweep[temp] = {
+            "vd": model.junction(temp, PARAMETERS["VD0_V"], PARAMETERS["VGAP_V"], PARAMETERS["ETA"]) * supply,
+            "span": 15 * step * supply,
+            "offset": (PARAMETERS["OFFSET_TC1"] * delta + PARAMETERS["OFFSET_TC2"] * delta ** 2) * supply,
+            "vptat": PARAMETERS["VPTAT0_V"] * (1 + PARAMETERS["VPTAT_TC1"] * delta
+                                               + PARAMETERS["VPTAT_TC2"] * delta ** 2) * supply}
+    line = tuple(1.2 * (1 + PARAMETERS["LINE_PER_V"] * (volts - 1.8)) for volts in model.LINE_VDDA)
+    channels = {"vref_ohm": PARAMETERS["VREF_CHANNEL_OHM"], "vd_ohm": PARAMETERS["VD_CHANNEL_OHM"],
+                "vptat_ohm": PARAMETERS["VPTAT_CHANNEL_OHM"]}
+    wake = (PARAMETERS["WAKE_DELAY_NS"] * 1e-9, PARAMETERS["WAKE_TAU_NS"] * 1e-9)
+    return table, readings, sweep, line, channels, wake, supply
+
+
+def test_fit_takes_the_chopped_ripple_as_read_and_its_mean_at_1_8_v():
+    table, readings, sweep, line, channels, wake, supply = fit_inputs(1.9)
+    parameters, _ = model.fit_parameters(table, readings, sweep, line, channels, wake,
+                                         (250e-6, -20e-6), 40, 1.9)
+    assert parameters["CHOP_RIPPLE_V"] == pytest.approx(250e-6, rel=1e-12)
+    assert parameters["CHOP_OFFSET_V"] == pytest.approx(-20e-6 / supply, rel=1e-9)
+    assert supply != pytest.approx(1.0)
+    assert parameters["OFFSET0_V"] == pytest.approx(PARAMETERS["OFFSET0_V"], abs=1e-9)
+    assert parameters["STEP0_V"] == pytest.approx(PARAMETERS["STEP0_V"], rel=1e-9)
+
+
 # AGREEMENT
 
 @pytest.mark.parametrize("first, last, worst", [(1.2030, 1.2005, -40), (1.2005, 1.2030, 85)])
@@ -227,6 +340,16 @@ def test_model_at_27_c_is_the_string_sum():
         expected * 10e6 / (10e6 + 4300.0), rel=1e-12)
 
 
+def test_model_chopped_replaces_the_offset_and_its_drift():
+    expected = (0.7596 + 48 * 9.155e-3 + 40e-6) * (1 + 1.5e-3 * 0.1)
+    assert model.model_vref(PARAMETERS, 27.0, 8, 1.9, chopped=True) == pytest.approx(expected, rel=1e-12)
+    hot = model.model_vref(PARAMETERS, 85.0, 8, 1.8, chopped=True)
+    step = 9.155e-3 * (1 + 9.0e-4 * 58 - 4.0e-7 * 58 ** 2)
+    assert hot == pytest.approx(model.junction(85.0, 0.7596, 1.21, 3.4) + 48 * step + 40e-6, rel=1e-12)
+    assert model.model_vref(PARAMETERS, 85.0, 8, 1.8) - hot == pytest.approx(
+        -0.3e-3 + 2.0e-6 * 58 + 1.0e-8 * 58 ** 2 - 40e-6, abs=1e-12)
+
+
 def test_model_terms_move_with_temperature():
     hot = model.model_vref(PARAMETERS, 85.0, 8, 1.8)
     step = 9.155e-3 * (1 + 9.0e-4 * 58 - 4.0e-7 * 58 ** 2)
@@ -245,13 +368,19 @@ def test_icarus_log_read():
     assert readings["sweep"][-40] == pytest.approx(1.308997048)
     assert readings["wake_us"] == pytest.approx(5.32)
     assert readings["echoed"]["BASE_UNITS"] == 40
+    assert readings["chop"] == (pytest.approx(120e-6), pytest.approx(1.20379))
 
 
 @pytest.mark.parametrize("change", [("failures = 0\n", ""), ("code = 9\n", ""),
                                     ("sweep 45 1.174394251\n", ""),
                                     ("sweep 45 1.174394251\n", "sweep 45 1.17439\nsweep 45 1.17439\n"),
                                     ("read 9 1.202896668", "read 9 1.2028x6668"),
-                                    ("channel vd 0.753718678\n", "")])
+                                    ("channel vd 0.753718678\n", ""),
+                                    ("chop 0.000120000 1.203790000\n", ""),
+                                    ("chop 0.000120000 1.203790000\n",
+                                     "chop 0.000120000 1.203790000\nchop 0.000120000 1.203790000\n"),
+                                    ("chop 0.000120000 1.203790000", "chop 0.000120000 1.2037x0000"),
+                                    ("chop 0.000120000 1.203790000", "chop 0.000120000")])
 def test_icarus_log_missing_repeated_or_garbled_fails(change):
     text = (CASES / "model_icarus.log").read_text()
     assert change[0] in text
@@ -276,9 +405,17 @@ def test_icarus_model_follows_the_equations(tmp_path):
     wake_us = (2500.0 + 700.0 * math.log(100)) / 1e3
     assert readings["wake_us"] == pytest.approx(wake_us, abs=0.03)
 
-    # The same readings against a fit whose step is doubled, or whose offset has its sign
-    # swapped, must miss.
-    for name, value in (("STEP0_V", 2 * 9.155e-3), ("OFFSET0_V", 0.3e-3)):
+    # Chopped at the chosen code: the ripple as fitted, the mean with the chopped offset.
+    ripple, mean = readings["chop"]
+    assert ripple == pytest.approx(120e-6, abs=1e-9)
+    assert mean == pytest.approx(model.model_vref(PARAMETERS, 27.0, expected, 1.7, chopped=True), abs=1e-9)
+    assert mean - model.model_vref(PARAMETERS, 27.0, expected, 1.7) == pytest.approx(
+        (40e-6 + 0.3e-3) * (1 - 1.5e-4), abs=1e-9)
+
+    # The same readings against a fit whose step or ripple is doubled, or whose offset or
+    # chopped offset has its sign swapped, must miss.
+    for name, value in (("STEP0_V", 2 * 9.155e-3), ("OFFSET0_V", 0.3e-3), ("CHOP_RIPPLE_V", 240e-6),
+                        ("CHOP_OFFSET_V", -40e-6)):
         other = dict(PARAMETERS, **{name: value})
         assert model.model_checks(readings, other, 1.7)
 
