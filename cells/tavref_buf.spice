@@ -75,8 +75,9 @@ xmp2p P2 P2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 xmp2n P2 P2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT CHOPPER
-* Low-threshold PMOS: at VSEL 1.1 V the core PMOS gives 40 kohm at ss_cold and an NMOS is off;
-* this one gives 12 kohm, a pole near 45 MHz with the pair's 0.29 pF of gate.
+* Low-threshold PMOS: at VSEL 1.1 V the core PMOS gives 40 kohm at ss_cold (W 1) and an NMOS is
+* off. Minimum width: 29 kohm, a pole near 19 MHz with the pair's 0.29 pF of gate, and a third
+* of the charge that W 1 kicked into VREF at each edge (0.5 mV).
 xmci1a G1 P1B VSEL VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmci1b G2 P1B FB VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmci2a G1 P2B FB VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -234,11 +235,13 @@ xmq2p Q2 Q2B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 xmq2n Q2 Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * RIPPLE REDUCTION LOOP
-* The chopped offset makes VSEL - FB a square wave at CHOP. A chopped sense pair demodulates it
-* onto INT, an integrator to VDDA, and a second pair injects the DC that cancels the offset into
-* the folding nodes, between the choppers. Only the sense pair's own offset reaches INT as a
-* square wave, which the integrator turns into a triangle of Vos * T/2 / tau. With CHOP held,
-* the loop servoes VREF to the sense pair's offset instead of the main pair's.
+* The loop follows CHOP within each half period, so the chopped offset makes VSEL - FB a square
+* wave. A sense pair on VSEL and FB, chopped at its output, demodulates it into the integrator
+* (INT against VI), and the correction pair puts the DC that cancels the offset into the folding
+* nodes, between the choppers. The sense side's own offset reaches the integrator as a square
+* wave and leaves a triangle of Vos * T/2 / tau, tau near 15 us. With CHOP held the loop servoes
+* VREF to the sense side's offset instead of the main pair's.
+* sense pair, 0.58 uA: 192 um2 a side, gm 12 uS
 xmrt3 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrt3b T3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrs3a D3A FB T3 VSS sky130_fd_pr__nfet_01v8 w=16 l=12 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -253,7 +256,8 @@ xmrd2ap X3 Q2B D3A VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218
 xmrd2an X3 Q2 D3A VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrd2bp VI Q2B D3B VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrd2bn VI Q2 D3B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mirror, low-threshold to keep X3 near 1 V and the sense pair out of triode at ss_cold
+* mirror, low-threshold: X3 sits at 0.81 V at ss_cold, 0.34 V above T3. Strong inversion puts
+* a third of its offset at the sense input (gm 4 against 12 uS).
 xmrm3a L3A X3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmrm3b L3B X3 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmrl1ap X3 Q1B L3A VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -269,7 +273,8 @@ xmrl2bn X3 Q2 L3B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 a
 * the nodes' 20 fF at every edge, a leak that left 0.35 mV of offset at 1 MHz.
 * The stage copies the sense side: its load is the sense tail's twin and it has two of the
 * mirror's devices, so VI rests at X3. At half the density VI sat 0.2 V off X3, and the nodes
-* swapped between them carried 9 fC into the integrator at each edge.
+* swapped between them carried 9 fC into the integrator at each edge. 10.8 pF: tau 15 us at tt,
+* 14 us at ss_cold.
 xmrcs1 INT VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrcs2 INT VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrcs3 INT VI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -283,7 +288,9 @@ xcint4 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcint5 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcint6 INT VI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * INT rests on VI until the core runs and VREF has had time to arrive, so each wake starts with
-* no correction and the slew does not wind the integrator up.
+* no correction and the slew does not wind the integrator up. DLY charges 0.8 pF from a VBP
+* copy, about 4 us after READY. Released at READY, the integrator wound up 0.21 V during the
+* slew, and VREF was still 14 mV high 25 us later.
 xmrdp DLY VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdly DLY VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmrdn DLY HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -292,7 +299,10 @@ xmrd1n DLYB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1
 xmrd2p RRLON DLYB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrd2n RRLON DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmrres INT RRLON VI VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* correction pair, weak inversion: 0.26 uA steers at most 5.9 mV at the main pair's input
+* correction pair, weak inversion: 0.11 uA (0.09 to 0.15 over corners) reaches 4.6 to 5.6 mV at
+* the main pair's input, above the chopped offset of any sample run. Its gates read the
+* integrator's own voltage, INT - VI: against X3, which steps by the mirror's mismatch at each
+* edge, it left 0.25 mV of mean offset at 100 kHz.
 xmrt4 T4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrc4a FOLD1 VI T4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrc4b FOLD2 INT T4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
