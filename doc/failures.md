@@ -547,3 +547,81 @@ within 0.001 dB and 0.01 deg, and the margins within 1e-5 deg where both could b
 phase_margin now takes the sign at the lowest frequency against 90 deg times the gain's slope
 there, so a sweep that starts inside a type-2 band reads a good loop right and still fails an
 inverted one, which the check against 0 deg passed.
+
+## Chopped buffer
+
+The figures below are from scratch runs of the chopped wake on the circuit before each fix: the
+analog blocks at code 8 into 5 pF, CHOP running from before EN, mismatch on with fixed seeds,
+peak-to-peak and mean of VREF - VSEL over the last whole periods.
+
+### Ripple removal: the choice and the ones rejected
+The loop's crossover into 5 pF (1.6 to 3.1 MHz) is above every CHOP rate, so the buffer settles
+within each half period and VREF is a square wave of twice the offset: 1.7 to 3.7 mV peak to peak
+at 1 MHz over seeds 1 to 8 at tt, with the pair, top sources and loads chopped and nothing to
+remove the ripple. Rejected:
+- A resistor in series with VREF into the 5 pF load. A corner at 10 kHz needs 3.2 Mohm; the
+  LDO's input leakage, 1 nA, would drop 3.2 mV across it, and its 16 us time constant alone
+  breaks the 10 us wake.
+- A notch or switched-capacitor filter synchronous with CHOP inside the main loop. It samples at
+  f_CHOP, so the loop must cross over below it: under 20 kHz for CHOP at 100 kHz, and the wake
+  then takes over 50 us.
+- A sample-and-hold at VREF. A square wave's two levels are both real; holding either keeps the
+  offset, and a switched output on 5 pF droops with the load's leakage.
+Chosen: a ripple reduction loop. A sense pair reads VSEL - FB, a chopper at its output
+demodulates the square wave to DC, an integrator holds it, and a correction pair cancels the
+offset in the folding nodes, where it is DC, between the choppers.
+
+### PMOS switches at 0.8 V
+The sense side's first switches were core PMOS. The mirror's diode node sat at 0.79 V at tt, and a
+PMOS with its gate at 0 V needs about 1 V of V_SG there: the demodulator was open, the sense pair's
+drain fell to 0.6 V, and the loop drove VREF 7 mV off. Fix: low-threshold transmission gates
+(at most 18 kohm from 0.5 to 1.3 V at the three corners) and a low-threshold mirror.
+
+### Integrator wound up at wake
+Released when the core reported running, the integrator integrated the whole slew: 0.21 V of
+windup, and VREF was still 14 mV over VSEL 25 us after wake. Fix: the integrator is held reset
+until about 4 us after READY (a VBP copy into 0.8 pF).
+
+### The integrator's capacitor to VDDA
+Held on the mirror's diode node during reset, the 7 pF had to follow that node from VDDA down to
+its level on the sense side's 0.13 uA: 24 us, and the loop started long after the wake. Fix: the
+capacitor across the integrator, so a reset empties it and the diode node carries only its gates.
+
+### Demodulator on the main chopper's phases
+At 1 MHz the loop takes about 150 ns to move VREF from one phase's offset to the other's, so
+a demodulator on the main phases read part of every half period with the wrong sign: the loop's
+gain fell, and it settled with 1.4 mV peak to peak left (seed 2, tt). Fix: the demodulator's
+phases follow CK through an RC of about 130 ns. A starved inverter on VBP and NB gave the same
+delay but kicked VBP by 13 mV at each edge and VREF by 1.5 mV; the RC of poly and MIM loads no
+bias line.
+
+### Charge sharing leaked the integrator
+With the integrator's capacitor on the node that the demodulator swaps against the mirror's
+diode node, each edge moved about 20 fF of switched node by the integrator's voltage, a
+resistor of 1/(2 f C) across it: the loop settled 16% short of the offset, 0.35 mV at 1 MHz
+(seed 2, tt). Fix: a Miller integrator whose input, VI, sits at the diode node's level. At half
+the diode's current density its stage held VI 0.2 V away, and the swapped nodes carried 9 fC into
+the integrator at each edge (0.8 mV peak to peak at 1 MHz without mismatch); its devices and
+load now copy the sense side.
+
+### The demodulator's duty
+One RC for both edges of the demodulator's clock delayed them by 130 and 270 ns at ss_cold,
+because the inverter after it does not switch at half the supply: a 36% duty, which leaves 28%
+of the sense side's own offset unchopped. Seed 4 at ss_cold kept 1.5 mV peak to peak after
+240 us at 1 MHz. Fix: each phase ends on a rising edge through its own RC cell, which falls back
+at once, so both ends see the same delay (0.62 mV on the same seed). With 1 pF in each cell the
+two caps cost 3.6 uA at 1 MHz; 750 kohm and 0.25 pF give the same delay for 0.9 uA.
+
+### The correction pair against the diode node
+The correction pair first compared INT with the mirror's diode node, which steps by the two
+mirror devices' mismatch at each swap. The steps, synchronous with the choppers, came out as
+VREF's mean: 0.25 mV at 100 kHz (seed 2, tt), near the 0.3 mV budget. Fix: the pair reads the
+integrator's own voltage, INT - VI (0.01 mV).
+
+### Residual at 1 MHz against the sense side's gain
+Whatever current reaches the integrator at each edge (switch charge, settling of the swapped
+nodes) is a DC error current at f_CHOP, cancelled by the sense pair only at VSEL - FB =
+I / gm3. With 0.64 uA in the sense side, seed 6 at ss_cold kept 0.89 mV peak to peak at 1 MHz.
+Fix: the sense side at twice the current (gm3 12 uS), and 10.8 pF in the integrator to keep tau
+near 15 us, so the sense side's own offset still leaves a small triangle at 100 kHz: 0.22 mV on
+that seed at 1 MHz, 0.71 mV at most at 100 kHz over seeds 2 and 5.
