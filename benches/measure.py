@@ -292,3 +292,78 @@ def read_named_wrdata(path):
     if len(set(header[1:])) != len(header) - 1:
         raise MeasureError(f"{path}: a vector is named twice")
     return data[:, 0], header[1:], [data[:, column] for column in range(1, len(header))]
+
+
+# CLOCKED RECORDS
+
+def clock_edges(times, clock, rising=True):
+    """Times at which a clock record crosses half its swing, min to max, in one direction.
+
+    Each crossing is interpolated linearly between the samples around it. Returns an array of
+    seconds, empty if the record never crosses that way.
+    """
+    times = _increasing(times, "times")
+    clock = _finite_array(clock, "clock")
+    if times.size != clock.size:
+        raise MeasureError("times and clock differ in length")
+    low, high = float(clock.min()), float(clock.max())
+    if not high > low:
+        raise MeasureError("clock never moves")
+    level = 0.5 * (low + high)
+    before, after = clock[:-1], clock[1:]
+    if rising:
+        index = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        index = np.nonzero((before > level) & (after <= level))[0]
+    fraction = (level - before[index]) / (after[index] - before[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def whole_periods(edges, span, least=2, spread=0.01):
+    """The last whole clock periods of a record, from a list of its edges of one direction.
+
+    The window ends at the last edge and holds the fewest periods that last span seconds or
+    more, and at least `least`. Every period in it must lie within `spread` of their median.
+    Returns (start, end, periods).
+    """
+    if least < 1 or len(edges) < least + 1:
+        raise MeasureError(f"{len(edges)} clock edges: fewer than {least} whole periods")
+    edges = _increasing(edges, "clock edges")
+    lengths = np.diff(edges)
+    count = max(least, int(math.ceil(span / float(np.median(lengths[-least:])) - 1e-9)))
+    if count > lengths.size:
+        raise MeasureError(f"{lengths.size} whole periods in the record, {count} needed")
+    window = lengths[-count:]
+    period = float(np.median(window))
+    if np.any(np.abs(window - period) > spread * period):
+        raise MeasureError(f"clock periods from {window.min():.6g} to {window.max():.6g} s: not a steady clock")
+    return float(edges[-count - 1]), float(edges[-1]), count
+
+
+def _window(times, values, start, end):
+    """The piecewise-linear record between start and end, its ends interpolated."""
+    times = _increasing(times, "times")
+    values = _finite_array(values, "values")
+    if times.size != values.size:
+        raise MeasureError("times and values differ in length")
+    if not times[0] <= start < end <= times[-1]:
+        raise MeasureError(f"window {start:.6g} to {end:.6g} s lies outside the record")
+    inside = (times > start) & (times < end)
+    t = np.concatenate(([start], times[inside], [end]))
+    v = np.concatenate(([np.interp(start, times, values)], values[inside], [np.interp(end, times, values)]))
+    return t, v
+
+
+def window_mean(times, values, start, end):
+    """Time average of a piecewise-linear record from start to end (trapezoids).
+
+    ngspice's steps crowd at a clock's edges, so a plain mean of the samples would weigh them.
+    """
+    t, v = _window(times, values, start, end)
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1])) / 2 / (end - start))
+
+
+def window_span(times, values, start, end):
+    """Peak-to-peak of a record from start to end, its ends interpolated."""
+    _, v = _window(times, values, start, end)
+    return float(v.max() - v.min())

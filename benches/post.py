@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (  # noqa: E402
     MeasureError, crossing_time, lowest_node, overshoot, phase_margin, read_named_wrdata, read_wrdata,
     settle_time)
+from measure import clock_edges, whole_periods, window_mean, window_span  # noqa: E402
 
 # CORE RUNNING
 # The core's own I*R, V(VDDA) - V(S2), on its PTAT law: 84.4 mV at 27 C (core_ir at tt, 84.38 mV).
@@ -318,8 +319,145 @@ def noise(folder, temp_c):
     return figures
 
 
+# CHOPPED MODE
+
+# Both runs write VREF, VSEL, CHOP, EN, the VDDA current and the core's I*R. The chopped figures
+# are taken over the last whole CHOP periods, found from CHOP's own rising edges: the fewest that
+# last 4 us, and at least 2 (4 at 1 MHz, 2 at 100 kHz). The unchopped ones are means over the
+# last 5 us of the run with CHOP held low.
+CHOP_SPAN_S = 4e-6
+CHOP_LEAST_PERIODS = 2
+STATIC_TAIL_S = 5e-6
+
+
+def chop_record(path, temp_c):
+    """(times, vref, vsel, clock, enable, idd, ir) of one run, the core checked running at its end."""
+    times, columns = read_wrdata(path, ["r"] * 6)
+    check_core_running(columns[-1][-1], temp_c)
+    return (times, *columns)
+
+
+def chop(folder, temp_c):
+    """The buffer with CHOP held low, then chopped: offset, ripple, mean error, current and wake."""
+    times, vref, vsel, clock, enable, idd, _ = chop_record(folder / "static.txt", temp_c)
+    if np.ptp(clock) > 0.1 * enable.max():
+        raise MeasureError(f"CHOP moves by {np.ptp(clock):.3g} V in the static run")
+    start = times[-1] - STATIC_TAIL_S
+    if not start > crossing_time(times, enable, 0.5 * enable.max(), rising=True):
+        raise MeasureError("the static run ends within 5 us of EN rising")
+    figures = {"static_offset_mv": window_mean(times, vref - vsel, start, times[-1]) * 1e3,
+               "static_idd_ua": window_mean(times, idd, start, times[-1]) * 1e6}
+
+    times, vref, vsel, clock, enable, idd, _ = chop_record(folder / "chop.txt", temp_c)
+    if np.ptp(clock) < 0.9 * enable.max():
+        raise MeasureError(f"CHOP swings {np.ptp(clock):.3g} V against EN's {enable.max():.3g} V")
+    wake_start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
+    first, last, count = whole_periods(clock_edges(times, clock), CHOP_SPAN_S, CHOP_LEAST_PERIODS)
+    if not first > wake_start:
+        raise MeasureError("the chopped run ends before a whole window after EN rising")
+    level = window_mean(times, vref, first, last)
+    figures["chop_period_us"] = (last - first) / count * 1e6
+    figures["chop_ripple_mv"] = window_span(times, vref, first, last) * 1e3
+    figures["chop_mean_mv"] = abs(level - window_mean(times, vsel, first, last)) * 1e3
+    figures["chop_idd_ua"] = window_mean(times, idd, first, last) * 1e6
+
+    # WAKE
+    # Against the window's mean: the last sample sits on one phase of the ripple. A ripple over
+    # a tenth of the 1% band leaves the record moving at its end, and the wake figure missing.
+    try:
+        figures["chop_wake_us"] = settle_time(times, vref, wake_start, tol=0.01, final=level) * 1e6
+    except MeasureError as error:
+        print(f"chop: no wake time: {error}", file=sys.stderr)
+    return figures
+
+
+# CHOPPED NOISE ESTIMATE
+
+# ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
+# chopped mode's 0.1-10 Hz noise is an estimate from .noise in each static phase of the chopper
+# (noise_chop deck). Chopping moves each chopped device's flicker to f_CHOP and leaves in the band
+# only its density there, times the band's width; every other noise source stays as it is. The
+# chopped devices: the main pair xmpair1/2, the top sources xmtop1a/1b/2a/2b, the loads
+# xmload1/2, and the ripple reduction loop's sense pair xmrs3a/b and mirror xmrm3a/b. Their
+# flicker is the BSIM4 source '1overf' under each device's summary entry. Left out: flicker
+# folded from f_CHOP's odd harmonics, the residual ripple and the switches' charge.
+# The density goes as K/f^ef, so K follows from the source's power over the band (K ln(100) for
+# ef = 1). The kit's ef is not 1 for all of them: 0.84 for nfet_01v8, 1.0 for pfet_01v8 and 0.88
+# for pfet_01v8_lvt, in every bin at every corner. The sense pair's 0.1-10 Hz spectrum at tt
+# falls as 1/f^0.84 and its mirror's as 1/f^0.88; below 1, more of the flicker is left at f_CHOP.
+CHOPPED = ("xmpair1", "xmpair2", "xmtop1a", "xmtop1b", "xmtop2a", "xmtop2b", "xmload1", "xmload2",
+           "xmrs3a", "xmrs3b", "xmrm3a", "xmrm3b")
+CHOPPED_BLOCK = "xbuf"
+FLICKER = "1overf"
+FLICKER_EF = {"sky130_fd_pr__nfet_01v8": 0.84, "sky130_fd_pr__pfet_01v8": 1.0,
+              "sky130_fd_pr__pfet_01v8_lvt": 0.88}
+LF_BAND_HZ = (0.1, 10.0)   # the noise_chop deck's summaries
+CHOP_HZ = {"1mhz": 1e6, "100khz": 1e5}
+PHASES = ("low", "high")   # CHOP held low, then high
+
+
+def moved_flicker(power, f_chop, band=LF_BAND_HZ, ef=1.0):
+    """Power left in band by a flicker source of that power in band, density K/f^ef, once it is
+    chopped at f_chop: its density at f_chop times the band's width."""
+    low, high = band
+    if not (0 < low < high and f_chop > 0 and power >= 0):
+        raise MeasureError(f"band {band}, f_CHOP {f_chop} or power {power} out of range")
+    if ef == 1:
+        k = power / math.log(high / low)
+    else:
+        k = power * (1 - ef) / (high ** (1 - ef) - low ** (1 - ef))
+    return k / f_chop ** ef * (high - low)
+
+
+def chopped_noise(total, entries, f_chop, band=LF_BAND_HZ, exponents=FLICKER_EF, path="summary"):
+    """rms output noise over band with each chopped device's flicker moved to f_chop; exponents
+    gives the flicker exponent ef of each model."""
+    elements = element_totals(entries, path)
+    power = sum(value ** 2 for value in elements.values())
+    if abs(power - total ** 2) > SUM_TOLERANCE * total ** 2:
+        raise MeasureError(f"{path}: the devices give {math.sqrt(power):.6g} V rms against a total"
+                           f" of {total:.6g}")
+    pattern = re.compile(rf"^onoise_total\.m\.{MACRO}\.{CHOPPED_BLOCK}\.([a-z0-9_]+)\.m([a-z0-9_]+)\.{FLICKER}$")
+    flicker = {}
+    for name, value in entries.items():
+        match = pattern.match(name)
+        if not match or match.group(1) not in CHOPPED:
+            continue
+        device, model = match.groups()
+        if device in flicker:
+            raise MeasureError(f"{path}: two flicker sources for {device}")
+        if model not in exponents:
+            raise MeasureError(f"{path}: no flicker exponent stated for {device}'s model {model}")
+        flicker[device] = (value ** 2, exponents[model])
+    missing = [device for device in CHOPPED if device not in flicker]
+    if missing:
+        raise MeasureError(f"{path}: no flicker source for {', '.join(missing)}")
+    left = total ** 2 - sum(value for value, _ in flicker.values())
+    if left < 0:
+        raise MeasureError(f"{path}: the chopped devices' flicker exceeds the total")
+    moved = sum(moved_flicker(value, f_chop, band, ef) for value, ef in flicker.values())
+    return math.sqrt(left + moved)
+
+
+def noise_chop(folder, temp_c):
+    """0.1-10 Hz noise of VREF in each static phase, and the estimate with CHOP running; the
+    worse phase of each stands for the mode."""
+    figures = {}
+    for phase in PHASES:
+        path = folder / f"summary_{phase}.txt"
+        total, entries = read_noise_summary(path)
+        figures[f"noise_lf_static_{phase}_uv"] = total * 1e6
+        for tag, f_chop in CHOP_HZ.items():
+            figures[f"noise_lf_chop_{phase}_{tag}_uv"] = chopped_noise(total, entries, f_chop, path=path) * 1e6
+    figures["noise_lf_static_uv"] = max(figures[f"noise_lf_static_{phase}_uv"] for phase in PHASES)
+    figures["noise_lf_chop_uv"] = max(figures[f"noise_lf_chop_{phase}_{tag}_uv"]
+                                      for phase in PHASES for tag in CHOP_HZ)
+    return figures
+
+
 BENCHES = {"wake": wake, "ramp": ramp, "brownout": brownout, "buf_pm": buf_pm, "supply": supply,
            "noise": noise, "psrr": psrr}
+BENCHES.update(chop=chop, noise_chop=noise_chop)
 
 
 def main(argv):

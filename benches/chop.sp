@@ -1,0 +1,68 @@
+tavref chop: the buffer's offset with CHOP held low, then a wake with CHOP clocked at fchop, code 8, 5 pF load
+.include cells/tavref_analog.spice
+
+* SUPPLY AND PINS
+vdda VDDA 0 {vdd}
+* EN rises at 2 us in each run; each tran starts from power-down.
+ven en_drv 0 pwl(0 0 2u 0 2.0002u {vddd})
+ren en_drv EN 1k
+vfs fs_drv 0 0
+rfs fs_drv FSTART 1k
+* held low in the first run, a clock of fchop with 2 ns edges in the second
+vchop chop_drv 0 0
+rchop chop_drv CHOP 1k
+vc0 c0_drv 0 0
+rc0 c0_drv C0 1k
+vc1 c1_drv 0 0
+rc1 c1_drv C1 1k
+vc2 c2_drv 0 0
+rc2 c2_drv C2 1k
+vc3 c3_drv 0 {vddd}
+rc3 c3_drv C3 1k
+vsd sd_drv 0 0
+rsd sd_drv SVD 1k
+vsp sp_drv 0 0
+rsp sp_drv SPTAT 1k
+vsr sr_drv 0 0
+rsr sr_drv SVREF 1k
+
+* MACRO AND LOADS
+xana VDDA 0 EN CHOP FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
+cload VREF 0 5p
+rtest VTEST 0 10meg
+
+.csparam fchop={fchop}
+.csparam chop_high={vddd}
+
+.control
+set num_threads=1
+save v(VREF) v(xana.VSEL) v(CHOP) v(EN) i(vdda) v(VDDA) v(xana.xcore.S2)
+
+* CHOP HELD LOW
+* The ripple reduction loop still runs, as a slow servo of VREF to its sense pair's input; its
+* integrator is held until about 4 us after the core runs and settles with 15 to 35 us.
+tran 20n 100u
+let idd = -i(vdda)
+let ir = v(VDDA) - v(xana.xcore.S2)
+wrdata static.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir
+
+* CHOP CLOCKED
+* The clock runs from t = 0, before EN rises; the new tran starts from power-down. Mismatch is
+* kept across the alter.
+* The window ends 200 us in: at ss_cold and 1 MHz the ripple first falls to a minimum near 80 us
+* and then rises with the loop's settling (36 us), and 124 us read 0.63 mV against 0.79 mV
+* settled (seed 2, 250 us run); 204 us reads within 2%.
+* Default reltol and a 20 ns step: the ripple is mostly edge glitches a few ns wide. At ss_cold,
+* 1 MHz, seed 2, 159 us, the ripple reads 0.746 mV and the mean error 0.079 mV, against 0.568
+* and 0.058 at reltol 1e-4 and 0.578 and 0.061 at 1e-5, which take 2.6 and 4.4 times as long; a
+* 50 ns step read 13% lower than 20 ns and 10 ns 1.7% higher. Both figures read high here.
+let chop_width = 0.5 / fchop - 2n
+let chop_period = 1 / fchop
+alter @vchop[pulse] = [ 0 $&chop_high 0 2n 2n $&chop_width $&chop_period ]
+let chop_stop = 200u + 4 * chop_period
+tran 20n $&chop_stop
+let idd = -i(vdda)
+let ir = v(VDDA) - v(xana.xcore.S2)
+wrdata chop.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir
+.endc
+.end
