@@ -8,8 +8,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, phase_margin, read_wrdata  # noqa: E402
-from post import read_figures, wake_windows  # noqa: E402
+from measure import (  # noqa: E402
+    MeasureError, clock_edges, phase_margin, read_wrdata, whole_periods, window_mean, window_span)
+from post import (  # noqa: E402
+    CHOP_LEAST_PERIODS, CHOP_SPAN_S, chop_record, read_figures, wake_windows)
 from trim import SWEEP, code_table, lines_of, sweep_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -25,6 +27,8 @@ AGREE_DB = 0.05
 AGREE_DEG = 0.05
 AGREE_UV = 0.01
 POLY_NOISE_TOLERANCE = 0.05
+AGREE_MV = 1e-4
+CHOP_HZ = (1e6, 1e5)
 
 
 # TABLE
@@ -208,6 +212,30 @@ def noise_records(folder, values):
     return result
 
 
+def chop_records(folder, values):
+    """VREF in the chopped mode at tt, without mismatch, over the window the chop bench judges and
+    one period before it, at each CHOP rate."""
+    result = {}
+    for rate in CHOP_HZ:
+        where = f"tt fchop={rate:.1f}"
+        path = run_folder(folder, "chop", where.replace(" ", "_").replace("=", "_"))
+        times, vref, vsel, clock, _, _, _ = chop_record(path / "chop.txt", 27.0)
+        first, last, count = whole_periods(clock_edges(times, clock), CHOP_SPAN_S,
+                                           CHOP_LEAST_PERIODS)
+        ripple = window_span(times, vref, first, last) * 1e3
+        printed = read_figures(path / "post.log")
+        if "chop_ripple_mv" not in printed:
+            raise MeasureError(f"{path / 'post.log'}: chop_ripple_mv missing")
+        agree(f"chop ripple at {where}", ripple, printed["chop_ripple_mv"], AGREE_MV)
+        level = window_mean(times, vsel, first, last)
+        start = first - (last - first) / count
+        keep = (times >= start) & (times <= last)
+        result[rate] = {"time": (times[keep] - first) * 1e6, "error": (vref[keep] - level) * 1e3,
+                        "clock": clock[keep], "ripple": ripple,
+                        "wake": value_of(values, "chop_wake", where), "netlist": netlist_of(path)}
+    return result
+
+
 # PLOTS
 
 def source(records):
@@ -331,7 +359,7 @@ def plot_loop(plt, loops, path):
     for column, title in enumerate(("5 pF on VREF, test channel off",
                                     "VREF channel on, tester's 10 Mohm and 100 pF")):
         axes[0, column].set_title(title, fontsize=8)
-        axes[0, column].set_ylim(-60, 110)
+        axes[0, column].set_ylim(-60, 200)
         axes[1, column].set_ylim(-270, 20)
         axes[1, column].set_xlabel("frequency (Hz)", fontsize=8)
         axes[1, column].legend(fontsize=6, loc="lower left")
@@ -358,6 +386,27 @@ def plot_noise(plt, noise, path):
     finish(figure, path, f"{source(noise)}; noise bench (ngspice .noise, small-signal estimate)")
 
 
+def plot_chop(plt, chop, path):
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.2), sharey=True, layout="constrained")
+    for column, (rate, item) in enumerate(chop.items()):
+        axis = axes[column]
+        high = item["clock"] > 0.5 * item["clock"].max()
+        axis.fill_between(item["time"], 0, 1, where=high, transform=axis.get_xaxis_transform(),
+                          color="0.9", linewidth=0, step="post", label="CHOP high")
+        axis.plot(item["time"], item["error"], color=COLOURS["tt"], linewidth=0.8,
+                  label=f"ripple {item['ripple']:.2f} mV p-p in the window")
+        axis.axvline(0, color="0.5", linewidth=0.6)
+        axis.set_title(f"CHOP at {rate / 1e3:.0f} kHz, wake {item['wake']:.2f} us", fontsize=8)
+        axis.set_xlabel("time from the judged window's start (us)", fontsize=8)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6, loc="lower right")
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("V_REF - mean V_SEL (mV)", fontsize=8)
+    figure.suptitle("V_REF in the chopped mode at tt, code 8, 5 pF, after the ripple loop settles",
+                    fontsize=10)
+    finish(figure, path, f"{source(chop)}; chop bench, no mismatch")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Draws the datasheet's curves from a signoff"
                                      " output folder.")
@@ -375,6 +424,7 @@ def main(argv):
         psrr = psrr_records(args.folder, values)
         loops = loop_records(args.folder, values)
         noise = noise_records(args.folder, values)
+        chop = chop_records(args.folder, values)
     except (MeasureError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -391,6 +441,7 @@ def main(argv):
     plot_psrr(plt, psrr, args.target / "psrr.png")
     plot_loop(plt, loops, args.target / "buffer_loop.png")
     plot_noise(plt, noise, args.target / "noise.png")
+    plot_chop(plt, chop, args.target / "chop.png")
     return 0
 
 

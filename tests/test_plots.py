@@ -16,6 +16,7 @@ TEMPS = list(range(-40, 86, 5))
 EXTRACTED = "* The cells of bench x\n* tavref_core, extracted by Magic\n.subckt tavref_core VDDA\n"
 SCHEMATIC = "* The cells of bench x\n.subckt tavref_core VDDA\n"
 PSRR_DB = -57.8
+CHOP_RIPPLE_MV = 0.24
 POLE_HZ = (1e3, 3e6)
 GAIN = 3e3
 
@@ -111,6 +112,18 @@ def build(folder, cells=EXTRACTED):
         if corner == "tt":
             rows += ["noise_lf,tt,72.8,uV,schematic", "noise_band,tt,295.5,uV,schematic"]
 
+    for rate in (1e6, 1e5):
+        path = run("chop", f"tt_fchop_{rate:.1f}")
+        steps = np.arange(30 * 40)
+        times = steps / rate / 40
+        clock = np.where(steps % 40 < 20, 0.0, 1.8)
+        vref = 1.2 + np.where(clock > 0.9, 0.5, -0.5) * CHOP_RIPPLE_MV * 1e-3
+        write_columns(path / "chop.txt", [times, vref, times, 1.2 + 0 * times, times, clock,
+                                          times, 1.8 + 0 * times, times, 28e-6 + 0 * times,
+                                          times, 0.0844 + 0 * times])
+        (path / "post.log").write_text(f"chop_ripple_mv = {CHOP_RIPPLE_MV}\n")
+        rows.append(f"chop_wake,tt fchop={rate:.1f},6.0,us,schematic")
+
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
     return folder
 
@@ -130,7 +143,7 @@ def test_draws_every_curve(folder, tmp_path):
     target = tmp_path / "png"
     assert draw(folder, target) == 0
     names = sorted(path.name for path in target.glob("*.png"))
-    assert names == ["brownout.png", "buffer_loop.png", "noise.png", "psrr.png",
+    assert names == ["brownout.png", "buffer_loop.png", "chop.png", "noise.png", "psrr.png",
                      "vref_code.png", "vref_temperature.png", "wake.png"]
     assert all(path.stat().st_size > 10_000 for path in target.glob("*.png"))
 
@@ -139,7 +152,8 @@ def test_draws_every_curve(folder, tmp_path):
     "spec/values.csv", "spec/trim/ss_cold_temp_27/sweep.log", "spec/trim/tt_temp_27/codes.log",
     "spec/wake/ff_hot/wake.txt", "spec/brownout/tt_dip_us_20_dip_v_1.5/brownout.txt",
     "spec/psrr/ss_cold/psrr.txt", "spec/buf_pm/tt/loop_test_c15.txt",
-    "spec/noise/ff_hot/noise.txt", "spec/noise/tt/run.log", "spec/wake/tt/cells.spice"])
+    "spec/noise/ff_hot/noise.txt", "spec/noise/tt/run.log", "spec/wake/tt/cells.spice",
+    "spec/chop/tt_fchop_100000.0/chop.txt", "spec/chop/tt_fchop_1000000.0/post.log"])
 def test_missing_record_fails_and_draws_nothing(folder, tmp_path, record, capsys):
     (folder / record).unlink()
     target = tmp_path / "png"
@@ -277,3 +291,25 @@ def test_noise_without_its_rows_fails(folder):
     del values[("noise_band", "tt")]
     with pytest.raises(MeasureError, match="noise_band"):
         plots.noise_records(folder, values)
+
+
+def test_chop_ripple_read_over_the_judged_window(folder):
+    chop = plots.chop_records(folder, plots.read_values(folder))
+    for rate in (1e6, 1e5):
+        assert chop[rate]["ripple"] == pytest.approx(CHOP_RIPPLE_MV, rel=1e-3)
+        assert chop[rate]["time"][0] == pytest.approx(-1e6 / rate, rel=0.05)
+        assert np.ptp(chop[rate]["error"]) == pytest.approx(CHOP_RIPPLE_MV, rel=1e-3)
+
+
+def test_chop_record_off_its_printed_ripple_fails(folder):
+    path = folder / "spec" / "chop" / "tt_fchop_100000.0" / "post.log"
+    path.write_text(f"chop_ripple_mv = {2 * CHOP_RIPPLE_MV}\n")
+    with pytest.raises(MeasureError, match="not from one run"):
+        plots.chop_records(folder, plots.read_values(folder))
+
+
+def test_chop_without_its_printed_ripple_fails(folder):
+    path = folder / "spec" / "chop" / "tt_fchop_1000000.0" / "post.log"
+    path.write_text("chop_mean_mv = 0.01\n")
+    with pytest.raises(MeasureError, match="chop_ripple_mv missing"):
+        plots.chop_records(folder, plots.read_values(folder))

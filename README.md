@@ -191,6 +191,7 @@ corner: `signoff sim signoff/tavref.toml wake --corner tt`.
 | VDDD | supply | 1.7 to 1.9 V, the test-access register |
 | VSS | ground | one ground, which also taps the substrate |
 | EN | in | 1 runs, 0 powers down (VREF held low, the mux off) |
+| CHOP | in | low-noise mode: a clock of 100 kHz to 1 MHz (50% duty) chops the buffer; held at either level the buffer runs unchopped |
 | TRIM[3:0] | in | trim code from fuses; 0 gives the lowest V_REF |
 | VREF | out | 1.20 V into 5 pF |
 | VTEST | out | off, V_d, VPTAT or VREF, into a 10 Mohm tester |
