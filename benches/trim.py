@@ -202,6 +202,18 @@ def rrl_table(text):
     return rows
 
 
+# FIRST OP OF A DECK
+# A transient op with Newton off finds the running state from the table's seeds, and the deck's
+# first Newton op starts from it. At ss_cold with low R and C (a crossing) the table's seeds put
+# the ripple loop's nodes 0.15 V off, Newton failed, and the fallback, which starts from Newton's
+# last iterate, failed too.
+FIND_STATE = "optran 0 0 0 1u 100u 0"
+
+
+def find_state(code, high):
+    return [set_code(code, high), set_channel(False, high), FIND_STATE, "op"] + carry(code)
+
+
 def deck(header, netlist, high, control, code=None):
     return "\n".join([
         "tavref trim: the trim rule at 27 C, then -40..85 C at the chosen code",
@@ -213,6 +225,7 @@ def deck(header, netlist, high, control, code=None):
         ".control",
         "set num_threads=1",
         OPERATING_POINT,
+        "" if code is None else "\n".join(find_state(code, high)),
         control,
         ".endc",
         ".end",
