@@ -40,22 +40,21 @@ save v(VREF) v(xana.VSEL) v(CHOP) v(EN) i(vdda) v(VDDA) v(xana.xcore.S2)
 
 * CHOP HELD LOW
 * The ripple reduction loop still runs, as a slow servo of VREF to its sense pair's input; its
-* integrator is held until about 4 us after the core runs and settles with 15 to 35 us.
+* integrator is held until about 4 us after the core runs and settles with 15 to 35 us. From 90
+* to 100 us the offset still moved by up to 0.017 mV (ss_cold), so it is some 0.06 mV short of
+* settled; it is printed, and no row holds it.
 tran 20n 100u
 let idd = -i(vdda)
 let ir = v(VDDA) - v(xana.xcore.S2)
 wrdata static.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir
 
 * CHOP CLOCKED
-* The clock runs from t = 0, before EN rises; the new tran starts from power-down. Mismatch is
-* kept across the alter.
-* The window ends 200 us in: at ss_cold and 1 MHz the ripple first falls to a minimum near 80 us
-* and then rises with the loop's settling (36 us), and 124 us read 0.63 mV against 0.79 mV
-* settled (seed 2, 250 us run); 204 us reads within 2%.
-* Default reltol and a 20 ns step: the ripple is mostly edge glitches a few ns wide. At ss_cold,
-* 1 MHz, seed 2, 159 us, the ripple reads 0.746 mV and the mean error 0.079 mV, against 0.568
-* and 0.058 at reltol 1e-4 and 0.578 and 0.061 at 1e-5, which take 2.6 and 4.4 times as long; a
-* 50 ns step read 13% lower than 20 ns and 10 ns 1.7% higher. Both figures read high here.
+* The clock runs from t = 0, before EN rises; this tran starts again from power-down, with the
+* same mismatch. It runs to 200 us plus four periods: at ss_cold and 1 MHz the ripple falls to
+* 0.42 mV near 80 us, then rises as the loop settles (36 us) to 0.79 mV, 2% short at 204 us
+* (seed 2). At the default reltol the ripple, mostly glitches a few ns wide at CHOP's edges, reads
+* 4% to 29% high against 1e-4 and 1e-5 in the samples compared; 1e-4 tracks 1e-5 within 2% but takes 2.6
+* to 2.9 times as long (doc/failures.md).
 let chop_width = 0.5 / fchop - 2n
 let chop_period = 1 / fchop
 alter @vchop[pulse] = [ 0 $&chop_high 0 2n 2n $&chop_width $&chop_period ]

@@ -503,3 +503,43 @@ crossings/tavref_crossings.toml psrr buf_pm noise`).
 In the start-up's NOR, FN1 sat between two off PMOS in operation (EN high, FSTART low), at a level
 set by leakage: 0.53 to 0.78 V over the corners, still drifting 300 us into a transient. Fix: the
 PMOS gated by ENB on top, which holds FN1 at VDDA in operation; the gate's function is the same.
+
+## Chopped mode
+
+### A 120 us chopped run read the ripple low
+Scratch runs had settled at tt by 120 us at 1 MHz (ripple over the last 4 CHOP periods). At
+ss_cold the ripple falls to 0.42 mV near 80 us and then rises as the ripple reduction loop
+settles, with a time constant of about 36 us: 0.63 mV at 120 us, 0.79 mV settled (seed 2, a
+250 us run). At 100 kHz the 150 us window read 3.5% low. Fix: the chop deck runs to 200 us plus
+four CHOP periods (204 us at 1 MHz, 240 us at 100 kHz), within 2% of the settled ripple there.
+
+### Scratch decks without signoff's compatibility mode
+The same run.sp and seed run without the .spiceinit that signoff writes (ngbehavior=hsa) gave
+V_SEL 1.2007 V against 1.1932 V, and a chopped mean error of 0.027 against 0.062 mV (tt, seed 1).
+Fix: scratch runs copy build/signoff/*/spice/.spiceinit beside the deck.
+
+### The ripple's edge glitches at the default tolerance
+The ripple is mostly glitches a few ns wide at CHOP's edges and at the demodulator's, a few
+tenths of a mV on a 1.2 V node; at ngspice's default reltol (1e-3) Newton stops within about
+1.2 mV there, and the glitches read high. Against reltol 1e-5: 1.108 against 1.018 mV (tt, 1
+MHz, seed 4) and 0.746 against 0.578 mV (ss_cold, 1 MHz, seed 2, 159 us); 1e-4 is within 2% of
+1e-5 and takes 2.6 to 2.9 times the CPU time. Neither 3e-4 (1.156 and 0.563 mV), Gear
+integration (1.153 and 0.619 mV) nor a 10 or 50 ns step limit (+1.7%, -13%) tracked 1e-5. In the
+six samples compared the default read 4% to 29% high, so a sample over the limit is run again at
+1e-4 before it is called a circuit failure. Not fixed: at 1e-4 the 66 runs of the chop bench
+would take some 12,000 CPU seconds against 5,000, more than CI's 30 minutes on 8 cores allow.
+
+### Chopped ripple over 1 mV at 1 MHz (open)
+At 1 MHz, of 10 mismatch samples, seed 4 misses chop_ripple at every corner and seed 9 at
+ss_cold: 1.107, 1.497, 1.067 and 1.050 mV at tt, ss_cold, ff_hot and ss_cold at the bench's
+tolerance; at reltol 1e-4 they are 1.009, 1.434, 0.938 and 0.975 mV (1.018 at tt at 1e-5), so
+tt and ss_cold fail on seed 4. The residual is a square wave at CHOP that follows the offset left
+with CHOP held (the sense pair's own offset, under the loop's servo): over the 10 samples its
+half-period amplitude grows 0.19 (tt) and 0.26 (ss_cold) times that offset at 1 MHz, 0.03 and
+0.05 times at 100 kHz. The demodulator's phases are not symmetric: the first inverter after the
+RC trips at 0.70 V, not at half of VDDA, so Q2 rises 104 ns after CK rises and Q1 190 ns after CK
+falls (tt; 130 and 269 ns at ss_cold), and Q1 and Q2 are high 41.5% and 58.5% of the period at 1
+MHz (36% and 64% at ss_cold). The sense pair's offset, demodulated with that duty, leaves a term
+that the integrator nulls with an offset in the main path, which the output chopper turns into
+the square wave; at 100 kHz the same delays are a tenth of the period. On top sit the edge
+glitches, 0.4 to 0.6 mV at ss_cold. Not fixed: the demodulator is the circuit's.
