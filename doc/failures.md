@@ -625,3 +625,34 @@ I / gm3. With 0.64 uA in the sense side, seed 6 at ss_cold kept 0.89 mV peak to 
 Fix: the sense side at twice the current (gm3 12 uS), and 10.8 pF in the integrator to keep tau
 near 15 us, so the sense side's own offset still leaves a small triangle at 100 kHz: 0.22 mV on
 that seed at 1 MHz, 0.71 mV at most at 100 kHz over seeds 2 and 5.
+### A 120 us chopped run read the ripple low
+Scratch runs had settled at tt by 120 us at 1 MHz (ripple over the last 4 CHOP periods). At
+ss_cold the ripple falls to 0.42 mV near 80 us and then rises as the ripple reduction loop
+settles, with a time constant of about 36 us: 0.63 mV at 120 us, 0.79 mV settled (seed 2, a
+250 us run). At 100 kHz the 150 us window read 3.5% low. Fix: the chop deck runs to 200 us plus
+four CHOP periods (204 us at 1 MHz, 240 us at 100 kHz), within 2% of the settled ripple there.
+
+### Scratch decks without signoff's compatibility mode
+The same run.sp and seed run without the .spiceinit that signoff writes (ngbehavior=hsa) gave
+V_SEL 1.2007 V against 1.1932 V, and a chopped mean error of 0.027 against 0.062 mV (tt, seed 1).
+Fix: scratch runs copy build/signoff/*/spice/.spiceinit beside the deck.
+
+### The ripple's edge glitches at the default tolerance
+The ripple is mostly glitches a few ns wide at CHOP's edges and at the demodulator's, a few
+tenths of a mV on a 1.2 V node; at ngspice's default reltol (1e-3) Newton stops within about
+1.2 mV there, and the glitches read high. Against reltol 1e-5: 1.108 against 1.018 mV (tt, 1
+MHz, seed 4) and 0.746 against 0.578 mV (ss_cold, 1 MHz, seed 2, 159 us); 1e-4 is within 2% of
+1e-5 and takes 2.6 to 2.9 times the CPU time. Neither 3e-4 (1.156 and 0.563 mV), Gear
+integration (1.153 and 0.619 mV) nor a 10 or 50 ns step limit (+1.7%, -13%) tracked 1e-5. In the
+six samples compared the default read 4% to 29% high, so a sample over the limit is run again at
+1e-4 before it is called a circuit failure. Not fixed: at 1e-4 the 66 runs of the chop bench
+would take some 12,000 CPU seconds against 5,000, more than CI's 30 minutes on 8 cores allow.
+
+### Chopped ripple over 1 mV at 1 MHz
+On the circuit whose demodulator phases came from one RC for both edges, the chop bench's 10
+samples at 1 MHz missed chop_ripple on seed 4 at every corner and on seed 9 at ss_cold: 1.107,
+1.497, 1.067 and 1.050 mV at the bench's tolerance (1.009, 1.434, 0.938 and 0.975 mV at reltol
+1e-4). The residual was a square wave at CHOP that grew with the offset left with CHOP held (0.19
+and 0.26 times it at tt and ss_cold at 1 MHz, 0.03 and 0.05 at 100 kHz): the demodulator's
+duty of 41.5% at tt and 36% at ss_cold left part of the sense pair's offset unchopped. Fixed as
+in the demodulator's duty above, with the sense side at twice the current.
