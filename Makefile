@@ -48,7 +48,7 @@ CROSSINGS := ss_cold_low_rc,ff_hot_low_vdd,sf_cold,fs_cold
 crossings: build
 	-$(SIGNOFF) sim crossings/tavref_core_crossings.toml core --corner $(CROSSINGS) \
 	  --out build/crossings/core > build/crossings_core.log 2>&1
-	-$(SIGNOFF) sim crossings/tavref_crossings.toml wake ramp brownout trim buf_pm tmux psrr supply top noise \
+	-$(SIGNOFF) sim crossings/tavref_crossings.toml wake ramp brownout trim buf_pm tmux psrr supply top noise chop noise_chop \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/macro > build/crossings_macro.log 2>&1
 	$(PYTHON) crossings/record.py build/crossings/core build/crossings_core.log \
 	  build/crossings/macro build/crossings_macro.log > build/crossings.md

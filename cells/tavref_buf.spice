@@ -139,8 +139,10 @@ xmsink4 VREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=
 xmsink5 VREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MILLER COMPENSATION
-* Rz (ten units, 50 kohm, plus 3 to 17 kohm of switch) sets that zero. The two track over
-* corners: the drive's gm follows I_PTAT, which scales as 1/R of the core's resistor.
+* Rz (fourteen units, 70 kohm, plus 3 to 17 kohm of switch) sets that zero. The two track over
+* corners: the drive's gm follows I_PTAT, which scales as 1/R of the core's resistor. With the
+* chopper and the ripple loop's sense pair on VREF, ten units left 50.2 deg at ss_cold with low R
+* and C; fourteen give 57.3 there and 62.3 to 68.4 deg at the three corners.
 xrz1 OUT1 rz1 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz2 rz1 rz2 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz3 rz2 rz3 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
@@ -150,7 +152,11 @@ xrz6 rz5 rz6 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz7 rz6 rz7 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz8 rz7 rz8 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrz9 rz8 rz9 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
-xrz10 rz9 NULLING VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz10 rz9 rz10 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz11 rz10 rz11 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz12 rz11 rz12 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz13 rz12 rz13 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrz14 rz13 NULLING VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 * Cc's plate is held at VDDA with OUT1 in power-down and hold, so closing the switch moves no
 * charge, and VREF stays low until IB biases the first stage. With the plate at VSS, OUT1 fell
 * to 0.5 to 0.7 V within 20 ns of EN, and VREF jumped to 0.9 V (1.2 V at ff_hot) before the

@@ -656,3 +656,12 @@ samples at 1 MHz missed chop_ripple on seed 4 at every corner and on seed 9 at s
 and 0.26 times it at tt and ss_cold at 1 MHz, 0.03 and 0.05 at 100 kHz): the demodulator's
 duty of 41.5% at tt and 36% at ss_cold left part of the sense pair's offset unchopped. Fixed as
 in the demodulator's duty above, with the sense side at twice the current.
+
+### Buffer margin at the low-R crossing
+With the input chopper's switches, the ripple loop's sense pair on VREF and the same Miller zero,
+the buffer's margin into 5 pF at ss_cold with low R and C fell from 59.4 to 50.2 deg (`make
+crossings`, the record before this fix). Wider switches in the input chopper (W 1) gave 53.3 deg
+and twice the charge at each edge; wider output and load choppers gave nothing. Fix: Rz from ten
+to fourteen units, which moves the zero back onto the second pole: 57.3 deg there, 62.3 to 68.4
+deg at tt, ss_cold and ff_hot, 59.4 deg or more with the tester (`signoff sim ... buf_pm` at the
+seven corners, scratch output).
