@@ -39,11 +39,12 @@ set num_threads=1
 save v(VREF) v(xana.VSEL) v(CHOP) v(EN) i(vdda) v(VDDA) v(xana.xcore.S2)
 
 * CHOP HELD LOW
+* No clock in this run: a 100 ns step cap, against 20 ns with the clock.
 * The ripple reduction loop still runs, as a slow servo of VREF to its sense pair's input; its
 * integrator is held until about 4 us after the core runs and settles with 15 to 35 us. From 90
 * to 100 us the offset still moved by up to 0.017 mV (ss_cold), so it is some 0.06 mV short of
 * settled; it is printed, and no row holds it.
-tran 20n 100u
+tran 100n 100u
 let idd = -i(vdda)
 let ir = v(VDDA) - v(xana.xcore.S2)
 wrdata static.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir
@@ -59,7 +60,10 @@ let chop_width = 0.5 / fchop - 2n
 let chop_period = 1 / fchop
 alter @vchop[pulse] = [ 0 $&chop_high 0 2n 2n $&chop_width $&chop_period ]
 let chop_stop = 200u + 4 * chop_period
-tran 20n $&chop_stop
+* The step cap: 20 ns at 1 MHz, where 50 ns read the edge glitches 13% low; 100 ns at 100 kHz,
+* where it read the ripple within 1% of 20 ns in half the time (tt and ss_cold, seed 5).
+let chop_step = 20n + 80n * (fchop lt 5e5)
+tran $&chop_step $&chop_stop
 let idd = -i(vdda)
 let ir = v(VDDA) - v(xana.xcore.S2)
 wrdata chop.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir

@@ -48,9 +48,9 @@ vtrim3 trim3_drv 0 pwl(0 0 24u 0 24.0002u {vddd} 28u {vddd} 28.0002u 0)
 rtrim3 trim3_drv TRIM3 1k
 ven en_drv 0 pwl(0 0 1u 0 1.0002u {vddd} 28u {vddd} 28.0002u 0 31u 0 31.0002u {vddd})
 ren en_drv EN 1k
-* The buffer runs chopped at 1 MHz from the start, through both wakes, in the macro and in its
-* reference alike.
-vchop chop_drv 0 pulse(0 {vddd} 0.25u 2n 2n 0.498u 1u)
+* The buffer runs chopped at 100 kHz from the start, through both wakes, in the macro and in its
+* reference alike. At 1 MHz each run took 280 s against 39 s; the chop bench holds both rates.
+vchop chop_drv 0 pulse(0 {vddd} 2.5u 2n 2n 4.998u 10u)
 rchop chop_drv CHOP 1k
 
 * MACRO AND LOADS

@@ -206,8 +206,9 @@ def rrl_table(text):
 # A transient op with Newton off finds the running state from the table's seeds, and the deck's
 # first Newton op starts from it. At ss_cold with low R and C (a crossing) the table's seeds put
 # the ripple loop's nodes 0.15 V off, Newton failed, and the fallback, which starts from Newton's
-# last iterate, failed too.
-FIND_STATE = "optran 0 0 0 1u 100u 0"
+# last iterate, failed too. 40 us of transient op leave INT within mV of its state, which
+# Newton then closes (10 s for 100 us at tt).
+FIND_STATE = "optran 0 0 0 1u 40u 0"
 
 
 def find_state(code, high):
