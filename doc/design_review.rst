@@ -290,8 +290,9 @@ Review of the low-noise mode and the next drawn blocks
 
 L1 to L5 came from reading the plan for the chopped buffer and for drawing the bias block and
 the buffer, with scratch runs on a copy. The figures below are from the whole CI run at commit
-bcd54d3 (``bash .ci/run`` on a clean clone) unless a run is named; the crossings are
-``make crossings`` at commit 98d4407, the record in doc/crossings.md.
+bcd54d3 (``bash .ci/run`` on a clean clone) unless a run is named, L3 and L5 from the whole CI
+run at commit 407c52d; the crossings are ``make crossings`` at commit 98d4407 for L1 and L2 and
+at commit 4179412, with the chopped buffer, for L3; the record in doc/crossings.md is the later.
 
 .. list-table::
    :header-rows: 1
@@ -324,8 +325,15 @@ bcd54d3 (``bash .ci/run`` on a clean clone) unless a run is named; the crossings
    * - L3
      - The chopper runs below the buffer's crossover, so VREF is a square wave of 2|V_os|.
      - High
-     - Synchronous ripple removal, with the chopped buffer.
-     - Not built: listed in signoff/pending (chop_ripple_cancel).
+     - A ripple reduction loop: a sense pair on VSEL - FB, a demodulator clocked about 130 ns
+       after the choppers (the loop's own delay) by matched RC cells, a Miller integrator and a
+       correction pair into the folding nodes; a series resistor, a notch in the main loop and
+       a sample-and-hold were rejected with their figures (failure notes).
+     - chop bench, 10 fixed-seed samples at each corner, CHOP at 100 kHz and 1 MHz: ripple at
+       most 0.60 / 0.81 / 0.65 mV peak to peak (rows chop_ripple, at most 1 mV), mean error at
+       most 0.07 / 0.10 / 0.04 mV (chop_mean, 0.3 mV), wake 6.04 / 6.75 / 5.19 us with CHOP
+       running, 28.5 uA at 1 MHz at tt; margins in both static phases 60.2 deg or more.
+       Crossings: chopped wake 7.42 us at most, margin 57.3 deg at ss_cold with low R and C. Met.
    * - L4
      - Drawing the bias block and the buffer renumbers the devices that every bench probed.
      - High
@@ -339,5 +347,7 @@ bcd54d3 (``bash .ci/run`` on a clean clone) unless a run is named; the crossings
      - A chopper slip that latches every bench with CHOP static is not what a chopped-mode
        row catches.
      - Low
-     - Plant the phase generator not gated by EN, caught by idd_off with CHOP toggling.
-     - Not built: listed in signoff/pending (fault_chop_phase_en).
+     - Plant the phase generator not gated by EN (tests/faults/chop_phase_en.patch), caught by
+       idd_off with CHOP toggling at 1 MHz in the supply bench.
+     - Fault chop_phase_en: idd_off 1847 nA against 15.9 nA unfaulted at ff_hot, 85 C (limit
+       200 nA). Caught.

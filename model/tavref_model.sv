@@ -15,22 +15,22 @@ module tavref_model #(
     parameter real STEP_TC2          = -2.2577e-6, // 1/K^2
 
     // BUFFER
-    parameter real OFFSET0_V         = -7.67e-5,
-    parameter real OFFSET_TC1        = 6.99e-8,    // V/K
-    parameter real OFFSET_TC2        = 1.08e-10,   // V/K^2
+    parameter real OFFSET0_V         = -9.836e-5,
+    parameter real OFFSET_TC1        = -6.713e-8,  // V/K
+    parameter real OFFSET_TC2        = 8.95e-11,   // V/K^2
 
-    // CHOPPED BUFFER (the bench's chopped run at tt, run alone)
-    parameter real CHOP_OFFSET_V     = -7.97e-7,   // V_REF - V_SEL left with CHOP toggling
-    parameter real CHOP_RIPPLE_V     = 2.617e-4,   // peak to peak, a square wave at CHOP's rate
+    // CHOPPED BUFFER
+    parameter real CHOP_OFFSET_V     = -1.313e-6,   // V_REF - V_SEL left with CHOP toggling
+    parameter real CHOP_RIPPLE_V     = 3.448e-4,   // peak to peak, a square wave at CHOP's rate
     parameter real CHOP_GAP_NS       = 10000.0,    // twice the half period at 100 kHz
 
     // SUPPLY
-    parameter real LINE_PER_V        = 7.093e-4,   // relative change of V_REF per volt of VDDA
+    parameter real LINE_PER_V        = 7.510e-4,   // relative change of V_REF per volt of VDDA
     parameter real START_V           = 1.2,        // lowest VDDA at which the start-up kicks
 
     // WAKE
-    parameter real WAKE_DELAY_NS     = 3175.2,
-    parameter real WAKE_TAU_NS       = 590.1,
+    parameter real WAKE_DELAY_NS     = 3211.2,
+    parameter real WAKE_TAU_NS       = 605.7,
 
     // TEST PIN
     parameter real VPTAT0_V          = 0.24369,
@@ -38,7 +38,7 @@ module tavref_model #(
     parameter real VPTAT_TC2         = -2.0164e-6, // 1/K^2
     parameter real VD_CHANNEL_OHM    = 16206.0,    // V_d's own source resistance and its gate
     parameter real VPTAT_CHANNEL_OHM = 232541.0,
-    parameter real VREF_CHANNEL_OHM  = 4443.4,     // isolation poly and its gate
+    parameter real VREF_CHANNEL_OHM  = 4480.4,     // isolation poly and its gate
     parameter real TESTER_OHM        = 10.0e6,
     parameter real TESTER_F          = 100.0e-12,
 

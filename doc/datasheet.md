@@ -16,9 +16,9 @@ VTEST.
 
 ## Main figures
 
-Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit bcd54d3 on the drawn
-core's capacitance extraction. The limits are the specification's, except the noise limits,
-which are the project's own.
+Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit 407c52d on the drawn
+core's capacitance extraction, with CHOP held low unless it is named. The limits are the
+specification's, except the noise and low-noise mode limits, which are the project's own.
 
 | parameter | condition | typical | limit | unit |
 |---|---|---|---|---|
@@ -26,26 +26,29 @@ which are the project's own.
 | temperature | | | -40 to 85 | C |
 | V_REF after trim | 27 C, every corner | 1.1984 | 1.188 to 1.212 | V |
 | drift after trim | box method, -40 to 85 C | 49.2 | at most 120 | ppm/C |
-| wake to 1% | from EN rising, worse of two wakes | 5.89 | at most 10 | us |
-| PSRR | 100 Hz | -61.9 | at most -50 | dB |
+| wake to 1% | from EN rising, worse of two wakes | 6.00 | at most 10 | us |
+| PSRR | 100 Hz | -62.1 | at most -50 | dB |
 | line regulation | VDDA 1.7 to 1.9 V, settled | 0.89 | | mV/V |
-| VDDA current, running | | 24.4 | at most 50 | uA |
-| VDDA plus VDDD current, power-down | ff, 1.9 V, 85 C | 14.7 | at most 200 | nA |
-| buffer phase margin | 5 pF on VREF | 67.7 | at least 50 | deg |
+| VDDA current, running | CHOP held / at 1 MHz | 26.7 / 28.5 | at most 50 | uA |
+| VDDA plus VDDD current, power-down | ff, 1.9 V, 85 C, CHOP at 1 MHz | 15.9 | at most 200 | nA |
+| buffer phase margin | 5 pF on VREF | 66.2 | at least 50 | deg |
 | load on VREF | | 5 | | pF |
 | trim step | | 9.14 | | mV |
-| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 29.1 | at most 35 | uV rms |
+| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 27.7 | at most 35 | uV rms |
+| the same, chopped | CHOP 100 kHz or 1 MHz, estimate | 27.5 | | uV rms |
 | output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 153 | at most 160 | uV rms |
+| ripple, low-noise mode | CHOP 100 kHz or 1 MHz, worst of 10 samples | 0.60 | at most 1 | mV p-p |
 | core area | drawn core | 21689 | | um2 |
 
 The power-down figure is at ff_hot, the row's corner. The trim step is the trim bench's. Line
 regulation is from transients, not from a dc sweep of VDDA: V_REF at code 8 averaged from 200 to
 300 us after EN at VDDA 1.7, 1.8 and 1.9 V gives 0.89 / 0.83 / 1.31 mV/V at tt / ss_cold /
 ff_hot (scratch runs of the wake bench's netlists at commit ac668f0, each corner at its own
-temperature). A dc sweep of VDDA in ngspice carries the shunt that its failed source stepping
+temperature, before the buffer had its chopper and ripple loop; the model's line sensitivity
+at tt went from 0.071 to 0.075 %/V with them). A dc sweep of VDDA in ngspice carries the shunt that its failed source stepping
 leaves, and once read 6.1 mV/V.
 
-EN, TRIM, TCK, TDI, TLD and TRST_N are CMOS inputs on VDDD.
+EN, CHOP, TRIM, TCK, TDI, TLD and TRST_N are CMOS inputs on VDDD.
 
 ## Operation
 
@@ -69,6 +72,50 @@ its final value 5.1 to 6.0 us after EN from power-down. The pair's and the copie
 in power-down, so the wake depends on how long EN was low: after 1 us off it takes 5.17 / 5.51 /
 4.79 us at tt / ss_cold / ff_hot. A supply dip with EN high is handled the same way. The
 trim code comes from the TRIM pins unless the register overrides it.
+
+### Low-noise mode
+A clock on CHOP (VDDD CMOS, 100 kHz to 1 MHz, 50% duty) chops the output buffer. Its input
+pair, their top sources and the NMOS load mirror change sides every half period, so their offset
+and flicker noise move to f_CHOP. The buffer's loop crosses over at 1.6 to 3.1 MHz into 5 pF,
+above any CHOP rate, so on its own VREF would follow the swapped offset as a square wave of twice
+the offset. A ripple reduction loop removes it: a sense pair reads V_SEL - V_REF, a chopper
+demodulates it about 130 ns after each edge (the loop's own delay), an integrator holds it, and a
+correction pair cancels the offset between the choppers, where it is DC. Held at either level,
+CHOP leaves the buffer unchopped, and the same loop then servoes V_REF to its sense pair, whose
+offset replaces the main pair's. The phases come from CHOP and EN inside the buffer, so nothing
+toggles in power-down, and the power-down current with CHOP running at 1 MHz is the figure in the
+table above.
+
+The mode buys little noise, and we state that plainly: at tt the 0.1 to 10 Hz noise estimate
+falls from 27.74 to 27.48 uV rms (1%), because the core and the bias block make 96.5% of the
+output noise power from 0.1 Hz to 100 kHz and the buffer 3.5%; the 10 Hz to 100 kHz noise is
+unchanged. What it buys is the buffer's offset. With CHOP held,
+V_REF - V_SEL spreads from -0.39 to +0.76 mV over the mismatch samples (the sense pair's offset);
+chopped, |mean V_REF - V_SEL| stays under 0.11 mV. It costs 1.8 uA at 1 MHz (0.2 uA at 100 kHz)
+and leaves a ripple of at most 0.81 mV peak to peak into 5 pF, mostly glitches a few ns wide at
+the chopper's edges. V_REF is within 1% as fast as in the static mode, but the ripple loop starts
+about 4 us after the core runs and settles with a time constant near 15 us, so the ripple and
+mean below hold about 200 us after EN. Use it where the LDO needs the buffer's offset out of its
+reference and can take a ripple of under 1 mV at f_CHOP.
+
+| parameter | condition | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| ripple, peak to peak | worst of 10 samples, 100 kHz / 1 MHz | 0.60 / 0.57 mV | 0.81 / 0.74 mV | 0.65 / 0.59 mV | at most 1 mV |
+| \|mean V_REF - V_SEL\| | worst of 10 samples, 100 kHz / 1 MHz | 0.04 / 0.07 mV | 0.06 / 0.10 mV | 0.02 / 0.04 mV | at most 0.3 mV |
+| V_REF - V_SEL, CHOP held | 10 samples and the nominal run | -0.39 to 0.66 mV | -0.39 to 0.76 mV | -0.40 to 0.60 mV | |
+| wake to 1%, CHOP running before EN | 100 kHz / 1 MHz | 5.96 / 6.04 us | 6.16 / 6.75 us | 5.15 / 5.19 us | at most 10 us |
+| VDDA current | CHOP held / at 1 MHz | 26.7 / 28.5 uA | | | at most 50 uA at 1 MHz |
+| buffer phase margin, CHOP high | 5 pF / tester's load | 66.1 / 63.5 deg | 68.5 / 60.3 deg | 62.3 / 67.5 deg | at least 50 deg |
+| noise 0.1 to 10 Hz, estimate | held / chopped | 27.74 / 27.48 uV | 24.94 / 24.67 uV | 29.89 / 29.62 uV | stretch 35 uV at tt |
+
+The chopped noise is an estimate: ngspice has no periodic noise analysis and its devices are
+silent in transient, so the noise_chop bench runs .noise in each static phase and moves each
+chopped device's flicker (main pair, top sources, loads, the ripple loop's sense pair and mirror)
+to f_CHOP, where only its density there times the band's width is left. The figures are from the
+CI run named under Results by corner; the chopped noise at ss_cold and ff_hot is from `signoff
+sim signoff/tavref.toml noise_chop --corner ss_cold,ff_hot` at commit 407c52d (the row runs at
+tt only). A 45% duty at 100 kHz added about 0.1 mV of ripple (scratch runs at tt, two
+mismatch samples).
 
 ### Test
 Outside test the SoC holds TRST_N low, which clears the register, so the TRIM pins set the code,
@@ -132,9 +179,9 @@ vtest_diff_mv), and the trim rule is applied to the reading, as the trim bench d
 9. Write 0x00 and lower TRST_N. The register is cleared and VTEST is off.
 
 The search makes four or five reads, and the trim bench applies the same rule to its own code
-table. In the CI run at commit bcd54d3 it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot, and
+table. In the CI run at commit 407c52d it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot, and
 the model bench's tester, trimming the real-number model through the register's RTL, landed on
-the same codes. At ff_hot 1.200 V lies 1.00 mV from the midpoint of codes 7 and 8, the closest
+the same codes. At ff_hot 1.200 V lies 0.96 mV from the midpoint of codes 7 and 8, the closest
 decision of the three.
 
 V_d and VPTAT can be read in the same session, before step 9, for characterisation. Write
@@ -177,7 +224,7 @@ their corner supplies, R and C at 27 C. The tmux bench's own transient at ss_col
 ## Real-number model
 
 model/tavref_model.sv models the macro for SoC simulation in SystemVerilog reals. Its inputs are
-EN, C[3:0], the three channel selects, FSTART, the die temperature and VDDA, and its outputs
+EN, CHOP, C[3:0], the three channel selects, FSTART, the die temperature and VDDA, and its outputs
 VREF and VTEST. While EN is high and FSTART low, V_REF stays at 0 for the wake delay and then
 settles with one time constant towards
 
@@ -185,7 +232,9 @@ settles with one time constant towards
 
 where V_d is the junction on a PTAT current, V_u the tap step and V_os the buffer's offset. VTEST
 follows the selected source through its channel resistance into the tester's 10 Mohm and
-100 pF. The defaults are the tt fit. The model bench fits every corner from ngspice runs of
+100 pF. While CHOP toggles, V_os gives way to the chopped mode's mean and V_REF carries its ripple
+as a square wave at CHOP's rate, both fitted to a 120 us chopped wake at 1 MHz; the ripple loop's
+settling is not modelled. The defaults are the tt fit. The model bench fits every corner from ngspice runs of
 that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C:
 
 | parameter | tt | ss_cold | ff_hot |
@@ -193,10 +242,11 @@ that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C:
 | V_d at 27 C | 0.7596 V | 0.7603 V | 0.7592 V |
 | tap step V_u at 27 C | 9.144 mV | 9.040 mV | 9.309 mV |
 | V_u first-order coefficient | 3533 ppm/C | 3527 ppm/C | 3535 ppm/C |
-| buffer offset V_os at 27 C | -0.077 mV | -0.120 mV | -0.050 mV |
-| line sensitivity S | 0.071 %/V | 0.071 %/V | 0.079 %/V |
-| wake delay, time constant | 3.18, 0.59 us | 3.84, 0.62 us | 2.55, 0.54 us |
-| V_REF, V_d, VPTAT channel | 4.44, 16.2, 233 kohm | 5.04, 18.5, 261 kohm | 3.84, 13.8, 202 kohm |
+| buffer offset V_os at 27 C, CHOP held | -0.098 mV | -0.123 mV | -0.071 mV |
+| chopped mean, ripple peak to peak | -1.3 uV, 0.345 mV | -10.0 uV, 0.345 mV | 5.7 uV, 0.381 mV |
+| line sensitivity S | 0.075 %/V | 0.071 %/V | 0.079 %/V |
+| wake delay, time constant | 3.21, 0.61 us | 3.87, 0.64 us | 2.59, 0.55 us |
+| V_REF, V_d, VPTAT channel | 4.48, 16.2, 233 kohm | 5.04, 18.5, 261 kohm | 3.83, 13.8, 202 kohm |
 
 The model's wake is fitted to the first wake from power-down; it drops V_REF to 0 as EN falls,
 so its wake does not depend on how long EN was low. doc/sweep.md records the model over every
@@ -205,50 +255,64 @@ code, corner, temperature from -40 to 85 C and VDDA from 1.7 to 1.9 V.
 ## Results by corner
 
 Every figure in this table is from one whole CI run, `bash .ci/run` on a clean clone at commit
-bcd54d3 (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
+407c52d (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
 high R and C, and ff_hot is ff at 1.9 V and 85 C with low R and C; the trim, the model and the
 core's I·R run at each corner's process, supply, R and C at 27 C. "Extracted core" means the
 drawn core's capacitance extraction with the other blocks as schematics. "Model" figures come
 from the model bench, which fits the real-number model to ngspice runs of the same netlists and
 runs it in Icarus with the register's RTL; "RTL" is the register alone in Icarus, and "flow" its
-gate netlist after the stock OpenROAD flow. Mismatch rows give the range of 10 fixed-seed
-samples at each corner, and where a row has several points the worst is given.
+gate netlist after the stock OpenROAD flow. Mismatch rows give the range or the worst of 10
+fixed-seed samples at each corner, and where a row has several points the worst is given. Every
+row runs with CHOP held low unless it names CHOP.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| V_REF after trim at 27 C | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2031 V (code 9) | 1.1968 V (code 7) | extracted core |
-| drift after trim, -40 to 85 C | at most 120 ppm/C | 49.2 | 52.3 | 48.1 | extracted core |
-| V_REF after trim, mismatch | 1.188 to 1.212 V | 1.1972 to 1.2046 | 1.1959 to 1.2046 | 1.1961 to 1.2049 | extracted core |
-| drift after trim, mismatch | at most 120 ppm/C | 74.2 | 68.0 | 72.2 | extracted core |
-| V_REF sigma before trim (30 samples, stretch) | at most 10 mV | 5.79 mV | | | extracted core |
-| wake to 1% after EN, worse of two wakes | at most 10 us | 5.89 us | 6.03 us | 5.09 us | extracted core |
-| settling after VDDA crosses 1.7 V, 1 us ramp | at most 10 us | 5.13 us | 5.54 us | 4.71 us | extracted core |
-| PSRR at 100 Hz | at most -50 dB | -61.9 dB | -58.9 dB | -62.3 dB | extracted core |
-| VDDA current, running | at most 50 uA at tt | 24.4 uA | | | extracted core |
-| VDDA plus VDDD current, power-down, 85 C | at most 200 nA at ff_hot | | | 14.7 nA | extracted core, register's gate netlist |
-| buffer phase margin into 5 pF | at least 50 deg | 67.7 deg | 69.2 deg | 65.9 deg | extracted core |
-| buffer phase margin, V_REF on the tester's load | at least 50 deg | 69.5 deg | 66.6 deg | 73.7 deg | extracted core |
-| VTEST - V_REF, V_REF channel | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted core |
-| V_d at VTEST into 10 Mohm (stretch) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
-| whole macro with the register acting | 1.125 to 1.275 V | 1.1984 V | 1.1883 V | 1.2008 V | extracted core |
-| overshoot at wake | at most 5% | 0.00% | 0.00% | 0.00% | extracted core |
-| overshoot on supply ramps of 1 us and 1 ms | at most 5% | 0.01% | 0.01% | 0.01% | extracted core |
-| settling after a supply dip | at most 10 us | 4.51 us | 4.47 us | 4.23 us | extracted core |
-| overshoot through a supply dip | at most 5% | 2.59% | 1.98% | 3.24% | extracted core |
-| NMOS mirror's lowest V_DS - V_DSsat | at least 50 mV | 92.5 mV | 73.6 mV | 105.4 mV | extracted core |
-| noise, 0.1 to 10 Hz | at most 35 / 35 / 40 uV rms | 29.1 uV | 26.5 uV | 31.1 uV | extracted core |
-| noise, 10 Hz to 100 kHz | at most 160 / 160 / 185 uV rms | 153 uV | 137 uV | 164 uV | extracted core |
-| I·R of the pair at 27 C | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted core, alone |
-| model against transistors at the trimmed code, -40 to 85 C | at most 3 mV | 0.46 mV | 0.49 mV | 0.41 mV | model |
-| model's tester search against ngspice's code | 0 codes | 0 | 0 | 0 | model |
-| model's V_REF at its code | 1.188 to 1.212 V | 1.1984 V | 1.2031 V | 1.1968 V | model |
-| failed checks of the model's bench | 0 | 0 | 0 | 0 | model |
-| failed checks of the register's own bench | 0 | 0 | | | RTL |
-| outputs unknown after reset | 0 bits | 0 | | | RTL |
-| setup slack, slow / fast Liberty corner | at least 0 ns | 6.40 / 7.23 ns | | | flow |
-| hold slack, slow / fast Liberty corner | at least 0 ns | 0.836 / 0.197 ns | | | flow |
-| derate of the slack figures | at least 5% | 5% | | | flow |
-| routing DRC and antenna violations | 0 | 0 and 0 | | | flow |
+| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2030 V (code 9) | 1.1968 V (code 7) | extracted core |
+| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.3 | 52.1 | 48.1 | extracted core |
+| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1966 to 1.2048 | 1.1963 to 1.2044 | 1.1960 to 1.2046 | extracted core |
+| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 65.4 | at most 64.7 | at most 71.8 | extracted core |
+| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 5.86 mV | | | extracted core |
+| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 6.00 us | 6.07 us | 5.18 us | extracted core |
+| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.23 / 0 us | 5.73 / 0 us | 4.80 / 0 us | extracted core |
+| PSRR at 100 Hz (psrr) | at most -50 dB | -62.1 dB | -59.0 dB | -62.5 dB | extracted core |
+| enabled VDDA current, CHOP held (idd_on) | at most 50 uA at tt | 26.7 uA | | | extracted core |
+| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1, CHOP at 1 MHz (idd_off) | at most 200 nA at ff_hot, 85 C | | | 15.9 nA | extracted core, register's gate netlist |
+| buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 66.2 deg | 68.4 deg | 62.3 deg | extracted core |
+| the same with CHOP held high (buffer_pm_phase2) | at least 50 deg | 66.1 deg | 68.5 deg | 62.3 deg | extracted core |
+| V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
+| whole macro, register acting, CHOP at 100 kHz (function_tt, function) | 1.125 to 1.275 V | 1.1984 V | 1.1883 V | 1.2008 V | extracted core |
+| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.46 mV | 0.50 mV | 0.41 mV | model |
+| code of the model's tester search against ngspice's (model_code) | 0 codes | 0 | 0 | 0 | model |
+| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1984 V | 1.2030 V | 1.1968 V | model |
+| failed checks of the model's bench (model_bench) | 0 | 0 | 0 | 0 | model |
+| failed checks of the register's own bench (register_bench) | 0 | 0 | | | RTL |
+| outputs unknown after reset (register_reset) | 0 bits | 0 | | | RTL |
+| setup / hold slack, slow Liberty corner (flow_setup_slow, flow_hold_slow) | at least 0 ns | 6.40 / 0.836 ns | | | flow |
+| setup / hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 7.23 / 0.197 ns | | | flow |
+| derate of those slacks (flow_derate) | at least 5% | 5% | | | flow |
+| routing DRC / antenna violations (flow_drc, flow_antenna) | 0 | 0 / 0 | | | flow |
+| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted core, alone |
+| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 92.5 mV | 73.6 mV | 105.4 mV | extracted core |
+| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 63.5 deg | 60.2 deg | 67.4 deg | extracted core |
+| the same with CHOP held high (buffer_pm_tester_phase2) | at least 50 deg | 63.5 deg | 60.3 deg | 67.5 deg | extracted core |
+| VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted core |
+| V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.00% | 0.01% | extracted core |
+| the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.01% | 0.07% | 0.01% | extracted core |
+| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.62 us | 4.50 us | 4.32 us | extracted core |
+| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.01% | 1.60% | 2.65% | extracted core |
+| lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.009 V | -0.010 V | -0.007 V | extracted core |
+| lowest of 43 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.080 V | -0.081 V | -0.078 V | extracted core |
+| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.006 V | -0.009 V | -0.005 V | extracted core |
+| core's I*R after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 1.00 | 1.00 | extracted core |
+| current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted core |
+| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 27.7 uV | 24.9 uV | 29.9 uV | extracted core |
+| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 152.6 uV | 136.5 uV | 163.1 uV | extracted core |
+| one res_high_po unit's noise against sqrt(4kTR) (poly_noise) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | kit |
+| chopped ripple, peak to peak, 10 samples, 100 kHz / 1 MHz (chop_ripple) | at most 1 mV | 0.60 / 0.57 mV | 0.81 / 0.74 mV | 0.65 / 0.59 mV | extracted core |
+| chopped \|mean V_REF - V_SEL\|, 10 samples, 100 kHz / 1 MHz (chop_mean) | at most 0.3 mV | 0.039 / 0.068 mV | 0.061 / 0.101 mV | 0.023 / 0.038 mV | extracted core |
+| wake to 1% with CHOP running before EN, 100 kHz / 1 MHz (chop_wake) | at most 10 us | 5.96 / 6.04 us | 6.16 / 6.75 us | 5.15 / 5.19 us | extracted core |
+| VDDA current, CHOP at 1 MHz (chop_idd) | at most 50 uA at tt | 28.5 uA | | | extracted core |
+| 0.1 to 10 Hz noise, chopped, estimate, stretch (noise_lf_chop) | at most 35 uV rms | 27.48 uV | | | extracted core |
 
 The 1 ms ramp is already settled when VDDA crosses 1.7 V. The dips go to 0.6, 1.0 and 1.5 V
 for 1 and 20 us, with EN high. The flow's slow corner is ss_n40C_1v60 and its fast corner
@@ -256,8 +320,8 @@ ff_100C_1v95; the register takes 88 cells, 16 of them the flow's port buffers.
 
 ## Curves
 
-The curves were drawn by `make plots` from the records of the CI run above (commit bcd54d3),
-noise included, since the noise bench runs in the sign-off.
+The curves were drawn by `make plots` from the records of the CI run above (commit 407c52d),
+noise and the chopped mode included, since their benches run in the sign-off.
 
 ![V_REF against temperature](vref_temperature.png)
 
@@ -290,20 +354,27 @@ The buffer's follower loop gain at codes 0 and 15, into 5 pF and with V_REF on t
 
 ![Output noise](noise.png)
 
-Output noise density at VREF, code 8, 5 pF. This is an estimate from ngspice's small-signal
-.noise analysis at the operating point, not a transient measurement. The noise bench integrates
-it to 29.1 / 26.5 / 31.1 uV rms from 0.1 to 10 Hz and 153 / 137 / 164 uV rms from 10 Hz to
-100 kHz at tt / ss_cold / ff_hot (CI run at commit bcd54d3). The kit's res_high_po does make
-thermal noise in .noise: the bench checks one string unit alone against sqrt(4kTR) and finds a
-ratio of 1.000 at every corner (row poly_noise). The NMOS mirror's lower devices carry source
-degeneration of 84 kohm each (gm·R_S 3.0), which divides their channel and flicker noise by 16;
-undegenerated they gave 82% of the noise power and V_REF 72.9 and 296 uV rms at tt. The noise
-bench sums ngspice's noise summary from 0.1 Hz to 100 kHz by block: at tt the core (the pair and
-R) gives 52.2% of the noise power, the bias block 43.3% (the string copy xmcs 10.5%, the mirror's
-degeneration units and MN1, MN2 most of the rest), the buffer 4.4%, and the start-up, trim tree
-and test mux under 0.03% each (ss_cold 51.4 / 43.2 / 5.3%, ff_hot 52.8 / 43.2 / 4.0%). The
-density is 1.65 uV/rtHz at 100 Hz and 0.423 uV/rtHz at 100 kHz at tt (1.52 and 0.371 at
-ss_cold, 1.76 and 0.458 at ff_hot).
+Output noise density at VREF, code 8, 5 pF, CHOP held. This is an estimate from ngspice's
+small-signal .noise analysis at the operating point, not a transient measurement. The noise bench
+integrates it to 27.7 / 24.9 / 29.9 uV rms from 0.1 to 10 Hz and 153 / 137 / 163 uV rms from
+10 Hz to 100 kHz at tt / ss_cold / ff_hot (CI run at commit 407c52d). The kit's res_high_po does
+make thermal noise in .noise: the bench checks one string unit alone against sqrt(4kTR) and
+finds a ratio of 1.000 at every corner (row poly_noise). The NMOS mirror's lower devices carry
+source degeneration of 84 kohm each (gm·R_S 3.0), which divides their channel and flicker noise
+by 16; undegenerated they gave 82% of the noise power and V_REF 72.9 and 296 uV rms at tt. The
+noise bench sums ngspice's noise summary from 0.1 Hz to 100 kHz by block: at tt the core (the
+pair and R) gives 52.7% of the noise power, the bias block 43.8% (its largest device the string
+copy xmcs, 10.7%), the buffer 3.5% (ss_cold 52.1 / 43.8 / 4.0%, ff_hot 53.2 / 43.6 / 3.2%). With
+CHOP held the ripple loop servoes V_REF to its sense pair below about 10 kHz, so in that range
+the buffer's share is the sense pair's. The density is 1.55 uV/rtHz at 100 Hz and 0.422 uV/rtHz
+at 100 kHz at tt (1.41 and 0.370 at ss_cold, 1.66 and 0.458 at ff_hot).
+
+![Low-noise mode](chop.png)
+
+V_REF less the mean of V_SEL in the low-noise mode at tt, code 8, 5 pF, without mismatch, over
+the whole CHOP periods that the chop bench judges (4 at 1 MHz, 2 at 100 kHz) and one before them,
+about 200 us after EN. The shaded half periods have CHOP high. The glitches at the chopper's
+edges set most of the peak-to-peak figure.
 
 ## Layout
 
