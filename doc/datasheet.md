@@ -54,9 +54,9 @@ EN, CHOP, TRIM, TCK, TDI, TLD and TRST_N are CMOS inputs on VDDD.
 
 ### Power-down
 With EN low the core, the bias, the string, the buffer and the mux are off, VREF is held at VSS
-and the mux disconnects VTEST. At ff, 1.9 V and 85 C the VDDA current is then 2.56 nA and the
-register's VDDD leakage 12.1 nA, with TRST_N, TCK, TDI and TLD low and a code on TRIM: 14.7 nA
-in all. The register is simulated there as the flow's gate netlist on the kit's transistor
+and the mux disconnects VTEST. At ff, 1.9 V and 85 C, with CHOP toggling at 1 MHz, the VDDA
+current is then 3.8 nA and the register's VDDD leakage 12.1 nA, with TRST_N, TCK, TDI and TLD low
+and a code on TRIM: 15.9 nA in all. The register is simulated there as the flow's gate netlist on the kit's transistor
 netlists of the cells. The kit's Liberty gives the same netlist 642 nA at ff, 100 C and 1.95 V
 (the sum of its cells' leakage, 1.25 uW; OpenROAD's power report for that corner gave 1.17 uW
 in a run of the flow while it was built). For one dfrtp_1 at ff and 1.95 V, a scratch ngspice
@@ -68,9 +68,9 @@ register alone.
 When EN rises, the start-up senses the level of the pair's gate line and kicks it until the
 core carries about half of its PTAT current. The buffer holds its output low until a sense copy
 reports the core running, so V_REF rises once, with no measurable overshoot, and is within 1% of
-its final value 5.1 to 6.0 us after EN from power-down. The pair's and the copies' drains float
-in power-down, so the wake depends on how long EN was low: after 1 us off it takes 5.17 / 5.51 /
-4.79 us at tt / ss_cold / ff_hot. A supply dip with EN high is handled the same way. The
+its final value 5.2 to 6.1 us after EN from power-down. The pair's and the copies' drains float
+in power-down, so the wake depends on how long EN was low: after 1 us off it takes 5.27 / 5.26 /
+4.88 us at tt / ss_cold / ff_hot. A supply dip with EN high is handled the same way. The
 trim code comes from the TRIM pins unless the register overrides it.
 
 ### Low-noise mode
