@@ -31,7 +31,7 @@ cload VREF 0 5p
 rtest VTEST 0 10meg
 
 * OPERATING POINT
-* As in the noise deck: every op, the noise analyses' own included, is a transient op with
+* Every op, the noise analyses' own included, is a transient op with
 * Newton and stepping off.
 .option reltol=1e-6
 .csparam chop_high={vddd}
