@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
-from measure import MeasureError, box_drift, crossing_time, read_wrdata, settle_time, trim_search  # noqa: E402
+from measure import (  # noqa: E402
+    MeasureError, box_drift, clock_edges, crossing_time, read_wrdata, settle_time, trim_search,
+    whole_periods, window_mean, window_span)
 from post import check_core_running  # noqa: E402
 
 TITLE = "tavref model: block runs for the real-number model's parameters"
@@ -312,25 +314,10 @@ def chop_window(times, chop, periods=CHOP_PERIODS):
     The periods must agree within 1%, so a clock that stopped or slipped inside them fails.
     """
     times, (chop,) = _chop_record(times, chop)
-    middle = 0.5 * (float(chop.max()) + float(chop.min()))
     if not chop.max() - chop.min() > 0.5:
         raise MeasureError("CHOP does not swing")
-    index = np.nonzero((chop[:-1] < middle) & (chop[1:] >= middle))[0]
-    edges = times[index] + (middle - chop[index]) / (chop[index + 1] - chop[index]) * (
-        times[index + 1] - times[index])
-    if edges.size < periods + 1:
-        raise MeasureError(f"CHOP has {edges.size} rising edges, {periods + 1} needed")
-    lengths = np.diff(edges[-periods - 1:])
-    if lengths.max() > 1.01 * lengths.min():
-        raise MeasureError("CHOP's last periods differ in length")
-    return float(edges[-periods - 1]), float(edges[-1])
-
-
-def _window_values(times, values, start, stop):
-    inside = (times > start) & (times < stop)
-    return (np.concatenate([[start], times[inside], [stop]]),
-            np.concatenate([[np.interp(start, times, values)], values[inside],
-                            [np.interp(stop, times, values)]]))
+    start, stop, _ = whole_periods(clock_edges(times, chop), 0.0, least=periods)
+    return start, stop
 
 
 def chop_figures(times, vref, vsel, chop, periods=CHOP_PERIODS):
@@ -340,11 +327,9 @@ def chop_figures(times, vref, vsel, chop, periods=CHOP_PERIODS):
     """
     times, (vref, vsel, chop) = _chop_record(times, vref, vsel, chop)
     start, stop = chop_window(times, chop, periods)
-    span, level = _window_values(times, vref, start, stop)
-    _, select = _window_values(times, vsel, start, stop)
-    mean = float(np.trapezoid(level, span)) / (stop - start)
-    offset = mean - float(np.trapezoid(select, span)) / (stop - start)
-    return float(level.max() - level.min()), offset, mean
+    mean = window_mean(times, vref, start, stop)
+    offset = mean - window_mean(times, vsel, start, stop)
+    return window_span(times, vref, start, stop), offset, mean
 
 
 def agreement(temps, model, transistors):
