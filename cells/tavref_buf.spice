@@ -99,7 +99,7 @@ xmtop2b FOLD2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.1
 
 * OUTPUT CHOPPER
 * Between the folding nodes and the cascodes' sources, 1.4 V: PMOS with V_SG near 1.4 V,
-* about 4 kohm against the cascodes' 1/gm of 40 kohm.
+* 5 to 8 kohm over the corners against the cascodes' 1/gm of 40 kohm.
 xmco1a SF1 P1B FOLD1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmco1b SF2 P1B FOLD2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmco2a SF2 P2B FOLD1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -121,7 +121,7 @@ xmload2 LD2 MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=10.5 nf=1 ad=0.348 as
 
 * LOAD CHOPPER
 * The loads share their gate, so swapping their drains under the cascodes chops their offset
-* (sigma 0.47 mV) with the pair's. NMOS at 0.44 V: a few kohm, 5 mV off the loads' headroom.
+* (sigma 0.47 mV) with the pair's. NMOS at 0.44 V: 3 to 5 kohm, 6 mV off the loads' headroom.
 xmcl1a LOAD1 P1 LD1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcl1b LOAD2 P1 LD2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcl2a LOAD2 P2 LD1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -187,8 +187,9 @@ xmffq FF Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.5
 * The loop takes about 150 ns to carry VREF from one phase's offset to the other's. Clocked with
 * the main choppers, the demodulator at 1 MHz read half of each half period on the wrong sign and
 * settled with 1.4 mV of ripple left, so its phases follow CK through an RC of the kit's poly and
-* MIM (750 kohm, 0.25 pF, about 130 ns), which tracks the loop's own R and C over corners. A starved
-* inverter on VBP and NB did the same but kicked VBP by 13 mV at each edge and VREF by 1.5 mV.
+* MIM (750 kohm, 0.25 pF: 150 ns at tt, 120 to 200 ns over the corners), which tracks the loop's
+* own R and C. A starved inverter on VBP and NB did the same but kicked VBP by 13 mV at each edge
+* and VREF by 1.5 mV.
 * Each phase ends on a rising edge delayed by its own RC cell and falls back at once (the NMOS
 * across the capacitor), so both ends see the same delay whatever the inverters' threshold. One
 * RC for both edges gave 130 and 270 ns at ss_cold: a 36% duty on the demodulator, which left

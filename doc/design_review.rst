@@ -325,7 +325,7 @@ at commit 4179412, with the chopped buffer, for L3; the record in doc/crossings.
    * - L3
      - The chopper runs below the buffer's crossover, so VREF is a square wave of 2|V_os|.
      - High
-     - A ripple reduction loop: a sense pair on VSEL - FB, a demodulator clocked about 130 ns
+     - A ripple reduction loop: a sense pair on VSEL - FB, a demodulator clocked about 150 ns
        after the choppers (the loop's own delay) by matched RC cells, a Miller integrator and a
        correction pair into the folding nodes; a series resistor, a notch in the main loop and
        a sample-and-hold were rejected with their figures (failure notes).

@@ -18,7 +18,7 @@ ramps.
 
 A clock on CHOP (100 kHz to 1 MHz) puts the buffer in its low-noise mode: choppers swap its input
 pair, top sources and load mirror every half period, and a ripple reduction loop (a chopped sense
-pair, a demodulator clocked about 130 ns after the choppers, a Miller integrator and a correction
+pair, a demodulator clocked about 150 ns after the choppers, a Miller integrator and a correction
 pair into the folding nodes) cancels the offset that the follower, crossing over above CHOP,
 would otherwise turn into a square wave at VREF. The same loop runs with CHOP held, as a slow
 servo of V_REF to its own sense pair. The mode's gain is in the buffer's offset, not in noise:

@@ -79,7 +79,7 @@ pair, their top sources and the NMOS load mirror change sides every half period,
 and flicker noise move to f_CHOP. The buffer's loop crosses over at 1.6 to 3.1 MHz into 5 pF,
 above any CHOP rate, so on its own VREF would follow the swapped offset as a square wave of twice
 the offset. A ripple reduction loop removes it: a sense pair reads V_SEL - V_REF, a chopper
-demodulates it about 130 ns after each edge (the loop's own delay), an integrator holds it, and a
+demodulates it about 150 ns after each edge (the loop's own delay, 120 to 200 ns over corners), an integrator holds it, and a
 correction pair cancels the offset between the choppers, where it is DC. Held at either level,
 CHOP leaves the buffer unchopped, and the same loop then servoes V_REF to its sense pair, whose
 offset replaces the main pair's. The phases come from CHOP and EN inside the buffer, so nothing

@@ -591,7 +591,7 @@ capacitor across the integrator, so a reset empties it and the diode node carrie
 At 1 MHz the loop takes about 150 ns to move VREF from one phase's offset to the other's, so
 a demodulator on the main phases read part of every half period with the wrong sign: the loop's
 gain fell, and it settled with 1.4 mV peak to peak left (seed 2, tt). Fix: the demodulator's
-phases follow CK through an RC of about 130 ns. A starved inverter on VBP and NB gave the same
+phases follow CK through an RC delay of about 150 ns. A starved inverter on VBP and NB gave the same
 delay but kicked VBP by 13 mV at each edge and VREF by 1.5 mV; the RC of poly and MIM loads no
 bias line.
 
