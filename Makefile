@@ -57,12 +57,19 @@ crossings: build
 clean:
 	rm -rf build
 
-# CORE LAYOUT
-# Always redrawn: it takes about a second, and a planted fault must never meet a stale GDS.
+# LAYOUT
+# Every drawn block, always redrawn: each script takes a second or two, and a planted fault must
+# never meet a stale GDS.
+LAYOUTS := $(wildcard layout/tavref_*.tcl)
 .PHONY: layout
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tavref_core.tcl > /dev/null
-	test -s build/layout/tavref_core.gds
+	@mkdir -p build/layout; for script in $(LAYOUTS); do \
+	  cell=$$(basename $$script .tcl); \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "magic $$script"; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $$script > build/layout_$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { echo "$$script wrote no GDS (build/layout_$$cell.log)" >&2; exit 1; }; \
+	done
 
 # CORE LAYOUT PLOT
 .PHONY: layout-plot

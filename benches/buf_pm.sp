@@ -58,10 +58,34 @@ cload VREF 0 5p
 rtest VTEST 0 10meg
 ctest VTEST 0 100p
 
-* WIRE LOADS (estimates, not extracted)
+* WIRE LOADS BETWEEN BLOCKS (estimates, not extracted), as in tavref_analog
+cw_g G 0 20f
+cw_ng NG 0 30f
+cw_ib IB 0 30f
+cw_cr CR 0 20f
+cw_ready READY 0 20f
+cw_enb ENB 0 15f
 cw_vsel VSEL 0 20f
 cw_vref VREF 0 80f
 cw_vtest VTEST 0 80f
+cw_t0 T0 0 5f
+cw_t1 T1 0 5f
+cw_t2 T2 0 5f
+cw_t3 T3 0 5f
+cw_t4 T4 0 5f
+cw_t5 T5 0 5f
+cw_t6 T6 0 5f
+cw_t7 T7 0 5f
+cw_t8 T8 0 5f
+cw_t9 T9 0 5f
+cw_t10 T10 0 5f
+cw_t11 T11 0 5f
+cw_t12 T12 0 5f
+cw_t13 T13 0 5f
+cw_t14 T14 0 5f
+cw_t15 T15 0 5f
+cw_vd VD 0 10f
+cw_vptat VPTAT 0 10f
 
 * OPERATING POINT
 * The seeds of Newton's operating point, as in running.inc, named from this deck's own instances

@@ -108,9 +108,6 @@ xkcs VDDA VC CS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 
 * WIRE LOADS (estimates, not extracted)
 cw_vc VC VSS 40f
-cw_ng NG VSS 30f
-cw_ib IB VSS 30f
-cw_cr CR VSS 20f
 cw_s1 S1 VSS 5f
 cw_s2n S2N VSS 5f
 .ends tavref_bias

@@ -122,10 +122,8 @@ xmf G FON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd
 * WIRE LOADS (estimates, not extracted)
 cw_x X VSS 10f
 cw_gd GD VSS 5f
-cw_g G VSS 20f
 cw_ks KS VSS 2f
 cw_xs XS VSS 2f
 cw_crb CRB VSS 3f
-cw_ready READY VSS 20f
 cw_rg RG VSS 5f
 .ends tavref_start

@@ -46,9 +46,7 @@ xsrn VISO REFON VTEST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58
 xsrp VISO REFB VTEST VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * WIRE LOADS (estimates, not extracted)
-* VD and VPTAT run from the core to the mux; gate lines are local.
-cw_vd VD VSS 10f
-cw_vptat VPTAT VSS 10f
+* Gate lines, local to the mux.
 cw_vdon VDON VSS 3f
 cw_vdb VDB VSS 3f
 cw_ptaton PTATON VSS 3f

@@ -104,25 +104,9 @@ xhalf1n HALF1 C3 VSEL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xhalf1p HALF1 C3B VSEL VDDT sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * WIRE LOADS (estimates, not extracted)
-* Tap runs from the string to the first level; select lines across each level. The device
-* models carry no n-well to substrate capacitance: about 800 um2 of well on VDDT.
+* Select lines across each level. The device models carry no n-well to substrate capacitance:
+* about 800 um2 of well on VDDT.
 cw_vddt VDDT VSS 120f
-cw_t0 T0 VSS 5f
-cw_t1 T1 VSS 5f
-cw_t2 T2 VSS 5f
-cw_t3 T3 VSS 5f
-cw_t4 T4 VSS 5f
-cw_t5 T5 VSS 5f
-cw_t6 T6 VSS 5f
-cw_t7 T7 VSS 5f
-cw_t8 T8 VSS 5f
-cw_t9 T9 VSS 5f
-cw_t10 T10 VSS 5f
-cw_t11 T11 VSS 5f
-cw_t12 T12 VSS 5f
-cw_t13 T13 VSS 5f
-cw_t14 T14 VSS 5f
-cw_t15 T15 VSS 5f
 cw_pair0 PAIR0 VSS 2f
 cw_pair1 PAIR1 VSS 2f
 cw_pair2 PAIR2 VSS 2f
