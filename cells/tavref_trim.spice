@@ -7,6 +7,8 @@
 * the 300 kohm taps: in a 0.8 V/us dip to 1.5 V they made 2.5 points of a 9% V_REF peak at
 * ff_hot. The tree and its inverters draw only leakage, so VDDT sits within 1.1 mV of VDDA
 * (trim bench's operating point at 27 C, tt, ss_cold and ff_hot).
+* The device models carry no n-well capacitance to the substrate; the extraction does, at
+* Magic's 120 aF/um2 over the row's 674 um2 of well (81 fF).
 xrt1 VDDA rt1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
 xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
 xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
@@ -103,30 +105,4 @@ xhalf0p HALF0 C3 VSEL VDDT sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.
 xhalf1n HALF1 C3 VSEL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhalf1p HALF1 C3B VSEL VDDT sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* WIRE LOADS (estimates, not extracted)
-* Select lines across each level. The device models carry no n-well to substrate capacitance:
-* about 800 um2 of well on VDDT.
-cw_vddt VDDT VSS 120f
-cw_pair0 PAIR0 VSS 2f
-cw_pair1 PAIR1 VSS 2f
-cw_pair2 PAIR2 VSS 2f
-cw_pair3 PAIR3 VSS 2f
-cw_pair4 PAIR4 VSS 2f
-cw_pair5 PAIR5 VSS 2f
-cw_pair6 PAIR6 VSS 2f
-cw_pair7 PAIR7 VSS 2f
-cw_quad0 QUAD0 VSS 3f
-cw_quad1 QUAD1 VSS 3f
-cw_quad2 QUAD2 VSS 3f
-cw_quad3 QUAD3 VSS 3f
-cw_half0 HALF0 VSS 5f
-cw_half1 HALF1 VSS 5f
-cw_c0 C0 VSS 15f
-cw_c0b C0B VSS 15f
-cw_c1 C1 VSS 10f
-cw_c1b C1B VSS 10f
-cw_c2 C2 VSS 6f
-cw_c2b C2B VSS 6f
-cw_c3 C3 VSS 4f
-cw_c3b C3B VSS 4f
 .ends tavref_trim
