@@ -45,13 +45,4 @@ xriso VREF VISO VSS sky130_fd_pr__res_high_po w=0.69 l=7.5
 xsrn VISO REFON VTEST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrp VISO REFB VTEST VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* WIRE LOADS (estimates, not extracted)
-* Gate lines, local to the mux.
-cw_vdon VDON VSS 3f
-cw_vdb VDB VSS 3f
-cw_ptaton PTATON VSS 3f
-cw_ptatb PTATB VSS 3f
-cw_refon REFON VSS 3f
-cw_refb REFB VSS 3f
-cw_viso VISO VSS 5f
 .ends tavref_tmux
