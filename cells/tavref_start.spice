@@ -47,8 +47,7 @@ xmsrc X RP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.5
 * I_PTAT, and in steady state the sense can sink 1.65 to 2.16 times the source (tt, ss_cold,
 * ff_hot and the crossings). With four units the kick ended at 0.4 of I_PTAT, and with the
 * degenerated NMOS mirror the core's own last approach took the wake to 7.4 us at ss_cold.
-* Drawn as three fingers of 2.5 at the same W and L, to keep the layout's row low.
-xmgc GD G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmgc GD G VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmgd GD GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgs1 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgs2 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -62,8 +61,7 @@ xmgs3 X GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 xmxd X X XS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * xmxc clamps X low in power-down.
 xmxc X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Eight fingers of 2.5 at the same W and L, for the layout's row height.
-xms G X KS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xms G X KS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * MS's source runs to VSS through one short unit (1.0 kohm), so MS's current reads as V(KS): the
 * 20 nA allowed after wake gives 20 uV, twenty times ngspice's node tolerance. Alone, that unit
 * took 21% off the kick's peak and 0.4 us onto the wake at tt; the diode's source on twenty
@@ -76,8 +74,7 @@ xkx XS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41
 * at ss_cold, 1.7 to 0.6 V in 0.5 us) and MS's n+ drain conducts. NG holds its level on the NMOS
 * mirror's gates through the dip, so an NMOS from VDDA with its gate on NG catches G near
 * NG - V_T. In operation G sits above NG - V_T by 0.35 V or more and the clamp is off.
-* Eight fingers of 2.5 at the same W and L, for the layout's row height.
-xmgk VDDA NG G VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xmgk VDDA NG G VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * CORE READY
 * The bias block's sense copy CR (a quarter of I_PTAT through the copies' own cascoded path)

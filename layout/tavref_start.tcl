@@ -24,15 +24,15 @@ set c_x 102.855
 set y_land 0.45
 set y_d0 1.45
 set track_y0 4.55
-set track_pitch 0.56
-set y_rail 9.5
+set track_pitch 0.8
+set y_rail 11.9
 set y_ref [expr {$y_rail + 7.93}]
-set y_rg 30.3
+set y_rg [expr {$y_ref + 12.87}]
 set x_rg 1.155
 set x_rd 2.555
 set x_ra [expr {$c_x + 101.0}]
 set x_mim 12.5
-set y_mim 27.0
+set y_mim [expr {$y_ref + 9.57}]
 set gap 0.6
 
 # TRACKS
@@ -232,10 +232,10 @@ gate_drop pg EN
 set x [mos src p 2 4 2 [expr {$x + $gap}]]
 columns src {RP VDDA X}
 gate_diode src 0
-# xmgc: 7.5/8 as three fingers of 2.5, an n-tap each side (no p-diffusion beyond 15 um of one)
-well_tap [expr {$x + 0.55}]
-set x [mos gc p 2.5 8 3 [expr {$x + 1.27}]]
-columns gc {VDDA GD VDDA GD}
+# xmgc: one finger of 7.5, as the sense ratio was set; three of 2.5 fall in another of the
+# kit's model bins and took the wake from 6.1 to 6.7 us (wake bench, tt). Up under the tracks.
+set x [mos gc p 7.5 8 1 [expr {$x + $gap}]]
+columns gc {VDDA GD}
 gate_drop gc G
 well_tap [expr {$x + 0.55}]
 set x [expr {$x + 0.72}]
@@ -248,12 +248,11 @@ gate_diode gs 0
 set x [mos xd n 1 1 1 [expr {$x + $gap}]]
 columns xd {XS X}
 gate_diode xd 1
-# xms: 20/1 as eight fingers of 2.5; its gate is drawn below, on its own
-set x [mos ms n 2.5 1 8 [expr {$x + $gap}]]
-columns ms {KS G KS G KS G KS G KS}
-# xmgk: 20/0.5 as eight fingers of 2.5
-set x [mos gk n 2.5 0.5 8 [expr {$x + $gap}]]
-columns gk {G VDDA G VDDA G VDDA G VDDA G}
+# xms and xmgk: two fingers of 10, up under the tracks; its gate is drawn below, on its own
+set x [mos ms n 10 1 2 [expr {$x + $gap}]]
+columns ms {KS G KS}
+set x [mos gk n 10 0.5 2 [expr {$x + $gap}]]
+columns gk {G VDDA G}
 gate_drop gk NG
 set x [mos f n 0.42 2 1 [expr {$x + $gap}]]
 columns f {G VSS}
