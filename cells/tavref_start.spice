@@ -118,12 +118,4 @@ xmfp2 FON FSB FN1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 xmfn1 FON FSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmfn2 FON ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmf G FON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WIRE LOADS (estimates, not extracted)
-cw_x X VSS 10f
-cw_gd GD VSS 5f
-cw_ks KS VSS 2f
-cw_xs XS VSS 2f
-cw_crb CRB VSS 3f
-cw_rg RG VSS 5f
 .ends tavref_start
