@@ -1,4 +1,4 @@
-tavref chop: the buffer's offset with CHOP held low, then a wake with CHOP clocked at fchop, code 8, 5 pF load
+tavref chop: the buffer chopped at fchop from before a wake, then CHOP started on a settled static loop, code 8, 5 pF load
 .include cells/tavref_analog.spice
 
 * SUPPLY AND PINS
@@ -8,7 +8,7 @@ ven en_drv 0 pwl(0 0 2u 0 2.0002u {vddd})
 ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
-* held low in the first run, a clock of fchop with 2 ns edges in the second
+* a clock of fchop with 2 ns edges, from t = 0 in the first run and from tstart in the second
 vchop chop_drv 0 0
 rchop chop_drv CHOP 1k
 vc0 c0_drv 0 0
@@ -31,41 +31,57 @@ xana VDDA 0 EN CHOP FSTART C0 C1 C2 C3 SVD SPTAT SVREF VREF VTEST tavref_analog
 cload VREF 0 5p
 rtest VTEST 0 10meg
 
+* STEP CLOCK
+* Corners every 20 ns from tstart on, on a node of its own: ngspice lands a step on each, so the
+* second run steps as the first from CHOP's start and at 100 ns through its static part.
+vstep step 0 0
+rstep step 0 1meg
+
 .csparam fchop={fchop}
+.csparam settle={settle}
 .csparam chop_high={vddd}
 
 .control
 set num_threads=1
-save v(VREF) v(xana.VSEL) v(CHOP) v(EN) i(vdda) v(VDDA) v(xana.xcore.S2)
-
-* CHOP HELD LOW
-* No clock in this run: a 100 ns step cap, against 20 ns with the clock.
-* The ripple reduction loop still runs, as a slow servo of VREF to its sense pair's input; its
-* integrator is held until about 4 us after the core runs and settles with 15 to 35 us. From 90
-* to 100 us the offset still moved by up to 0.017 mV (ss_cold), so it is some 0.06 mV short of
-* settled; it is printed, and no row holds it.
-tran 100n 100u
-let idd = -i(vdda)
-let ir = v(VDDA) - v(xana.xcore.S2)
-wrdata static.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir
-
-* CHOP CLOCKED
-* The clock runs from t = 0, before EN rises; this tran starts again from power-down, with the
-* same mismatch. It runs to 200 us plus four periods: at ss_cold and 1 MHz the ripple falls to
-* 0.42 mV near 80 us, then rises as the loop settles (36 us) to 0.79 mV, 2% short at 204 us
-* (seed 2). At the default reltol the ripple, mostly glitches a few ns wide at CHOP's edges, reads
-* 4% to 29% high against 1e-4 and 1e-5 in the samples compared; 1e-4 tracks 1e-5 within 2% but takes 2.6
-* to 2.9 times as long (doc/failures.md).
-let chop_width = 0.5 / fchop - 2n
+save v(VREF) v(xana.VSEL) v(CHOP) v(EN) i(vdda) v(VDDA) v(xana.xcore.S2) v(xana.xbuf.INT) v(xana.xbuf.VI)
 let chop_period = 1 / fchop
+let chop_width = 0.5 / fchop - 2n
+* The window is the fewest whole periods that last 4 us, and at least two, from the first
+* rising edge of CHOP that comes settle (50 us) after EN or after CHOP's own start.
+let window = chop_period * ceil(4u / chop_period - 1e-6)
+if window < 2 * chop_period
+  let window = 2 * chop_period
+end
+* The step cap: 20 ns at 300 kHz and 1 MHz, where 50 ns read the edge glitches 13% low; 100 ns
+* at 100 kHz, where it read the ripple within 1% of 20 ns in half the time (tt and ss_cold,
+* seed 5).
+let chop_step = 20n + 80n * (fchop lt 2e5)
+
+* CHOP CLOCKED FROM BEFORE THE WAKE
+* At the default reltol the ripple, mostly glitches a few ns wide at CHOP's edges, reads 4% to
+* 29% high against 1e-4 and 1e-5 in the samples compared; 1e-4 tracks 1e-5 within 2% but takes
+* 2.6 to 2.9 times as long (doc/failures.md).
 alter @vchop[pulse] = [ 0 $&chop_high 0 2n 2n $&chop_width $&chop_period ]
-let chop_stop = 200u + 4 * chop_period
-* The step cap: 20 ns at 1 MHz, where 50 ns read the edge glitches 13% low; 100 ns at 100 kHz,
-* where it read the ripple within 1% of 20 ns in half the time (tt and ss_cold, seed 5).
-let chop_step = 20n + 80n * (fchop lt 5e5)
+let first = chop_period * ceil((2u + settle) / chop_period - 1e-6)
+let chop_stop = first + window + chop_period / 4
 tran $&chop_step $&chop_stop
 let idd = -i(vdda)
 let ir = v(VDDA) - v(xana.xcore.S2)
-wrdata chop.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir
+wrdata chop.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir v(xana.xbuf.INT) v(xana.xbuf.VI)
+
+* CHOP STARTED ON THE STATIC LOOP
+* CHOP held low through the wake; the ripple loop servoes VREF to its sense pair with the slow
+* integrator, which has settled by tstart (98 us after EN), and then CHOP starts.
+let tstart = 100u
+alter @vchop[pulse] = [ 0 $&chop_high $&tstart 2n 2n $&chop_width $&chop_period ]
+if fchop gt 2e5
+  alter @vstep[pulse] = [ 0 1 $&tstart 10n 10n 0 20n ]
+end
+let first = tstart + chop_period * ceil(settle / chop_period - 1e-6)
+let chop_stop = first + window + chop_period / 4
+tran 100n $&chop_stop
+let idd = -i(vdda)
+let ir = v(VDDA) - v(xana.xcore.S2)
+wrdata start.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir v(xana.xbuf.INT) v(xana.xbuf.VI)
 .endc
 .end

@@ -328,45 +328,89 @@ def noise(folder, temp_c):
 
 # CHOPPED MODE
 
-# Both runs write VREF, VSEL, CHOP, EN, the VDDA current and the core's I*R. The chopped figures
-# are taken over the last whole CHOP periods, found from CHOP's own rising edges: the fewest that
-# last 4 us, and at least 2 (4 at 1 MHz, 2 at 100 kHz). The unchopped ones are means over the
-# last 5 us of the run with CHOP held low.
+# Both runs write VREF, VSEL, CHOP, EN, the VDDA current, the core's I*R and the ripple loop's
+# integrator, INT and VI. Each run ends one window of whole periods after the first rising edge
+# of CHOP that comes SETTLE_S after EN (chop.txt) or after CHOP's first edge (start.txt): the
+# fewest that last 4 us, and at least 2. The static figures are means over the 5 us before CHOP
+# starts, and the static loop's drift the change of that offset from the 10 us before.
 CHOP_SPAN_S = 4e-6
 CHOP_LEAST_PERIODS = 2
+SETTLE_S = 50e-6
 STATIC_TAIL_S = 5e-6
+# The integrator is released about 4 us after READY (10.3 us after EN at the latest, ss_cold):
+# the loop's gain is fitted from FIT_AFTER_EN_S on, and from CHOP's first whole period.
+FIT_AFTER_EN_S = 12e-6
+FIT_LEAST_PERIODS = 3
+FIT_LEAST_SPAN_V = 10e-6
 
 
 def chop_record(path, temp_c):
-    """(times, vref, vsel, clock, enable, idd, ir) of one run, the core checked running at its end."""
-    times, columns = read_wrdata(path, ["r"] * 6)
-    check_core_running(columns[-1][-1], temp_c)
-    return (times, *columns)
+    """(times, vref, vsel, clock, enable, idd, ir, int - vi) of one run, the core checked running
+    at its end."""
+    times, columns = read_wrdata(path, ["r"] * 8)
+    check_core_running(columns[5][-1], temp_c)
+    vref, vsel, clock, enable, idd, ir, integ, vi = columns
+    return times, vref, vsel, clock, enable, idd, ir, integ - vi
+
+
+def chop_periods(times, vref, vsel, clock, integ, start, end):
+    """Each whole CHOP period from start to end, rising edge to rising edge: (half the difference
+    of VREF - VSEL's means over the period's high and low halves, the mean of INT - VI)."""
+    rising = clock_edges(times, clock, rising=True)
+    falling = clock_edges(times, clock, rising=False)
+    rising = rising[(rising >= start - 1e-12) & (rising <= end + 1e-12)]
+    offset, correction = [], []
+    for first, last in zip(rising[:-1], rising[1:]):
+        middle = falling[(falling > first) & (falling < last)]
+        if middle.size != 1:
+            raise MeasureError(f"CHOP period from {first:.6g} s has {middle.size} falling edges")
+        high = window_mean(times, vref - vsel, first, middle[0])
+        low = window_mean(times, vref - vsel, middle[0], last)
+        offset.append((high - low) / 2)
+        correction.append(window_mean(times, integ, first, last))
+    return np.array(offset), np.array(correction)
+
+
+def loop_gain(offsets, corrections):
+    """|slope| of the chopped offset at VREF against INT - VI, least squares over whole periods."""
+    if offsets.size < FIT_LEAST_PERIODS:
+        raise MeasureError(f"{offsets.size} whole periods to fit the loop's gain, {FIT_LEAST_PERIODS} needed")
+    if np.ptp(corrections) < FIT_LEAST_SPAN_V:
+        raise MeasureError(f"INT - VI moves by {np.ptp(corrections) * 1e6:.3g} uV: no gain to fit")
+    slope, _ = np.polyfit(corrections, offsets, 1)
+    return abs(float(slope))
+
+
+def chop_window(times, vref, vsel, clock, idd, integ, after, fit_from, tag):
+    """Ripple, mean error, current and settling over the window of whole periods that ends the
+    record, which must start SETTLE_S after `after`."""
+    first, last, count = whole_periods(clock_edges(times, clock), CHOP_SPAN_S, CHOP_LEAST_PERIODS)
+    if first < after + SETTLE_S - 1e-9:
+        raise MeasureError(f"{tag}: the window starts {(first - after) * 1e6:.4g} us after its start, "
+                           f"not {SETTLE_S * 1e6:.4g}")
+    offsets, corrections = chop_periods(times, vref, vsel, clock, integ, fit_from, last)
+    gain = loop_gain(offsets, corrections)
+    _, window = chop_periods(times, vref, vsel, clock, integ, first, last)
+    level = window_mean(times, vref, first, last)
+    return {
+        f"{tag}_ripple_mv": window_span(times, vref, first, last) * 1e3,
+        f"{tag}_mean_mv": abs(level - window_mean(times, vsel, first, last)) * 1e3,
+        f"{tag}_idd_ua": window_mean(times, idd, first, last) * 1e6,
+        f"{tag}_settled_mv": gain * abs(window[-1] - window[0]) * 1e3,
+        f"{tag}_gain": gain,
+        f"{tag}_period_us": (last - first) / count * 1e6,
+    }, level
 
 
 def chop(folder, temp_c):
-    """The buffer with CHOP held low, then chopped: offset, ripple, mean error, current and wake."""
-    times, vref, vsel, clock, enable, idd, _ = chop_record(folder / "static.txt", temp_c)
-    if np.ptp(clock) > 0.1 * enable.max():
-        raise MeasureError(f"CHOP moves by {np.ptp(clock):.3g} V in the static run")
-    start = times[-1] - STATIC_TAIL_S
-    if not start > crossing_time(times, enable, 0.5 * enable.max(), rising=True):
-        raise MeasureError("the static run ends within 5 us of EN rising")
-    figures = {"static_offset_mv": window_mean(times, vref - vsel, start, times[-1]) * 1e3,
-               "static_idd_ua": window_mean(times, idd, start, times[-1]) * 1e6}
-
-    times, vref, vsel, clock, enable, idd, _ = chop_record(folder / "chop.txt", temp_c)
+    """CHOP clocked from before a wake, then started on the settled static loop: ripple, mean
+    error, current and settling over each window, the wake, and the static offset."""
+    times, vref, vsel, clock, enable, idd, _, integ = chop_record(folder / "chop.txt", temp_c)
     if np.ptp(clock) < 0.9 * enable.max():
         raise MeasureError(f"CHOP swings {np.ptp(clock):.3g} V against EN's {enable.max():.3g} V")
     wake_start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
-    first, last, count = whole_periods(clock_edges(times, clock), CHOP_SPAN_S, CHOP_LEAST_PERIODS)
-    if not first > wake_start:
-        raise MeasureError("the chopped run ends before a whole window after EN rising")
-    level = window_mean(times, vref, first, last)
-    figures["chop_period_us"] = (last - first) / count * 1e6
-    figures["chop_ripple_mv"] = window_span(times, vref, first, last) * 1e3
-    figures["chop_mean_mv"] = abs(level - window_mean(times, vsel, first, last)) * 1e3
-    figures["chop_idd_ua"] = window_mean(times, idd, first, last) * 1e6
+    figures, level = chop_window(times, vref, vsel, clock, idd, integ, wake_start,
+                                 wake_start + FIT_AFTER_EN_S, "chop")
 
     # WAKE
     # Against the window's mean: the last sample sits on one phase of the ripple. A ripple over
@@ -375,6 +419,26 @@ def chop(folder, temp_c):
         figures["chop_wake_us"] = settle_time(times, vref, wake_start, tol=0.01, final=level) * 1e6
     except MeasureError as error:
         print(f"chop: no wake time: {error}", file=sys.stderr)
+
+    # CHOP STARTED ON THE STATIC LOOP
+    times, vref, vsel, clock, enable, idd, _, integ = chop_record(folder / "start.txt", temp_c)
+    if np.ptp(clock) < 0.9 * enable.max():
+        raise MeasureError(f"CHOP swings {np.ptp(clock):.3g} V against EN's {enable.max():.3g} V")
+    wake_start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
+    rising = clock_edges(times, clock)
+    if rising.size == 0:
+        raise MeasureError("CHOP never rises in the start run")
+    clock_start = float(rising[0])
+    tail = clock_start - STATIC_TAIL_S
+    if not tail - 2 * STATIC_TAIL_S > wake_start:
+        raise MeasureError("CHOP starts within 15 us of EN rising")
+    static = window_mean(times, vref - vsel, tail, clock_start)
+    before = window_mean(times, vref - vsel, tail - 2 * STATIC_TAIL_S, tail)
+    figures.update(static_offset_mv=static * 1e3, static_drift_mv=abs(static - before) * 1e3,
+                   static_idd_ua=window_mean(times, idd, tail, clock_start) * 1e6)
+    started, _ = chop_window(times, vref, vsel, clock, idd, integ, clock_start, clock_start, "chop_start")
+    figures.update((name, value) for name, value in started.items()
+                   if name not in ("chop_start_idd_ua", "chop_start_period_us"))
     return figures
 
 

@@ -14,21 +14,14 @@ from measure import MeasureError, clock_edges, whole_periods, window_mean, windo
 CASES = Path(__file__).resolve().parent / "cases"
 US = 1e-6
 
+sys.path.insert(0, str(CASES))
+
+import chop_records  # noqa: E402
+
 
 def read_case(name):
     data = np.loadtxt(CASES / name)
     return data[:, 0], [data[:, column] for column in range(1, data.shape[1], 2)]
-
-
-def chop_folder(path, clocked="chop_clocked.txt", static="chop_static.txt"):
-    shutil.copy(CASES / clocked, path / "chop.txt")
-    shutil.copy(CASES / static, path / "static.txt")
-    return path
-
-
-def write_record(path, times, vectors):
-    rows = [" ".join(f"{t:.12g} {vector[index]:.12g}" for vector in vectors) for index, t in enumerate(times)]
-    path.write_text("\n".join(rows) + "\n")
 
 
 # CLOCK EDGES AND WINDOWS
@@ -37,8 +30,8 @@ def test_clock_edges_rising_and_falling():
     times, (_, _, clock, *_) = read_case("chop_clocked.txt")
     rising = clock_edges(times, clock, rising=True)
     falling = clock_edges(times, clock, rising=False)
-    assert rising == pytest.approx(np.arange(16) * US + 1e-9, abs=1e-13)
-    assert falling == pytest.approx(np.arange(15) * US + 0.5 * US + 1e-9, abs=1e-13)
+    assert rising == pytest.approx(np.arange(57) * US + 1e-9, abs=1e-13)
+    assert falling == pytest.approx(np.arange(56) * US + 0.5 * US + 1e-9, abs=1e-13)
 
 
 def test_clock_edges_of_a_still_record_fail():
@@ -100,65 +93,287 @@ def test_window_outside_the_record_fails(start, end):
 
 # CHOP BENCH
 
+# Hand answers of the two records, worked in their generator's docstring: figure, value.
+CLOCKED = {"chop_ripple_mv": 0.5396, "chop_mean_mv": 0.055, "chop_idd_ua": 27.6, "chop_settled_mv": 0.06,
+           "chop_gain": 2.0, "chop_period_us": 1.0, "chop_wake_us": 4.950126875}
+START = {"chop_start_ripple_mv": 0.83006, "chop_start_mean_mv": 0.0675, "chop_start_settled_mv": 0.03,
+         "chop_start_gain": 3.0, "static_offset_mv": -0.09, "static_drift_mv": 0.03, "static_idd_ua": 25.0}
+
+
+def chop_folder(path, clocked=None, start=None):
+    """chop.txt and start.txt: the committed records, or (times, vectors) in their place."""
+    for name, case, record in (("chop.txt", "chop_clocked.txt", clocked), ("start.txt", "chop_start.txt", start)):
+        if record is None:
+            shutil.copy(CASES / case, path / name)
+        else:
+            chop_records.write(path / name, record[0], *record[1])
+    return path
+
+
+def assert_figures(figures, expected):
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-6, abs=1e-12), name
+
+
+def with_column(record, index, values):
+    times, vectors = record
+    vectors = list(vectors)
+    vectors[index] = values
+    return times, vectors
+
+
+def cut(record, end):
+    times, vectors = record
+    keep = times <= end
+    return times[keep], [vector[keep] for vector in vectors]
+
+
+def bump(record, after, delta, period):
+    """VREF raised by a triangle on three samples in the high half from the rising crossing
+    `after`, of area delta * period: that period's chopped offset rises by delta."""
+    times, vectors = record
+    inside = np.nonzero((times > after + 30e-9) & (times < after + period / 2))[0][:3]
+    assert np.all(np.diff(inside) == 1)
+    height = 2 * delta * period / (times[inside[2]] - times[inside[0]])
+    vref = vectors[0] + np.interp(times, times[inside], [0, height, 0])
+    return with_column(record, 0, vref)
+
+
+def moved_enable(record, rise):
+    times = record[0]
+    return with_column(record, 3, np.interp(times, [0, rise, rise + 2e-9, times[-1]], [0, 0, 1.8, 1.8]))
+
+
+def test_chop_records_match_their_generator(tmp_path):
+    for name, record in (("chop_clocked.txt", chop_records.clocked), ("chop_start.txt", chop_records.started)):
+        times, vectors = record()
+        chop_records.write(tmp_path / name, times, *vectors)
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
 def test_chop_known_answers(tmp_path):
     figures = post.chop(chop_folder(tmp_path), 27.0)
-    assert figures["chop_period_us"] == pytest.approx(1.0, rel=1e-9)
-    assert figures["chop_ripple_mv"] == pytest.approx(0.6, rel=1e-6)
-    assert figures["chop_mean_mv"] == pytest.approx(0.05, rel=1e-6)
-    assert figures["chop_idd_ua"] == pytest.approx(27.6, rel=1e-6)
-    assert figures["chop_wake_us"] == pytest.approx(4.9511479, abs=1e-5)
-    assert figures["static_offset_mv"] == pytest.approx(-0.305, rel=1e-6)
-    assert figures["static_idd_ua"] == pytest.approx(25.0, rel=1e-6)
+    assert set(figures) == set(CLOCKED) | set(START)
+    assert_figures(figures, CLOCKED)
+    assert_figures(figures, START)
 
 
-def test_chop_window_is_whole_periods(tmp_path):
-    # Cutting the record short by a quarter period moves the last rising edge, never the
-    # figures: a window of whole periods holds the same wave.
-    times, vectors = read_case("chop_clocked.txt")
-    keep = times <= 14.75 * US
-    write_record(tmp_path / "chop.txt", times[keep], [vector[keep] for vector in vectors])
-    shutil.copy(CASES / "chop_static.txt", tmp_path / "static.txt")
-    figures = post.chop(tmp_path, 27.0)
-    assert figures["chop_ripple_mv"] == pytest.approx(0.6, rel=1e-6)
-    assert figures["chop_mean_mv"] == pytest.approx(0.05, rel=1e-6)
-    assert figures["chop_idd_ua"] == pytest.approx(27.6, rel=1e-6)
+@pytest.mark.parametrize("end", [56.05, 56.2, 56.45])
+def test_chop_window_is_whole_periods(tmp_path, end):
+    # Where the record ends after the last rising edge moves nothing: the window is the same
+    # whole periods, 52.001 to 56.001 us.
+    figures = post.chop(chop_folder(tmp_path, clocked=cut(chop_records.clocked(end=56.5 * US), end * US)), 27.0)
+    assert_figures(figures, CLOCKED)
 
 
-def test_chop_mean_takes_the_size_of_a_negative_error(tmp_path):
-    times, (vref, vsel, *rest) = read_case("chop_clocked.txt")
-    write_record(tmp_path / "chop.txt", times, [vref, vsel + 0.15e-3, *rest])
-    shutil.copy(CASES / "chop_static.txt", tmp_path / "static.txt")
-    figures = post.chop(tmp_path, 27.0)
-    assert figures["chop_mean_mv"] == pytest.approx(0.1, rel=1e-6)
+def test_chop_periods_known_offsets_and_corrections():
+    # a = 0.1 mV - 2 c at each period's middle, c = -15, -5, 5 and 15 uV
+    times, (vref, vsel, clock, _, _, _, integ, vi) = read_case("chop_clocked.txt")
+    offsets, corrections = post.chop_periods(times, vref, vsel, clock, integ - vi, 52.001 * US, 56.001 * US)
+    assert offsets == pytest.approx([0.13e-3, 0.11e-3, 0.09e-3, 0.07e-3], rel=1e-6)
+    assert corrections == pytest.approx([-15e-6, -5e-6, 5e-6, 15e-6], rel=1e-6)
+    times, (vref, vsel, clock, _, _, _, integ, vi) = read_case("chop_start.txt")
+    offsets, corrections = post.chop_periods(times, vref, vsel, clock, integ - vi, 150.001 * US, 170.001 * US)
+    assert offsets == pytest.approx([0.185e-3, 0.215e-3], rel=1e-6)
+    assert corrections == pytest.approx([5e-6, -5e-6], rel=1e-6)
 
 
-def test_chop_inverted_clock_gives_the_same_wave(tmp_path):
-    # CHOP upside down: its rising edges are the falling ones, half a period on; whole periods
-    # of the same wave still give the same ripple, mean and current.
-    times, (vref, vsel, clock, *rest) = read_case("chop_clocked.txt")
-    write_record(tmp_path / "chop.txt", times, [vref, vsel, 1.8 - clock, *rest])
-    shutil.copy(CASES / "chop_static.txt", tmp_path / "static.txt")
-    figures = post.chop(tmp_path, 27.0)
-    assert figures["chop_ripple_mv"] == pytest.approx(0.6, rel=1e-6)
-    assert figures["chop_mean_mv"] == pytest.approx(0.05, rel=1e-6)
+def test_chop_periods_of_an_inverted_clock_swap_the_offsets_sign():
+    # Periods from the falling crossings: the high half holds -a, so d = -a at the rising crossing
+    # between, where c is the period's mean.
+    times, (vref, vsel, clock, _, _, _, integ, vi) = read_case("chop_clocked.txt")
+    offsets, corrections = post.chop_periods(times, vref, vsel, 1.8 - clock, integ - vi, 52.501 * US, 55.501 * US)
+    assert offsets == pytest.approx([-0.12e-3, -0.10e-3, -0.08e-3], rel=1e-6)
+    assert corrections == pytest.approx([-10e-6, 0.0, 10e-6], abs=1e-12)
+
+
+@pytest.mark.parametrize("slope, error, expected", [
+    # c falling: a rises, so the ripple's glitches are the window's last (0.12 + 0.1202 at 55.001 us,
+    # 0.13 + 0.1302 at 55.501 us) and the mean 0.05 - 0.005; the band 1% of 1.200045 V
+    (-10.0, 0.05e-3, {"chop_ripple_mv": 0.5004, "chop_mean_mv": 0.045, "chop_settled_mv": 0.06,
+                      "chop_gain": 2.0, "chop_wake_us": 4.950085625}),
+    # the mean error negative: |-0.05 + 0.005|; the band 1% of 1.199955 V
+    (10.0, -0.05e-3, {"chop_ripple_mv": 0.5396, "chop_mean_mv": 0.045, "chop_settled_mv": 0.06,
+                      "chop_gain": 2.0, "chop_wake_us": 4.949714375}),
+    # both
+    (-10.0, -0.05e-3, {"chop_ripple_mv": 0.5004, "chop_mean_mv": 0.055, "chop_settled_mv": 0.06,
+                       "chop_gain": 2.0}),
+])
+def test_chop_clocked_either_direction_and_sign(tmp_path, slope, error, expected):
+    figures = post.chop(chop_folder(tmp_path, clocked=chop_records.clocked(slope=slope, error=error)), 27.0)
+    assert_figures(figures, expected)
+    assert_figures(figures, START)
+
+
+@pytest.mark.parametrize("slope, error, drift, expected", [
+    # c rising: a falls, the glitches at 150.001 us (0.23 + 0.22997) and 155.001 us (0.215 + 0.21497);
+    # the static offset meets e - a = -0.06 - 0.38 mV at 100.001 us
+    (1.0, -0.06e-3, 4.0, {"chop_start_ripple_mv": 0.88994, "chop_start_mean_mv": 0.0525,
+                          "chop_start_settled_mv": 0.03, "chop_start_gain": 3.0,
+                          "static_offset_mv": -0.45, "static_drift_mv": 0.03}),
+    # the mean error positive: |0.06 - 0.0075|; static 0.06 - 0.02 mV at 100.001 us
+    (-1.0, 0.06e-3, 4.0, {"chop_start_ripple_mv": 0.83006, "chop_start_mean_mv": 0.0525,
+                          "chop_start_settled_mv": 0.03, "chop_start_gain": 3.0,
+                          "static_offset_mv": 0.03, "static_drift_mv": 0.03}),
+    # the static offset falling: -0.08 + 0.01 over the static window, -0.08 + 0.04 before it
+    (-1.0, -0.06e-3, -4.0, {"chop_start_ripple_mv": 0.83006, "chop_start_mean_mv": 0.0675,
+                            "static_offset_mv": -0.07, "static_drift_mv": 0.03}),
+    # 8 V/s of drift: -0.08 - 0.02 mV, against -0.08 - 0.08 mV before
+    (-1.0, -0.06e-3, 8.0, {"static_offset_mv": -0.1, "static_drift_mv": 0.06}),
+])
+def test_chop_start_either_direction_and_sign(tmp_path, slope, error, drift, expected):
+    record = chop_records.started(slope=slope, error=error, drift=drift)
+    figures = post.chop(chop_folder(tmp_path, start=record), 27.0)
+    assert_figures(figures, expected)
+    assert_figures(figures, CLOCKED)
+
+
+def test_chop_inverted_clock_keeps_the_gain(tmp_path):
+    # CHOP upside down, the record run half a period longer so that its window, 52.501 to 56.501 us,
+    # starts 50 us after EN: the offsets change sign, the gain and settling do not. The ripple's
+    # glitches: 0.12 + 0.1198 at 53.001 us and 0.13 + 0.1298 at 52.501 us; the mean 0.05 - 0.005.
+    times, vectors = chop_records.clocked(end=56.75 * US)
+    record = with_column((times, vectors), 2, 1.8 - vectors[2])
+    figures = post.chop(chop_folder(tmp_path, clocked=record), 27.0)
+    assert_figures(figures, {"chop_gain": 2.0, "chop_settled_mv": 0.06, "chop_ripple_mv": 0.4996,
+                             "chop_mean_mv": 0.045, "chop_idd_ua": 27.6, "chop_period_us": 1.0,
+                             "chop_wake_us": 4.950085625})
+
+
+def test_chop_inverted_clock_on_the_deck_s_record_is_refused(tmp_path):
+    # The record ends a quarter period after a falling edge: the window, 51.501 to 55.501 us,
+    # starts 49.5 us after EN.
+    times, vectors = chop_records.clocked()
+    with pytest.raises(MeasureError, match="window starts"):
+        post.chop(chop_folder(tmp_path, clocked=with_column((times, vectors), 2, 1.8 - vectors[2])), 27.0)
+
+
+def test_chop_fit_starts_12_us_after_enable(tmp_path):
+    # 0.301 mV on the offset of the period from 13.001 us, before EN + 12 us, is not fitted. On the
+    # first fitted one, from 14.001 us, it tilts the line over 42 periods by 0.301 mV * -205 uV /
+    # (42 * 1763 / 12 * (10 uV)^2) = -0.1: a gain of 2.1, and 2.1 * 30 uV settled.
+    record = chop_records.clocked()
+    early = post.chop(chop_folder(tmp_path, clocked=bump(record, 13.001 * US, 0.301e-3, 1 * US)), 27.0)
+    assert_figures(early, CLOCKED)
+    first = post.chop(chop_folder(tmp_path, clocked=bump(record, 14.001 * US, 0.301e-3, 1 * US)), 27.0)
+    assert_figures(first, {"chop_gain": 2.1, "chop_settled_mv": 0.063, "chop_ripple_mv": 0.5396,
+                           "chop_mean_mv": 0.055})
+
+
+def test_chop_start_fit_takes_the_first_period(tmp_path):
+    # 0.028 mV on the offset of the period from 100.001 us, CHOP's first: over seven periods,
+    # 0.028 mV * 30 uV / (7 * 48 / 12 * (10 uV)^2) = +0.3 on a slope of -3, so a gain of 2.7
+    record = bump(chop_records.started(), 100.001 * US, 0.028e-3, 10 * US)
+    figures = post.chop(chop_folder(tmp_path, start=record), 27.0)
+    assert_figures(figures, {"chop_start_gain": 2.7, "chop_start_settled_mv": 0.027,
+                             "chop_start_ripple_mv": 0.83006, "static_offset_mv": -0.09})
 
 
 def test_chop_ripple_large_drops_only_the_wake(tmp_path, capsys):
-    # 4.8 mV of ripple, over a tenth of the 1% band: the record is still moving at its end, so
-    # the wake time goes missing and the other figures stay
-    times, (vref, vsel, *rest) = read_case("chop_clocked.txt")
-    settled = times >= 7 * US
-    vref = np.where(settled, 1.2 + 0.05e-3 + 8 * (vref - 1.2 - 0.05e-3), vref)
-    write_record(tmp_path / "chop.txt", times, [vref, vsel, *rest])
-    shutil.copy(CASES / "chop_static.txt", tmp_path / "static.txt")
-    figures = post.chop(tmp_path, 27.0)
-    assert figures["chop_ripple_mv"] == pytest.approx(4.8, rel=1e-6)
-    assert figures["chop_mean_mv"] == pytest.approx(0.05, rel=1e-6)
+    # a eight times larger: 4.3168 mV of ripple, over a tenth of the 1% band, so the record still
+    # moves at its end; gain 16, settled 16 * 30 uV, mean 0.05 + 0.04 mV
+    record = chop_records.clocked(offset=0.8e-3, gain=16.0)
+    figures = post.chop(chop_folder(tmp_path, clocked=record), 27.0)
+    assert_figures(figures, {"chop_ripple_mv": 4.3168, "chop_mean_mv": 0.09, "chop_gain": 16.0,
+                             "chop_settled_mv": 0.48, "chop_idd_ua": 27.6})
     assert "chop_wake_us" not in figures
     assert "no wake time" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("name", ["chop.txt", "static.txt"])
+# WINDOWS REFUSED
+
+def test_chop_window_less_than_50_us_after_enable_fails(tmp_path):
+    # cut a period short: the window 51.001 to 55.001 us
+    with pytest.raises(MeasureError, match="window starts"):
+        post.chop(chop_folder(tmp_path, clocked=cut(chop_records.clocked(), 55.25 * US)), 27.0)
+    # EN 1 us later, through 0.9 V at 3.001 us
+    with pytest.raises(MeasureError, match="window starts"):
+        post.chop(chop_folder(tmp_path, clocked=moved_enable(chop_records.clocked(), 3 * US)), 27.0)
+
+
+def test_chop_window_more_than_50_us_after_enable_passes(tmp_path):
+    # EN 1 us earlier, through 0.9 V at 1.001 us: the fit gains a period and stays exact, and the
+    # wake is counted from 1.001 us
+    record = moved_enable(chop_records.clocked(), 1 * US)
+    figures = post.chop(chop_folder(tmp_path, clocked=record), 27.0)
+    assert_figures(figures, {**CLOCKED, "chop_wake_us": 5.949226875})
+
+
+def test_chop_start_window_less_than_50_us_after_chop_starts_fails(tmp_path):
+    # The record's window starts just 50 us after CHOP's first crossing (passes above); a period
+    # short, 40 us
+    with pytest.raises(MeasureError, match="window starts"):
+        post.chop(chop_folder(tmp_path, start=cut(chop_records.started(), 162.5 * US)), 27.0)
+
+
+def test_chop_start_clocked_from_the_start_fails(tmp_path):
+    # CHOP running from t = 0 in the start run leaves no static tail after EN
+    with pytest.raises(MeasureError, match="within 15 us"):
+        post.chop(chop_folder(tmp_path, start=chop_records.clocked()), 27.0)
+
+
+def test_chop_start_static_tail_after_enable(tmp_path):
+    # The static windows, 85.001 to 100.001 us, must follow EN: EN at 80 us passes with the same
+    # figures, EN at 90 us fails
+    figures = post.chop(chop_folder(tmp_path, start=moved_enable(chop_records.started(), 80 * US)), 27.0)
+    assert_figures(figures, START)
+    with pytest.raises(MeasureError, match="within 15 us"):
+        post.chop(chop_folder(tmp_path, start=moved_enable(chop_records.started(), 90 * US)), 27.0)
+
+
+def test_chop_static_current_over_the_5_us_before_chop(tmp_path):
+    # 5 uA for 1 us (a triangle on 1 us samples) just before the window is not read; inside it adds
+    # 5 uA * 1 us / 5 us
+    times, vectors = chop_records.started()
+    for peak, expected in ((94 * US, 25.0), (97 * US, 26.0)):
+        idd = vectors[4] + np.interp(times, [peak - 1 * US, peak, peak + 1 * US], [0, 5e-6, 0])
+        figures = post.chop(chop_folder(tmp_path, start=with_column((times, vectors), 4, idd)), 27.0)
+        assert figures["static_idd_ua"] == pytest.approx(expected, rel=1e-9)
+
+
+# GAIN FIT REFUSED
+
+def test_loop_gain_needs_three_periods():
+    corrections = np.array([-10e-6, 0.0, 10e-6])
+    offsets = 0.1e-3 - 2.5 * corrections
+    assert post.loop_gain(offsets, corrections) == pytest.approx(2.5, rel=1e-9)
+    assert post.loop_gain(-offsets, corrections) == pytest.approx(2.5, rel=1e-9)
+    with pytest.raises(MeasureError, match="periods"):
+        post.loop_gain(offsets[:2], corrections[:2])
+
+
+def test_loop_gain_needs_int_minus_vi_to_move_10_uv():
+    corrections = np.array([0.0, 5.05e-6, 10.1e-6])
+    assert post.loop_gain(0.1e-3 + 3 * corrections, corrections) == pytest.approx(3, rel=1e-9)
+    with pytest.raises(MeasureError, match="no gain"):
+        post.loop_gain(0.1e-3 + 3 * corrections * 0.98, corrections * 0.98)
+
+
+@pytest.mark.parametrize("record", ["clocked", "start"])
+def test_chop_int_minus_vi_still_fails(tmp_path, record):
+    times, vectors = chop_records.clocked() if record == "clocked" else chop_records.started()
+    still = with_column((times, vectors), 6, vectors[7])
+    folder = chop_folder(tmp_path, **{record: still})
+    with pytest.raises(MeasureError, match="no gain"):
+        post.chop(folder, 27.0)
+
+
+@pytest.mark.parametrize("slope, gain", [(0.15, None), (-0.15, None), (0.2, 3.0), (-0.2, 3.0)])
+def test_chop_start_int_minus_vi_moving_about_10_uv(tmp_path, slope, gain):
+    # c moves |slope| * 60 us between the first and last fitted periods' middles: 9 or 12 uV
+    folder = chop_folder(tmp_path, start=chop_records.started(slope=slope))
+    if gain is None:
+        with pytest.raises(MeasureError, match="no gain"):
+            post.chop(folder, 27.0)
+    else:
+        figures = post.chop(folder, 27.0)
+        assert figures["chop_start_gain"] == pytest.approx(gain, rel=1e-6)
+        assert figures["chop_start_settled_mv"] == pytest.approx(gain * abs(slope) * 10e-3, rel=1e-6)
+
+
+# BROKEN RECORDS
+
+@pytest.mark.parametrize("name", ["chop.txt", "start.txt"])
 def test_chop_missing_record_fails(tmp_path, name):
     chop_folder(tmp_path)
     (tmp_path / name).unlink()
@@ -166,8 +381,8 @@ def test_chop_missing_record_fails(tmp_path, name):
         post.chop(tmp_path, 27.0)
 
 
-@pytest.mark.parametrize("name", ["chop.txt", "static.txt"])
-@pytest.mark.parametrize("garble", ["column", "text", "nan", "empty"])
+@pytest.mark.parametrize("name", ["chop.txt", "start.txt"])
+@pytest.mark.parametrize("garble", ["column", "text", "number", "nan", "empty"])
 def test_chop_garbled_record_fails(tmp_path, name, garble):
     chop_folder(tmp_path)
     path = tmp_path / name
@@ -175,7 +390,11 @@ def test_chop_garbled_record_fails(tmp_path, name, garble):
     if garble == "column":
         lines = [" ".join(line.split()[:-2]) for line in lines]
     elif garble == "text":
-        lines[len(lines) // 2] = "Error: no such vector idd"
+        lines[len(lines) // 2] = "Error: no such vector xana.xbuf.vi"
+    elif garble == "number":
+        parts = lines[-3].split()
+        parts[13] = parts[13] + "x"
+        lines[-3] = " ".join(parts)
     elif garble == "nan":
         parts = lines[-3].split()
         parts[1] = "nan"
@@ -187,28 +406,40 @@ def test_chop_garbled_record_fails(tmp_path, name, garble):
         post.chop(tmp_path, 27.0)
 
 
-def test_chop_static_clock_in_the_chopped_run_fails(tmp_path):
-    times, (vref, vsel, clock, *rest) = read_case("chop_clocked.txt")
-    write_record(tmp_path / "chop.txt", times, [vref, vsel, np.zeros(times.size), *rest])
-    shutil.copy(CASES / "chop_static.txt", tmp_path / "static.txt")
-    with pytest.raises(MeasureError):
-        post.chop(tmp_path, 27.0)
+@pytest.mark.parametrize("record", ["clocked", "start"])
+@pytest.mark.parametrize("scale", [0.0, 0.5])
+def test_chop_still_or_small_clock_fails(tmp_path, record, scale):
+    # CHOP still, or swinging 0.9 V against EN's 1.8 V
+    times, vectors = chop_records.clocked() if record == "clocked" else chop_records.started()
+    folder = chop_folder(tmp_path, **{record: with_column((times, vectors), 2, scale * vectors[2])})
+    with pytest.raises(MeasureError, match="CHOP swings"):
+        post.chop(folder, 27.0)
 
 
-def test_chop_clock_in_the_static_run_fails(tmp_path):
-    chop_folder(tmp_path, static="chop_clocked.txt")
-    with pytest.raises(MeasureError):
-        post.chop(tmp_path, 27.0)
+@pytest.mark.parametrize("record", ["clocked", "start"])
+@pytest.mark.parametrize("ratio, running", [(0.3, False), (1.6, False), (0.6, True), (1.4, True)])
+def test_chop_core_off_fails(tmp_path, record, ratio, running):
+    # the core's I*R at the record's end against 84.4 mV at 27 C
+    times, vectors = chop_records.clocked() if record == "clocked" else chop_records.started()
+    ir = vectors[5].copy()
+    ir[-1] *= ratio
+    folder = chop_folder(tmp_path, **{record: with_column((times, vectors), 5, ir)})
+    if running:
+        assert_figures(post.chop(folder, 27.0), {**CLOCKED, **START})
+    else:
+        with pytest.raises(MeasureError, match="core not running"):
+            post.chop(folder, 27.0)
 
 
-def test_chop_core_off_fails(tmp_path):
-    times, vectors = read_case("chop_clocked.txt")
-    vectors[-1] = vectors[-1] * 0.3
-    write_record(tmp_path / "chop.txt", times, vectors)
-    shutil.copy(CASES / "chop_static.txt", tmp_path / "static.txt")
-    with pytest.raises(MeasureError):
-        post.chop(tmp_path, 27.0)
+def test_chop_core_checked_against_its_temperature(tmp_path):
+    # 84.4 mV is 0.45 of the core's I*R at 400 C and 1.56 of it at -80 C
+    chop_folder(tmp_path)
+    for temp_c in (400.0, -80.0):
+        with pytest.raises(MeasureError, match="core not running"):
+            post.chop(tmp_path, temp_c)
 
+
+# PRINTED FIGURES
 
 def test_chop_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(chop_folder(tmp_path)))
@@ -216,17 +447,15 @@ def test_chop_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert post.main(["post.py", "chop"]) == 0
     (tmp_path / "post.log").write_text(capsys.readouterr().out)
     printed = post.read_figures(tmp_path / "post.log")
-    assert printed["chop_ripple_mv"] == pytest.approx(0.6, rel=1e-5)
-    assert printed["chop_mean_mv"] == pytest.approx(0.05, rel=1e-5)
-    assert printed["chop_wake_us"] == pytest.approx(4.95115, rel=1e-5)
-    assert printed["chop_idd_ua"] == pytest.approx(27.6, rel=1e-5)
-    assert printed["static_offset_mv"] == pytest.approx(-0.305, rel=1e-5)
-    assert printed["static_idd_ua"] == pytest.approx(25.0, rel=1e-5)
+    assert set(printed) == set(CLOCKED) | set(START)
+    for name, value in {**CLOCKED, **START}.items():
+        assert printed[name] == pytest.approx(value, rel=1e-5), name
 
 
-def test_chop_main_fails_on_a_missing_record(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["chop.txt", "start.txt"])
+def test_chop_main_fails_on_a_missing_record(tmp_path, monkeypatch, name):
     chop_folder(tmp_path)
-    (tmp_path / "chop.txt").unlink()
+    (tmp_path / name).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert post.main(["post.py", "chop"]) == 1

@@ -1,18 +1,43 @@
-"""Writes the chop bench's test records, as the deck's wrdata does: six vectors, each after its
-own copy of the scale (VREF, VSEL, CHOP, EN, VDDA current, the core's I*R).
+"""Writes the chop bench's test records, as the deck's wrdata does: eight vectors, each after its
+own copy of the scale (VREF, VSEL, CHOP, EN, VDDA current, the core's I*R, INT, VI).
 
-chop_clocked.txt: CHOP a 1 MHz clock with 2 ns edges (rising through 0.9 V at k us + 1 ns), EN
-rising at 2 us, VREF a ramp from 0 V at 2 us to 1.2 V at 7 us, plus 0.05 mV, plus a square
-wave of +-0.3 mV that lags CHOP by 150 ns, with 10 ns edges. The current is 27.5 uA with a
-triangle of 100 uA and 2 ns at each rising edge of CHOP, 0.1 uA on average. Samples crowd
-after each rising edge, as ngspice's steps do.
-Answers over the last 4 whole periods (11.001 to 15.001 us): ripple 0.6 mV, mean 0.05 mV,
-current 27.6 uA; wake 4.9511479 us (the band is 1% of 1.20005 V; VREF enters it at 6.9512479 us,
-on the ripple's low phase, and EN crosses 0.9 V at 2.0001 us).
+Both records: EN rising from 0 to 1.8 V over 2 to 2.0002 us (through 0.9 V at 2.0001 us); the
+core's I*R 84.4 mV from 2.5 us; VSEL 1.2 V; VI 0.6 V + 20 V/s * t and INT = VI + c(t), c linear
+in time. CHOP is a clock of period T with 2 ns edges, each through 0.9 V 1 ns after it starts.
+Once chopped, VREF - VSEL = e + s(t) * a(t), a(t) = d0 - A * c(t), s = +1 on CHOP's high half and
+-1 on its low half. At each edge (crossing x, tau = 10 ns) VREF - VSEL steps by three points:
+e - s a(x) at x, a glitch e + s (a(x) + a(x + tau)) at x + tau, e + s a(x + 2 tau) at x + 2 tau,
+s being the new phase's sign; the glitch gives the step the area of an ideal step at x, so every
+half period holds the mean of a over it. Hence, per whole period from a rising edge, the chopped
+offset is d = a at the period's middle = d0 - A * (mean of c over the period): the fitted gain is
+A, and settled is A * |c_last - c_first|. The mean of s * a over a period is -a'T/4, so the
+window's mean error is e - a'T/4, a' = -A c'. The ripple is the largest rising glitch plus the
+largest falling one in the window: at the window's first period while a falls, at its last while
+a rises. The VDDA current has a 2 ns triangle of 100 uA after each rising crossing from EN on,
+1e-13 C a period. Samples crowd the first 100 ns after each CHOP edge, as ngspice's steps do;
+every knot of every vector is a sample, so the records' trapezoid means are exact.
 
-chop_static.txt: CHOP low, EN rising at 2 us, VREF the same ramp, then VSEL - 0.2 mV drifting
-by -0.01 mV/us from 7 us on; 25 uA after EN. Answers over the last 5 us (15 to 20 us): offset
--0.305 mV, current 25 uA.
+chop_clocked.txt: T = 1 us, CHOP clocked from t = 0, the record ending at 56.25 us. VREF a ramp
+from 0 V at 2 us to 1.2 V at 7 us, chopped from 7.001 us; e = +0.05 mV, d0 = 0.1 mV, A = 2,
+c = 10 V/s * (t - 54.001 us), so a = 0.1 mV - 0.02 mV/us * (t - 54.001 us), a' = -20 V/s;
+27.5 uA after EN.
+Answers, the window 52.001 to 56.001 us (four periods; EN + 50 us = 52.0001 us), the fit from
+14.001 us (42 periods): gain 2; settled 2 * (15 - (-15)) uV = 0.06 mV; mean 0.05 + 0.005 =
+0.055 mV; ripple (0.14 + 0.1398) + (0.13 + 0.1298) = 0.5396 mV; current 27.5 + 0.1 = 27.6 uA;
+period 1 us; wake: the band is 1% of 1.200055 V, the ramp reaches 0.99 * 1.200055 V at
+6.950226875 us, so 4.950126875 us after EN's crossing. The four periods' d: 0.13, 0.11, 0.09 and
+0.07 mV, at c = -15, -5, 5 and 15 uV.
+
+chop_start.txt: T = 10 us, CHOP low until its first edge at 100 us, the record ending at 172.5 us.
+VREF a ramp from 0 V at 2 us to the static offset at 7 us; static VREF - VSEL = -0.08 mV +
+4 V/s * (t - 100.001 us) up to CHOP's first crossing, where it meets the low phase, e - a; then
+chopped, e = -0.06 mV, d0 = 0.2 mV, A = 3, c = -1 V/s * (t - 160.001 us), so a = 0.2 mV +
+0.003 mV/us * (t - 160.001 us), a' = +3 V/s; 25 uA after EN.
+Answers, the window 150.001 to 170.001 us (two periods, 50 us after CHOP's first crossing at
+100.001 us), the fit from 100.001 us (seven periods): gain 3; settled 3 * 10 uV = 0.03 mV; mean
+|-0.06 - 0.0075| = 0.0675 mV; ripple (0.2 + 0.20003) + (0.215 + 0.21503) = 0.83006 mV; static
+offset over 95.001 to 100.001 us -0.09 mV, over the 10 us before -0.12 mV, so a drift of
+0.03 mV; static current 25 uA. The two window periods' d: 0.185 and 0.215 mV, at c = 5 and -5 uV.
 
 Run from the project's root: python3 tests/cases/chop_records.py
 """
@@ -26,58 +51,137 @@ NS = 1e-9
 VDDD = 1.8
 VSEL = 1.2
 IR = 84.4e-3
+VI = 0.6
+VI_SLOPE = 20.0
+EDGE = 2 * NS
+GLITCH = 10 * NS
+SPIKE = 100e-6
+# after each edge's start: its crossing, the glitch's knots, the current's triangle
+CROWD = np.array([0, 0.5, 1, 1.5, 2, 3, 6, 11, 21, 50, 100]) * NS
+
+
+def snap(values):
+    """Times as the records hold them, 12 digits."""
+    return np.array([float(f"{value:.12g}") for value in np.atleast_1d(values)])
 
 
 def write(path, times, *vectors):
     rows = []
     for index, t in enumerate(times):
-        rows.append(" ".join(f"{t:.10g} {vector[index]:.10g}" for vector in vectors))
+        rows.append(" ".join(f"{t:.12g} {vector[index]:.15g}" for vector in vectors))
     path.write_text("\n".join(rows) + "\n")
 
 
-def ramp_and_enable(times):
-    enable = np.interp(times, [0, 2 * US, 2 * US + 0.2 * NS, 1], [0, 0, VDDD, VDDD])
-    vref = np.interp(times, [0, 2 * US, 7 * US, 1], [0, 0, VSEL, VSEL])
-    ir = np.interp(times, [0, 2 * US, 2.5 * US, 1], [0, 0, IR, IR])
-    return enable, vref, ir
+def pwl(times, knots):
+    knot_t, knot_v = zip(*knots)
+    knot_t = snap(knot_t)
+    if np.any(np.diff(knot_t) <= 0) or not np.all(np.isin(knot_t[knot_t <= times[-1]], times)):
+        raise ValueError("knots out of order or not among the samples")
+    return np.interp(times, knot_t, knot_v)
 
 
-def clocked():
-    end = 15.3 * US
-    base = np.arange(0, end, 100 * NS)
-    breaks, dense = [2 * US, 2 * US + 0.2 * NS, 7 * US], []
-    clock_t, clock_v, square_t, square_v, spike_t, spike_v = [0.0], [0.0], [0.0], [-1.0], [0.0], [0.0]
-    for k in range(16):
-        t0 = k * US
-        clock_t += [t0, t0 + 2 * NS, t0 + 0.5 * US, t0 + 0.5 * US + 2 * NS]
-        clock_v += [0, VDDD, VDDD, 0]
-        square_t += [t0 + 150 * NS, t0 + 160 * NS, t0 + 650 * NS, t0 + 660 * NS]
-        square_v += [-1, 1, 1, -1]
-        spike_t += [t0, t0 + 1 * NS, t0 + 2 * NS]
-        spike_v += [0, 100e-6, 0]
-        dense += list(t0 + np.arange(0, 10 * NS, 1 * NS))
-    breaks += clock_t + square_t + spike_t
-    times = np.unique(np.round(np.concatenate([base, breaks, dense, [end]]) / (1e-3 * NS)) * (1e-3 * NS))
-    times = times[times <= end]
-    enable, vref, ir = ramp_and_enable(times)
-    clock = np.interp(times, clock_t, clock_v)
-    square = np.interp(times, square_t, square_v)
-    on = times >= 2 * US
-    vref = vref + on * (0.05e-3 + 0.3e-3 * square)
-    idd = on * (27.5e-6 + np.interp(times, spike_t, spike_v))
-    write(HERE / "chop_clocked.txt", times, vref, np.full(times.size, VSEL), clock, enable, idd, ir)
+# CLOCK
+
+def clock_starts(period, start, end):
+    """Times each CHOP edge starts, rising ones first in each pair."""
+    count = int(np.ceil((end - start) / period)) + 1
+    rising = start + period * np.arange(count)
+    return [t for t in np.ravel(np.column_stack([rising, rising + period / 2])) if t < end]
 
 
-def static():
-    end = 20 * US
-    times = np.unique(np.concatenate([np.arange(0, end, 100 * NS), [2 * US + 0.2 * NS, end]]))
-    enable, vref, ir = ramp_and_enable(times)
-    drift = np.where(times >= 7 * US, -0.2e-3 - 0.01e-3 * (times - 7 * US) / US, 0)
-    idd = np.where(times >= 2 * US, 25e-6, 0)
-    write(HERE / "chop_static.txt", times, vref + drift, np.full(times.size, VSEL),
-          np.zeros(times.size), enable, idd, ir)
+def clock_knots(period, start, end):
+    knots = [(0.0, 0.0)] if start > 0 else []
+    for index, t in enumerate(clock_starts(period, start, end)):
+        high = index % 2 == 0
+        knots += [(t, 0.0 if high else VDDD), (t + EDGE, VDDD if high else 0.0)]
+    return knots
+
+
+# CHOPPED OFFSET
+
+def chopped_knots(period, start, first, end, error, a):
+    """VREF - VSEL from the rising crossing `first` on: e + s a(t), a glitch after each edge."""
+    knots, sign = [], 1.0
+    for index, t in enumerate(clock_starts(period, start, end)):
+        x = t + EDGE / 2
+        sign = 1.0 if index % 2 == 0 else -1.0
+        if x < first - 1e-15:
+            continue
+        knots += [(x, error - sign * a(x)), (x + GLITCH, error + sign * (a(x) + a(x + GLITCH))),
+                  (x + 2 * GLITCH, error + sign * a(x + 2 * GLITCH))]
+    knots = [(t, v) for t, v in knots if t < end]
+    return knots + [(end, error + sign * a(end))]
+
+
+def current_knots(period, start, end, base):
+    knots = [(0.0, 0.0), (2 * US, 0.0), (2 * US + 0.2 * NS, base)]
+    for t in clock_starts(period, start, end)[::2]:
+        if t > 2 * US and t + EDGE < end:
+            knots += [(t + EDGE / 2, base), (t + EDGE, base + SPIKE), (t + 1.5 * EDGE, base)]
+    return knots + [(end, base)]
+
+
+# RECORDS
+
+def samples(period, start, end, base):
+    starts = np.array(clock_starts(period, start, end))
+    crowd = (starts[:, None] + CROWD[None, :]).ravel()
+    fixed = [0.0, 2 * US, 2 * US + 0.2 * NS, 2.5 * US, 7 * US, end]
+    times = snap(np.concatenate([base, crowd, fixed]))
+    return np.unique(times[times <= end])
+
+
+def columns(times, vref, clock, idd, correction):
+    enable = pwl(times, [(0.0, 0.0), (2 * US, 0.0), (2 * US + 0.2 * NS, VDDD), (times[-1], VDDD)])
+    ir = pwl(times, [(0.0, 0.0), (2 * US, 0.0), (2.5 * US, IR), (times[-1], IR)])
+    vi = VI + VI_SLOPE * times
+    return [vref, np.full(times.size, VSEL), clock, enable, idd, ir, vi + correction(times), vi]
+
+
+def clocked(slope=10.0, error=0.05e-3, offset=0.1e-3, gain=2.0, end=56.25 * US):
+    """CHOP at 1 MHz from t = 0, EN at 2 us; VREF chopped from the first rising crossing after
+    its ramp. Returns (times, vectors)."""
+    period = 1 * US
+
+    def correction(t):
+        return slope * (t - 54.001 * US)
+
+    def a(t):
+        return offset - gain * correction(t)
+
+    # 50 ns steps on VREF's ramp: the band's edge and the final value each within a step of their own
+    base = np.concatenate([np.arange(0, end, 250 * NS), np.arange(2 * US, 7 * US, 50 * NS)])
+    times = samples(period, 0.0, end, base)
+    knots = [(0.0, 0.0), (2 * US, 0.0), (7 * US, VSEL)]
+    knots += [(t, VSEL + v) for t, v in chopped_knots(period, 0.0, 7.001 * US, end, error, a)]
+    idd = pwl(times, current_knots(period, 0.0, end, 27.5e-6))
+    return times, columns(times, pwl(times, knots), pwl(times, clock_knots(period, 0.0, end)), idd, correction)
+
+
+def started(slope=-1.0, error=-0.06e-3, offset=0.2e-3, gain=3.0, drift=4.0, end=172.5 * US):
+    """CHOP low to 100 us, then at 100 kHz; VREF static with a drift until CHOP's first crossing,
+    where it meets the low phase, then chopped. Returns (times, vectors)."""
+    period, start, first = 10 * US, 100 * US, 100.001 * US
+
+    def correction(t):
+        return slope * (t - 160.001 * US)
+
+    def a(t):
+        return offset - gain * correction(t)
+
+    def static(t):
+        return error - a(first) + drift * (t - first)
+
+    # 1 us steps while CHOP is low, 500 ns once it runs
+    base = np.concatenate([np.arange(0, start, 1 * US), np.arange(start, end, 500 * NS)])
+    times = samples(period, start, end, base)
+    knots = [(0.0, 0.0), (2 * US, 0.0), (7 * US, VSEL + static(7 * US))]
+    knots += [(t, VSEL + v) for t, v in chopped_knots(period, start, first, end, error, a)]
+    idd = pwl(times, current_knots(period, start, end, 25e-6))
+    return times, columns(times, pwl(times, knots), pwl(times, clock_knots(period, start, end)), idd, correction)
 
 
 if __name__ == "__main__":
-    clocked()
-    static()
+    for name, record in (("chop_clocked.txt", clocked), ("chop_start.txt", started)):
+        times, vectors = record()
+        write(HERE / name, times, *vectors)
