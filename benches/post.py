@@ -487,5 +487,20 @@ def main(argv):
     return 0
 
 
+# BIAS BLOCK ALONE
+
+def bias(folder, temp_c):
+    """The mirror's margins from the bias block's own bench, held only with the core running."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    printed = read_figures(folder / "run.log")
+    check_core_running(printed.get("ir_v"), temp_c)
+    figures, lowest = mirror_margins(printed, corner)
+    print(f"lowest mirror margin: {lowest}")
+    return figures
+
+
+BENCHES["bias"] = bias
+
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -5,6 +5,7 @@
 * W/L 16/8 holds 2.1 uA at gm/Id near 17 /V; 128 um2 keeps the current ratio error near 0.5%.
 * Undegenerated, MN1 and MN2 made 82% of V_REF's output noise power: any error in the mirror's
 * ratio moves I_PTAT by about that error over ln 4.
+* Each of MN1 and MN2 is drawn as two 8/8 single-finger units, ABBA between two dummies.
 xmn2 X2 NG S2N VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmn2c NG N2 X2 VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmn1 X1 NG S1 VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -25,6 +26,7 @@ xrs2b s2m VSS VSS sky130_fd_pr__res_high_po w=0.69 l=88
 * Rn (87 kohm) lifts the cascode gates N2 over NG by I*Rn, a poly ratio like R_S, so X1 and X2
 * sit at I*(R_S + Rn) and share the stack under VC between MN1 and MN1c: at ss_cold each keeps
 * 70 mV or more over V_DSsat (MN1 74, MN1c 108 mV), 68 mV at the sf_cold crossing.
+* Drawn as two 92.5 um units in series, which adds one head of about 0.4 kohm.
 xrn N2 NG VSS sky130_fd_pr__res_high_po w=0.69 l=185
 
 * MIRROR DRAIN AND SOURCE SWITCHES
@@ -105,9 +107,4 @@ xkp3 VDDA VC P3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.
 xkp4 VDDA VC P4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkp5 VDDA VC P5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkcs VDDA VC CS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS (estimates, not extracted)
-cw_vc VC VSS 40f
-cw_s1 S1 VSS 5f
-cw_s2n S2N VSS 5f
 .ends tavref_bias
