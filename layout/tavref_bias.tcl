@@ -68,6 +68,15 @@ mos_cell bias_copy4 pfet_01v8 15 8 4
 mos_cell bias_copy2 pfet_01v8 15 8 2
 mos_cell bias_copy1 pfet_01v8 7.5 8 1
 mos_cell bias_casc2 pfet_01v8 15 1 2
+# M2's cascodes with metal1 cut back on their columns, drains to the top and sources to the
+# bottom: N2 floats at wake while VC and D2 fall by about 1 V, and the full columns coupled
+# 16 fF onto it (li still joins the contacts).
+mos_cell bias_casc2n pfet_01v8 15 1 2
+foreach {x low high} {-1.29 -6.2 7.4 0 -7.8 6.2 1.29 -6.2 7.4} {
+    box [um [expr {$x - 0.2}]] [um $low] [um [expr {$x + 0.2}]] [um $high]
+    erase viali
+    erase metal1
+}
 mos_cell bias_casc1 pfet_01v8 15 1 1
 mos_cell bias_cascs pfet_01v8 3.75 1 1
 # NMOS mirror, its cascodes, switches and drain clamps
@@ -143,7 +152,7 @@ set track(N2) [expr {$yc - 10.4}]
 set track(NG) [expr {$yc - 11.3}]
 set track(X1) [expr {$yc - 12.2}]
 set track(X2) [expr {$yc - 13.1}]
-set track(VC) [expr {$yc - 14.0}]
+set vc_rail [expr {$yc - 14.0}]
 set track(S1) [expr {$yc - 14.9}]
 set track(S2N) [expr {$yc - 15.8}]
 set yk [expr {$yc - 11.88}]
@@ -172,12 +181,13 @@ set row {
     mcrc1 bias_cascs 1 1 {0} {1} CS
     mcrc2 bias_cascs 1 1 {0} {1} CS
     m1c bias_casc2 1 2 {0 2} {1} D1
-    m2ca bias_casc2 1 2 {0 2} {1} D2
-    m2cb bias_casc2 1 2 {0 2} {1} D2
-    m2cc bias_casc2 1 2 {0 2} {1} D2
-    m2cd bias_casc2 1 2 {0 2} {1} D2
+    m2ca bias_casc2n 1 2 {0 2} {1} D2
+    m2cb bias_casc2n 1 2 {0 2} {1} D2
+    m2cc bias_casc2n 1 2 {0 2} {1} D2
+    m2cd bias_casc2n 1 2 {0 2} {1} D2
 }
-set widths {bias_copy4 15 bias_copy2 15 bias_copy1 7.5 bias_casc2 15 bias_casc1 15 bias_cascs 3.75}
+set widths {bias_copy4 15 bias_copy2 15 bias_copy1 7.5 bias_casc2 15 bias_casc2n 15 bias_casc1 15
+    bias_cascs 3.75}
 
 # Wells of one net touch; wells of different nets sit 1.4 um apart.
 set x 0.5
@@ -279,7 +289,7 @@ via3 $n2_drop $track(N2)
 set vc_left [expr {[lindex $src(mcsc) 0] + 0.165}]
 set vc_edge [expr {$row_right + 0.5}]
 rect metal1 $vc_left $row_head [expr {$vc_edge + 0.15}] [expr {$row_head + 0.23}]
-vwire metal1 $vc_edge $row_head [expr {$track(VC) - 0.115}]
+vwire metal1 $vc_edge $row_head [expr {$vc_rail - 0.115}]
 
 # D1 and D2 buses under the ring
 set d_bus [expr {$yc - 8.7}]
@@ -317,17 +327,16 @@ foreach {name cell w} $clamp_cells {
     mcon $kx $kvss_y
 }
 set rail_left [expr {[lindex $src(mcsc) 0] - 0.6}]
-hwire metal1 $track(VC) $rail_left $vc_edge 0.23
+hwire metal1 $vc_rail $rail_left $vc_edge 0.23
 hwire metal1 $kvss_y 90.0 [expr {[lindex $src(m2cd) 0] + 1.3}] 0.32
-stack12 [expr {$rail_left + 0.2}] $track(VC)
 
 # NMOS MIRROR GROUP
 # One row, ABBA with a dummy at each end: MN1a MN2a MN2b MN1b, mirror symmetric about the
-# R_S array's centre, with MN1c at the left end and MN2c at the right. The four switches sit
-# left of the group.
+# R_S array's centre, with MN2c at the left end and MN1c at the right, next to the clamps' gate
+# rail. The four switches sit left of the group.
 set unit_pitch 9.96
-set group {mn1c bias_ncasc 2 2 dummy_l bias_mirror 8 1 mn1a bias_mirror 8 1 mn2a bias_mirror 8 1
-    mn2b bias_mirror 8 1 mn1b bias_mirror 8 1 dummy_r bias_mirror 8 1 mn2c bias_ncasc 2 2}
+set group {mn2c bias_ncasc 2 2 dummy_l bias_mirror 8 1 mn1a bias_mirror 8 1 mn2a bias_mirror 8 1
+    mn2b bias_mirror 8 1 mn1b bias_mirror 8 1 dummy_r bias_mirror 8 1 mn1c bias_ncasc 2 2}
 set x [expr {$rs_x - 36.13}]
 foreach {name cell l nf} $group {
     set half [half_x $l $nf]
@@ -345,11 +354,10 @@ foreach {name nets} $columns {
     stack12 [expr {$cx - 4.145}] $track([lindex $nets 0])
     stack12 [expr {$cx + 4.145}] $track([lindex $nets 1])
 }
-foreach {name outer middle} {mn1c X1 VC mn2c X2 NG} {
+foreach {name outer} {mn1c X1 mn2c X2} {
     set cx $ndev($name)
     stack12 [expr {$cx - 2.29}] $track($outer)
     stack12 [expr {$cx + 2.29}] $track($outer)
-    stack12 $cx $track($middle)
     # gate heads (N2) widened for a via, down to the N2 track
     set head_low [expr {$yn + 4.005}]
     rect metal1 [expr {$cx - 2.125}] $head_low [expr {$cx + 2.125}] [expr {$head_low + 0.395}]
@@ -358,6 +366,14 @@ foreach {name outer middle} {mn1c X1 VC mn2c X2 NG} {
     vwire metal2 $gx [expr {$head_low + 0.2}] $track(N2)
     via2 $gx $track(N2)
 }
+
+# MN2c's drain to the NG track; MN1c's drain (VC) on metal2 to the clamps' gate rail, clear of
+# the mirror's tracks: VC falls by about 1 V at wake while they float.
+stack12 $ndev(mn2c) $track(NG)
+via1 $ndev(mn1c) $vc_rail
+set rail_stub [expr {$rail_left + 0.2}]
+hwire metal2 $vc_rail $ndev(mn1c) $rail_stub
+via1 $rail_stub $vc_rail
 
 # NG gate strip over MN1a to MN1b, down to the NG track at the centre
 set ng_left [expr {$ndev(mn1a) - 3.835}]
@@ -385,7 +401,7 @@ hwire metal1 $nvss_y $spine_x 90.0 0.32
 
 # SWITCHES
 # X1, X2, S1 and S2N held at VSS in power-down; sources tied to their ring.
-set sw_left [expr {$ndev(mn1c) - 3.125 - 4 * 2.46}]
+set sw_left [expr {$ndev(mn2c) - 3.125 - 4 * 2.46}]
 set sw_nets {X1 X2 S1 S2N}
 for {set i 0} {$i < 4} {incr i} {
     set cx [expr {$sw_left + 1.23 + $i * 2.46}]
@@ -490,8 +506,8 @@ vwire metal4 $g_drop $g_track $g_pad 0.4
 set vc_drop [expr {$rx_hi(left) - 0.45}]
 set vc_pad [unit_y $rx_y 10 8]
 via1 $vc_drop $vc_pad
-vwire metal2 $vc_drop $vc_pad $track(VC)
-via2 $vc_drop $track(VC)
+vwire metal2 $vc_drop $vc_pad $vc_rail
+via1 $vc_drop $vc_rail
 set rx_ring_left [expr {$rx_x - [ring_x 9.5]}]
 set rx_ring_bottom [expr {$rx_y - [ring_y 10]}]
 set rn_ring_right [expr {$rn_x + [ring_x 92.5]}]
@@ -502,10 +518,9 @@ hwire metal1 $rx_ring_bottom $rn_ring_right $rx_ring_left 0.32
 # TRACKS OVER THE NMOS ROW
 set spans [list \
     N2 2.1 $n2_drop \
-    NG 2.9 $ndev(mn2c) \
-    X1 [expr {$sw_left + 1.23 + 0.395}] [expr {$ndev(mn1b) - 4.145}] \
-    X2 [expr {$sw_left + 3.69 + 0.395}] [expr {$ndev(mn2c) + 2.29}] \
-    VC [expr {$ndev(mn1c)}] $vc_drop \
+    NG 2.9 $rs_x \
+    X1 [expr {$sw_left + 1.23 + 0.395}] [expr {$ndev(mn1c) + 2.29}] \
+    X2 [expr {$sw_left + 3.69 + 0.395}] [expr {$ndev(mn2b) - 4.145}] \
     S1 [expr {$sw_left + 6.15 + 0.395}] 95.0 \
     S2N [expr {$sw_left + 8.61 + 0.395}] 96.0]
 foreach {net from to} $spans {
@@ -515,7 +530,7 @@ foreach net {N2 X1 X2 S1 S2N} {
     net_label $net metal3 [expr {$ndev(mn1a) - 1.0}] [expr {$track($net) - 0.21}] $ndev(mn1a) [expr {$track($net) + 0.21}]
 }
 pin NG metal3 [expr {$ndev(mn1a) - 1.0}] [expr {$track(NG) - 0.21}] $ndev(mn1a) [expr {$track(NG) + 0.21}]
-pin VC metal3 [expr {$ndev(mn1a) - 1.0}] [expr {$track(VC) - 0.21}] $ndev(mn1a) [expr {$track(VC) + 0.21}]
+pin VC metal2 [expr {$ndev(mn1c) + 1.0}] [expr {$vc_rail - 0.15}] [expr {$ndev(mn1c) + 2.0}] [expr {$vc_rail + 0.15}]
 
 # VSS SPINE AND LABELS
 vwire metal2 $spine_x [expr {$rn_y - 0.5}] [expr {$nvss_y + 0.3}] 0.8
