@@ -70,7 +70,7 @@ mos_cell bias_copy1 pfet_01v8 7.5 8 1
 mos_cell bias_casc2 pfet_01v8 15 1 2
 # M2's cascodes with metal1 cut back on their columns, drains to the top and sources to the
 # bottom: N2 floats at wake while VC and D2 fall by about 1 V, and the full columns coupled
-# 16 fF onto it (li still joins the contacts).
+# 16 fF onto it, the cut ones 9 fF (li still joins the contacts).
 mos_cell bias_casc2n pfet_01v8 15 1 2
 foreach {x low high} {-1.29 -6.2 7.4 0 -7.8 6.2 1.29 -6.2 7.4} {
     box [um [expr {$x - 0.2}]] [um $low] [um [expr {$x + 0.2}]] [um $high]
@@ -101,7 +101,6 @@ proc pad_near {length} { return [expr {($length - 0.16) / 2.0 + 0.025}] }
 proc pad_far {length} { return [expr {($length - 0.16) / 2.0 + 2.13}] }
 proc ring_x {length} { return [expr {($length - 0.16) / 2.0 + 2.725}] }
 proc ring_y {units} { global res_pitch; return [expr {($units - 1) / 2.0 * $res_pitch + 0.91}] }
-proc well_x {length} { return [expr {[ring_x $length] + 0.265}] }
 proc well_y {units} { return [expr {[ring_y $units] + 0.265}] }
 # unit k counted from the top of the turned array
 proc unit_y {cy units k} {
@@ -163,9 +162,11 @@ set rs_x 50.51
 set rs_y [expr {$yc - 22.795}]
 set rn_x 49.46
 set rn_y [expr {$rs_y - [well_y 6] - [well_y 2]}]
-set rx_x 107.06
+set rx_x 108.46
 set rx_y [expr {$yc - 14.8 - [well_y 10]}]
 set spine_x 0.7
+# VSS strap between the mirror group and the clamps
+set strap_x [expr {$rs_x + 39.49}]
 
 # PMOS ROW
 # name cell l nf source-columns drain-columns well
@@ -174,7 +175,7 @@ set row {
     mcr2 bias_copy1 8 1 {1} {0} VDDA
     mcb bias_copy2 8 2 {0 2} {1} VDDA
     mcv bias_copy2 8 2 {0 2} {1} VDDA
-    mcs bias_copy4 8 4 {0 2 4} {1 3} VDDA
+    mcs bias_copy4 8 4 {0 2 4} {1 3} VDDA_S
     mcsc bias_casc2 1 2 {0 2} {1} P3
     mcvc bias_casc1 1 1 {0} {1} P4
     mcbc bias_casc1 1 1 {0} {1} P5
@@ -189,7 +190,8 @@ set row {
 set widths {bias_copy4 15 bias_copy2 15 bias_copy1 7.5 bias_casc2 15 bias_casc2n 15 bias_casc1 15
     bias_cascs 3.75}
 
-# Wells of one net touch; wells of different nets sit 1.4 um apart.
+# Wells of one net touch; wells of different nets sit 1.4 um apart. MCS, M1's own size and
+# finger geometry, has its own well on VDDA, as M1 has in the core.
 set x 0.5
 set last_well ""
 foreach {name cell l nf sources drains well} $row {
@@ -229,7 +231,6 @@ foreach name {mcr1 mcr2 mcb mcv mcs} {
         via1 $sx $vdda_y
     }
 }
-hwire metal2 $vdda_y 0.5 135.3 0.5
 foreach {name link} {mcr1 CS mcr2 CS mcb P5 mcv P4 mcs P3} {
     foreach dx $drn($name) { stack12 $dx $link_y($link) }
 }
@@ -325,16 +326,17 @@ foreach {name cell w} $clamp_cells {
     vwire metal2 $dx [expr {$top - 0.175}] $vdda_y
     via1 $dx $vdda_y
     mcon $kx $kvss_y
+    set vdda_right [expr {$dx + 0.2}]
 }
+hwire metal2 $vdda_y 0.5 $vdda_right 0.5
 set rail_left [expr {[lindex $src(mcsc) 0] - 0.6}]
 hwire metal1 $vc_rail $rail_left $vc_edge 0.23
-hwire metal1 $kvss_y 90.0 [expr {[lindex $src(m2cd) 0] + 1.3}] 0.32
+hwire metal1 $kvss_y $strap_x [expr {[lindex $src(m2cd) 0] + 1.3}] 0.32
 
 # NMOS MIRROR GROUP
 # One row, ABBA with a dummy at each end: MN1a MN2a MN2b MN1b, mirror symmetric about the
 # R_S array's centre, with MN2c at the left end and MN1c at the right, next to the clamps' gate
 # rail. The four switches sit left of the group.
-set unit_pitch 9.96
 set group {mn2c bias_ncasc 2 2 dummy_l bias_mirror 8 1 mn1a bias_mirror 8 1 mn2a bias_mirror 8 1
     mn2b bias_mirror 8 1 mn1b bias_mirror 8 1 dummy_r bias_mirror 8 1 mn1c bias_ncasc 2 2}
 set x [expr {$rs_x - 36.13}]
@@ -345,7 +347,6 @@ foreach {name cell l nf} $group {
     set ndev($name) $cx
     set x [expr {$cx + $half}]
 }
-set group_right $x
 
 # column nets: left column first
 set columns {mn1a {S1 X1} mn2a {S2N X2} mn2b {X2 S2N} mn1b {X1 S1}}
@@ -397,7 +398,7 @@ foreach name {dummy_l dummy_r} {
 
 # VSS strip along the group's bottom rings
 foreach {name cell l nf} $group { mcon $ndev($name) $nvss_y }
-hwire metal1 $nvss_y $spine_x 90.0 0.32
+hwire metal1 $nvss_y $spine_x $strap_x 0.32
 
 # SWITCHES
 # X1, X2, S1 and S2N held at VSS in power-down; sources tied to their ring.
@@ -449,7 +450,10 @@ via1 $rs_left_pad $y1b
 vwire metal2 $rs_left_pad $y1a $y1b
 net_label s1m metal1 $pad_lo [expr {$y1a - 0.2}] [expr {$pad_lo + 1.0}] [expr {$y1a + 0.2}]
 # S1 and S2N up to their tracks
-foreach {net k x} {S1 1 95.0 S2N 2 96.0} {
+set rs_drop(S1) [expr {$rs_right_pad - 0.5}]
+set rs_drop(S2N) [expr {$rs_right_pad + 0.5}]
+foreach {net k} {S1 1 S2N 2} {
+    set x $rs_drop($net)
     set y [unit_y $rs_y 6 $k]
     via1 $x $y
     vwire metal2 $x $y $track($net)
@@ -458,8 +462,8 @@ foreach {net k x} {S1 1 95.0 S2N 2 96.0} {
 # ring to VSS at the left and to the clamps' strip at the right
 mcon [expr {$rs_x - [ring_x 88]}] $rs_y
 hwire metal1 $rs_y $spine_x [expr {$rs_x - [ring_x 88]}] 0.32
-mcon 90.0 [expr {$rs_y + [ring_y 6]}]
-vwire metal1 90.0 $kvss_y [expr {$rs_y + [ring_y 6]}] 0.32
+mcon $strap_x [expr {$rs_y + [ring_y 6]}]
+vwire metal1 $strap_x $kvss_y [expr {$rs_y + [ring_y 6]}] 0.32
 
 # Rn
 # Two 92.5 um units joined at the right: N2 on the upper unit's left end, NG on the lower's.
@@ -476,7 +480,7 @@ foreach {net x y} [list N2 2.1 $rn_a NG 2.9 $rn_b] {
 }
 mcon [expr {$rn_x - [ring_x 92.5]}] $rn_y
 via1 $spine_x $rn_y
-hwire metal1 $rn_y 0.4 0.9 0.32
+hwire metal1 $rn_y [expr {$spine_x - 0.3}] [expr {$spine_x + 0.2}] 0.32
 
 # Rx
 # Eight 9.5 um units between two dummies, snaking from G at the first unit's left end to VC at
@@ -521,8 +525,8 @@ set spans [list \
     NG 2.9 $rs_x \
     X1 [expr {$sw_left + 1.23 + 0.395}] [expr {$ndev(mn1c) + 2.29}] \
     X2 [expr {$sw_left + 3.69 + 0.395}] [expr {$ndev(mn2b) - 4.145}] \
-    S1 [expr {$sw_left + 6.15 + 0.395}] 95.0 \
-    S2N [expr {$sw_left + 8.61 + 0.395}] 96.0]
+    S1 [expr {$sw_left + 6.15 + 0.395}] $rs_drop(S1) \
+    S2N [expr {$sw_left + 8.61 + 0.395}] $rs_drop(S2N)]
 foreach {net from to} $spans {
     hwire metal3 $track($net) [expr {$from - 0.2}] [expr {$to + 0.2}] 0.42
 }
