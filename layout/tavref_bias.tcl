@@ -147,13 +147,15 @@ set top_via [expr {$yc + 6.8}]
 set pin_top [expr {$yc + 9.0}]
 
 set yn [expr {$yc - 13.8}]
-set track(N2) [expr {$yc - 10.4}]
-set track(NG) [expr {$yc - 11.3}]
-set track(X1) [expr {$yc - 12.2}]
-set track(X2) [expr {$yc - 13.1}]
+# At wake N2, NG, X1 and X2 float and N2 and NG go lowest: S1 and S2N, held by R_S, shield N2
+# from the copies' gates above and X1 and X2 from NG.
+set track(S1) [expr {$yc - 10.4}]
+set track(N2) [expr {$yc - 11.3}]
+set track(NG) [expr {$yc - 12.2}]
+set track(S2N) [expr {$yc - 13.1}]
 set vc_rail [expr {$yc - 14.0}]
-set track(S1) [expr {$yc - 14.9}]
-set track(S2N) [expr {$yc - 15.8}]
+set track(X1) [expr {$yc - 14.9}]
+set track(X2) [expr {$yc - 15.8}]
 set yk [expr {$yc - 11.88}]
 set nvss_y [expr {$yn - 4.63}]
 set kvss_y [expr {$yk - 2.63}]
@@ -329,7 +331,7 @@ foreach {name cell w} $clamp_cells {
     set vdda_right [expr {$dx + 0.2}]
 }
 hwire metal2 $vdda_y 0.5 $vdda_right 0.5
-set rail_left [expr {[lindex $src(mcsc) 0] - 0.6}]
+set rail_left [expr {$strap_x + 2.0}]
 hwire metal1 $vc_rail $rail_left $vc_edge 0.23
 hwire metal1 $kvss_y $strap_x [expr {[lindex $src(m2cd) 0] + 1.3}] 0.32
 
