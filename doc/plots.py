@@ -29,6 +29,7 @@ AGREE_UV = 0.01
 POLY_NOISE_TOLERANCE = 0.05
 AGREE_MV = 1e-4
 CHOP_HZ = (1e6, 1e5)
+CHOP_SETTLE = "5e-05"   # the chop rows' settle, as signoff names their runs
 
 
 # TABLE
@@ -217,9 +218,9 @@ def chop_records(folder, values):
     one period before it, at each CHOP rate."""
     result = {}
     for rate in CHOP_HZ:
-        where = f"tt fchop={rate:.1f}"
+        where = f"tt fchop={rate:.1f} settle={CHOP_SETTLE}"
         path = run_folder(folder, "chop", where.replace(" ", "_").replace("=", "_"))
-        times, vref, vsel, clock, _, _, _ = chop_record(path / "chop.txt", 27.0)
+        times, vref, vsel, clock, *_ = chop_record(path / "chop.txt", 27.0)
         first, last, count = whole_periods(clock_edges(times, clock), CHOP_SPAN_S,
                                            CHOP_LEAST_PERIODS)
         ripple = window_span(times, vref, first, last) * 1e3
