@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NUM_CORES ?= $(shell nproc)
 
 .PHONY: all build sim unit test crossings clean plots
 
@@ -74,7 +75,22 @@ layout:
 # CORE LAYOUT PLOT
 .PHONY: layout-plot
 layout-plot: layout
-	klayout -zz -r layout/tavref_core_png.py
+	klayout -zz -r layout/blocks_png.py
+
+# CHOPPED MODE READ LATE, ONCE OUTSIDE CI
+# The chop bench's mismatch rows at ss_cold, the slowest corner of the ripple loop, with the window
+# 50 us (as CI reads it) and 200 us after EN and after CHOP's start; doc/chop_long.md is written by
+# benches/chop_long.py, readings below the late ones too.
+CHOP_RATES := fchop=1e5,3e5,1e6
+.PHONY: chop-long
+chop-long: build
+	mkdir -p build/chop_long
+	-$(SIGNOFF) sim signoff/tavref.toml chop --corner ss_cold --at $(CHOP_RATES) --at settle=5e-5 \
+	  -j $(NUM_CORES) --out build/chop_long/early > build/chop_long/early.log 2>&1
+	-$(SIGNOFF) sim signoff/tavref.toml chop --corner ss_cold --at $(CHOP_RATES) --at settle=2e-4 \
+	  -j $(NUM_CORES) --out build/chop_long/late > build/chop_long/late.log 2>&1
+	$(PYTHON) benches/chop_long.py build/chop_long/early build/chop_long/late > build/chop_long.md
+	mv build/chop_long.md doc/chop_long.md
 
 # MODEL SWEEP, ONCE OUTSIDE CI
 # Every code over -40..85 C and 1.7..1.9 V, and the wake against EN timing, through the model on
@@ -90,7 +106,6 @@ sweep: build
 # REGISTER BENCH AND FLOW
 # make flow rewrites flow/tavref_tar.spice from a fresh run; the flow bench fails while the
 # committed netlist differs from the one the flow makes.
-NUM_CORES ?= $(shell nproc)
 .PHONY: tar flow
 tar:
 	bash benches/tar.sh

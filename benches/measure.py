@@ -346,8 +346,8 @@ def whole_periods(edges, span, least=2, spread=0.01):
         raise MeasureError(f"{len(edges)} clock edges: fewer than {least} whole periods")
     edges = _increasing(edges, "clock edges")
     lengths = np.diff(edges)
-    # A relative 1e-6: interpolated edges put a period of exactly span / n a few ppb either side.
-    count = max(least, int(math.ceil(span / float(np.median(lengths[-least:])) - 1e-6)))
+    # A relative 1e-3: interpolated edges put a period of exactly span / n a few ppm either side.
+    count = max(least, int(math.ceil(span / float(np.median(lengths[-least:])) - 1e-3)))
     if count > lengths.size:
         raise MeasureError(f"{lengths.size} whole periods in the record, {count} needed")
     window = lengths[-count:]

@@ -309,16 +309,15 @@ xmrres INT RRLON VI VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=
 xmrresn INT DLYB VI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * FAST FIRST SETTLE
 * The sense side's own offset leaves a triangle of Vos * T/2 / tau at 100 kHz, so tau stays near
-* 15 us (25 us with the samples' large corrections at ss_cold), and the loop alone was still
-* 0.2 mV from its point 50 us after EN. While the loop is held (wake) or CHOP is not toggling,
-* FG is held at NB's level; once the loop is released with CHOP toggling, or CHOP starts while it
-* runs, FG ramps down at about 4 mV/us. Two more sense tail units on FGA, which is FG while CHOP
-* toggles, then triple the sense pair's current and gm, and fade out over some 20 us, so the last
-* triangle is the slow one and no step is left in INT - VI. Two more integrator load units on FGA
-* keep the integrator stage at the sense side's density, so VI still rests at X3 (9 fC an edge at
-* 0.2 V apart). ACT is low with CHOP held at either level, so the static mode keeps its slow
-* servo.
-* activity: AH is set while CK is high, AL while it is low; each leaks away in about 10 us
+* 15 us (25 us at ss_cold with a sample's 15 to 30 mV of INT - VI), and the loop alone was still
+* 0.2 mV of chopped offset from its point 50 us after EN. Once the loop is released with CHOP
+* toggling, or CHOP starts while it runs, four more sense tail units and four more integrator
+* load units come in for about 20 us and then fade out over a few us, so the last triangle is the
+* slow one and INT - VI is left where the slow loop wants it. The integrator load units keep the
+* integrator stage at the sense side's density, so VI still rests at X3 (9 fC an edge at 0.2 V
+* apart). With CHOP held at either level ACT is low and the static mode keeps its slow servo.
+* activity: AH is set while CK is high, AL while it is low; each leaks down to the NAND's
+* threshold in about 11 us at tt, so a 100 kHz clock keeps both up
 xmah AH CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmal AL CK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmahk AH NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -339,7 +338,10 @@ xmrp2 ARM ACT VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 xmrn1 ARM RRLON RN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrn2 RN ACT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * FG: while ARM is high, a VBP copy (0.5 uA) into a diode at NB's density under RUP (560 kohm),
-* so FG sits 0.25 to 0.4 V over NB; then it ramps down on CFG from an NB copy of about 8 nA.
+* so FG sits 0.26, 0.40 and 0.48 V over NB at ss_cold, tt and ff_hot; then four long devices,
+* the first on NBS, ramp it down at 10, 16 and 25 mV/us. The extra units carry a whole unit until
+* FG is about 0.1 V over NB: a plateau of about 20 us from the release, then an e-fold of 1.5 to
+* 3 us, over by the window 50 us after EN.
 xmfsw FS ARMB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfs FG VBP FS VDDA sky130_fd_pr__pfet_01v8 w=1.6 l=10 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xrup1 FG rup1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
@@ -351,9 +353,9 @@ xrup6 rup5 FDD VSS sky130_fd_pr__res_high_po w=0.69 l=200
 xmfd FDD FDD FD VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfdk FD ARM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfk1 FG NBS FK1 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmfk2 FK1 NBS FK2 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmfk3 FK2 NBS FK3 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmfk4 FK3 NBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmfk2 FK1 NB FK2 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmfk3 FK2 NB FK3 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmfk4 FK3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xcfg FG VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xmfr FG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmabp ARMB ARM VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -362,10 +364,10 @@ xmabn ARMB ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.14
 xmga FG ACT FGA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgap FG ACTB FGA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgk FGA ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* NBS: the extra units' NB, brought up through 1.8 Mohm of long NMOS onto 0.65 pF once CHOP
-* toggles, so the sense tail's current comes in over a few us. A step of it moved T3 by 0.1 V
-* within 50 ns, and the sense pair's 1.1 pF of gate put 8 mV on VREF; a linear ramp of NBS
-* still brought it in over 0.2 us, at the ramp's end.
+* NBS: the extra units' NB, a diode replica's level through 1.8 Mohm of long NMOS onto the units'
+* gates once CHOP toggles, so the sense tail's current comes in over a few us. A step of it moved
+* T3 by 0.1 V within 50 ns, and the sense pair's 1.1 pF of gate put 8 mV on VREF; a linear ramp
+* of NBS still brought it in over 0.2 us, at the ramp's end.
 xmnsw NSF ACTB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmns NBD VBP NSF VDDA sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnd NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -374,24 +376,28 @@ xmnr2 NR1 VDDA NR2 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 
 xmnr3 NR2 VDDA NR3 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmnr4 NR3 VDDA NBS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmnk NBS ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Each extra unit is an NBS copy under a device on FGA: a full unit until FGA falls to within
-* about 0.14 V of NB, then fading with FGA. Four units triple and more the sense side's current.
-xmrt3c T3 NBS T3C VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt3cb T3C FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt3d T3 NBS T3D VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt3db T3D FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt3e T3 NBS T3E VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt3eb T3E FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt3f T3 NBS T3F VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrt3fb T3F FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrclc INT NBS INTC VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrclcb INTC FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrcld INT NBS INTD VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrcldb INTD FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrcle INT NBS INTE VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrcleb INTE FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrclf INT NBS INTF VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrclfb INTF FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each extra unit is an NBS copy over a device on FGA, so FG's step at CHOP's start reaches only
+* their shared source (TX, IX; held low while CHOP is still). Four units give the sense side five
+* times its current: on one sample at ss_cold and 1 MHz the loop's time constant went from 27 to
+* 15 us with them.
+xmrt3c T3 NBS TX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt3cb TX FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt3d T3 NBS TX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt3db TX FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt3e T3 NBS TX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt3eb TX FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt3f T3 NBS TX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt3fb TX FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrclc INT NBS IX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrclcb IX FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrcld INT NBS IX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrcldb IX FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrcle INT NBS IX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrcleb IX FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrclf INT NBS IX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrclfb IX FGA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtxk TX ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmixk IX ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * correction pair, weak inversion: 0.11 uA (0.09 to 0.15 over corners) reaches 4.6 to 5.6 mV at
 * the main pair's input, above the chopped offset of any sample run. Its gates read the
 * integrator's own voltage, INT - VI: against X3, which steps by the mirror's mismatch at each

@@ -665,3 +665,66 @@ and twice the charge at each edge; wider output and load choppers gave nothing. 
 to fourteen units, which moves the zero back onto the second pole: 57.3 deg there, 62.3 to 68.4
 deg at tt, ss_cold and ff_hot, 59.4 deg or more with the tester (`signoff sim ... buf_pm` at the
 seven corners, scratch output).
+
+## The chopped mode ready 50 us after wake
+
+The figures below are from scratch runs of the chop deck (the present two-transient form unless
+named) on copies of the buffer at each step, through `signoff sim` at the corner named, with the
+drawn core, start-up, trim tree and test mux extracted.
+
+### The single-speed loop 50 us after EN
+With the ripple loop as it landed, 10 samples at ss_cold and 1 MHz: INT - VI still moved with a
+time constant of 25 to 28 us (the correction pair compresses at the 15 to 30 mV it must hold),
+and 50 us after EN seed 2 read 1.36 mV of ripple against 0.73 mV settled at 250 us, its chopped
+offset 0.21 mV from its end. A window that early can also read below the settled value: on the
+same seed the ripple passes through a minimum while the offset crosses the value where the edge
+glitches and the square wave partly cancel. Fix: the fast first settle (next entries).
+
+### The fast settle's first ramp ended before it began
+Two more sense tail and integrator load units on a gate FG that ramped down from NB's level at
+4 mV/us: FG had not reached its level by the release at ss_cold (0.60 V against NB's 0.73 V) and
+the extra current halved within 10 us, so the loop was no faster (seed 2, ss_cold, 1 MHz, 0.26
+against 0.26 mV of chopped offset at 50 us). Fix: each extra unit is an NB copy in series with a
+device on FG, so it carries a whole unit until FG comes within about 0.12 V of NB, and FG is
+held 0.25 to 0.5 V over NB by a diode under 560 kohm, then ramps at 10 to 25 mV/us: a plateau of
+about 20 us after the release, then the extra current fades with an e-fold of 1.5 to 3 us.
+
+### Its gain was the sense side's, not the loop's
+With three extra units the sense side's current rose fivefold but the loop's rate at ss_cold and
+1 MHz only 1.8-fold (tau 27 to 15 us, the same seed with the extra units on and off), as the
+sense pair leaves weak inversion. Four units and the plateau above bring the chopped offset from
+1.2 mV to within 0.02 mV of its end by 50 us on the ten samples at ss_cold and 1 MHz.
+
+### The integrator's reset switch at 0.73 V
+The PMOS that shorts INT to VI until the release is on for VI near 0.8 V, but with the fast
+settle's currents VI sits 0.08 V lower at ss_cold, and INT was still 13 mV off VI at the release:
+the loop started from -6 mV of INT - VI instead of 0 (nominal, ss_cold, 100 kHz). Fix: an NMOS
+half on DLYB, which makes it a transmission gate.
+
+### A step of the sense tail current at CHOP's start
+With the extra units switched in at once, T3 fell 0.1 V within 50 ns and the sense pair's 1.1 pF
+of gate on each side put a spike of 8 mV on VREF (tt, 300 kHz, the start case). A linear ramp of
+the extra units' NB level over 1.4 us still brought the current in over its last 0.2 us: 3.4 mV
+at CHOP's first edge. Fix: the extra units' NB level (NBS) follows a diode replica through 1.8
+Mohm of long NMOS, an exponential approach over a few us, and the devices on FG sit below the NB
+copies, so FG's step at CHOP's start reaches only their shared source node: 1.09 mV at the
+first edge, against 0.57 mV there without the fast settle.
+
+### A 0.42 um NMOS at L 20 at ss
+With the activity detector's sinks drawn as nfet_01v8 W 0.42 L 20, the power-down operating
+point failed every method at ss_cold (gmin, source stepping, the transient op), in every bench
+that starts from power-down. With W 0.55, the next model bin, it converges as before; so does
+W 1. The buffer's older W 0.42 devices are PMOS or shorter NMOS.
+
+### The ramp stack on NB and FG too slow at ss_cold
+An eight-device stack of W 0.55 L 20 NMOS on NB set FG's ramp: it added 88 um2 of gate to NB,
+and at ss_cold it drew only 5 nA, so FG crossed NB 73 us after EN and the window read the fast
+mode (the chopped current 2.4 uA over the static one). Fix: four devices, the first on NBS so the
+stack only draws while CHOP toggles and the others on NB so its nodes are held: 10, 16 and 25
+mV/us at ss_cold, tt and ff_hot.
+
+### The window's length from an edge's interpolation
+The chop bench's window is the fewest whole periods that last 4 us. Interpolated CHOP edges put
+the periods up to 2.6 parts in 1e6 under 1 us (the last edge, on a coarser step), so
+ceil(4 us / period - 1e-9) gave five periods instead of four, and the window started 49 us after
+EN. Fix: a relative 1e-3 in whole_periods.
