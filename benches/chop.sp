@@ -32,10 +32,19 @@ cload VREF 0 5p
 rtest VTEST 0 10meg
 
 * STEP CLOCK
-* Corners every 20 ns from tstart on, on a node of its own: ngspice lands a step on each, so the
-* second run steps as the first from CHOP's start and at 100 ns through its static part.
+* Corners at the chopped run's step from tstart on, on a node of its own: ngspice lands a step on
+* each, so the second run steps as the first once CHOP starts, and at up to 1 us through its
+* static part.
 vstep step 0 0
 rstep step 0 1meg
+
+* TOLERANCE
+* The ripple is mostly glitches a few ns wide at CHOP's edges, a few tenths of a mV on a 1.2 V
+* node, and at the default reltol Newton stops within 1.2 mV there: against reltol 1e-5 the
+* default read 0.963 for 0.676 mV and 1.156 for 0.827 mV (ss_cold, 100 kHz, seeds 2 and 3);
+* 1e-4 read 0.683 and 0.875 (doc/failures.md). KLU takes a third off the time of 1e-4 and reads
+* the same within 0.1%; this deck has no .noise, which KLU would break.
+.option reltol=1e-4 klu
 
 .csparam fchop={fchop}
 .csparam settle={settle}
@@ -43,6 +52,8 @@ rstep step 0 1meg
 
 .control
 set num_threads=1
+* Steps at CHOP's edges can be under 0.1 ps, which ten digits of time would print as one.
+set numdgt=15
 save v(VREF) v(xana.VSEL) v(CHOP) v(EN) i(vdda) v(VDDA) v(xana.xcore.S2) v(xana.xbuf.INT) v(xana.xbuf.VI)
 let chop_period = 1 / fchop
 let chop_width = 0.5 / fchop - 2n
@@ -58,9 +69,6 @@ end
 let chop_step = 20n + 80n * (fchop lt 2e5)
 
 * CHOP CLOCKED FROM BEFORE THE WAKE
-* At the default reltol the ripple, mostly glitches a few ns wide at CHOP's edges, reads 4% to
-* 29% high against 1e-4 and 1e-5 in the samples compared; 1e-4 tracks 1e-5 within 2% but takes
-* 2.6 to 2.9 times as long (doc/failures.md).
 alter @vchop[pulse] = [ 0 $&chop_high 0 2n 2n $&chop_width $&chop_period ]
 let first = chop_period * ceil((2u + settle) / chop_period - 1e-6)
 let chop_stop = first + window + chop_period / 4
@@ -74,12 +82,11 @@ wrdata chop.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir v(xana.xbuf.INT) v(xan
 * integrator, which has settled by tstart (98 us after EN), and then CHOP starts.
 let tstart = 100u
 alter @vchop[pulse] = [ 0 $&chop_high $&tstart 2n 2n $&chop_width $&chop_period ]
-if fchop gt 2e5
-  alter @vstep[pulse] = [ 0 1 $&tstart 10n 10n 0 20n ]
-end
+let half_step = chop_step / 2
+alter @vstep[pulse] = [ 0 1 $&tstart $&half_step $&half_step 0 $&chop_step ]
 let first = tstart + chop_period * ceil(settle / chop_period - 1e-6)
 let chop_stop = first + window + chop_period / 4
-tran 100n $&chop_stop
+tran 1u $&chop_stop
 let idd = -i(vdda)
 let ir = v(VDDA) - v(xana.xcore.S2)
 wrdata start.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir v(xana.xbuf.INT) v(xana.xbuf.VI)

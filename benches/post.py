@@ -337,10 +337,14 @@ CHOP_SPAN_S = 4e-6
 CHOP_LEAST_PERIODS = 2
 SETTLE_S = 50e-6
 STATIC_TAIL_S = 5e-6
-# The integrator is released about 4 us after READY (10.3 us after EN at the latest, ss_cold):
-# the loop's gain is fitted from FIT_AFTER_EN_S on, and from CHOP's first whole period.
+# The settled figure refers INT - VI's change over a window to VREF by the loop's gain: the slope
+# of VREF - VSEL against INT - VI while the static loop settles with CHOP held, in 2 us means from
+# 12 us after EN (the integrator is released about 4 us after READY, 10.3 us after EN at the
+# latest, ss_cold) to CHOP's start. While CHOP runs the fast first settle moves the loop's own
+# point as it fades, so no fit over a chopped record holds one gain.
 FIT_AFTER_EN_S = 12e-6
-FIT_LEAST_PERIODS = 3
+FIT_BIN_S = 2e-6
+FIT_LEAST_BINS = 3
 FIT_LEAST_SPAN_V = 10e-6
 
 
@@ -348,78 +352,58 @@ def chop_record(path, temp_c):
     """(times, vref, vsel, clock, enable, idd, ir, int - vi) of one run, the core checked running
     at its end."""
     times, columns = read_wrdata(path, ["r"] * 8)
+    # A sample written twice goes; a time that repeats with other values is an error (the deck
+    # prints 15 digits, so steps of under 0.1 ps at CHOP's edges keep their own times).
+    again = np.nonzero(np.diff(times) == 0)[0] + 1
+    if any(not all(column[index] == column[index - 1] for column in columns) for index in again):
+        raise MeasureError(f"{path}: a time repeats with other values")
+    keep = np.ones(times.size, dtype=bool)
+    keep[again] = False
+    times, columns = times[keep], [column[keep] for column in columns]
     check_core_running(columns[5][-1], temp_c)
     vref, vsel, clock, enable, idd, ir, integ, vi = columns
     return times, vref, vsel, clock, enable, idd, ir, integ - vi
 
 
-def chop_periods(times, vref, vsel, clock, integ, start, end):
-    """Each whole CHOP period from start to end, rising edge to rising edge: (half the difference
-    of VREF - VSEL's means over the period's high and low halves, the mean of INT - VI)."""
-    rising = clock_edges(times, clock, rising=True)
-    falling = clock_edges(times, clock, rising=False)
-    rising = rising[(rising >= start - 1e-12) & (rising <= end + 1e-12)]
-    offset, correction = [], []
-    for first, last in zip(rising[:-1], rising[1:]):
-        middle = falling[(falling > first) & (falling < last)]
-        if middle.size != 1:
-            raise MeasureError(f"CHOP period from {first:.6g} s has {middle.size} falling edges")
-        high = window_mean(times, vref - vsel, first, middle[0])
-        low = window_mean(times, vref - vsel, middle[0], last)
-        offset.append((high - low) / 2)
-        correction.append(window_mean(times, integ, first, last))
-    return np.array(offset), np.array(correction)
-
-
-def loop_gain(offsets, corrections):
-    """|slope| of the chopped offset at VREF against INT - VI, least squares over whole periods."""
-    if offsets.size < FIT_LEAST_PERIODS:
-        raise MeasureError(f"{offsets.size} whole periods to fit the loop's gain, {FIT_LEAST_PERIODS} needed")
+def loop_gain(times, vref, vsel, integ, start, end):
+    """|slope| of VREF - VSEL against INT - VI, least squares over FIT_BIN_S means from start to
+    end."""
+    count = int((end - start) / FIT_BIN_S + 1e-6)
+    if count < FIT_LEAST_BINS:
+        raise MeasureError(f"{count} means to fit the loop's gain, {FIT_LEAST_BINS} needed")
+    edges = start + FIT_BIN_S * np.arange(count + 1)
+    offsets = np.array([window_mean(times, vref - vsel, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    corrections = np.array([window_mean(times, integ, a, b) for a, b in zip(edges[:-1], edges[1:])])
     if np.ptp(corrections) < FIT_LEAST_SPAN_V:
         raise MeasureError(f"INT - VI moves by {np.ptp(corrections) * 1e6:.3g} uV: no gain to fit")
     slope, _ = np.polyfit(corrections, offsets, 1)
     return abs(float(slope))
 
 
-def chop_window(times, vref, vsel, clock, idd, integ, after, fit_from, tag):
+def chop_window(times, vref, vsel, clock, idd, integ, after, gain, tag):
     """Ripple, mean error, current and settling over the window of whole periods that ends the
     record, which must start SETTLE_S after `after`."""
-    first, last, count = whole_periods(clock_edges(times, clock), CHOP_SPAN_S, CHOP_LEAST_PERIODS)
+    edges = clock_edges(times, clock)
+    first, last, count = whole_periods(edges, CHOP_SPAN_S, CHOP_LEAST_PERIODS)
     if first < after + SETTLE_S - 1e-9:
         raise MeasureError(f"{tag}: the window starts {(first - after) * 1e6:.4g} us after its start, "
                            f"not {SETTLE_S * 1e6:.4g}")
-    offsets, corrections = chop_periods(times, vref, vsel, clock, integ, fit_from, last)
-    gain = loop_gain(offsets, corrections)
-    _, window = chop_periods(times, vref, vsel, clock, integ, first, last)
+    period = (last - first) / count
+    change = window_mean(times, integ, last - period, last) - window_mean(times, integ, first, first + period)
     level = window_mean(times, vref, first, last)
     return {
         f"{tag}_ripple_mv": window_span(times, vref, first, last) * 1e3,
         f"{tag}_mean_mv": abs(level - window_mean(times, vsel, first, last)) * 1e3,
         f"{tag}_idd_ua": window_mean(times, idd, first, last) * 1e6,
-        f"{tag}_settled_mv": gain * abs(window[-1] - window[0]) * 1e3,
-        f"{tag}_gain": gain,
-        f"{tag}_period_us": (last - first) / count * 1e6,
+        f"{tag}_int_change_mv": change * 1e3,
+        f"{tag}_settled_mv": gain * abs(change) * 1e3,
+        f"{tag}_period_us": period * 1e6,
     }, level
 
 
 def chop(folder, temp_c):
-    """CHOP clocked from before a wake, then started on the settled static loop: ripple, mean
+    """CHOP started on the settled static loop, then clocked from before a wake: ripple, mean
     error, current and settling over each window, the wake, and the static offset."""
-    times, vref, vsel, clock, enable, idd, _, integ = chop_record(folder / "chop.txt", temp_c)
-    if np.ptp(clock) < 0.9 * enable.max():
-        raise MeasureError(f"CHOP swings {np.ptp(clock):.3g} V against EN's {enable.max():.3g} V")
-    wake_start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
-    figures, level = chop_window(times, vref, vsel, clock, idd, integ, wake_start,
-                                 wake_start + FIT_AFTER_EN_S, "chop")
-
-    # WAKE
-    # Against the window's mean: the last sample sits on one phase of the ripple. A ripple over
-    # a tenth of the 1% band leaves the record moving at its end, and the wake figure missing.
-    try:
-        figures["chop_wake_us"] = settle_time(times, vref, wake_start, tol=0.01, final=level) * 1e6
-    except MeasureError as error:
-        print(f"chop: no wake time: {error}", file=sys.stderr)
-
     # CHOP STARTED ON THE STATIC LOOP
     times, vref, vsel, clock, enable, idd, _, integ = chop_record(folder / "start.txt", temp_c)
     if np.ptp(clock) < 0.9 * enable.max():
@@ -430,15 +414,32 @@ def chop(folder, temp_c):
         raise MeasureError("CHOP never rises in the start run")
     clock_start = float(rising[0])
     tail = clock_start - STATIC_TAIL_S
-    if not tail - 2 * STATIC_TAIL_S > wake_start:
-        raise MeasureError("CHOP starts within 15 us of EN rising")
+    if not tail - 2 * STATIC_TAIL_S > wake_start + FIT_AFTER_EN_S:
+        raise MeasureError("CHOP starts within 27 us of EN rising")
     static = window_mean(times, vref - vsel, tail, clock_start)
     before = window_mean(times, vref - vsel, tail - 2 * STATIC_TAIL_S, tail)
-    figures.update(static_offset_mv=static * 1e3, static_drift_mv=abs(static - before) * 1e3,
-                   static_idd_ua=window_mean(times, idd, tail, clock_start) * 1e6)
-    started, _ = chop_window(times, vref, vsel, clock, idd, integ, clock_start, clock_start, "chop_start")
+    gain = loop_gain(times, vref, vsel, integ, wake_start + FIT_AFTER_EN_S, clock_start)
+    figures = {"static_offset_mv": static * 1e3, "static_drift_mv": abs(static - before) * 1e3,
+               "static_idd_ua": window_mean(times, idd, tail, clock_start) * 1e6, "chop_gain": gain}
+    started, _ = chop_window(times, vref, vsel, clock, idd, integ, clock_start, gain, "chop_start")
     figures.update((name, value) for name, value in started.items()
                    if name not in ("chop_start_idd_ua", "chop_start_period_us"))
+
+    # CHOP CLOCKED FROM BEFORE THE WAKE
+    times, vref, vsel, clock, enable, idd, _, integ = chop_record(folder / "chop.txt", temp_c)
+    if np.ptp(clock) < 0.9 * enable.max():
+        raise MeasureError(f"CHOP swings {np.ptp(clock):.3g} V against EN's {enable.max():.3g} V")
+    wake_start = crossing_time(times, enable, 0.5 * enable.max(), rising=True)
+    clocked, level = chop_window(times, vref, vsel, clock, idd, integ, wake_start, gain, "chop")
+    figures.update(clocked)
+
+    # WAKE
+    # Against the window's mean: the last sample sits on one phase of the ripple. A ripple over
+    # a tenth of the 1% band leaves the record moving at its end, and the wake figure missing.
+    try:
+        figures["chop_wake_us"] = settle_time(times, vref, wake_start, tol=0.01, final=level) * 1e6
+    except MeasureError as error:
+        print(f"chop: no wake time: {error}", file=sys.stderr)
     return figures
 
 

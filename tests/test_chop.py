@@ -93,11 +93,18 @@ def test_window_outside_the_record_fails(start, end):
 
 # CHOP BENCH
 
-# Hand answers of the two records, worked in their generator's docstring: figure, value.
-CLOCKED = {"chop_ripple_mv": 0.5396, "chop_mean_mv": 0.055, "chop_idd_ua": 27.6, "chop_settled_mv": 0.06,
-           "chop_gain": 2.0, "chop_period_us": 1.0, "chop_wake_us": 4.950126875}
-START = {"chop_start_ripple_mv": 0.83006, "chop_start_mean_mv": 0.0675, "chop_start_settled_mv": 0.03,
-         "chop_start_gain": 3.0, "static_offset_mv": -0.09, "static_drift_mv": 0.03, "static_idd_ua": 25.0}
+# Hand answers of the two records, worked in their generator's docstring: figure, value. The
+# clocked record's settled figure is the start record's gain times its INT - VI change.
+CLOCKED = {"chop_ripple_mv": 0.5396, "chop_mean_mv": 0.055, "chop_idd_ua": 27.6, "chop_period_us": 1.0,
+           "chop_wake_us": 4.950126875, "chop_int_change_mv": 0.03, "chop_settled_mv": 0.012}
+START = {"chop_gain": 0.4, "chop_start_ripple_mv": 0.83006, "chop_start_mean_mv": 0.0675,
+         "chop_start_int_change_mv": -0.01, "chop_start_settled_mv": 0.004, "static_offset_mv": -0.09,
+         "static_drift_mv": 0.03, "static_idd_ua": 25.0}
+# The start record's fit: 43 means of 2 us from 14.0001 us, c 20 uV apart from one to the next
+FIT_FROM = 14.0001 * US
+FIT_MEANS = 43
+FIT_STEP_V = 20e-6
+FIT_SXX = FIT_STEP_V ** 2 * FIT_MEANS * (FIT_MEANS ** 2 - 1) / 12
 
 
 def chop_folder(path, clocked=None, start=None):
@@ -128,20 +135,25 @@ def cut(record, end):
     return times[keep], [vector[keep] for vector in vectors]
 
 
-def bump(record, after, delta, period):
-    """VREF raised by a triangle on three samples in the high half from the rising crossing
-    `after`, of area delta * period: that period's chopped offset rises by delta."""
+def resampled(record, extra):
+    """The same piecewise-linear record with samples added at `extra`."""
     times, vectors = record
-    inside = np.nonzero((times > after + 30e-9) & (times < after + period / 2))[0][:3]
-    assert np.all(np.diff(inside) == 1)
-    height = 2 * delta * period / (times[inside[2]] - times[inside[0]])
-    vref = vectors[0] + np.interp(times, times[inside], [0, height, 0])
-    return with_column(record, 0, vref)
+    new = np.union1d(times, chop_records.snap(extra))
+    return new, [np.interp(new, times, vector) for vector in vectors]
+
+
+def triangle(record, index, start, end, area):
+    """A triangle of that area added to one vector from start to end, on samples of its own."""
+    times, vectors = resampled(record, [start, (start + end) / 2, end])
+    bump = np.interp(times, chop_records.snap([start, (start + end) / 2, end]), [0, 2 * area / (end - start), 0])
+    return with_column((times, vectors), index, vectors[index] + bump)
 
 
 def moved_enable(record, rise):
-    times = record[0]
-    return with_column(record, 3, np.interp(times, [0, rise, rise + 2e-9, times[-1]], [0, 0, 1.8, 1.8]))
+    """EN rising over 2 ns from `rise`, through 0.9 V 1 ns after it."""
+    times, _ = record = resampled(record, [rise, rise + 2e-9])
+    return with_column(record, 3, np.interp(times, chop_records.snap([0, rise, rise + 2e-9, times[-1]]),
+                                            [0, 0, 1.8, 1.8]))
 
 
 def test_chop_records_match_their_generator(tmp_path):
@@ -166,38 +178,97 @@ def test_chop_window_is_whole_periods(tmp_path, end):
     assert_figures(figures, CLOCKED)
 
 
-def test_chop_periods_known_offsets_and_corrections():
-    # a = 0.1 mV - 2 c at each period's middle, c = -15, -5, 5 and 15 uV
-    times, (vref, vsel, clock, _, _, _, integ, vi) = read_case("chop_clocked.txt")
-    offsets, corrections = post.chop_periods(times, vref, vsel, clock, integ - vi, 52.001 * US, 56.001 * US)
-    assert offsets == pytest.approx([0.13e-3, 0.11e-3, 0.09e-3, 0.07e-3], rel=1e-6)
-    assert corrections == pytest.approx([-15e-6, -5e-6, 5e-6, 15e-6], rel=1e-6)
-    times, (vref, vsel, clock, _, _, _, integ, vi) = read_case("chop_start.txt")
-    offsets, corrections = post.chop_periods(times, vref, vsel, clock, integ - vi, 150.001 * US, 170.001 * US)
-    assert offsets == pytest.approx([0.185e-3, 0.215e-3], rel=1e-6)
-    assert corrections == pytest.approx([5e-6, -5e-6], rel=1e-6)
+# LOOP GAIN FROM THE STATIC PART
+
+@pytest.mark.parametrize("rate, slope, offset_mv", [
+    (-10.0, -0.4, -0.09),   # c falling, VREF - VSEL rising
+    (10.0, 0.4, -0.09),     # both rising
+    (10.0, -0.4, -0.07),    # c rising, VREF - VSEL falling
+    (-10.0, 0.4, -0.07),    # both falling
+])
+def test_chop_gain_either_direction_and_sign(tmp_path, rate, slope, offset_mv):
+    # The static VREF - VSEL moves at slope * rate = +-4 V/s to -0.08 mV at 100.001 us: -0.08 -+ 0.01
+    # mV over the static window, a drift of 4 V/s * 7.5 us either way
+    record = chop_records.started(static_rate=rate, static_gain=slope)
+    figures = post.chop(chop_folder(tmp_path, start=record), 27.0)
+    assert_figures(figures, {**START, **CLOCKED, "static_offset_mv": offset_mv})
 
 
-def test_chop_periods_of_an_inverted_clock_swap_the_offsets_sign():
-    # Periods from the falling crossings: the high half holds -a, so d = -a at the rising crossing
-    # between, where c is the period's mean.
-    times, (vref, vsel, clock, _, _, _, integ, vi) = read_case("chop_clocked.txt")
-    offsets, corrections = post.chop_periods(times, vref, vsel, 1.8 - clock, integ - vi, 52.501 * US, 55.501 * US)
-    assert offsets == pytest.approx([-0.12e-3, -0.10e-3, -0.08e-3], rel=1e-6)
-    assert corrections == pytest.approx([-10e-6, 0.0, 10e-6], abs=1e-12)
+@pytest.mark.parametrize("slope, offset_mv, drift_mv", [
+    (-0.25, -0.08625, 0.01875),   # 2.5 V/s of drift: -0.08 - 0.00625, 2.5 V/s * 7.5 us
+    (-0.8, -0.1, 0.06),           # 8 V/s: -0.08 - 0.02, 8 V/s * 7.5 us
+])
+def test_chop_gain_scales_both_settled_figures(tmp_path, slope, offset_mv, drift_mv):
+    gain = abs(slope)
+    record = chop_records.started(static_gain=slope)
+    figures = post.chop(chop_folder(tmp_path, start=record), 27.0)
+    assert_figures(figures, {"chop_gain": gain, "chop_start_settled_mv": gain * 0.01,
+                             "chop_settled_mv": gain * 0.03, "chop_start_int_change_mv": -0.01,
+                             "chop_int_change_mv": 0.03, "static_offset_mv": offset_mv,
+                             "static_drift_mv": drift_mv, "chop_start_ripple_mv": 0.83006})
 
+
+def test_loop_gain_on_the_start_record():
+    # From 12 us after EN to CHOP's start, and over any later stretch of the static part
+    times, (vref, vsel, _, _, _, _, integ, vi) = read_case("chop_start.txt")
+    assert post.loop_gain(times, vref, vsel, integ - vi, FIT_FROM, 100.001 * US) == pytest.approx(0.4, rel=1e-9)
+    assert post.loop_gain(times, vref, vsel, integ - vi, 60 * US, 80 * US) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_chop_gain_fit_starts_12_us_after_enable(tmp_path):
+    # D = 132.44 uV on the 2 us mean from 14.0001 us, the first fitted, where c lies 21 steps of
+    # 20 uV above the means' middle: the slope moves by D * 420 uV / (43 * 1848 / 12 * (20 uV)^2)
+    # = +0.021, from -0.4 to -0.379. The same triangle 1 us earlier, ending where the fit starts,
+    # moves nothing.
+    area = 132.44e-6 * 2 * US
+    record = chop_records.started()
+    early = post.chop(chop_folder(tmp_path, start=triangle(record, 0, 13.0001 * US, FIT_FROM, area)), 27.0)
+    assert_figures(early, {**START, **CLOCKED})
+    first = post.chop(chop_folder(tmp_path, start=triangle(record, 0, FIT_FROM, 15.0001 * US, area)), 27.0)
+    assert 132.44e-6 * 420e-6 / FIT_SXX == pytest.approx(0.021, rel=1e-12)
+    assert_figures(first, {**START, **CLOCKED, "chop_gain": 0.379, "chop_start_settled_mv": 0.00379,
+                           "chop_settled_mv": 0.01137})
+
+
+def test_chop_gain_fit_takes_the_last_mean_before_chop(tmp_path):
+    # On the 2 us mean from 98.0001 us, the last, 21 steps below the middle: -0.4 - 0.021. The
+    # triangle lies in the static window too, raising its offset by 264.88 pV s / 5 us.
+    area = 132.44e-6 * 2 * US
+    record = triangle(chop_records.started(), 0, 98.0001 * US, 99.0001 * US, area)
+    figures = post.chop(chop_folder(tmp_path, start=record), 27.0)
+    assert_figures(figures, {**CLOCKED, "chop_gain": 0.421, "chop_start_settled_mv": 0.00421,
+                             "chop_settled_mv": 0.01263, "static_offset_mv": -0.037024,
+                             "static_drift_mv": 0.082976, "chop_start_int_change_mv": -0.01})
+
+
+def test_chop_ripple_large_drops_only_the_wake(tmp_path, capsys):
+    # A, the chopped offset's own slope against c, eight times larger in the clocked record:
+    # 4.3168 mV of ripple, over a tenth of the 1% band, so the record still moves at its end and
+    # the wake goes missing; mean 0.05 + 0.04 mV. The gain and settled figures stay.
+    record = chop_records.clocked(offset=0.8e-3, gain=16.0)
+    figures = post.chop(chop_folder(tmp_path, clocked=record), 27.0)
+    assert set(figures) == (set(CLOCKED) | set(START)) - {"chop_wake_us"}
+    assert_figures(figures, {**START, "chop_ripple_mv": 4.3168, "chop_mean_mv": 0.09,
+                             "chop_settled_mv": 0.012, "chop_int_change_mv": 0.03, "chop_idd_ua": 27.6})
+    assert "no wake time" in capsys.readouterr().err
+
+
+# SETTLED FIGURES
 
 @pytest.mark.parametrize("slope, error, expected", [
-    # c falling: a rises, so the ripple's glitches are the window's last (0.12 + 0.1202 at 55.001 us,
-    # 0.13 + 0.1302 at 55.501 us) and the mean 0.05 - 0.005; the band 1% of 1.200045 V
-    (-10.0, 0.05e-3, {"chop_ripple_mv": 0.5004, "chop_mean_mv": 0.045, "chop_settled_mv": 0.06,
-                      "chop_gain": 2.0, "chop_wake_us": 4.950085625}),
+    # c falling: INT - VI changes by -0.03 mV; a rises, so the ripple's glitches are the window's
+    # last (0.12 + 0.1202 at 55.001 us, 0.13 + 0.1302 at 55.501 us) and the mean 0.05 - 0.005; the
+    # band 1% of 1.200045 V
+    (-10.0, 0.05e-3, {"chop_ripple_mv": 0.5004, "chop_mean_mv": 0.045, "chop_int_change_mv": -0.03,
+                      "chop_settled_mv": 0.012, "chop_wake_us": 4.950085625}),
     # the mean error negative: |-0.05 + 0.005|; the band 1% of 1.199955 V
-    (10.0, -0.05e-3, {"chop_ripple_mv": 0.5396, "chop_mean_mv": 0.045, "chop_settled_mv": 0.06,
-                      "chop_gain": 2.0, "chop_wake_us": 4.949714375}),
+    (10.0, -0.05e-3, {"chop_ripple_mv": 0.5396, "chop_mean_mv": 0.045, "chop_int_change_mv": 0.03,
+                      "chop_settled_mv": 0.012, "chop_wake_us": 4.949714375}),
     # both
-    (-10.0, -0.05e-3, {"chop_ripple_mv": 0.5004, "chop_mean_mv": 0.055, "chop_settled_mv": 0.06,
-                       "chop_gain": 2.0}),
+    (-10.0, -0.05e-3, {"chop_ripple_mv": 0.5004, "chop_mean_mv": 0.055, "chop_int_change_mv": -0.03,
+                       "chop_settled_mv": 0.012}),
+    # c twice as fast: 0.06 mV of change
+    (20.0, 0.05e-3, {"chop_int_change_mv": 0.06, "chop_settled_mv": 0.024}),
 ])
 def test_chop_clocked_either_direction_and_sign(tmp_path, slope, error, expected):
     figures = post.chop(chop_folder(tmp_path, clocked=chop_records.clocked(slope=slope, error=error)), 27.0)
@@ -205,37 +276,38 @@ def test_chop_clocked_either_direction_and_sign(tmp_path, slope, error, expected
     assert_figures(figures, START)
 
 
-@pytest.mark.parametrize("slope, error, drift, expected", [
-    # c rising: a falls, the glitches at 150.001 us (0.23 + 0.22997) and 155.001 us (0.215 + 0.21497);
-    # the static offset meets e - a = -0.06 - 0.38 mV at 100.001 us
-    (1.0, -0.06e-3, 4.0, {"chop_start_ripple_mv": 0.88994, "chop_start_mean_mv": 0.0525,
-                          "chop_start_settled_mv": 0.03, "chop_start_gain": 3.0,
-                          "static_offset_mv": -0.45, "static_drift_mv": 0.03}),
+@pytest.mark.parametrize("slope, error, rate, expected", [
+    # c rising: INT - VI changes by +0.01 mV; a falls, the glitches at 150.001 us (0.23 + 0.22997)
+    # and 155.001 us (0.215 + 0.21497); the static offset meets e - a = -0.06 - 0.38 mV at 100.001 us
+    (1.0, -0.06e-3, -10.0, {"chop_start_ripple_mv": 0.88994, "chop_start_mean_mv": 0.0525,
+                            "chop_start_int_change_mv": 0.01, "chop_start_settled_mv": 0.004,
+                            "chop_gain": 0.4, "static_offset_mv": -0.45, "static_drift_mv": 0.03}),
     # the mean error positive: |0.06 - 0.0075|; static 0.06 - 0.02 mV at 100.001 us
-    (-1.0, 0.06e-3, 4.0, {"chop_start_ripple_mv": 0.83006, "chop_start_mean_mv": 0.0525,
-                          "chop_start_settled_mv": 0.03, "chop_start_gain": 3.0,
-                          "static_offset_mv": 0.03, "static_drift_mv": 0.03}),
-    # the static offset falling: -0.08 + 0.01 over the static window, -0.08 + 0.04 before it
-    (-1.0, -0.06e-3, -4.0, {"chop_start_ripple_mv": 0.83006, "chop_start_mean_mv": 0.0675,
-                            "static_offset_mv": -0.07, "static_drift_mv": 0.03}),
+    (-1.0, 0.06e-3, -10.0, {"chop_start_ripple_mv": 0.83006, "chop_start_mean_mv": 0.0525,
+                            "chop_start_int_change_mv": -0.01, "chop_start_settled_mv": 0.004,
+                            "chop_gain": 0.4, "static_offset_mv": 0.03, "static_drift_mv": 0.03}),
+    # c three times as fast: -0.03 mV of change
+    (-3.0, -0.06e-3, -10.0, {"chop_start_int_change_mv": -0.03, "chop_start_settled_mv": 0.012,
+                             "chop_gain": 0.4}),
     # 8 V/s of drift: -0.08 - 0.02 mV, against -0.08 - 0.08 mV before
-    (-1.0, -0.06e-3, 8.0, {"static_offset_mv": -0.1, "static_drift_mv": 0.06}),
+    (-1.0, -0.06e-3, -20.0, {"chop_start_ripple_mv": 0.83006, "chop_start_mean_mv": 0.0675,
+                             "chop_gain": 0.4, "static_offset_mv": -0.1, "static_drift_mv": 0.06}),
 ])
-def test_chop_start_either_direction_and_sign(tmp_path, slope, error, drift, expected):
-    record = chop_records.started(slope=slope, error=error, drift=drift)
+def test_chop_start_either_direction_and_sign(tmp_path, slope, error, rate, expected):
+    record = chop_records.started(slope=slope, error=error, static_rate=rate)
     figures = post.chop(chop_folder(tmp_path, start=record), 27.0)
     assert_figures(figures, expected)
     assert_figures(figures, CLOCKED)
 
 
-def test_chop_inverted_clock_keeps_the_gain(tmp_path):
+def test_chop_inverted_clock_keeps_the_settling(tmp_path):
     # CHOP upside down, the record run half a period longer so that its window, 52.501 to 56.501 us,
-    # starts 50 us after EN: the offsets change sign, the gain and settling do not. The ripple's
+    # starts 50 us after EN: c's means over its first and last periods -10 and +20 uV. The ripple's
     # glitches: 0.12 + 0.1198 at 53.001 us and 0.13 + 0.1298 at 52.501 us; the mean 0.05 - 0.005.
     times, vectors = chop_records.clocked(end=56.75 * US)
     record = with_column((times, vectors), 2, 1.8 - vectors[2])
     figures = post.chop(chop_folder(tmp_path, clocked=record), 27.0)
-    assert_figures(figures, {"chop_gain": 2.0, "chop_settled_mv": 0.06, "chop_ripple_mv": 0.4996,
+    assert_figures(figures, {"chop_int_change_mv": 0.03, "chop_settled_mv": 0.012, "chop_ripple_mv": 0.4996,
                              "chop_mean_mv": 0.045, "chop_idd_ua": 27.6, "chop_period_us": 1.0,
                              "chop_wake_us": 4.950085625})
 
@@ -248,36 +320,13 @@ def test_chop_inverted_clock_on_the_deck_s_record_is_refused(tmp_path):
         post.chop(chop_folder(tmp_path, clocked=with_column((times, vectors), 2, 1.8 - vectors[2])), 27.0)
 
 
-def test_chop_fit_starts_12_us_after_enable(tmp_path):
-    # 0.301 mV on the offset of the period from 13.001 us, before EN + 12 us, is not fitted. On the
-    # first fitted one, from 14.001 us, it tilts the line over 42 periods by 0.301 mV * -205 uV /
-    # (42 * 1763 / 12 * (10 uV)^2) = -0.1: a gain of 2.1, and 2.1 * 30 uV settled.
-    record = chop_records.clocked()
-    early = post.chop(chop_folder(tmp_path, clocked=bump(record, 13.001 * US, 0.301e-3, 1 * US)), 27.0)
-    assert_figures(early, CLOCKED)
-    first = post.chop(chop_folder(tmp_path, clocked=bump(record, 14.001 * US, 0.301e-3, 1 * US)), 27.0)
-    assert_figures(first, {"chop_gain": 2.1, "chop_settled_mv": 0.063, "chop_ripple_mv": 0.5396,
-                           "chop_mean_mv": 0.055})
-
-
-def test_chop_start_fit_takes_the_first_period(tmp_path):
-    # 0.028 mV on the offset of the period from 100.001 us, CHOP's first: over seven periods,
-    # 0.028 mV * 30 uV / (7 * 48 / 12 * (10 uV)^2) = +0.3 on a slope of -3, so a gain of 2.7
-    record = bump(chop_records.started(), 100.001 * US, 0.028e-3, 10 * US)
-    figures = post.chop(chop_folder(tmp_path, start=record), 27.0)
-    assert_figures(figures, {"chop_start_gain": 2.7, "chop_start_settled_mv": 0.027,
-                             "chop_start_ripple_mv": 0.83006, "static_offset_mv": -0.09})
-
-
-def test_chop_ripple_large_drops_only_the_wake(tmp_path, capsys):
-    # a eight times larger: 4.3168 mV of ripple, over a tenth of the 1% band, so the record still
-    # moves at its end; gain 16, settled 16 * 30 uV, mean 0.05 + 0.04 mV
-    record = chop_records.clocked(offset=0.8e-3, gain=16.0)
-    figures = post.chop(chop_folder(tmp_path, clocked=record), 27.0)
-    assert_figures(figures, {"chop_ripple_mv": 4.3168, "chop_mean_mv": 0.09, "chop_gain": 16.0,
-                             "chop_settled_mv": 0.48, "chop_idd_ua": 27.6})
-    assert "chop_wake_us" not in figures
-    assert "no wake time" in capsys.readouterr().err
+def test_chop_clocked_int_minus_vi_still_settles_at_zero(tmp_path):
+    # INT = VI in the clocked record: no change and nothing to settle; the gain is the start's
+    times, vectors = chop_records.clocked()
+    figures = post.chop(chop_folder(tmp_path, clocked=with_column((times, vectors), 6, vectors[7])), 27.0)
+    assert figures["chop_int_change_mv"] == 0
+    assert figures["chop_settled_mv"] == 0
+    assert_figures(figures, {**START, "chop_ripple_mv": 0.5396, "chop_mean_mv": 0.055})
 
 
 # WINDOWS REFUSED
@@ -292,8 +341,7 @@ def test_chop_window_less_than_50_us_after_enable_fails(tmp_path):
 
 
 def test_chop_window_more_than_50_us_after_enable_passes(tmp_path):
-    # EN 1 us earlier, through 0.9 V at 1.001 us: the fit gains a period and stays exact, and the
-    # wake is counted from 1.001 us
+    # EN 1 us earlier, through 0.9 V at 1.001 us: the wake is counted from 1.001 us
     record = moved_enable(chop_records.clocked(), 1 * US)
     figures = post.chop(chop_folder(tmp_path, clocked=record), 27.0)
     assert_figures(figures, {**CLOCKED, "chop_wake_us": 5.949226875})
@@ -307,18 +355,24 @@ def test_chop_start_window_less_than_50_us_after_chop_starts_fails(tmp_path):
 
 
 def test_chop_start_clocked_from_the_start_fails(tmp_path):
-    # CHOP running from t = 0 in the start run leaves no static tail after EN
-    with pytest.raises(MeasureError, match="within 15 us"):
+    # CHOP running from t = 0 in the start run leaves no static part after EN
+    with pytest.raises(MeasureError, match="within 27 us"):
         post.chop(chop_folder(tmp_path, start=chop_records.clocked()), 27.0)
 
 
-def test_chop_start_static_tail_after_enable(tmp_path):
-    # The static windows, 85.001 to 100.001 us, must follow EN: EN at 80 us passes with the same
-    # figures, EN at 90 us fails
-    figures = post.chop(chop_folder(tmp_path, start=moved_enable(chop_records.started(), 80 * US)), 27.0)
-    assert_figures(figures, START)
-    with pytest.raises(MeasureError, match="within 15 us"):
-        post.chop(chop_folder(tmp_path, start=moved_enable(chop_records.started(), 90 * US)), 27.0)
+@pytest.mark.parametrize("rise, passes", [
+    (1 * US, True),          # fit from 13.001 us: the first mean partly held, still on the line
+    (72.999 * US, True),     # EN through 0.9 V at 73.000 us, 27.001 us before CHOP: fit from 85 us
+    (73.001 * US, False),    # 73.002 us, 26.999 us before CHOP's first crossing at 100.001 us
+    (80 * US, False),
+])
+def test_chop_start_more_than_27_us_after_enable(tmp_path, rise, passes):
+    record = moved_enable(chop_records.started(), rise)
+    if passes:
+        assert_figures(post.chop(chop_folder(tmp_path, start=record), 27.0), {**START, **CLOCKED})
+    else:
+        with pytest.raises(MeasureError, match="within 27 us"):
+            post.chop(chop_folder(tmp_path, start=record), 27.0)
 
 
 def test_chop_static_current_over_the_5_us_before_chop(tmp_path):
@@ -333,42 +387,65 @@ def test_chop_static_current_over_the_5_us_before_chop(tmp_path):
 
 # GAIN FIT REFUSED
 
-def test_loop_gain_needs_three_periods():
-    corrections = np.array([-10e-6, 0.0, 10e-6])
-    offsets = 0.1e-3 - 2.5 * corrections
-    assert post.loop_gain(offsets, corrections) == pytest.approx(2.5, rel=1e-9)
-    assert post.loop_gain(-offsets, corrections) == pytest.approx(2.5, rel=1e-9)
-    with pytest.raises(MeasureError, match="periods"):
-        post.loop_gain(offsets[:2], corrections[:2])
+def fit_line(rate=10.0, slope=-0.4):
+    """40 us of VREF - VSEL on a line against INT - VI, INT - VI moving at rate."""
+    times = np.arange(0, 40.05 * US, 0.1 * US)
+    integ = rate * times
+    return times, 1.2 + 0.1e-3 + slope * integ, np.full(times.size, 1.2), integ
 
 
-def test_loop_gain_needs_int_minus_vi_to_move_10_uv():
-    corrections = np.array([0.0, 5.05e-6, 10.1e-6])
-    assert post.loop_gain(0.1e-3 + 3 * corrections, corrections) == pytest.approx(3, rel=1e-9)
-    with pytest.raises(MeasureError, match="no gain"):
-        post.loop_gain(0.1e-3 + 3 * corrections * 0.98, corrections * 0.98)
+@pytest.mark.parametrize("start", [0.0, FIT_FROM, 27.0001 * US])
+@pytest.mark.parametrize("span, means", [(4 * US, 2), (5.999 * US, 2), (6 * US, 3), (7.999 * US, 3), (8 * US, 4)])
+def test_loop_gain_needs_three_means(start, span, means):
+    # Whole 2 us means only: a span of 6 us holds three wherever it starts
+    times, vref, vsel, integ = fit_line()
+    if means < 3:
+        with pytest.raises(MeasureError, match="means to fit"):
+            post.loop_gain(times, vref, vsel, integ, start, start + span)
+    else:
+        assert post.loop_gain(times, vref, vsel, integ, start, start + span) == pytest.approx(0.4, rel=1e-9)
 
 
-@pytest.mark.parametrize("record", ["clocked", "start"])
-def test_chop_int_minus_vi_still_fails(tmp_path, record):
-    times, vectors = chop_records.clocked() if record == "clocked" else chop_records.started()
-    still = with_column((times, vectors), 6, vectors[7])
-    folder = chop_folder(tmp_path, **{record: still})
-    with pytest.raises(MeasureError, match="no gain"):
-        post.chop(folder, 27.0)
+@pytest.mark.parametrize("rate", [10.0, -10.0])
+@pytest.mark.parametrize("slope", [0.4, -0.4])
+def test_loop_gain_either_sign(rate, slope):
+    times, vref, vsel, integ = fit_line(rate, slope)
+    assert post.loop_gain(times, vref, vsel, integ, 1 * US, 31 * US) == pytest.approx(0.4, rel=1e-9)
 
 
-@pytest.mark.parametrize("slope, gain", [(0.15, None), (-0.15, None), (0.2, 3.0), (-0.2, 3.0)])
-def test_chop_start_int_minus_vi_moving_about_10_uv(tmp_path, slope, gain):
-    # c moves |slope| * 60 us between the first and last fitted periods' middles: 9 or 12 uV
-    folder = chop_folder(tmp_path, start=chop_records.started(slope=slope))
-    if gain is None:
+@pytest.mark.parametrize("moved_uv, passes", [(10.1, True), (9.9, False)])
+def test_loop_gain_needs_int_minus_vi_to_move_10_uv(moved_uv, passes):
+    # three means, their middles 4 us apart end to end
+    times, vref, vsel, integ = fit_line(rate=moved_uv * 1e-6 / (4 * US))
+    if passes:
+        assert post.loop_gain(times, vref, vsel, integ, 0, 6 * US) == pytest.approx(0.4, rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="no gain"):
+            post.loop_gain(times, vref, vsel, integ, 0, 6 * US)
+
+
+@pytest.mark.parametrize("moved_uv, passes", [(10.1, True), (-10.1, True), (9.9, False), (-9.9, False)])
+def test_chop_start_int_minus_vi_moving_about_10_uv(tmp_path, moved_uv, passes):
+    # c moves rate * 84 us between the first and last means' middles
+    folder = chop_folder(tmp_path, start=chop_records.started(static_rate=moved_uv * 1e-6 / (84 * US)))
+    if passes:
+        figures = post.chop(folder, 27.0)
+        assert_figures(figures, {"chop_gain": 0.4, "chop_start_settled_mv": 0.004, "chop_settled_mv": 0.012})
+    else:
         with pytest.raises(MeasureError, match="no gain"):
             post.chop(folder, 27.0)
+
+
+@pytest.mark.parametrize("still", ["rate", "int"])
+def test_chop_start_int_minus_vi_still_fails(tmp_path, still):
+    # INT - VI held through the static part, or INT = VI throughout
+    if still == "rate":
+        record = chop_records.started(static_rate=0.0)
     else:
-        figures = post.chop(folder, 27.0)
-        assert figures["chop_start_gain"] == pytest.approx(gain, rel=1e-6)
-        assert figures["chop_start_settled_mv"] == pytest.approx(gain * abs(slope) * 10e-3, rel=1e-6)
+        times, vectors = chop_records.started()
+        record = with_column((times, vectors), 6, vectors[7])
+    with pytest.raises(MeasureError, match="no gain"):
+        post.chop(chop_folder(tmp_path, start=record), 27.0)
 
 
 # BROKEN RECORDS
@@ -607,3 +684,29 @@ def test_noise_chop_garbled_summary_fails(tmp_path, old, new, phase):
                           text if phase == "high" else NOISE_SUMMARY)
     with pytest.raises(MeasureError):
         post.noise_chop(folder, 27.0)
+
+
+# REPEATED SAMPLES
+
+def repeat_row(path, index, change=0.0):
+    rows = path.read_text().splitlines()
+    values = rows[index].split()
+    if change:
+        values[1] = f"{float(values[1]) + change:.10g}"
+    rows.insert(index + 1, " ".join(values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_chop_record_drops_a_repeated_sample(tmp_path):
+    shutil.copy(CASES / "chop_start.txt", tmp_path / "start.txt")
+    before = post.chop_record(tmp_path / "start.txt", 27.0)
+    repeat_row(tmp_path / "start.txt", 200)
+    after = post.chop_record(tmp_path / "start.txt", 27.0)
+    assert all(np.array_equal(a, b) for a, b in zip(before, after))
+
+
+def test_chop_record_refuses_a_time_repeated_with_other_values(tmp_path):
+    shutil.copy(CASES / "chop_start.txt", tmp_path / "start.txt")
+    repeat_row(tmp_path / "start.txt", 200, change=1e-4)
+    with pytest.raises(MeasureError, match="repeats with other values"):
+        post.chop_record(tmp_path / "start.txt", 27.0)

@@ -728,3 +728,21 @@ The chop bench's window is the fewest whole periods that last 4 us. Interpolated
 the periods up to 2.6 parts in 1e6 under 1 us (the last edge, on a coarser step), so
 ceil(4 us / period - 1e-9) gave five periods instead of four, and the window started 49 us after
 EN. Fix: a relative 1e-3 in whole_periods.
+
+### The loop's gain fitted over a chopped record
+The settled figure first took its gain from a least-squares line of each period's chopped offset
+at VREF against INT - VI, over the chopped record from 12 us after EN. On seed 3 at ss_cold and
+100 kHz it fitted 0.00047 against 0.062 to 0.068 on its neighbours: while the fast first settle
+fades, the loop's own point moves, so the periods lie on no one line (INT - VI went from -26.7 to
+-24.8 mV with the chopped offset near 0). Fix: the gain is fitted while the static loop settles
+with CHOP held (the start run, 12 us after EN to CHOP's start), where nothing else moves.
+
+### Edge glitches at the default tolerance, again
+The entry above left the chop bench at ngspice's default reltol, reading high. With the window 50
+us after EN the start case read 1.156 mV on seed 3 at ss_cold and 100 kHz, over the row's 1 mV:
+one edge in the window read 0.4 mV deeper than the same edge a period before and after. Against
+reltol 1e-5 (0.836 and 0.827 mV in the two cases) the default read 0.775 and 1.156, reltol 1e-4
+0.872 and 0.875; on seed 2 the default read 0.963 for 0.676 mV, 1e-4 0.683. A larger trtol with
+1e-4 read from 7% low to 22% high. Fix: reltol 1e-4 in the chop deck, with the KLU solver, which
+reads the same within 0.1% and takes a third off the time: 29, 55 and 123 s a run at 100 kHz,
+300 kHz and 1 MHz at tt against 22, 42 and 77 s at the default tolerance.
