@@ -58,3 +58,16 @@ proc pin {name layer x1 y1 x2 y2} {
     net_label $name $layer $x1 $y1 $x2 $y2
     port make
 }
+
+proc via3 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# metal1 up to metal3 at one point
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}

@@ -3,19 +3,6 @@ snap internal
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc via3 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
-    sky130::via3_draw
-}
-
-# metal1 column to metal3 track
-proc stack12 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
 # DEVICE CELLS
 # Each kind is its own cell at the origin, placed by instance; the generator's gate heads are
 # joined on metal1. Geometry below is the generators' (topc on the gate side, botc off), in um
@@ -234,18 +221,18 @@ foreach name {mcr1 mcr2 mcb mcv mcs} {
     }
 }
 foreach {name link} {mcr1 CS mcr2 CS mcb P5 mcv P4 mcs P3} {
-    foreach dx $drn($name) { stack12 $dx $link_y($link) }
+    foreach dx $drn($name) { via12 $dx $link_y($link) }
 }
 set g_left [expr {[lindex $dev(mcr1) 0] - 3.835}]
 set g_right [expr {[lindex $src(mcs) end] - 0.165}]
 rect metal1 $g_left $row_head $g_right [expr {$row_head + 0.375}]
 set g_via [expr {[lindex $src(mcs) end] - 4.145}]
-stack12 $g_via $g_track
+via12 $g_via $g_track
 
 # CASCODES
 # Sources up to the link from their copy; drains up to the pins (m2c to N2, m1c to G).
 foreach {name link} {mcsc P3 mcvc P4 mcbc P5 mcrc1 CS mcrc2 CS} {
-    foreach sx $src($name) { stack12 $sx $link_y($link) }
+    foreach sx $src($name) { via12 $sx $link_y($link) }
 }
 foreach link {CS P3 P4 P5} {
     set ends {}
@@ -280,7 +267,7 @@ hwire metal3 $g_track [expr {$g_via - 0.2}] [expr {$m1c_drain + 0.2}] 0.42
 
 # m2c's drains are N2: a metal3 strap, then down on metal4
 foreach name {m2ca m2cb m2cc m2cd} {
-    foreach dx $drn($name) { stack12 $dx $top_via }
+    foreach dx $drn($name) { via12 $dx $top_via }
 }
 hwire metal3 $top_via [expr {[lindex $drn(m2ca) 0] - 0.2}] [expr {[lindex $drn(m2cd) 0] + 0.2}] 0.42
 set n2_drop [expr {([lindex $drn(m2cb) 0] + [lindex $drn(m2cc) 0]) / 2.0}]
@@ -354,13 +341,13 @@ foreach {name cell l nf} $group {
 set columns {mn1a {S1 X1} mn2a {S2N X2} mn2b {X2 S2N} mn1b {X1 S1}}
 foreach {name nets} $columns {
     set cx $ndev($name)
-    stack12 [expr {$cx - 4.145}] $track([lindex $nets 0])
-    stack12 [expr {$cx + 4.145}] $track([lindex $nets 1])
+    via12 [expr {$cx - 4.145}] $track([lindex $nets 0])
+    via12 [expr {$cx + 4.145}] $track([lindex $nets 1])
 }
 foreach {name outer} {mn1c X1 mn2c X2} {
     set cx $ndev($name)
-    stack12 [expr {$cx - 2.29}] $track($outer)
-    stack12 [expr {$cx + 2.29}] $track($outer)
+    via12 [expr {$cx - 2.29}] $track($outer)
+    via12 [expr {$cx + 2.29}] $track($outer)
     # gate heads (N2) widened for a via, down to the N2 track
     set head_low [expr {$yn + 4.005}]
     rect metal1 [expr {$cx - 2.125}] $head_low [expr {$cx + 2.125}] [expr {$head_low + 0.395}]
@@ -372,7 +359,7 @@ foreach {name outer} {mn1c X1 mn2c X2} {
 
 # MN2c's drain to the NG track; MN1c's drain (VC) on metal2 to the clamps' gate rail, clear of
 # the mirror's tracks: VC falls by about 1 V at wake while they float.
-stack12 $ndev(mn2c) $track(NG)
+via12 $ndev(mn2c) $track(NG)
 via1 $ndev(mn1c) $vc_rail
 set rail_stub [expr {$rail_left + 0.2}]
 hwire metal2 $vc_rail $ndev(mn1c) $rail_stub
@@ -421,7 +408,7 @@ for {set i 0} {$i < 4} {incr i} {
         vwire metal2 $dx $vy $ty
         via2 $dx $ty
     } else {
-        stack12 $dx $ty
+        via12 $dx $ty
     }
 }
 set enb_y [expr {$yn + 1.005}]
@@ -504,7 +491,7 @@ for {set j 1} {$j <= 7} {incr j} {
 }
 set g_drop [expr {$rx_lo(left) + 0.45}]
 set g_pad [unit_y $rx_y 10 1]
-stack12 $g_drop $g_pad
+via12 $g_drop $g_pad
 via3 $g_drop $g_pad
 rect metal3 [expr {$g_drop - 0.3}] [expr {$g_pad - 0.3}] [expr {$g_drop + 0.3}] [expr {$g_pad + 0.3}]
 via3 $g_drop $g_track

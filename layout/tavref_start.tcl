@@ -3,19 +3,6 @@ snap internal
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc via3 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
-    sky130::via3_draw
-}
-
-# metal1 to metal3 at one point
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
 # FLOORPLAN
 # One row of devices along the bottom, gates down, sources and drains up to nine metal2 tracks
 # above the row; the reference string's array above the tracks, RG's string above that and the
@@ -143,7 +130,7 @@ proc gate_land {name {x ""}} {
     }
     gate_bar $name $x
     vwire metal1 $x [expr {$y_land - 0.13}] [expr {[dict get $dev $name pad_top] - 0.05}] 0.23
-    stack $x $y_land
+    via12 $x $y_land
     return $x
 }
 
@@ -387,22 +374,22 @@ foreach xt {40.0 160.0} {
 
 # RD: both strings' first units, down to the RD track
 set rd_top [lindex $rg_rows 0]
-stack $x_rd $rd_top
-stack $x_rd [lindex $ref_rows 0]
+via12 $x_rd $rd_top
+via12 $x_rd [lindex $ref_rows 0]
 vwire metal3 $x_rd [track_y RD] $rd_top
 via2 $x_rd [track_y RD]
 reach RD $x_rd
 
 # RA: the reference string's last unit down to the RA track
 set ra_top [lindex $ref_rows end]
-stack $x_ra $ra_top
+via12 $x_ra $ra_top
 vwire metal3 $x_ra [track_y RA] $ra_top
 via2 $x_ra [track_y RA]
 reach RA $x_ra
 
 # RG: RG's last unit down to xmcrr's gates and across to the MIM
 set rg_top [lindex $rg_rows end]
-stack $x_rg $rg_top
+via12 $x_rg $rg_top
 vwire metal3 $x_rg $y_land $rg_top
 via3 $x_rg $y_mim
 
@@ -420,7 +407,7 @@ box 0 0 0 0
 getcell tavref_start_cg child 0 0 parent [um $x_mim] [um $y_mim]
 hwire metal4 $y_mim $x_rg [expr {$x_mim - 7.3}] 0.5
 mcon [expr {$x_mim + 6.9}] $ref_ring_top
-stack [expr {$x_mim + 6.9}] $ref_ring_top
+via12 [expr {$x_mim + 6.9}] $ref_ring_top
 
 # TRACK WIRES
 foreach net [lsort [array names spans]] {
