@@ -20,12 +20,17 @@ A clock on CHOP (100 kHz to 1 MHz) puts the buffer in its low-noise mode: choppe
 pair, top sources and load mirror every half period, and a ripple reduction loop (a chopped sense
 pair, a demodulator clocked about 150 ns after the choppers, a Miller integrator and a correction
 pair into the folding nodes) cancels the offset that the follower, crossing over above CHOP,
-would otherwise turn into a square wave at VREF. The same loop runs with CHOP held, as a slow
-servo of V_REF to its own sense pair. The mode's gain is in the buffer's offset, not in noise:
-the core and the bias block make 96.5% of the output noise (datasheet, Low-noise mode).
+would otherwise turn into a square wave at VREF. The loop settles within 50 us of EN, or of
+CHOP's first edge while the macro runs: for about 20 us four more sense tail and integrator load
+units give it five times the sense side's current, then fade out over a few us, so what is left
+is the slow loop's small triangle. The same loop runs with CHOP held, as a slow servo of V_REF to
+its own sense pair. The mode's gain is in the buffer's offset, not in noise: the core and the
+bias block make 96.5% of the output noise (datasheet, Low-noise mode).
 
-The core (pair, R, string, loads and pnp) is drawn in Magic and every whole-circuit figure below
-runs on its capacitance extraction; the other blocks are schematics with estimated wire loads.
+Five of the six analog blocks are drawn in Magic from the kit's generators: the core (pair, R,
+string, loads and pnp), the bias block, the start-up, the trim tree and the test mux. Every
+whole-circuit figure below runs on their capacitance extraction; the buffer is still a schematic
+with estimated wire loads, and so are the wires between blocks (in tavref_analog).
 
 ## Block diagram
 
@@ -45,7 +50,9 @@ runs on its capacitance extraction; the other blocks are schematics with estimat
       └ VD, VPTAT ───────► tavref_tmux: VD, VPTAT through gates; VREF through 4 kohm and a gate
                            ▲ SVD SPTAT SVREF                     ──► VTEST (tester 10 Mohm, 100 pF)
   tavref_tar (VDDD): TCK TDI TLD TRST_N ─► TDO; TRIM[3:0] or the override ─► C[3:0]; selects; FSTART
-  CHOP (VDDD) ─► tavref_buf: chopper phases gated by EN, ripple reduction loop
+  CHOP (VDDD) ─► tavref_buf: chopper phases gated by EN, ripple reduction loop with a fast first
+                 settle while CHOP toggles (activity detector, FG ramp, four more sense units)
+  drawn (Magic, extracted): core, bias, start, trim, tmux; schematic: buf, wires between blocks
 ```
 
 ## Results
@@ -197,17 +204,20 @@ signoff/pending, which `make test` prints.
 
     make sim          # the whole macro at tt: the trim search, V_REF, the register's paths, the test pin
     make test         # what CI runs: build, unit tests, signoff run on each configuration, the pending list
-    make layout       # draws the core into build/layout/tavref_core.gds (Magic, the kit's generators)
-    make layout-plot  # redraws doc/tavref_core_layout.png from that GDS (KLayout)
+    make layout       # draws every drawn block into build/layout/NAME.gds (Magic, the kit's generators)
+    make layout-plot  # redraws doc/tavref_layout.png from those GDS files (KLayout)
     make crossings    # once, outside CI: the blocks' benches at the ranges' crossings, recorded in doc/
+    make chop-long    # once, outside CI: the chopped rows at ss_cold read 50 and 200 us on, in doc/
     make sweep        # outside CI: the model over every code, corner, temperature and supply, in doc/
     make plots        # the datasheet's curves from a signoff output folder (OUT=, default CI's)
     make tar          # the register's own Icarus bench and reset test
     make flow         # the register through the stock OpenROAD flow; rewrites its gate netlist
 
-signoff/tavref.toml is the whole circuit; signoff/tavref_core.toml is the drawn core alone (DRC,
-LVS by Netgen, extraction, its own row and two planted faults). While working, one bench at one
-corner: `signoff sim signoff/tavref.toml wake --corner tt`.
+signoff/tavref.toml is the whole circuit. Each drawn block has its own configuration of kind
+analog, signoff/tavref_NAME.toml for core, bias, start, trim and tmux: DRC in KLayout and Magic,
+LVS by Netgen, extraction and one row on the block alone from a short bench (the core's with two
+planted faults, the start-up's with one). While working, one bench at one corner:
+`signoff sim signoff/tavref.toml wake --corner tt`.
 
 ## Pins
 

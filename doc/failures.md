@@ -744,5 +744,8 @@ one edge in the window read 0.4 mV deeper than the same edge a period before and
 reltol 1e-5 (0.836 and 0.827 mV in the two cases) the default read 0.775 and 1.156, reltol 1e-4
 0.872 and 0.875; on seed 2 the default read 0.963 for 0.676 mV, 1e-4 0.683. A larger trtol with
 1e-4 read from 7% low to 22% high. Fix: reltol 1e-4 in the chop deck, with the KLU solver, which
-reads the same within 0.1% and takes a third off the time: 29, 55 and 123 s a run at 100 kHz,
-300 kHz and 1 MHz at tt against 22, 42 and 77 s at the default tolerance.
+reads the same within 0.1% and takes a third off the time: 29 and 123 s a run at 100 kHz and
+1 MHz at tt against 22 and 77 s at the default tolerance. Not fixed: at 1 MHz, 1e-4 reads low,
+0.337 and 0.386 mV in the wake and start runs against 0.417 and 0.418 at 1e-5 (tt, no mismatch);
+the default read 0.349 and 0.336. Reltol 1e-5 took 727 s for that run, with 13 others running,
+which the bench's 33 runs at 1 MHz can't afford in CI.
