@@ -43,8 +43,8 @@ rstep step 0 1meg
 * node, and at the default reltol Newton stops within 1.2 mV there: against reltol 1e-5 the
 * default read 0.963 for 0.676 mV and 1.156 for 0.827 mV (ss_cold, 100 kHz, seeds 2 and 3);
 * 1e-4 read 0.683 and 0.875. At 1 MHz 1e-4 reads low instead: 0.337 and 0.386 mV in the two runs
-* against 0.417 and 0.418 at 1e-5 (tt, no mismatch), which takes three times as long again
-* (doc/failures.md). KLU takes a third off the time of 1e-4 and reads the same within 0.1%; this
+* against 0.417 and 0.418 at 1e-5 (tt, no mismatch), a run of 727 s beside 13 others, which CI's
+* 33 runs at 1 MHz can't afford (doc/failures.md). KLU takes a third off the time of 1e-4 and reads the same within 0.1%; this
 * deck has no .noise, which KLU would break.
 .option reltol=1e-4 klu
 
