@@ -1,6 +1,10 @@
 tavref brownout: V_REF after VDDA dips to {dip_v} V for {dip_us} us and returns, EN high, 5 pF load
 .include cells/tavref_analog.spice
 
+* SOLVER
+* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+.option klu
+
 * SUPPLY AND PINS
 * VDDA leaves the corner's level at 3 us with 0.5 us edges; EN and the code stay on VDDD.
 vdda VDDA 0 pwl(0 {vdd} 3u {vdd} 3.5u {dip_v} {3.5u+dip_us*1u} {dip_v} {4u+dip_us*1u} {vdd})

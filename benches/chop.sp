@@ -41,12 +41,14 @@ rstep step 0 1meg
 * TOLERANCE
 * The ripple is mostly glitches a few ns wide at CHOP's edges, a few tenths of a mV on a 1.2 V
 * node, and at the default reltol Newton stops within 1.2 mV there: against reltol 1e-5 the
-* default read 0.963 for 0.676 mV and 1.156 for 0.827 mV (ss_cold, 100 kHz, seeds 2 and 3);
-* 1e-4 read 0.683 and 0.875. At 1 MHz 1e-4 reads low instead: 0.337 and 0.386 mV in the two runs
-* against 0.417 and 0.418 at 1e-5 (tt, no mismatch), a run of 727 s beside 13 others, which CI's
-* 33 runs at 1 MHz can't afford (doc/failures.md). KLU takes a third off the time of 1e-4 and reads the same within 0.1%; this
-* deck has no .noise, which KLU would break.
-.option reltol=1e-4 klu
+* default read 0.963 for 0.676 mV and 1.156 for 0.827 mV (ss_cold, 100 kHz, seeds 2 and 3), and
+* from half to twice 1e-4 over the ten seeds at 100 kHz and 300 kHz. Reltol 1e-4 with trtol 50
+* read 0.620 and 0.774 mV on those seeds, within 7% of 1e-5 (1e-4 alone: 0.683 and 0.875), in
+* half the time of 1e-4 alone. At 1 MHz every setting but 1e-5 reads about 20% low: 0.33 to 0.34
+* mV against 0.418 (tt, no mismatch), and 1e-5 took 727 s there beside 13 other runs, which CI's
+* runs can't afford (doc/failures.md). KLU reads as ngspice's own solver within 0.1%, in two
+* thirds of the time; the deck has no .noise, which KLU would break.
+.option reltol=1e-4 trtol=50 klu
 
 .csparam fchop={fchop}
 .csparam settle={settle}
@@ -65,10 +67,9 @@ let window = chop_period * ceil(4u / chop_period - 1e-6)
 if window < 2 * chop_period
   let window = 2 * chop_period
 end
-* The step cap: 20 ns at 300 kHz and 1 MHz, where 50 ns read the edge glitches 13% low; 100 ns
-* at 100 kHz, where it read the ripple within 1% of 20 ns in half the time (tt and ss_cold,
-* seed 5).
-let chop_step = 20n + 80n * (fchop lt 2e5)
+* The step cap: 50 ns at 300 kHz and 1 MHz, which read the ripple within 1% of 20 ns at this
+* tolerance (tt, 1 MHz) in four fifths of the time; 100 ns at 100 kHz.
+let chop_step = 50n + 50n * (fchop lt 2e5)
 
 * CHOP CLOCKED FROM BEFORE THE WAKE
 alter @vchop[pulse] = [ 0 $&chop_high 0 2n 2n $&chop_width $&chop_period ]

@@ -1,6 +1,10 @@
 tavref ramp: V_REF after VDDA crosses 1.7 V on a ramp of {ramp_us} us, EN high, 5 pF load
 .include cells/tavref_analog.spice
 
+* SOLVER
+* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+.option klu
+
 * SUPPLIES AND PINS
 * EN is tied high to VDDD, so it ramps with the supplies.
 vdda VDDA 0 pwl(0 0 {ramp_us*1u} {vdd})

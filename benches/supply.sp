@@ -3,6 +3,10 @@ tavref supply: VDDA current enabled, then VDDA and VDDD currents after EN falls 
 .include flow/tavref_tar.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* SOLVER
+* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+.option klu
+
 * SUPPLY AND PINS
 * EN rises at 2 us and falls at 40 us; FSTART is low in the first run and high in the second.
 * CHOP is low while EN is high (idd_on is the unchopped current) and runs at 1 MHz from 41 us to

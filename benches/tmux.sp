@@ -1,6 +1,10 @@
 tavref tmux: V_d at the test pin against the internal node, VTEST into a tester's load
 .include cells/tavref_analog.spice
 
+* SOLVER
+* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+.option klu
+
 * SUPPLY AND PINS
 * EN rises at 2 us and the mux selects V_d at 24 us; the tree sits at code 8.
 vdda VDDA 0 {vdd}

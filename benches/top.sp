@@ -3,6 +3,10 @@ tavref top: the whole macro with its register in Icarus, against the analog bloc
 .include cells/tavref_analog.spice
 .model tavref_tar d_cosim simulation="ivlng" sim_args=["$ROOT/build/tavref_tar.vvp"] delay=500p
 
+* SOLVER
+* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+.option klu
+
 * SUPPLIES
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}

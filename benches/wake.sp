@@ -1,6 +1,10 @@
 tavref wake: V_REF after EN rises from power-down, and again after 1 us off, VDDA steady, 5 pF load
 .include cells/tavref_analog.spice
 
+* SOLVER
+* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+.option klu
+
 * SUPPLY AND PINS
 vdda VDDA 0 {vdd}
 * EN rises at 2 us, falls at 22 us and rises again at 23 us. The pair's and the copies' drains

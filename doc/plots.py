@@ -30,6 +30,7 @@ POLY_NOISE_TOLERANCE = 0.05
 AGREE_MV = 1e-4
 CHOP_HZ = (1e6, 1e5)
 CHOP_SETTLE = "5e-05"   # the chop rows' settle, as signoff names their runs
+CHOP_SAMPLE = 1         # every chop row runs mismatch samples, and none runs without
 
 
 # TABLE
@@ -214,11 +215,11 @@ def noise_records(folder, values):
 
 
 def chop_records(folder, values):
-    """VREF in the chopped mode at tt, without mismatch, over the window the chop bench judges and
+    """VREF in the chopped mode at tt, mismatch sample 1, over the window the chop bench judges and
     one period before it, at each CHOP rate."""
     result = {}
     for rate in CHOP_HZ:
-        where = f"tt fchop={rate:.1f} settle={CHOP_SETTLE}"
+        where = f"tt fchop={rate:.1f} settle={CHOP_SETTLE} sample {CHOP_SAMPLE}"
         path = run_folder(folder, "chop", where.replace(" ", "_").replace("=", "_"))
         times, vref, vsel, clock, *_ = chop_record(path / "chop.txt", 27.0)
         first, last, count = whole_periods(clock_edges(times, clock), CHOP_SPAN_S,
@@ -405,7 +406,7 @@ def plot_chop(plt, chop, path):
     axes[0].set_ylabel("V_REF - mean V_SEL (mV)", fontsize=8)
     figure.suptitle("V_REF in the chopped mode at tt, code 8, 5 pF, after the ripple loop settles",
                     fontsize=10)
-    finish(figure, path, f"{source(chop)}; chop bench, no mismatch")
+    finish(figure, path, f"{source(chop)}; chop bench, mismatch sample {CHOP_SAMPLE}")
 
 
 def main(argv):

@@ -113,7 +113,7 @@ def build(folder, cells=EXTRACTED):
             rows += ["noise_lf,tt,72.8,uV,schematic", "noise_band,tt,295.5,uV,schematic"]
 
     for rate in (1e6, 1e5):
-        path = run("chop", f"tt_fchop_{rate:.1f}_settle_5e-05")
+        path = run("chop", f"tt_fchop_{rate:.1f}_settle_5e-05_sample_1")
         steps = np.arange(30 * 40)
         times = steps / rate / 40
         clock = np.where(steps % 40 < 20, 0.0, 1.8)
@@ -123,7 +123,7 @@ def build(folder, cells=EXTRACTED):
                                           times, 0.0844 + 0 * times, times, 1.0 + 0 * times,
                                           times, 1.0 + 0 * times])
         (path / "post.log").write_text(f"chop_ripple_mv = {CHOP_RIPPLE_MV}\n")
-        rows.append(f"chop_wake,tt fchop={rate:.1f} settle=5e-05,6.0,us,schematic")
+        rows.append(f"chop_wake,tt fchop={rate:.1f} settle=5e-05 sample 1,6.0,us,schematic")
 
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
     return folder
@@ -154,8 +154,8 @@ def test_draws_every_curve(folder, tmp_path):
     "spec/wake/ff_hot/wake.txt", "spec/brownout/tt_dip_us_20_dip_v_1.5/brownout.txt",
     "spec/psrr/ss_cold/psrr.txt", "spec/buf_pm/tt/loop_test_c15.txt",
     "spec/noise/ff_hot/noise.txt", "spec/noise/tt/run.log", "spec/wake/tt/cells.spice",
-    "spec/chop/tt_fchop_100000.0_settle_5e-05/chop.txt",
-    "spec/chop/tt_fchop_1000000.0_settle_5e-05/post.log"])
+    "spec/chop/tt_fchop_100000.0_settle_5e-05_sample_1/chop.txt",
+    "spec/chop/tt_fchop_1000000.0_settle_5e-05_sample_1/post.log"])
 def test_missing_record_fails_and_draws_nothing(folder, tmp_path, record, capsys):
     (folder / record).unlink()
     target = tmp_path / "png"
@@ -304,14 +304,14 @@ def test_chop_ripple_read_over_the_judged_window(folder):
 
 
 def test_chop_record_off_its_printed_ripple_fails(folder):
-    path = folder / "spec" / "chop" / "tt_fchop_100000.0_settle_5e-05" / "post.log"
+    path = folder / "spec" / "chop" / "tt_fchop_100000.0_settle_5e-05_sample_1" / "post.log"
     path.write_text(f"chop_ripple_mv = {2 * CHOP_RIPPLE_MV}\n")
     with pytest.raises(MeasureError, match="not from one run"):
         plots.chop_records(folder, plots.read_values(folder))
 
 
 def test_chop_without_its_printed_ripple_fails(folder):
-    path = folder / "spec" / "chop" / "tt_fchop_1000000.0_settle_5e-05" / "post.log"
+    path = folder / "spec" / "chop" / "tt_fchop_1000000.0_settle_5e-05_sample_1" / "post.log"
     path.write_text("chop_mean_mv = 0.01\n")
     with pytest.raises(MeasureError, match="chop_ripple_mv missing"):
         plots.chop_records(folder, plots.read_values(folder))

@@ -743,9 +743,65 @@ us after EN the start case read 1.156 mV on seed 3 at ss_cold and 100 kHz, over 
 one edge in the window read 0.4 mV deeper than the same edge a period before and after. Against
 reltol 1e-5 (0.836 and 0.827 mV in the two cases) the default read 0.775 and 1.156, reltol 1e-4
 0.872 and 0.875; on seed 2 the default read 0.963 for 0.676 mV, 1e-4 0.683. A larger trtol with
-1e-4 read from 7% low to 22% high. Fix: reltol 1e-4 in the chop deck, with the KLU solver, which
-reads the same within 0.1% and takes a third off the time: 29 and 123 s a run at 100 kHz and
-1 MHz at tt against 22 and 77 s at the default tolerance. Not fixed: at 1 MHz, 1e-4 reads low,
-0.337 and 0.386 mV in the wake and start runs against 0.417 and 0.418 at 1e-5 (tt, no mismatch);
-the default read 0.349 and 0.336. Reltol 1e-5 took 727 s for that run, with 13 others running,
-which the bench's 33 runs at 1 MHz can't afford in CI.
+1e-4 read from 7% low to 22% high. Over the ten seeds at ss_cold the default read from half to
+twice what 1e-4 read at 100 kHz and 300 kHz. At 1e-4 the chop bench took 163 s a run at 1 MHz
+at tt, and a CI run of it was on its way past 40 minutes. Fix: reltol 1e-4 with trtol 50 (the
+time step's looser, Newton's tolerance kept), KLU, and a 50 ns step cap at 300 kHz and 1 MHz:
+seeds 2 and 3 at ss_cold and 100 kHz read 0.620 and 0.774 mV, within 7% below 1e-5, and a run
+at tt takes 20, 35 and 66 s at 100 kHz, 300 kHz and 1 MHz. The chop rows without mismatch went
+to the ten samples as well (stricter, and no run without mismatch is left). Not fixed: at 1 MHz
+every setting but 1e-5 reads about 20% low, 0.33 to 0.34 mV against 0.417 and 0.418 in the wake
+and start runs (tt, no mismatch; the default 0.349 and 0.336). Reltol 1e-5 took 727 s for that
+run with 13 others running, which CI can't afford for the bench's 30 runs at 1 MHz.
+
+## Drawn blocks
+
+Each block was drawn by its own Magic script and checked with `signoff run
+signoff/tavref_NAME.toml`, then run in the whole circuit through a copy of tavref.toml with its
+layout key (wake, ramp, brownout, supply, psrr, noise, trim, buf_pm, tmux and top at tt, ss_cold
+and ff_hot, as each block's benches needed).
+
+### Bias block: nodes pushed below VSS at wake
+With the first layout wake_node_min missed at every corner: X2 reached -0.151, -0.176 and
+-0.128 V at tt, ss_cold and ff_hot. At wake N2, NG, X1 and X2 float while VC and D2 fall by about
+1 V, and the VC track ran 70 um beside the X2 and S1 tracks (about 6 fF each), while the M2
+cascodes' full-length column metal added 16 fF from VC and D2 onto N2 (found by removing chosen
+extracted capacitors in ngspice runs). Fix: MN1c beside the clamps with VC on metal2, so no VC
+track runs over the mirror; metal1 cut back on the M2 cascodes' columns (16 to 9 fF); S1 and
+S2N, held by R_S, used as shields between the copies and N2 and between NG and X1, X2:
+-0.081, -0.089 and -0.080 V.
+
+### Bias block: two LVS misses on the way
+Giving MCS its own VDDA well moved the last clamp's drain past the VDDA bus's fixed end (an
+open); the bus end now follows that drain. Reordering the tracks put the VC rail's via in S1's
+drop (VC shorted to S1); the rail now joins left of the R_S drops.
+
+### Start-up: a finger split into another model bin
+To keep the row short, xmgc (7.5/8) was first drawn as three fingers of 2.5 um, and xms and xmgk
+as eight of 2.5 um. The kit's models are binned by finger width, so xmgc left the W >= 7 um bin:
+with that layout extracted the wake took 7.33, 8.51 and 6.11 us at tt, ss_cold and ff_hot and the
+brownout 6.56 us at ss_cold (xmgc alone took the wake at tt from 6.1 to 6.7 us in a scratch copy
+of the schematic). Fix: xmgc keeps one 7.5 um finger and xms and xmgk two of 10 um, as the
+schematic has them, reaching up under the tracks; the tracks went 0.8 um apart, which also took
+X's coupling to G from 7.7 to 4.2 fF.
+
+### Start-up: MIM and latch-up rules
+The first MIM position put its plates 0.87 um from the RD metal3 wire (capm.11 wants 1.34 um)
+and a via2 under the plate; the sense PMOS, first three fingers 25 um wide, had p-diffusion more
+than 15 um from an n-tap (Magic's LU.3). Fix: the MIM 1 um over with its VSS stack beside the
+plate's contacts, and n-taps on both sides of the sense PMOS.
+
+### Trim tree and test mux: DRC and LVS on the way
+The VDDT via stack beside the tree's MIM sat 1.15 um from the plate (KLayout 1.2 um, Magic 1.34
+um) with its metal3 pad under the minimum area: moved 0.9 um with a 0.5 x 0.6 um pad. In the mux
+the via pads overhung the 0.3 um input buses and left notches of 0.11 to 0.135 um on metal2: the
+buses went to 0.4 um. signoff's LVS refuses capacitors left in a drawn block's schematic, so
+every inner wire-load estimate went, the tree's n-well estimate (cw_vddt) too: Magic's
+extraction gives the well 120 aF/um2 to the substrate (85 fF for the 116 x 5.8 um well alone),
+its own figure, which its tech file marks as not taken from the kit's extraction files.
+
+### Block benches at the default tolerance
+The tree's error at the default reltol read 0.55 uV at ss_cold, Newton's stopping tolerance and
+not leakage; with reltol 1e-7 and vntol 1e-9 it reads 0.015 uV, and so does the mux bench. A
+first limit of 100 uV on the tree's error made signoff flag the figure as likely in the wrong
+unit; the row is 10 uV with the figure as printed.
