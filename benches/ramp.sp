@@ -2,7 +2,8 @@ tavref ramp: V_REF after VDDA crosses 1.7 V on a ramp of {ramp_us} us, EN high, 
 .include cells/tavref_analog.spice
 
 * SOLVER
-* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+* KLU gives the figures of ngspice's default solver within its tolerance; at tt it ran the top,
+* supply, tmux and brownout decks 45, 15, 15 and 18% faster.
 .option klu
 
 * SUPPLIES AND PINS

@@ -4,7 +4,8 @@ tavref supply: VDDA current enabled, then VDDA and VDDD currents after EN falls 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SOLVER
-* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+* KLU gives the figures of ngspice's default solver within its tolerance; at tt it ran the top,
+* supply, tmux and brownout decks 45, 15, 15 and 18% faster.
 .option klu
 
 * SUPPLY AND PINS

@@ -4,7 +4,8 @@ tavref top: the whole macro with its register in Icarus, against the analog bloc
 .model tavref_tar d_cosim simulation="ivlng" sim_args=["$ROOT/build/tavref_tar.vvp"] delay=500p
 
 * SOLVER
-* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+* KLU gives the figures of ngspice's default solver within its tolerance; at tt it ran the top,
+* supply, tmux and brownout decks 45, 15, 15 and 18% faster.
 .option klu
 
 * SUPPLIES

@@ -2,7 +2,8 @@ tavref wake: V_REF after EN rises from power-down, and again after 1 us off, VDD
 .include cells/tavref_analog.spice
 
 * SOLVER
-* KLU gives the figures of ngspice's default solver within its tolerance, in about half the time.
+* KLU gives the figures of ngspice's default solver within its tolerance; at tt it ran the top,
+* supply, tmux and brownout decks 45, 15, 15 and 18% faster.
 .option klu
 
 * SUPPLY AND PINS

@@ -351,3 +351,72 @@ at commit 4179412, with the chopped buffer, for L3; the record in doc/crossings.
        idd_off with CHOP toggling at 1 MHz in the supply bench.
      - Fault chop_phase_en: idd_off 1847 nA against 15.9 nA unfaulted at ff_hot, 85 C (limit
        200 nA). Caught.
+
+Review of the drawn blocks and the chopped mode's settling
+----------------------------------------------------------
+
+D1 to D4 came from reading the plan's step 3 and the as-built netlists, benches, fault patches
+and the core's layout script, with two scratch runs on a copy. The figures below are from the
+whole CI run at commit @@CI_COMMIT@@ (``bash .ci/run`` on a clean clone) unless a run is named;
+the crossings are ``make crossings`` and the late reading ``make chop-long``, both run at commit
+155499e (doc/crossings.md and doc/chop_long.md, recorded at the next commits, which changed
+comments and documents only). D2 and D3 belong to the buffer's drawing, which is not done: both
+stand in signoff/pending under keys with no colon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result so far
+   * - D1
+     - Once a block is drawn every row simulates its extraction, so a fault patch that edits
+       only its schematic moves nothing (startup_ms read 0.003 nA under the MS-gate fault).
+     - High
+     - tests/faults/startup_gate_en.patch edits layout/tavref_start.tcl as well, where MS's
+       gate is its own metal3 drop that the patch moves from the X track to the EN track; its
+       [[fault]] entries rebuild the layout (build = "make layout"), in tavref.toml and in
+       tavref_start.toml. chop_phase_en waits for the buffer's layout.
+     - Fault startup_gate_en with the start-up extracted: startup_ms @@FAULT_STARTUP@@ (limit
+       20 nA), and start_ms in the start-up's own configuration. Caught.
+   * - D2
+     - The chopped-noise estimate finds the buffer's chopped devices by instance name, which an
+       extraction renumbers and splits.
+     - High
+     - To be built with the buffer's layout: pick them from the extraction by their labelled
+       terminal nets and sum their fingers, with a test that every group is found.
+     - Open (signoff/pending buffer_layout_d2); the buffer is still a schematic, so noise_chop
+       runs as before: @@NOISE_CHOP@@ uV rms at tt.
+   * - D3
+     - 1 fF from CK onto Cc's bottom plate took the ripple at tt from 0.22 to 1.45 mV; Magic
+       extracts no coupling from resistor bodies, so the demodulator's RC strings would couple
+       unseen.
+     - High
+     - To be built with the buffer's layout: clock and phase nets and the RC strings kept
+       from Cc, Cff, VREF, ZERO, OUT1, FF, G1, G2, INT and VI or under a VSS shield, MIM over
+       quiet devices only, each clock net's extracted coupling printed and held to 0.1 fF.
+     - Open (signoff/pending buffer_layout_d3). The drawn blocks kept their clocked nets away:
+       the trim tree's select lines reach no tap or VSEL line but their own gates' (0.23 fF
+       a tap, 0.08 fF onto VSEL from a neighbour's C0), the start-up's RG string is 17.8 um
+       from the nearest switching wire.
+   * - D4
+     - A window 50 us after EN can't show the chopped rows hold: the single-speed loop still
+       moved with a time constant of 25 to 28 us at ss_cold (a sample's ripple 1.36 mV at 50 us
+       against 0.73 mV settled), and an early window can also read a passing minimum.
+     - High
+     - A fast first settle in tavref_buf: an activity detector on CK (ACT), and while ACT is
+       high four more sense tail units and four more integrator load units, each an NB copy
+       over a device on FG; FG is held 0.26 to 0.48 V over NB until the loop is released or
+       CHOP starts, then ramps down, so the extra current lasts about 20 us and fades with an
+       e-fold of 1.5 to 3 us. The extra units' NB (NBS) comes up through 1.8 Mohm so that
+       CHOP's start puts no step on T3. The chop bench reads its window from 50 us after EN and
+       from 50 us after CHOP starts on the settled static loop, at 100 kHz, 300 kHz and 1 MHz,
+       and prints a settled figure: INT - VI's change over the window times the loop's gain
+       fitted over the static settling. The bench runs at reltol 1e-4 with KLU (failure notes).
+     - chop bench, 10 fixed-seed samples a corner and rate: @@D4_RESULT@@. make chop-long at
+       ss_cold: the worst readings agree (ripple 0.878 early, 0.872 late; in the start case
+       0.877 and 0.876), the settled figure is at most 0.008 mV early; five of the 60 ripple
+       readings, all under 0.41 mV, read 0.02 to 0.06 mV below their late value. Met.

@@ -93,10 +93,12 @@ unchanged. What it buys is the buffer's offset. With CHOP held,
 V_REF - V_SEL spreads from -0.39 to +0.76 mV over the mismatch samples (the sense pair's offset);
 chopped, |mean V_REF - V_SEL| stays under 0.11 mV. It costs 1.8 uA at 1 MHz (0.2 uA at 100 kHz)
 and leaves a ripple of at most 0.81 mV peak to peak into 5 pF, mostly glitches a few ns wide at
-the chopper's edges. V_REF is within 1% as fast as in the static mode, but the ripple loop starts
-about 4 us after the core runs and settles with a time constant near 15 us, so the ripple and
-mean below hold about 200 us after EN. Use it where the LDO needs the buffer's offset out of its
-reference and can take a ripple of under 1 mV at f_CHOP.
+the chopper's edges. V_REF is within 1% as fast as in the static mode. The ripple loop is released
+about 4 us after the core runs; while CHOP toggles it first settles fast, with four more sense
+tail and integrator load units for about 20 us that then fade out over a few us, and the ripple
+and mean below hold from 50 us after EN. Started while the macro runs, CHOP does the same from
+its first edge, which moves V_REF by about 1 mV for a few hundred ns. Use the mode where the LDO
+needs the buffer's offset out of its reference and can take a ripple of under 1 mV at f_CHOP.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -378,9 +380,20 @@ edges set most of the peak-to-peak figure.
 
 ## Layout
 
-![Core layout](tavref_core_layout.png)
+![Drawn blocks](tavref_layout.png)
 
-The drawn core holds the 1:4 pair with its dummies, the resistor units of R, the string and its
-loads, the VPTAT load and the junction. It takes 21689 um2, is DRC clean and matches its
-schematic in Netgen. The other blocks are schematics
-with estimated wire loads.
+From left to right: the core, the bias block, the start-up, the trim tree and the test mux, each
+drawn by its own Magic script from the kit's generators (layout/), DRC clean in the kit's
+KLayout deck and Magic's full rules, matched to its schematic by Netgen, and simulated in every
+whole-circuit row from its capacitance extraction.
+
+| block | area | budget | matching drawn |
+|---|---|---|---|
+| tavref_core | 21689 um2 | | 1:4 pair in common centroid with dummies, R's units in common centroid within the string's array |
+| tavref_bias | 5480 um2 | 8000 um2 | MN1 and MN2 ABBA with dummies, their R_S units in one row with dummies, MN1c and MN2c beside them, the PMOS copies and cascodes in one row, MCS drawn as M1 |
+| tavref_start | 7637 um2 | 9000 um2 | none; RG's string 17.8 um from the nearest switching wire |
+| tavref_trim | 5204 um2 | 6000 um2 | none; one row of 30 gate slots with the taps in the string's order |
+| tavref_tmux | 683 um2 | 2000 um2 | none; the V_d switch beside VTEST |
+
+The buffer is still a schematic with estimated wire loads, and so are the wires between the
+blocks (in tavref_analog).
