@@ -41,14 +41,13 @@ rstep step 0 1meg
 * TOLERANCE
 * The ripple is mostly glitches a few ns wide at CHOP's edges, a few tenths of a mV on a 1.2 V
 * node, and at the default reltol Newton stops within 1.2 mV there: against reltol 1e-5 the
-* default read 0.963 for 0.676 mV and 1.156 for 0.827 mV (ss_cold, 100 kHz, seeds 2 and 3), and
-* from half to twice 1e-4 over the ten seeds at 100 kHz and 300 kHz. Reltol 1e-4 with trtol 50
-* read 0.620 and 0.774 mV on those seeds, within 7% of 1e-5 (1e-4 alone: 0.683 and 0.875), in
-* half the time of 1e-4 alone. At 1 MHz every setting but 1e-5 reads about 20% low: 0.33 to 0.34
-* mV against 0.418 (tt, no mismatch), and 1e-5 took 727 s there beside 13 other runs, which CI's
-* runs can't afford (doc/failures.md). KLU reads as ngspice's own solver within 0.1%, in two
-* thirds of the time; the deck has no .noise, which KLU would break.
-.option reltol=1e-4 trtol=50 klu
+* default read 0.963 for 0.676 mV and 1.156 for 0.836 mV (ss_cold, 100 kHz, seeds 2 and 3), and
+* from half to twice 1e-4 over the ten seeds at 100 kHz and 300 kHz. Reltol 1e-4 keeps Newton's
+* tolerance, and trtol 100 lets the step grow away from the edges: 0.628 and 0.756 mV on those
+* seeds, 7% and 9% under 1e-5, and 0.37 mV at 1 MHz (tt, no mismatch) against 0.418, in a third
+* of the time of 1e-4 alone (doc/failures.md). KLU reads as ngspice's own solver within 0.1%, in
+* two thirds of the time; the deck has no .noise, which KLU would break.
+.option reltol=1e-4 trtol=100 klu
 
 .csparam fchop={fchop}
 .csparam settle={settle}
@@ -67,8 +66,8 @@ let window = chop_period * ceil(4u / chop_period - 1e-6)
 if window < 2 * chop_period
   let window = 2 * chop_period
 end
-* The step cap: 50 ns at 300 kHz and 1 MHz, which read the ripple within 1% of 20 ns at this
-* tolerance (tt, 1 MHz) in four fifths of the time; 100 ns at 100 kHz.
+* The step cap: 50 ns at 300 kHz and 1 MHz, which read the ripple within 1% of 20 ns at reltol
+* 1e-4 and trtol 50 (tt, 1 MHz); 100 ns at 100 kHz.
 let chop_step = 50n + 50n * (fchop lt 2e5)
 
 * CHOP CLOCKED FROM BEFORE THE WAKE

@@ -32,20 +32,17 @@ WAKE_STOP_US = 20.0
 DEFAULT_OPERATING_POINT = "optran 1 1 1 100n 10u 0"
 
 # Chopped run: code 8 into 5 pF, CHOP at 1 MHz from the start and EN rising at 2 us. The ripple
-# loop settles about 100 us after EN, so the run stops at 120 us and the last four whole periods
-# are read; the last ten periods at tt each gave the same figures within 1.5 uV.
-# The peak to peak holds the glitches at CHOP's and the demodulator's edges: at tt, 262 uV
-# against 159 uV away from them.
-# At a 20 ns step limit and reltol 1e-3 the run takes about 60 s at tt. Against 5 ns and 1e-4
-# (190 s) the ripple moved by 0.1 uV and the residual mean by 1.1 uV.
+# loop's fast first settle brings it to its point within 50 us of EN, where the chop bench's
+# rows read it, so the run stops at 62 us and the last four whole periods are read.
+# The peak to peak holds the glitches at CHOP's and the demodulator's edges.
 CHOP_CODE = 8
 CHOP_EN_US = 2.0
-CHOP_STOP_US = 120.0
+CHOP_STOP_US = 62.0
 CHOP_PERIODS = 4
 CHOP_SOURCE = "vchop chop_drv 0 pulse(0 {vddd} 0.25u 2n 2n 498n 1u)"
 CHOP_PRECISION = "option reltol=1e-3"
 CHOP_STEP = "20n"
-CHOP_RECORD_US = 110.0
+CHOP_RECORD_US = 52.0
 
 # Checks of the Icarus readings against the fit's own equations. The chopped reading, a ripple
 # of some hundred uV and the mean under it, is printed to 1 nV.

@@ -745,14 +745,16 @@ reltol 1e-5 (0.836 and 0.827 mV in the two cases) the default read 0.775 and 1.1
 0.872 and 0.875; on seed 2 the default read 0.963 for 0.676 mV, 1e-4 0.683. A larger trtol with
 1e-4 read from 7% low to 22% high. Over the ten seeds at ss_cold the default read from half to
 twice what 1e-4 read at 100 kHz and 300 kHz. At 1e-4 the chop bench took 163 s a run at 1 MHz
-at tt, and a CI run of it was on its way past 40 minutes. Fix: reltol 1e-4 with trtol 50 (the
-time step's looser, Newton's tolerance kept), KLU, and a 50 ns step cap at 300 kHz and 1 MHz:
-seeds 2 and 3 at ss_cold and 100 kHz read 0.620 and 0.774 mV, within 7% below 1e-5, and a run
-at tt takes 20, 35 and 66 s at 100 kHz, 300 kHz and 1 MHz. The chop rows without mismatch went
-to the ten samples as well (stricter, and no run without mismatch is left). Not fixed: at 1 MHz
-every setting but 1e-5 reads about 20% low, 0.33 to 0.34 mV against 0.417 and 0.418 in the wake
-and start runs (tt, no mismatch; the default 0.349 and 0.336). Reltol 1e-5 took 727 s for that
-run with 13 others running, which CI can't afford for the bench's 30 runs at 1 MHz.
+at tt, and a CI run of it was on its way past 40 minutes; with trtol 50 and KLU the whole CI run
+took 31 min 45 s. Fix: reltol 1e-4 with trtol 100 (Newton's tolerance kept, the time step let
+grow away from the edges), KLU, and a 50 ns step cap at 300 kHz and 1 MHz: seeds 1 to 3 at
+ss_cold and 100 kHz read 0.524, 0.628 and 0.756 mV against 0.518, 0.676 and 0.836 at 1e-5
+(trtol 50: 0.522, 0.627, 0.776), and the 1 MHz run at tt 0.37 mV in 54 s against 0.418 at 1e-5.
+The chop rows without mismatch went to the ten samples as well (stricter, and no run without
+mismatch is left). Not fixed: the bench reads up to 9% under 1e-5 at 100 kHz and about 11% under
+at 1 MHz; the default read 20% under there (0.349 and 0.336 mV in the wake and start runs
+against 0.417 and 0.418), and reltol 1e-5 took 727 s for that run with 13 others running, which
+CI can't afford for the bench's 30 runs at 1 MHz.
 
 ## Drawn blocks
 
