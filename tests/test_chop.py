@@ -49,6 +49,15 @@ def test_whole_periods_of_a_100khz_clock():
     assert whole_periods(edges, 4 * US, 2) == pytest.approx((140 * US + 1e-9, 160 * US + 1e-9, 2))
 
 
+@pytest.mark.parametrize("shift, count", [(-2.6e-12, 4), (2.6e-12, 4), (-10e-9, 5)])
+def test_whole_periods_count_ignores_an_edge_a_few_ppm_early(shift, count):
+    # The last edge interpolated 2.6 ps early (2.6 ppm of a period) still gives four periods for
+    # 4 us; 10 ns early (1%) is a shorter period, and five are needed.
+    edges = np.arange(16) * US + 1e-9
+    edges[-1] += shift
+    assert whole_periods(edges, 4 * US, 2, spread=0.02)[2] == count
+
+
 def test_whole_periods_need_enough_edges():
     with pytest.raises(MeasureError):
         whole_periods(np.arange(4) * US, 4 * US, 2)

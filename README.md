@@ -290,7 +290,7 @@ VPTAT, and a chopped mean of -1.3 uV with 0.34 mV of ripple (CI run at 407c52d).
 
 The model bench (benches/model.py) runs tavref_analog in ngspice at its corner: the code table at
 VTEST at 27 C, the chosen code's V_REF and channels, VDDA at 1.7 and 1.9 V, one operating point
-every 5 C from -40 to 85 C, a wake transient and a 120 us wake with CHOP at 1 MHz. It fits the model and runs Icarus on the model,
+every 5 C from -40 to 85 C, a wake transient and a 62 us wake with CHOP at 1 MHz. It fits the model and runs Icarus on the model,
 the register's RTL and model/tavref_model_tb.sv, which trims the model as a tester would
 through TCK, TDI and TLD. `make sweep` takes the model over every code, corner, temperature and
 supply and over EN timing; its record is doc/sweep.md.
@@ -307,12 +307,14 @@ the strobe, TRST_N at every point of a write, and unknown outputs after reset.
 
 ## Files
 
-cells/ holds one leaf block a file, with tavref_analog and tavref wiring them; layout/ the core's
-Magic script and its plot script; rtl/ the register and its own testbench; model/ the
+cells/ holds one leaf block a file, with tavref_analog and tavref wiring them; layout/ a Magic
+script for each drawn block, the drawing primitives they share (draw.tcl) and the plot script;
+rtl/ the register and its own testbench; model/ the
 real-number model, its tester testbench, the sweep's testbench and its recorder; flow/ the
 register's flow configuration, SDC, script and its generated gate netlist; benches/ the decks,
-the trim and model command benches, the register's bench and the measurement code; crossings/
+the trim and model command benches, the register's bench, the measurement code and the recorder
+of `make chop-long`; crossings/
 the configuration and recorder for `make crossings`; tests/ the unit tests, their inputs in
 tests/cases/ and, in tests/faults/, the planted faults; doc/ the datasheet and its plotting
-script, the failure notes, the design review tables, the records of the crossings and of the
-model sweep, and the plots.
+script, the failure notes, the design review tables, the records of the crossings, of the
+chopped mode read late and of the model sweep, and the plots.

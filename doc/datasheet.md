@@ -235,7 +235,7 @@ settles with one time constant towards
 where V_d is the junction on a PTAT current, V_u the tap step and V_os the buffer's offset. VTEST
 follows the selected source through its channel resistance into the tester's 10 Mohm and
 100 pF. While CHOP toggles, V_os gives way to the chopped mode's mean and V_REF carries its ripple
-as a square wave at CHOP's rate, both fitted to a 120 us chopped wake at 1 MHz; the ripple loop's
+as a square wave at CHOP's rate, both fitted to a 62 us chopped wake at 1 MHz; the ripple loop's
 settling is not modelled. The defaults are the tt fit. The model bench fits every corner from ngspice runs of
 that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C:
 
@@ -373,9 +373,9 @@ at 100 kHz at tt (1.41 and 0.370 at ss_cold, 1.66 and 0.458 at ff_hot).
 
 ![Low-noise mode](chop.png)
 
-V_REF less the mean of V_SEL in the low-noise mode at tt, code 8, 5 pF, without mismatch, over
+V_REF less the mean of V_SEL in the low-noise mode at tt, code 8, 5 pF, mismatch sample 1, over
 the whole CHOP periods that the chop bench judges (4 at 1 MHz, 2 at 100 kHz) and one before them,
-about 200 us after EN. The shaded half periods have CHOP high. The glitches at the chopper's
+from 50 us after EN. The shaded half periods have CHOP high. The glitches at the chopper's
 edges set most of the peak-to-peak figure.
 
 ## Layout
