@@ -8,7 +8,8 @@ ven en_drv 0 pwl(0 0 2u 0 2.0002u {vddd})
 ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
-* a clock of fchop with 2 ns edges, from t = 0 in the first run and from tstart in the second
+* a clock of fchop with 2 ns edges, from t = 0 in the first run and from tstart in the second,
+* written as a PWL of its edges (below)
 vchop chop_drv 0 0
 rchop chop_drv CHOP 1k
 vc0 c0_drv 0 0
@@ -34,7 +35,8 @@ rtest VTEST 0 10meg
 * STEP CLOCK
 * Corners at the chopped run's step from tstart on, on a node of its own: ngspice lands a step on
 * each, so the second run steps as the first once CHOP starts, and at up to 1 us through its
-* static part.
+* static part. They sit a quarter step after CHOP's edges, so a corner of this PULSE stepped
+* without its cut (below) is never at an edge.
 vstep step 0 0
 rstep step 0 1meg
 
@@ -59,7 +61,6 @@ set num_threads=1
 set numdgt=15
 save v(VREF) v(xana.VSEL) v(CHOP) v(EN) i(vdda) v(VDDA) v(xana.xcore.S2) v(xana.xbuf.INT) v(xana.xbuf.VI)
 let chop_period = 1 / fchop
-let chop_width = 0.5 / fchop - 2n
 * The window is the fewest whole periods that last 4 us, and at least two, from the first
 * rising edge of CHOP that comes settle (50 us) after EN or after CHOP's own start.
 let window = chop_period * ceil(4u / chop_period - 1e-6)
@@ -70,10 +71,27 @@ end
 * 1e-4 and trtol 50 (tt, 1 MHz); 100 ns at 100 kHz.
 let chop_step = 50n + 50n * (fchop lt 2e5)
 
+* CHOP's edges as a PWL, whose corners are breakpoints at the very times written. As a PULSE at
+* 1 MHz, 9 of the 111 edges to 56 us (31, 34, 36 ... 53 us) were stepped without the cut that
+* ngspice makes after a breakpoint, a first step of 0.7 to 0.9 ns into the 2 ns ramp against
+* 0.2 ns, and such an edge's glitch read 0.8 mV against 0.3 mV (ff_hot, doc/failures.md).
+let half = chop_period / 2
+
 * CHOP CLOCKED FROM BEFORE THE WAKE
-alter @vchop[pulse] = [ 0 $&chop_high 0 2n 2n $&chop_width $&chop_period ]
 let first = chop_period * ceil((2u + settle) / chop_period - 1e-6)
 let chop_stop = first + window + chop_period / 4
+let nedge = ceil(chop_stop / half) + 1
+let pw = vector(4 * nedge)
+let k = 0
+while k < nedge
+  let high = (k - 2 * floor(k / 2)) eq 0
+  let pw[4 * k] = k * half
+  let pw[4 * k + 1] = chop_high * (1 - high)
+  let pw[4 * k + 2] = k * half + 2n
+  let pw[4 * k + 3] = chop_high * high
+  let k = k + 1
+end
+alter @vchop[pwl] = [ $&pw ]
 tran $&chop_step $&chop_stop
 let idd = -i(vdda)
 let ir = v(VDDA) - v(xana.xcore.S2)
@@ -83,11 +101,25 @@ wrdata chop.txt v(VREF) v(xana.VSEL) v(CHOP) v(EN) idd ir v(xana.xbuf.INT) v(xan
 * CHOP held low through the wake; the ripple loop servoes VREF to its sense pair with the slow
 * integrator, which has settled by tstart (98 us after EN), and then CHOP starts.
 let tstart = 100u
-alter @vchop[pulse] = [ 0 $&chop_high $&tstart 2n 2n $&chop_width $&chop_period ]
 let half_step = chop_step / 2
-alter @vstep[pulse] = [ 0 1 $&tstart $&half_step $&half_step 0 $&chop_step ]
+let step_start = tstart + chop_step / 4
+alter @vstep[pulse] = [ 0 1 $&step_start $&half_step $&half_step 0 $&chop_step ]
 let first = tstart + chop_period * ceil(settle / chop_period - 1e-6)
 let chop_stop = first + window + chop_period / 4
+let nedge = ceil((chop_stop - tstart) / half) + 1
+let pw = vector(4 * nedge + 2)
+let pw[0] = 0
+let pw[1] = 0
+let k = 0
+while k < nedge
+  let high = (k - 2 * floor(k / 2)) eq 0
+  let pw[4 * k + 2] = tstart + k * half
+  let pw[4 * k + 3] = chop_high * (1 - high)
+  let pw[4 * k + 4] = tstart + k * half + 2n
+  let pw[4 * k + 5] = chop_high * high
+  let k = k + 1
+end
+alter @vchop[pwl] = [ $&pw ]
 tran 1u $&chop_stop
 let idd = -i(vdda)
 let ir = v(VDDA) - v(xana.xcore.S2)

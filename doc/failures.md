@@ -756,6 +756,24 @@ at 1 MHz; the default read 20% under there (0.349 and 0.336 mV in the wake and s
 against 0.417 and 0.418), and reltol 1e-5 took 727 s for that run with 13 others running, which
 CI can't afford for the bench's 30 runs at 1 MHz.
 
+### One edge of the window, from the clock's PULSE source
+A CI run at cc65402 missed chop_ripple: 1.049 mV at ff_hot, 1 MHz, sample 7, in the wake case,
+whose start case read 0.517 mV. One CHOP edge of the eight in the window (53 us) read -0.82 mV
+against -0.29 mV for the same edge a period before and after; at reltol 1e-5 every edge read
+-0.27 mV and the ripple 0.596 mV. With every node of the buffer saved, the phase generator's
+nodes were already apart 1 to 3 ns into that edge, and ngspice's first steps into it were 0.88
+and 1.12 ns against 0.2, 0.4 and 0.7 ns at the others: the PULSE source's corner there got no
+cut of the step after a breakpoint. A scratch deck of the same clock on an RC showed it at 9 of
+111 edges to 56 us (31, 34, 36, 39, 41, 44, 46, 51 and 53 us), and at none with the clock written
+as a PWL of its edges. Tried first on the circuit: the output chopper making before it breaks
+(its gates on the other phase's complement). It read 0.62 mV on that sample (0.614 at 1e-5), but
+samples 4 and 5 then read 0.96 mV on the same edge, and at ss_cold, 100 kHz, seed 3 it read
+0.780 against 0.756 mV (0.923 with the load chopper made before break as well), so the circuit
+went back. Fix: the chop deck writes CHOP as a PWL of its edges, and the start run's step clock
+sits a quarter step off them. The ten samples at ff_hot and 1 MHz then read 0.30 to 0.63 mV,
+the wake and start cases of each within 0.03 mV (they had differed by up to 0.53 mV). The top
+and supply benches keep a PULSE on CHOP: they read V_REF's level and the power-down current.
+
 ## Drawn blocks
 
 Each block was drawn by its own Magic script and checked with `signoff run
