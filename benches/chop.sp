@@ -9,8 +9,9 @@ ren en_drv EN 1k
 vfs fs_drv 0 0
 rfs fs_drv FSTART 1k
 * a clock of fchop with 2 ns edges, from t = 0 in the first run and from tstart in the second,
-* written as a PWL of its edges (below)
-vchop chop_drv 0 0
+* written as a PWL of its edges in two sources in series (below)
+vchop chop_drv chop_mid 0
+vchop2 chop_mid 0 0
 rchop chop_drv CHOP 1k
 vc0 c0_drv 0 0
 rc0 c0_drv C0 1k
@@ -71,27 +72,46 @@ end
 * 1e-4 and trtol 50 (tt, 1 MHz); 100 ns at 100 kHz.
 let chop_step = 50n + 50n * (fchop lt 2e5)
 
-* CHOP's edges as a PWL, whose corners are breakpoints at the very times written. As a PULSE at
-* 1 MHz, 9 of the 111 edges to 56 us (31, 34, 36 ... 53 us) were stepped without the cut that
-* ngspice makes after a breakpoint, a first step of 0.7 to 0.9 ns into the 2 ns ramp against
-* 0.2 ns, and such an edge's glitch read 0.8 mV against 0.3 mV (ff_hot, doc/failures.md).
+* CHOP's edges as a PWL, whose corners are breakpoints at the very times written. A PULSE at
+* 1 MHz left some edges without the step cut that ngspice makes after a breakpoint (9 of 111 to
+* 56 us in a scratch deck on an RC), a first step of 0.7 to 0.9 ns into the 2 ns ramp against
+* 0.2 ns; in this bench such an edge's glitch read 0.8 mV against 0.3 mV (doc/failures.md).
+* Edge k comes at t0 + k half periods, rising for even k. alter takes under 1000 values, so
+* vchop has the first n1 edges (an even count: it ends low) and vchop2 the rest: up to about
+* 480 edges, 240 us at 1 MHz. A longer run leaves CHOP still, which the post-script refuses.
 let half = chop_period / 2
 
 * CHOP CLOCKED FROM BEFORE THE WAKE
 let first = chop_period * ceil((2u + settle) / chop_period - 1e-6)
 let chop_stop = first + window + chop_period / 4
+let t0 = 0
 let nedge = ceil(chop_stop / half) + 1
-let pw = vector(4 * nedge)
+let n1 = 2 * ceil(nedge / 4)
+let pw = vector(4 * n1)
+let pw2 = vector(4 * (nedge - n1))
 let k = 0
 while k < nedge
   let high = (k - 2 * floor(k / 2)) eq 0
-  let pw[4 * k] = k * half
-  let pw[4 * k + 1] = chop_high * (1 - high)
-  let pw[4 * k + 2] = k * half + 2n
-  let pw[4 * k + 3] = chop_high * high
+  let j = 4 * k
+  if k ge n1
+    let j = 4 * (k - n1)
+  end
+  let te = t0 + k * half
+  if k lt n1
+    let pw[j] = te
+    let pw[j + 1] = chop_high * (1 - high)
+    let pw[j + 2] = te + 2n
+    let pw[j + 3] = chop_high * high
+  else
+    let pw2[j] = te
+    let pw2[j + 1] = chop_high * (1 - high)
+    let pw2[j + 2] = te + 2n
+    let pw2[j + 3] = chop_high * high
+  end
   let k = k + 1
 end
 alter @vchop[pwl] = [ $&pw ]
+alter @vchop2[pwl] = [ $&pw2 ]
 tran $&chop_step $&chop_stop
 let idd = -i(vdda)
 let ir = v(VDDA) - v(xana.xcore.S2)
@@ -106,20 +126,34 @@ let step_start = tstart + chop_step / 4
 alter @vstep[pulse] = [ 0 1 $&step_start $&half_step $&half_step 0 $&chop_step ]
 let first = tstart + chop_period * ceil(settle / chop_period - 1e-6)
 let chop_stop = first + window + chop_period / 4
+let t0 = tstart
 let nedge = ceil((chop_stop - tstart) / half) + 1
-let pw = vector(4 * nedge + 2)
-let pw[0] = 0
-let pw[1] = 0
+let n1 = 2 * ceil(nedge / 4)
+let pw = vector(4 * n1)
+let pw2 = vector(4 * (nedge - n1))
 let k = 0
 while k < nedge
   let high = (k - 2 * floor(k / 2)) eq 0
-  let pw[4 * k + 2] = tstart + k * half
-  let pw[4 * k + 3] = chop_high * (1 - high)
-  let pw[4 * k + 4] = tstart + k * half + 2n
-  let pw[4 * k + 5] = chop_high * high
+  let j = 4 * k
+  if k ge n1
+    let j = 4 * (k - n1)
+  end
+  let te = t0 + k * half
+  if k lt n1
+    let pw[j] = te
+    let pw[j + 1] = chop_high * (1 - high)
+    let pw[j + 2] = te + 2n
+    let pw[j + 3] = chop_high * high
+  else
+    let pw2[j] = te
+    let pw2[j + 1] = chop_high * (1 - high)
+    let pw2[j + 2] = te + 2n
+    let pw2[j + 3] = chop_high * high
+  end
   let k = k + 1
 end
 alter @vchop[pwl] = [ $&pw ]
+alter @vchop2[pwl] = [ $&pw2 ]
 tran 1u $&chop_stop
 let idd = -i(vdda)
 let ir = v(VDDA) - v(xana.xcore.S2)

@@ -774,6 +774,15 @@ sits a quarter step off them. The ten samples at ff_hot and 1 MHz then read 0.30
 the wake and start cases of each within 0.03 mV (they had differed by up to 0.53 mV). The top
 and supply benches keep a PULSE on CHOP: they read V_REF's level and the power-down current.
 
+### make chop-long with CHOP still at 1 MHz
+The PWL above held every edge in one source. `make chop-long` at a965113 then failed its 1 MHz
+runs from 200 us: those need about 1640 values, ngspice's alter refused them ("too many args";
+it took 968 and refused 1208 in a scratch deck), CHOP stayed at 0 V and the post-script refused
+each run (CHOP swings 0.002 V against EN's 1.7 V). Fix: the edges are split between two PWL
+sources in series, the first ending low, which holds about 480 edges (240 us at 1 MHz). On tt,
+1 MHz, sample 1 the CI case then read 0.608 and 0.610 mV against 0.606 and 0.610 mV with one
+source.
+
 ## Drawn blocks
 
 Each block was drawn by its own Magic script and checked with `signoff run
