@@ -292,7 +292,8 @@ L1 to L5 came from reading the plan for the chopped buffer and for drawing the b
 the buffer, with scratch runs on a copy. The figures below are from the whole CI run at commit
 bcd54d3 (``bash .ci/run`` on a clean clone) unless a run is named, L3 and L5 from the whole CI
 run at commit 407c52d; the crossings are ``make crossings`` at commit 98d4407 for L1 and L2 and
-at commit 4179412, with the chopped buffer, for L3; the record in doc/crossings.md is the later.
+at commit 4179412, with the chopped buffer, for L3; doc/crossings.md now holds a later run
+(next section).
 
 .. list-table::
    :header-rows: 1
@@ -357,11 +358,11 @@ Review of the drawn blocks and the chopped mode's settling
 
 D1 to D4 came from reading the plan's step 3 and the as-built netlists, benches, fault patches
 and the core's layout script, with two scratch runs on a copy. The figures below are from the
-whole CI run at commit @@CI_COMMIT@@ (``bash .ci/run`` on a clean clone) unless a run is named;
-the crossings are ``make crossings`` and the late reading ``make chop-long``, both run at commit
-155499e (doc/crossings.md and doc/chop_long.md, recorded at the next commits, which changed
-comments and documents only). D2 and D3 belong to the buffer's drawing, which is not done: both
-stand in signoff/pending under keys with no colon.
+whole CI run at commit a965113 (``bash .ci/run`` on a clean clone) unless a run is named;
+the crossings are ``make crossings`` at commit a965113 (doc/crossings.md) and the late reading
+``make chop-long`` at commit 426a415, whose chop deck splits CHOP's edges over two sources for
+the longer runs (doc/chop_long.md). D2 and D3 belong to the buffer's drawing, which is not done:
+both stand in signoff/pending under keys with no colon.
 
 .. list-table::
    :header-rows: 1
@@ -380,7 +381,7 @@ stand in signoff/pending under keys with no colon.
        gate is its own metal3 drop that the patch moves from the X track to the EN track; its
        [[fault]] entries rebuild the layout (build = "make layout"), in tavref.toml and in
        tavref_start.toml. chop_phase_en waits for the buffer's layout.
-     - Fault startup_gate_en with the start-up extracted: startup_ms @@FAULT_STARTUP@@ (limit
+     - Fault startup_gate_en with the start-up extracted: startup_ms 200 to 297 uA over the three corners (limit
        20 nA), and start_ms in the start-up's own configuration. Caught.
    * - D2
      - The chopped-noise estimate finds the buffer's chopped devices by instance name, which an
@@ -389,7 +390,7 @@ stand in signoff/pending under keys with no colon.
      - To be built with the buffer's layout: pick them from the extraction by their labelled
        terminal nets and sum their fingers, with a test that every group is found.
      - Open (signoff/pending buffer_layout_d2); the buffer is still a schematic, so noise_chop
-       runs as before: @@NOISE_CHOP@@ uV rms at tt.
+       runs as before: 27.48 uV rms at tt.
    * - D3
      - 1 fF from CK onto Cc's bottom plate took the ripple at tt from 0.22 to 1.45 mV; Magic
        extracts no coupling from resistor bodies, so the demodulator's RC strings would couple
@@ -415,8 +416,12 @@ stand in signoff/pending under keys with no colon.
        CHOP's start puts no step on T3. The chop bench reads its window from 50 us after EN and
        from 50 us after CHOP starts on the settled static loop, at 100 kHz, 300 kHz and 1 MHz,
        and prints a settled figure: INT - VI's change over the window times the loop's gain
-       fitted over the static settling. The bench runs at reltol 1e-4 with KLU (failure notes).
-     - chop bench, 10 fixed-seed samples a corner and rate: @@D4_RESULT@@. make chop-long at
-       ss_cold: the worst readings agree (ripple 0.878 early, 0.872 late; in the start case
-       0.877 and 0.876), the settled figure is at most 0.008 mV early; five of the 60 ripple
-       readings, all under 0.41 mV, read 0.02 to 0.06 mV below their late value. Met.
+       fitted over the static settling. The bench runs at reltol 1e-4 with KLU, and writes CHOP
+       as a PWL of its edges (failure notes).
+     - chop bench, 10 fixed-seed samples a corner and rate: every chopped row met at every corner
+       and rate, from 50 us after EN and after CHOP's start: ripple at most 0.81 mV (ff_hot,
+       100 kHz), mean at most 0.062 mV, settled figure at most 0.007 mV, chop_wake at most
+       7.62 us. make chop-long at ss_cold: the worst readings agree (ripple 0.762
+       early, 0.753 late; in the start case 0.760 and 0.757), the settled figure is at most
+       0.0065 mV early; four of the 60 ripple readings, all under 0.43 mV, read 0.02 to 0.07 mV
+       below their late value. Met.

@@ -1,12 +1,12 @@
 // Real-number model of the tavref reference: V_REF and the test pin against temperature, supply, trim code, CHOP and time.
 `timescale 1ns / 1ps
 
-// Defaults are the model bench's fit at tt; each corner's fit replaces them.
+// Defaults are the model bench's fit at tt (CI run at commit a965113); each corner's fit replaces them.
 module tavref_model #(
     // JUNCTION
     parameter real VD0_V             = 0.75958,    // V_d at 27 C
     parameter real VGAP_V            = 1.0826,     // V_d extrapolated to 0 K
-    parameter real ETA               = 5.7856,     // V_d curvature, in U_T ln(T/T0)
+    parameter real ETA               = 5.7848,     // V_d curvature, in U_T ln(T/T0)
 
     // STRING
     parameter int  BASE_UNITS        = 40,         // units from the junction to T0
@@ -15,13 +15,13 @@ module tavref_model #(
     parameter real STEP_TC2          = -2.2577e-6, // 1/K^2
 
     // BUFFER
-    parameter real OFFSET0_V         = -9.836e-5,
-    parameter real OFFSET_TC1        = -6.713e-8,  // V/K
-    parameter real OFFSET_TC2        = 8.95e-11,   // V/K^2
+    parameter real OFFSET0_V         = -9.385e-5,
+    parameter real OFFSET_TC1        = -6.778e-8,  // V/K
+    parameter real OFFSET_TC2        = 8.11e-11,   // V/K^2
 
     // CHOPPED BUFFER
-    parameter real CHOP_OFFSET_V     = -1.313e-6,   // V_REF - V_SEL left with CHOP toggling
-    parameter real CHOP_RIPPLE_V     = 3.448e-4,   // peak to peak, a square wave at CHOP's rate
+    parameter real CHOP_OFFSET_V     = -1.251e-6,   // V_REF - V_SEL left with CHOP toggling
+    parameter real CHOP_RIPPLE_V     = 3.496e-4,   // peak to peak, a square wave at CHOP's rate
     parameter real CHOP_GAP_NS       = 10000.0,    // twice the half period at 100 kHz
 
     // SUPPLY
@@ -29,16 +29,16 @@ module tavref_model #(
     parameter real START_V           = 1.2,        // lowest VDDA at which the start-up kicks
 
     // WAKE
-    parameter real WAKE_DELAY_NS     = 3211.2,
-    parameter real WAKE_TAU_NS       = 605.7,
+    parameter real WAKE_DELAY_NS     = 3496.9,
+    parameter real WAKE_TAU_NS       = 592.6,
 
     // TEST PIN
     parameter real VPTAT0_V          = 0.24369,
     parameter real VPTAT_TC1         = 3.1152e-3,  // 1/K
     parameter real VPTAT_TC2         = -2.0164e-6, // 1/K^2
-    parameter real VD_CHANNEL_OHM    = 16206.0,    // V_d's own source resistance and its gate
-    parameter real VPTAT_CHANNEL_OHM = 232541.0,
-    parameter real VREF_CHANNEL_OHM  = 4480.4,     // isolation poly and its gate
+    parameter real VD_CHANNEL_OHM    = 16192.9,    // V_d's own source resistance and its gate
+    parameter real VPTAT_CHANNEL_OHM = 232496.6,
+    parameter real VREF_CHANNEL_OHM  = 4480.7,     // isolation poly and its gate
     parameter real TESTER_OHM        = 10.0e6,
     parameter real TESTER_F          = 100.0e-12,
 

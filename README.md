@@ -58,40 +58,42 @@ with estimated wire loads, and so are the wires between blocks (in tavref_analog
 ## Results
 
 Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each configuration)
-on a clean clone at commit 407c52d, which took 28 min 7 s on this machine's 8 cores (177 CPU
-minutes). Both configurations end SIGNOFF PASS, and signoff/pending is empty. "Extracted core"
-means the drawn core's capacitance extraction with the other blocks as schematics; "extracted
-core, alone" is the drawn core's extraction in its own bench. "Model" figures come from the model
-bench, which fits the real-number model to block runs of the extracted-core netlists at that
-corner and runs it in Icarus with the register's RTL. "RTL" figures are the register in Icarus,
-and "flow" the register's gate netlist after the stock OpenROAD flow. Mismatch rows give the
-range or the worst of 10 fixed-seed samples at each corner, and the sigma row 30 samples at tt.
-Where a row has several points (ramp lengths, dip depths and widths, codes, wakes, CHOP rates),
-the worst is given. The model rows run at each corner's process, supply, R and C with the
-temperature at 27 C, and sweep temperature themselves. The project's own rows come from the
-design review (in doc/); their limits are the project's. The noise rows are estimates from
-ngspice's .noise, a small-signal analysis at the operating point. Every row runs with CHOP held
-low unless it names CHOP.
+on a clean clone at commit a965113, which took 38 min 38 s on this machine's 8 cores. Every
+configuration ends SIGNOFF PASS, and signoff/pending holds only the buffer's two drawing items
+(D2 and D3 of the design review, under keys with no colon). "Extracted" means that the drawn
+core, bias block, start-up, trim tree and test mux run as their capacitance extractions, with the
+buffer and the wires between blocks as schematics; "extracted, alone" is a drawn block's
+extraction in its own configuration's bench. "Model" figures come from the model bench, which
+fits the real-number model to block runs of the extracted netlists at that corner and runs it in
+Icarus with the register's RTL. "RTL" figures are the register in Icarus, and "flow" the
+register's gate netlist after the stock OpenROAD flow. Mismatch rows give the range or the worst
+of 10 fixed-seed samples at each corner, and the sigma row 30 samples at tt. Where a row has
+several points (ramp lengths, dip depths and widths, codes, wakes, CHOP rates), the worst is
+given; the chopped rows give the worst at 100 kHz / 300 kHz / 1 MHz. The model rows run at each
+corner's process, supply, R and C with the temperature at 27 C, and sweep temperature themselves.
+The project's own rows come from the design review (in doc/); their limits are the project's. The
+noise rows are estimates from ngspice's .noise, a small-signal analysis at the operating point.
+Every row runs with CHOP held low unless it names CHOP.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2030 V (code 9) | 1.1968 V (code 7) | extracted core |
-| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.3 | 52.1 | 48.1 | extracted core |
-| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1966 to 1.2048 | 1.1963 to 1.2044 | 1.1960 to 1.2046 | extracted core |
-| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 65.4 | at most 64.7 | at most 71.8 | extracted core |
-| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 5.86 mV | | | extracted core |
-| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 6.00 us | 6.07 us | 5.18 us | extracted core |
-| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.23 / 0 us | 5.73 / 0 us | 4.80 / 0 us | extracted core |
-| PSRR at 100 Hz (psrr) | at most -50 dB | -62.1 dB | -59.0 dB | -62.5 dB | extracted core |
-| enabled VDDA current, CHOP held (idd_on) | at most 50 uA at tt | 26.7 uA | | | extracted core |
-| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1, CHOP at 1 MHz (idd_off) | at most 200 nA at ff_hot, 85 C | | | 15.9 nA | extracted core, register's gate netlist |
-| buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 66.2 deg | 68.4 deg | 62.3 deg | extracted core |
-| the same with CHOP held high (buffer_pm_phase2) | at least 50 deg | 66.1 deg | 68.5 deg | 62.3 deg | extracted core |
-| V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
-| whole macro, register acting, CHOP at 100 kHz (function_tt, function) | 1.125 to 1.275 V | 1.1984 V | 1.1883 V | 1.2008 V | extracted core |
-| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.46 mV | 0.50 mV | 0.41 mV | model |
+| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2023 V (code 9) | 1.1975 V (code 7) | extracted |
+| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.3 | 52.2 | 48.0 | extracted |
+| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1963 to 1.2048 | 1.1969 to 1.2019 | 1.1964 to 1.2046 | extracted |
+| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 81.7 | at most 71.4 | at most 79.8 | extracted |
+| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 6.13 mV | | | extracted |
+| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 6.22 us | 6.38 us | 5.33 us | extracted |
+| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.23 / 0 us | 6.08 / 0 us | 4.78 / 0 us | extracted |
+| PSRR at 100 Hz (psrr) | at most -50 dB | -61.9 dB | -58.9 dB | -62.4 dB | extracted |
+| enabled VDDA current, CHOP held (idd_on) | at most 50 uA at tt | 27.4 uA | | | extracted |
+| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1, CHOP at 1 MHz (idd_off) | at most 200 nA at ff_hot, 85 C | | | 17.3 nA | extracted, register's gate netlist |
+| buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 66.2 deg | 68.5 deg | 62.3 deg | extracted |
+| the same with CHOP held high (buffer_pm_phase2) | at least 50 deg | 66.2 deg | 68.5 deg | 62.2 deg | extracted |
+| V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.199 mV | 0.011 mV | extracted |
+| whole macro, register acting, CHOP at 100 kHz (function_tt, function) | 1.125 to 1.275 V | 1.1985 V | 1.1876 V | 1.2017 V | extracted |
+| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.46 mV | 0.50 mV | 0.42 mV | model |
 | code of the model's tester search against ngspice's (model_code) | 0 codes | 0 | 0 | 0 | model |
-| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1984 V | 1.2030 V | 1.1968 V | model |
+| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1984 V | 1.2023 V | 1.1975 V | model |
 | failed checks of the model's bench (model_bench) | 0 | 0 | 0 | 0 | model |
 | failed checks of the register's own bench (register_bench) | 0 | 0 | | | RTL |
 | outputs unknown after reset (register_reset) | 0 bits | 0 | | | RTL |
@@ -99,57 +101,81 @@ low unless it names CHOP.
 | setup / hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 7.23 / 0.197 ns | | | flow |
 | derate of those slacks (flow_derate) | at least 5% | 5% | | | flow |
 | routing DRC / antenna violations (flow_drc, flow_antenna) | 0 | 0 / 0 | | | flow |
-| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted core, alone |
-| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 92.5 mV | 73.6 mV | 105.4 mV | extracted core |
-| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 63.5 deg | 60.2 deg | 67.4 deg | extracted core |
-| the same with CHOP held high (buffer_pm_tester_phase2) | at least 50 deg | 63.5 deg | 60.3 deg | 67.5 deg | extracted core |
-| VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted core |
-| V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.00% | 0.01% | extracted core |
-| the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.01% | 0.07% | 0.01% | extracted core |
-| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.62 us | 4.50 us | 4.32 us | extracted core |
-| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.01% | 1.60% | 2.65% | extracted core |
-| lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.009 V | -0.010 V | -0.007 V | extracted core |
-| lowest of 43 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.080 V | -0.081 V | -0.078 V | extracted core |
-| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.006 V | -0.009 V | -0.005 V | extracted core |
-| core's I*R after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 1.00 | 1.00 | extracted core |
-| current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted core |
-| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 27.7 uV | 24.9 uV | 29.9 uV | extracted core |
-| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 152.6 uV | 136.5 uV | 163.1 uV | extracted core |
+| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted, alone |
+| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 93.4 mV | 74.3 mV | 106.5 mV | extracted |
+| the same in the bias block's own bench (bias_mirror_margin) | at least 50 mV | 93.4 mV | 74.3 mV | 106.5 mV | extracted, alone |
+| current left in the kick switch after wake, the start-up's own bench (start_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted, alone |
+| VSEL against the selected tap, every code, the tree's own bench (tree_error) | at most 10 uV | at most 0.059 uV | | | extracted, alone |
+| VTEST against its source on each channel, the mux's own bench (pin_error) | at most 1 mV | at most 0.62 mV | | | extracted, alone |
+| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 63.5 deg | 60.0 deg | 67.6 deg | extracted |
+| the same with CHOP held high (buffer_pm_tester_phase2) | at least 50 deg | 63.6 deg | 60.1 deg | 67.7 deg | extracted |
+| VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted |
+| V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.00% | 0.01% | extracted |
+| the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.01% | 0.01% | 0.01% | extracted |
+| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.57 us | 4.54 us | 4.27 us | extracted |
+| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.06% | 1.62% | 2.74% | extracted |
+| lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.011 V | -0.013 V | -0.010 V | extracted |
+| lowest of 43 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.081 V | -0.090 V | -0.077 V | extracted |
+| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.007 V | -0.009 V | -0.005 V | extracted |
+| core's I*R after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 1.00 | 1.00 | extracted |
+| current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted |
+| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 27.8 uV | 24.9 uV | 29.9 uV | extracted |
+| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 152.3 uV | 136.1 uV | 163.0 uV | extracted |
 | one res_high_po unit's noise against sqrt(4kTR) (poly_noise) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | kit |
-| chopped ripple, peak to peak, 10 samples, 100 kHz / 1 MHz (chop_ripple) | at most 1 mV | 0.60 / 0.57 mV | 0.81 / 0.74 mV | 0.65 / 0.59 mV | extracted core |
-| chopped \|mean V_REF - V_SEL\|, 10 samples, 100 kHz / 1 MHz (chop_mean) | at most 0.3 mV | 0.039 / 0.068 mV | 0.061 / 0.101 mV | 0.023 / 0.038 mV | extracted core |
-| wake to 1% with CHOP running before EN, 100 kHz / 1 MHz (chop_wake) | at most 10 us | 5.96 / 6.04 us | 6.16 / 6.75 us | 5.15 / 5.19 us | extracted core |
-| VDDA current, CHOP at 1 MHz (chop_idd) | at most 50 uA at tt | 28.5 uA | | | extracted core |
-| 0.1 to 10 Hz noise, chopped, estimate, stretch (noise_lf_chop) | at most 35 uV rms | 27.48 uV | | | extracted core |
+| chopped ripple, peak to peak, from 50 us after EN (chop_ripple) | at most 1 mV | 0.73 / 0.68 / 0.80 mV | 0.76 / 0.64 / 0.55 mV | 0.81 / 0.57 / 0.63 mV | extracted |
+| chopped \|mean V_REF - V_SEL\|, from 50 us after EN (chop_mean) | at most 0.3 mV | 0.028 / 0.032 / 0.049 mV | 0.043 / 0.048 / 0.061 mV | 0.019 / 0.030 / 0.023 mV | extracted |
+| change of INT - VI over that window, referred to V_REF (chop_settled) | at most 0.05 mV | 0.001 / 0.002 / 0.002 mV | 0.006 / 0.005 / 0.004 mV | 0.001 / 0.001 / 0.001 mV | extracted |
+| the same three from 50 us after CHOP starts on the settled static loop (chop_start_ripple) | at most 1 mV | 0.73 / 0.67 / 0.80 mV | 0.76 / 0.59 / 0.56 mV | 0.81 / 0.58 / 0.62 mV | extracted |
+| (chop_start_mean) | at most 0.3 mV | 0.028 / 0.032 / 0.049 mV | 0.043 / 0.049 / 0.062 mV | 0.020 / 0.030 / 0.023 mV | extracted |
+| (chop_start_settled) | at most 0.05 mV | 0.001 / 0.001 / 0.002 mV | 0.004 / 0.003 / 0.007 mV | 0.001 / 0.001 / 0.002 mV | extracted |
+| wake to 1% with CHOP running before EN (chop_wake) | at most 10 us | 6.47 / 6.51 / 6.55 us | 7.38 / 7.30 / 7.62 us | 5.64 / 5.67 / 5.64 us | extracted |
+| VDDA current, CHOP at 1 MHz (chop_idd) | at most 50 uA at tt | 29.9 uA | | | extracted |
+| 0.1 to 10 Hz noise, chopped, estimate, stretch (noise_lf_chop) | at most 35 uV rms | 27.48 uV | | | extracted |
 
-The drawn core: DRC clean, LVS matched by Netgen (the core's configuration), 21689 um2. Every
-planted fault is caught: MS's gate on EN by startup_ms (201 to 297 uA), M2 with three units by
-core_ir (65.3 to 67.0 mV) and by the model's trim, which its search can't bring above 1.134 to
-1.143 V, an M2 source on VDDA by LVS, the register's override select inverted by register_bench
-(6804 failed checks), and the chopper's phase generator not gated by EN by idd_off with CHOP
-toggling (1847 nA at ff_hot, 85 C).
+Drawn blocks, each DRC clean in the kit's KLayout deck and Magic's rules and matched to its
+schematic by Netgen (its own configuration), against the plan's area budgets:
 
-The buffer's low-noise mode: the chop bench wakes the macro with CHOP clocked from before EN and
-reads the last whole CHOP periods about 200 us after EN, for 10 mismatch samples at each corner
-and rate. The ripple is at most 0.81 mV peak to peak (ss_cold, 100 kHz), mostly glitches a few ns
-wide at the chopper's edges, and |mean V_REF - V_SEL| at most 0.10 mV; with CHOP held, the same
-samples' V_REF - V_SEL spreads over about 1.1 mV (the ripple loop's sense pair). Its noise gain
-is small: the 0.1 to 10 Hz estimate goes from 27.74 to 27.48 uV rms at tt. The NMOS mirror is
-degenerated (gm*R_S 3.0 at every corner): V_REF's noise came down from 72.9 to 27.7 uV rms (0.1
-to 10 Hz) and from 296 to 153 uV rms (10 Hz to 100 kHz) at tt. The core's pair and R give 52.7%
-of the noise power, the bias block 43.8%, the buffer 3.5%. The wake bench wakes the macro twice,
-from power-down and again after EN was low for 1 us: the pair's and the copies' drains float in
-power-down, so the wake depends on how long EN was low (doc/failures.md). The power-down row is
-VDDA plus VDDD, the register being simulated as the flow's gate netlist on the kit's cell
-netlists. The kit's Liberty puts that netlist's leakage at 642 nA at ff, 100 C, 1.95 V, against
-12.1 nA from its transistors at ff_hot in ngspice; the row uses the ngspice figure, and the
-datasheet gives both. The register is 88 cells after the flow (16 of them the flow's port
-buffers and 3 clock buffers), against the plan's 40. The thinnest margins are the model's
-decision margin at ff_hot (0.96 mV, printed beside code_diff), the band noise at tt (153 of 160
-uV rms), the chopped ripple at ss_cold (0.81 of 1 mV) and, at the crossings, the buffer's margin
-at ss_cold with low R and C (57.3 deg) and the mirror's margin at sf_cold; every crossing row is
-met (`make crossings` at commit 4179412, doc/crossings.md). There the tt and ss_cold noise rows
-are also judged at ff_hot with low supply, whose 176.5 uV rms meets the hot corner's 185.
+| block | area | budget |
+|---|---|---|
+| tavref_core | 21689 um2 | |
+| tavref_bias | 5480 um2 | 8000 um2 |
+| tavref_start | 7637 um2 | 9000 um2 |
+| tavref_trim | 5204 um2 | 6000 um2 |
+| tavref_tmux | 683 um2 | 2000 um2 |
+
+Every planted fault is caught: MS's gate on EN, drawn into the start-up's layout as well, by
+startup_ms (200 to 297 uA) and by the start-up's own start_ms (201 to 298 uA); M2 with three units
+by core_ir (65.3 to 67.0 mV) and by the model's trim, which its search can't bring above 1.133 to
+1.143 V; an M2 source on VDDA by LVS; the register's override select inverted by register_bench
+(6804 failed checks); and the chopper's phase generator not gated by EN by idd_off with CHOP
+toggling (33.9 uA at ff_hot, 85 C).
+
+The buffer's low-noise mode: each run of the chop bench wakes the macro with CHOP clocked from
+before EN and judges the whole CHOP periods from 50 us after EN (4 us at 1 MHz, 2 periods at
+100 and 300 kHz), then wakes it again with CHOP held, starts CHOP 98 us after EN on the settled
+static loop and judges the periods from 50 us after CHOP's first edge; 10 mismatch samples at
+each corner and rate. The ripple is at most 0.81 mV peak to peak (ff_hot, 100 kHz), mostly
+glitches a few ns wide at the chopper's edges, |mean V_REF - V_SEL| at most 0.062 mV, and the
+ripple loop's integrator moves by at most 0.007 mV (referred to V_REF) over a window; with CHOP
+held, the same samples' V_REF - V_SEL spreads from -1.04 to +0.49 mV (the ripple loop's sense
+pair). `make chop-long` (doc/chop_long.md, at 426a415) reads the same rows at ss_cold from 200
+us on as well: the worst ripple is 0.762 mV early against 0.753 mV late, and four of the 60
+ripple readings, all under 0.43 mV, read 0.02 to 0.07 mV below their late value. The noise gain is small: the 0.1 to 10 Hz estimate goes from 27.75 to 27.48 uV rms at tt.
+The NMOS mirror is degenerated (gm*R_S 3.0 at every corner); undegenerated, it gave V_REF 72.9 uV
+rms from 0.1 to 10 Hz and 296 uV rms from 10 Hz to 100 kHz at tt (failure notes). The wake bench
+wakes the macro twice, from power-down and again after EN was low for 1 us: the pair's and the
+copies' drains float in power-down, so the wake depends on how long EN was low
+(doc/failures.md). The power-down row is VDDA plus VDDD, the register being simulated as the
+flow's gate netlist on the kit's cell netlists. The kit's Liberty puts that netlist's leakage at
+642 nA at ff, 100 C, 1.95 V, against 12.1 nA from its transistors at ff_hot in ngspice; the row
+uses the ngspice figure, and the datasheet gives both. The register is 88 cells after the flow
+(16 of them the flow's port buffers and 3 clock buffers), against the plan's 40. The thinnest
+margins are the band noise at tt (152 of 160 uV rms), the chopped ripple (0.81 of 1 mV), the
+trim's decision at ff_hot (1.200 V lies 1.71 mV from the midpoint of the codes that bracket it)
+and, at the crossings, the buffer's margin at ss_cold with low R and C (57.4 deg) and the
+mirror's margin at sf_cold (68 mV); every crossing row is met (`make crossings` at commit
+a965113, doc/crossings.md) except the tt and ss_cold band-noise rows judged at ff_hot with low
+supply, whose 176.3 uV rms meets the hot corner's 185.
 
 ### Operating points and bench times
 
@@ -163,36 +189,43 @@ core's bench use the transient op alone, which signoff notes as a fallback. The 
 VDDA that once landed 1.1 mV low at VD was this shunt; line regulation is taken from transients
 (datasheet).
 
-Each bench's time in the run at 407c52d, per run at its slowest corner and summed over its runs
-(wall time of each run, with eight running at once):
+Each bench's time in the run at a965113, per run at its slowest corner and summed over its
+runs (wall time of each run, with eight running at once):
 
 | bench | runs | slowest run | all runs |
 |---|---|---|---|
-| chop, 1 MHz | 33 | 144 s | 4061 s |
-| trim | 53 | 76 s | 3148 s |
-| chop, 100 kHz | 33 | 34 s | 923 s |
-| model | 3 | 154 s | 446 s |
-| brownout | 18 | 29 s | 331 s |
-| top | 3 | 117 s | 312 s |
-| supply | 2 | 87 s | 167 s |
-| ramp | 6 | 43 s | 138 s |
-| tmux | 3 | 29 s | 82 s |
-| flow | 1 | 73 s | 73 s |
-| wake | 3 | 20 s | 59 s |
-| buf_pm | 3 | 21 s | 58 s |
-| noise | 3 | 11 s | 29 s |
-| psrr | 3 | 8 s | 22 s |
-| noise_chop | 1 | 21 s | 21 s |
+| trim | 53 | 94 s | 4449 s |
+| chop, 1 MHz | 30 | 145 s | 3702 s |
+| chop, 300 kHz | 30 | 65 s | 1532 s |
+| chop, 100 kHz | 30 | 41 s | 880 s |
+| brownout | 18 | 56 s | 697 s |
+| model | 3 | 228 s | 635 s |
+| top | 3 | 192 s | 571 s |
+| ramp | 6 | 96 s | 286 s |
+| supply | 2 | 115 s | 227 s |
+| tmux | 3 | 64 s | 170 s |
+| wake | 3 | 51 s | 127 s |
+| buf_pm | 3 | 37 s | 104 s |
+| flow | 1 | 70 s | 70 s |
+| noise_chop | 1 | 66 s | 66 s |
+| noise | 3 | 23 s | 65 s |
+| psrr | 3 | 21 s | 53 s |
 | tar | 1 | 0.1 s | 0.1 s |
-| core (drawn core alone) | 3 | 12 s (all runs) | |
 
-The tavref configuration's rows took 1289 s and its four faults 326 s, the core's rows 12 s and
-its two faults 13 s. The bench runs add up to about 9,900 s and the whole run to 177 CPU
-minutes, so a 2-core machine needs about 90 minutes. The chop bench is two thirds of it: each of
-its runs wakes the macro twice and runs about 200 us with CHOP clocked, which the ripple loop
-needs to settle, at a 20 ns step at 1 MHz that resolves the edge glitches. A first whole run at
-commit b91fdfb took 32 min 36 s (1 MHz in the top bench, a 20 ns step at 100 kHz); its figures
-match these except the 100 kHz ripple, within 0.09 mV.
+The tavref configuration's rows took 1759 s and its four faults 420 s; the five drawn blocks'
+configurations took 3 to 45 s each. The bench runs add up to about 13,600 s and the faults' to
+about 1,200 s, so a 2-core machine needs about two hours at this run's speed, and about 100
+minutes at the earlier run's. The machine's speed moved between runs: the same
+benches at commit cc65402 (the chop bench's clock still a PULSE, the trim bench at reltol 1e-7)
+took 29 min 7 s in all in an earlier CI run, and 37 min 27 s here at 71f9d35 with the PULSE
+replaced; the benches that neither change touched (ramp, wake, brownout) took 1.2 to 2 times as
+long in this run as in that one at 71f9d35. The chop bench is 45% of the bench time: each of its
+runs wakes the macro with CHOP clocked and runs 56 us (1 MHz) to 83 us (100 kHz), then wakes
+it again and runs 154 to 173 us with CHOP started at 100 us, at a 50 ns step cap at 300 kHz
+and 1 MHz that resolves the edge glitches. The trim bench is a third: 53 runs of a 16-code table
+and a 26-point temperature sweep at reltol 1e-6, tight enough to decide codes 1.7 mV from the
+midpoint; from 1e-7 it took 22% and 35% less time (tt, scratch runs of both decks side by
+side).
 
 ## Set-up
 
@@ -284,9 +317,9 @@ V_REF is not valid while FSTART is held. While CHOP toggles (its last two edges 
 each other and of now), V_os gives way to the chopped mode's fitted mean and V_REF carries its
 fitted ripple as a square wave at CHOP's rate; the ripple loop's settling after EN is not
 modelled. The parameters' defaults are the fit at tt; the model bench prints every corner's
-fit. At tt, 27 C it gives V_d0 0.7596 V, V_u 9.144 mV, V_os -0.098 mV, S 0.075 %/V, a wake delay
-of 3.21 us with a 0.61 us time constant, channels of 4.48, 16.2 and 233 kohm for V_REF, V_d and
-VPTAT, and a chopped mean of -1.3 uV with 0.34 mV of ripple (CI run at 407c52d).
+fit. At tt, 27 C it gives V_d0 0.7596 V, V_u 9.144 mV, V_os -0.094 mV, S 0.075 %/V, a wake delay
+of 3.50 us with a 0.59 us time constant, channels of 4.48, 16.2 and 232 kohm for V_REF, V_d and
+VPTAT, and a chopped mean of -1.3 uV with 0.35 mV of ripple (CI run at a965113).
 
 The model bench (benches/model.py) runs tavref_analog in ngspice at its corner: the code table at
 VTEST at 27 C, the chosen code's V_REF and channels, VDDA at 1.7 and 1.9 V, one operating point

@@ -16,8 +16,8 @@ VTEST.
 
 ## Main figures
 
-Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit 407c52d on the drawn
-core's capacitance extraction, with CHOP held low unless it is named. The limits are the
+Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit a965113 on the drawn
+blocks' capacitance extractions, with CHOP held low unless it is named. The limits are the
 specification's, except the noise and low-noise mode limits, which are the project's own.
 
 | parameter | condition | typical | limit | unit |
@@ -25,20 +25,20 @@ specification's, except the noise and low-noise mode limits, which are the proje
 | supply VDDA, VDDD | | 1.8 | 1.7 to 1.9 | V |
 | temperature | | | -40 to 85 | C |
 | V_REF after trim | 27 C, every corner | 1.1984 | 1.188 to 1.212 | V |
-| drift after trim | box method, -40 to 85 C | 49.2 | at most 120 | ppm/C |
-| wake to 1% | from EN rising, worse of two wakes | 6.00 | at most 10 | us |
-| PSRR | 100 Hz | -62.1 | at most -50 | dB |
+| drift after trim | box method, -40 to 85 C | 49.3 | at most 120 | ppm/C |
+| wake to 1% | from EN rising, worse of two wakes | 6.22 | at most 10 | us |
+| PSRR | 100 Hz | -61.9 | at most -50 | dB |
 | line regulation | VDDA 1.7 to 1.9 V, settled | 0.89 | | mV/V |
-| VDDA current, running | CHOP held / at 1 MHz | 26.7 / 28.5 | at most 50 | uA |
-| VDDA plus VDDD current, power-down | ff, 1.9 V, 85 C, CHOP at 1 MHz | 15.9 | at most 200 | nA |
+| VDDA current, running | CHOP held / at 1 MHz, worst of 10 samples | 27.4 / 29.9 | at most 50 | uA |
+| VDDA plus VDDD current, power-down | ff, 1.9 V, 85 C, CHOP at 1 MHz | 17.3 | at most 200 | nA |
 | buffer phase margin | 5 pF on VREF | 66.2 | at least 50 | deg |
 | load on VREF | | 5 | | pF |
 | trim step | | 9.14 | | mV |
-| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 27.7 | at most 35 | uV rms |
-| the same, chopped | CHOP 100 kHz or 1 MHz, estimate | 27.5 | | uV rms |
-| output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 153 | at most 160 | uV rms |
-| ripple, low-noise mode | CHOP 100 kHz or 1 MHz, worst of 10 samples | 0.60 | at most 1 | mV p-p |
-| core area | drawn core | 21689 | | um2 |
+| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 27.8 | at most 35 | uV rms |
+| the same, chopped | CHOP 100 kHz to 1 MHz, estimate | 27.5 | | uV rms |
+| output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 152 | at most 160 | uV rms |
+| ripple, low-noise mode | CHOP 100 kHz to 1 MHz, from 50 us after EN, worst of 10 samples | 0.80 | at most 1 | mV p-p |
+| area | drawn core, bias, start-up, trim tree, test mux | 21689, 5480, 7637, 5204, 683 | | um2 |
 
 The power-down figure is at ff_hot, the row's corner. The trim step is the trim bench's. Line
 regulation is from transients, not from a dc sweep of VDDA: V_REF at code 8 averaged from 200 to
@@ -55,9 +55,9 @@ EN, CHOP, TRIM, TCK, TDI, TLD and TRST_N are CMOS inputs on VDDD.
 ### Power-down
 With EN low the core, the bias, the string, the buffer and the mux are off, VREF is held at VSS
 and the mux disconnects VTEST. At ff, 1.9 V and 85 C, with CHOP toggling at 1 MHz, the VDDA
-current is then 3.8 nA and the register's VDDD leakage 12.1 nA, with TRST_N, TCK, TDI and TLD low
-and a code on TRIM: 15.9 nA in all. The register is simulated there as the flow's gate netlist on the kit's transistor
-netlists of the cells. The kit's Liberty gives the same netlist 642 nA at ff, 100 C and 1.95 V
+current is then 5.2 nA and the register's VDDD leakage 12.1 nA, with TRST_N, TCK, TDI and TLD low
+and a code on TRIM: 17.3 nA in all. The register is simulated there as the flow's gate netlist
+on the kit's transistor netlists of the cells. The kit's Liberty gives the same netlist 642 nA at ff, 100 C and 1.95 V
 (the sum of its cells' leakage, 1.25 uW; OpenROAD's power report for that corner gave 1.17 uW
 in a run of the flow while it was built). For one dfrtp_1 at ff and 1.95 V, a scratch ngspice
 run gives 0.62 nA at 100 C against the Liberty's 18.1 nA. The power-down row uses the ngspice
@@ -68,9 +68,9 @@ register alone.
 When EN rises, the start-up senses the level of the pair's gate line and kicks it until the
 core carries about half of its PTAT current. The buffer holds its output low until a sense copy
 reports the core running, so V_REF rises once, with no measurable overshoot, and is within 1% of
-its final value 5.2 to 6.1 us after EN from power-down. The pair's and the copies' drains float
-in power-down, so the wake depends on how long EN was low: after 1 us off it takes 5.27 / 5.26 /
-4.88 us at tt / ss_cold / ff_hot. A supply dip with EN high is handled the same way. The
+its final value 5.3 to 6.4 us after EN (the worse of a wake from power-down and one after EN
+was low for 1 us, at the three corners). The pair's and the copies' drains float in power-down,
+so the wake depends on how long EN was low. A supply dip with EN high is handled the same way. The
 trim code comes from the TRIM pins unless the register overrides it.
 
 ### Low-noise mode
@@ -87,13 +87,14 @@ toggles in power-down, and the power-down current with CHOP running at 1 MHz is 
 table above.
 
 The mode buys little noise, and we state that plainly: at tt the 0.1 to 10 Hz noise estimate
-falls from 27.74 to 27.48 uV rms (1%), because the core and the bias block make 96.5% of the
-output noise power from 0.1 Hz to 100 kHz and the buffer 3.5%; the 10 Hz to 100 kHz noise is
+falls from 27.75 to 27.48 uV rms (1%), because the core and the bias block make 96.5% of the
+output noise power from 0.1 Hz to 100 kHz and the buffer 3.4%; the 10 Hz to 100 kHz noise is
 unchanged. What it buys is the buffer's offset. With CHOP held,
-V_REF - V_SEL spreads from -0.39 to +0.76 mV over the mismatch samples (the sense pair's offset);
-chopped, |mean V_REF - V_SEL| stays under 0.11 mV. It costs 1.8 uA at 1 MHz (0.2 uA at 100 kHz)
-and leaves a ripple of at most 0.81 mV peak to peak into 5 pF, mostly glitches a few ns wide at
-the chopper's edges. V_REF is within 1% as fast as in the static mode. The ripple loop is released
+V_REF - V_SEL spreads from -1.04 to +0.49 mV over the mismatch samples (the sense pair's offset);
+chopped, |mean V_REF - V_SEL| stays under 0.07 mV. It costs 1.7 uA at 1 MHz (0.5 uA at 300 kHz,
+0.1 uA at 100 kHz) and leaves a ripple of at most 0.81 mV peak to peak into 5 pF, mostly
+glitches a few ns wide at the chopper's edges. With CHOP running before EN, V_REF is within 1%
+at most 7.62 us after EN (ss_cold, worst of 10 samples at the three rates). The ripple loop is released
 about 4 us after the core runs; while CHOP toggles it first settles fast, with four more sense
 tail and integrator load units for about 20 us that then fade out over a few us, and the ripple
 and mean below hold from 50 us after EN. Started while the macro runs, CHOP does the same from
@@ -102,22 +103,32 @@ needs the buffer's offset out of its reference and can take a ripple of under 1 
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| ripple, peak to peak | worst of 10 samples, 100 kHz / 1 MHz | 0.60 / 0.57 mV | 0.81 / 0.74 mV | 0.65 / 0.59 mV | at most 1 mV |
-| \|mean V_REF - V_SEL\| | worst of 10 samples, 100 kHz / 1 MHz | 0.04 / 0.07 mV | 0.06 / 0.10 mV | 0.02 / 0.04 mV | at most 0.3 mV |
-| V_REF - V_SEL, CHOP held | 10 samples and the nominal run | -0.39 to 0.66 mV | -0.39 to 0.76 mV | -0.40 to 0.60 mV | |
-| wake to 1%, CHOP running before EN | 100 kHz / 1 MHz | 5.96 / 6.04 us | 6.16 / 6.75 us | 5.15 / 5.19 us | at most 10 us |
-| VDDA current | CHOP held / at 1 MHz | 26.7 / 28.5 uA | | | at most 50 uA at 1 MHz |
-| buffer phase margin, CHOP high | 5 pF / tester's load | 66.1 / 63.5 deg | 68.5 / 60.3 deg | 62.3 / 67.5 deg | at least 50 deg |
-| noise 0.1 to 10 Hz, estimate | held / chopped | 27.74 / 27.48 uV | 24.94 / 24.67 uV | 29.89 / 29.62 uV | stretch 35 uV at tt |
+| ripple, peak to peak | worst of 10 samples, 100 kHz / 300 kHz / 1 MHz, from 50 us after EN | 0.73 / 0.68 / 0.80 mV | 0.76 / 0.64 / 0.55 mV | 0.81 / 0.57 / 0.63 mV | at most 1 mV |
+| the same from 50 us after CHOP starts while running | | 0.73 / 0.67 / 0.80 mV | 0.76 / 0.59 / 0.56 mV | 0.81 / 0.58 / 0.62 mV | at most 1 mV |
+| \|mean V_REF - V_SEL\| | worst of 10 samples, each rate, either start | 0.049 mV | 0.062 mV | 0.030 mV | at most 0.3 mV |
+| ripple loop still settling: INT - VI's change over the window, referred to V_REF | worst of 10 samples, each rate, either start | 0.002 mV | 0.007 mV | 0.002 mV | at most 0.05 mV |
+| V_REF - V_SEL, CHOP held | 10 samples | -1.01 to 0.39 mV | -1.04 to 0.49 mV | -1.00 to 0.33 mV | |
+| wake to 1%, CHOP running before EN | worst of 10 samples, each rate | 6.55 us | 7.62 us | 5.67 us | at most 10 us |
+| VDDA current | CHOP held / at 1 MHz, worst of 10 samples | 28.2 / 29.9 uA | | | at most 50 uA at 1 MHz |
+| buffer phase margin, CHOP high | 5 pF / tester's load | 66.2 / 63.6 deg | 68.5 / 60.1 deg | 62.2 / 67.7 deg | at least 50 deg |
+| noise 0.1 to 10 Hz, estimate | held / chopped | 27.75 / 27.48 uV | 24.90 / 24.63 uV | 29.92 / 29.66 uV | stretch 35 uV at tt |
 
 The chopped noise is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the noise_chop bench runs .noise in each static phase and moves each
 chopped device's flicker (main pair, top sources, loads, the ripple loop's sense pair and mirror)
 to f_CHOP, where only its density there times the band's width is left. The figures are from the
 CI run named under Results by corner; the chopped noise at ss_cold and ff_hot is from `signoff
-sim signoff/tavref.toml noise_chop --corner ss_cold,ff_hot` at commit 407c52d (the row runs at
+sim signoff/tavref.toml noise_chop --corner ss_cold,ff_hot` at commit a965113 (the row runs at
 tt only). A 45% duty at 100 kHz added about 0.1 mV of ripple (scratch runs at tt, two
-mismatch samples).
+mismatch samples, at an earlier commit).
+
+Each chopped run of the chop bench ends one window after the first rising edge of CHOP 50 us
+after EN (or after CHOP's start): 4 us at 1 MHz, two periods at 100 and 300 kHz. The ripple
+loop meets that because it settles fast at first: when it is released with CHOP toggling, or
+when CHOP starts while it runs, four more sense tail and integrator load units come in for about
+20 us and fade out over a few us. The settled figure above is the integrator's move over the
+window, referred to V_REF by the loop's own gain fitted while the static loop settles; `make
+chop-long` reads the same rows at ss_cold from 200 us as well (doc/chop_long.md).
 
 ### Test
 Outside test the SoC holds TRST_N low, which clears the register, so the TRIM pins set the code,
@@ -181,10 +192,11 @@ vtest_diff_mv), and the trim rule is applied to the reading, as the trim bench d
 9. Write 0x00 and lower TRST_N. The register is cleared and VTEST is off.
 
 The search makes four or five reads, and the trim bench applies the same rule to its own code
-table. In the CI run at commit 407c52d it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot, and
+table. In the CI run at commit a965113 it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot, and
 the model bench's tester, trimming the real-number model through the register's RTL, landed on
-the same codes. At ff_hot 1.200 V lies 0.96 mV from the midpoint of codes 7 and 8, the closest
-decision of the three.
+the same codes. In the tester's table (VTEST on the VREF channel) 1.200 V lies 2.44 / 2.85 /
+1.71 mV from the midpoint of the two codes that bracket it at tt / ss_cold / ff_hot (the model
+bench's margin_mv), ff_hot's the closest decision of the three.
 
 V_d and VPTAT can be read in the same session, before step 9, for characterisation. Write
 0x09 + 16·code for V_d and wait 100 us, or 0x0A + 16·code for VPTAT and wait 500 us. V_REF
@@ -236,19 +248,19 @@ where V_d is the junction on a PTAT current, V_u the tap step and V_os the buffe
 follows the selected source through its channel resistance into the tester's 10 Mohm and
 100 pF. While CHOP toggles, V_os gives way to the chopped mode's mean and V_REF carries its ripple
 as a square wave at CHOP's rate, both fitted to a 62 us chopped wake at 1 MHz; the ripple loop's
-settling is not modelled. The defaults are the tt fit. The model bench fits every corner from ngspice runs of
-that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C:
+settling is not modelled. The defaults are the tt fit below. The model bench fits every corner from ngspice runs of
+that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C (CI run at commit a965113):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| V_d at 27 C | 0.7596 V | 0.7603 V | 0.7592 V |
-| tap step V_u at 27 C | 9.144 mV | 9.040 mV | 9.309 mV |
-| V_u first-order coefficient | 3533 ppm/C | 3527 ppm/C | 3535 ppm/C |
-| buffer offset V_os at 27 C, CHOP held | -0.098 mV | -0.123 mV | -0.071 mV |
-| chopped mean, ripple peak to peak | -1.3 uV, 0.345 mV | -10.0 uV, 0.345 mV | 5.7 uV, 0.381 mV |
-| line sensitivity S | 0.075 %/V | 0.071 %/V | 0.079 %/V |
-| wake delay, time constant | 3.21, 0.61 us | 3.87, 0.64 us | 2.59, 0.55 us |
-| V_REF, V_d, VPTAT channel | 4.48, 16.2, 233 kohm | 5.04, 18.5, 261 kohm | 3.83, 13.8, 202 kohm |
+| V_d at 27 C | 0.7596 V | 0.7603 V | 0.7593 V |
+| tap step V_u at 27 C | 9.144 mV | 9.025 mV | 9.324 mV |
+| V_u first-order coefficient | 3533 ppm/C | 3533 ppm/C | 3530 ppm/C |
+| buffer offset V_os at 27 C, CHOP held | -0.094 mV | -0.108 mV | -0.071 mV |
+| chopped mean, ripple peak to peak | -1.3 uV, 0.350 mV | -10.0 uV, 0.377 mV | 5.1 uV, 0.370 mV |
+| line sensitivity S | 0.075 %/V | 0.075 %/V | 0.079 %/V |
+| wake delay, time constant | 3.50, 0.59 us | 4.20, 0.63 us | 2.83, 0.53 us |
+| V_REF, V_d, VPTAT channel | 4.48, 16.2, 232 kohm | 5.03, 18.5, 261 kohm | 3.83, 13.8, 201 kohm |
 
 The model's wake is fitted to the first wake from power-down; it drops V_REF to 0 as EN falls,
 so its wake does not depend on how long EN was low. doc/sweep.md records the model over every
@@ -257,35 +269,38 @@ code, corner, temperature from -40 to 85 C and VDDA from 1.7 to 1.9 V.
 ## Results by corner
 
 Every figure in this table is from one whole CI run, `bash .ci/run` on a clean clone at commit
-407c52d (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
+a965113 (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
 high R and C, and ff_hot is ff at 1.9 V and 85 C with low R and C; the trim, the model and the
-core's I·R run at each corner's process, supply, R and C at 27 C. "Extracted core" means the
-drawn core's capacitance extraction with the other blocks as schematics. "Model" figures come
+core's I·R run at each corner's process, supply, R and C at 27 C. "Extracted" means the drawn
+core, bias block, start-up, trim tree and test mux as their capacitance extractions, with the
+buffer and the wires between blocks as schematics; "extracted, alone" is a drawn block's
+extraction in its own configuration's bench. "Model" figures come
 from the model bench, which fits the real-number model to ngspice runs of the same netlists and
 runs it in Icarus with the register's RTL; "RTL" is the register alone in Icarus, and "flow" its
 gate netlist after the stock OpenROAD flow. Mismatch rows give the range or the worst of 10
-fixed-seed samples at each corner, and where a row has several points the worst is given. Every
-row runs with CHOP held low unless it names CHOP.
+fixed-seed samples at each corner, and where a row has several points the worst is given; the
+chopped rows give the worst at 100 kHz / 300 kHz / 1 MHz. Every row runs with CHOP held low
+unless it names CHOP.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2030 V (code 9) | 1.1968 V (code 7) | extracted core |
-| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.3 | 52.1 | 48.1 | extracted core |
-| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1966 to 1.2048 | 1.1963 to 1.2044 | 1.1960 to 1.2046 | extracted core |
-| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 65.4 | at most 64.7 | at most 71.8 | extracted core |
-| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 5.86 mV | | | extracted core |
-| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 6.00 us | 6.07 us | 5.18 us | extracted core |
-| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.23 / 0 us | 5.73 / 0 us | 4.80 / 0 us | extracted core |
-| PSRR at 100 Hz (psrr) | at most -50 dB | -62.1 dB | -59.0 dB | -62.5 dB | extracted core |
-| enabled VDDA current, CHOP held (idd_on) | at most 50 uA at tt | 26.7 uA | | | extracted core |
-| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1, CHOP at 1 MHz (idd_off) | at most 200 nA at ff_hot, 85 C | | | 15.9 nA | extracted core, register's gate netlist |
-| buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 66.2 deg | 68.4 deg | 62.3 deg | extracted core |
-| the same with CHOP held high (buffer_pm_phase2) | at least 50 deg | 66.1 deg | 68.5 deg | 62.3 deg | extracted core |
-| V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.196 mV | 0.011 mV | extracted core |
-| whole macro, register acting, CHOP at 100 kHz (function_tt, function) | 1.125 to 1.275 V | 1.1984 V | 1.1883 V | 1.2008 V | extracted core |
-| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.46 mV | 0.50 mV | 0.41 mV | model |
+| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2023 V (code 9) | 1.1975 V (code 7) | extracted |
+| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.3 | 52.2 | 48.0 | extracted |
+| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1963 to 1.2048 | 1.1969 to 1.2019 | 1.1964 to 1.2046 | extracted |
+| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 81.7 | at most 71.4 | at most 79.8 | extracted |
+| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 6.13 mV | | | extracted |
+| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 6.22 us | 6.38 us | 5.33 us | extracted |
+| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.23 / 0 us | 6.08 / 0 us | 4.78 / 0 us | extracted |
+| PSRR at 100 Hz (psrr) | at most -50 dB | -61.9 dB | -58.9 dB | -62.4 dB | extracted |
+| enabled VDDA current, CHOP held (idd_on) | at most 50 uA at tt | 27.4 uA | | | extracted |
+| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1, CHOP at 1 MHz (idd_off) | at most 200 nA at ff_hot, 85 C | | | 17.3 nA | extracted, register's gate netlist |
+| buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 66.2 deg | 68.5 deg | 62.3 deg | extracted |
+| the same with CHOP held high (buffer_pm_phase2) | at least 50 deg | 66.2 deg | 68.5 deg | 62.2 deg | extracted |
+| V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.199 mV | 0.011 mV | extracted |
+| whole macro, register acting, CHOP at 100 kHz (function_tt, function) | 1.125 to 1.275 V | 1.1985 V | 1.1876 V | 1.2017 V | extracted |
+| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.46 mV | 0.50 mV | 0.42 mV | model |
 | code of the model's tester search against ngspice's (model_code) | 0 codes | 0 | 0 | 0 | model |
-| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1984 V | 1.2030 V | 1.1968 V | model |
+| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1984 V | 1.2023 V | 1.1975 V | model |
 | failed checks of the model's bench (model_bench) | 0 | 0 | 0 | 0 | model |
 | failed checks of the register's own bench (register_bench) | 0 | 0 | | | RTL |
 | outputs unknown after reset (register_reset) | 0 bits | 0 | | | RTL |
@@ -293,28 +308,36 @@ row runs with CHOP held low unless it names CHOP.
 | setup / hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 7.23 / 0.197 ns | | | flow |
 | derate of those slacks (flow_derate) | at least 5% | 5% | | | flow |
 | routing DRC / antenna violations (flow_drc, flow_antenna) | 0 | 0 / 0 | | | flow |
-| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted core, alone |
-| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 92.5 mV | 73.6 mV | 105.4 mV | extracted core |
-| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 63.5 deg | 60.2 deg | 67.4 deg | extracted core |
-| the same with CHOP held high (buffer_pm_tester_phase2) | at least 50 deg | 63.5 deg | 60.3 deg | 67.5 deg | extracted core |
-| VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted core |
-| V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.00% | 0.01% | extracted core |
-| the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.01% | 0.07% | 0.01% | extracted core |
-| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.62 us | 4.50 us | 4.32 us | extracted core |
-| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.01% | 1.60% | 2.65% | extracted core |
-| lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.009 V | -0.010 V | -0.007 V | extracted core |
-| lowest of 43 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.080 V | -0.081 V | -0.078 V | extracted core |
-| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.006 V | -0.009 V | -0.005 V | extracted core |
-| core's I*R after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 1.00 | 1.00 | extracted core |
-| current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted core |
-| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 27.7 uV | 24.9 uV | 29.9 uV | extracted core |
-| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 152.6 uV | 136.5 uV | 163.1 uV | extracted core |
+| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted, alone |
+| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 93.4 mV | 74.3 mV | 106.5 mV | extracted |
+| the same in the bias block's own bench (bias_mirror_margin) | at least 50 mV | 93.4 mV | 74.3 mV | 106.5 mV | extracted, alone |
+| current left in the kick switch after wake, the start-up's own bench (start_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted, alone |
+| VSEL against the selected tap, every code, the tree's own bench (tree_error) | at most 10 uV | at most 0.059 uV | | | extracted, alone |
+| VTEST against its source on each channel, the mux's own bench (pin_error) | at most 1 mV | at most 0.62 mV | | | extracted, alone |
+| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 63.5 deg | 60.0 deg | 67.6 deg | extracted |
+| the same with CHOP held high (buffer_pm_tester_phase2) | at least 50 deg | 63.6 deg | 60.1 deg | 67.7 deg | extracted |
+| VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted |
+| V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.00% | 0.01% | extracted |
+| the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.01% | 0.01% | 0.01% | extracted |
+| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.57 us | 4.54 us | 4.27 us | extracted |
+| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.06% | 1.62% | 2.74% | extracted |
+| lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.011 V | -0.013 V | -0.010 V | extracted |
+| lowest of 43 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.081 V | -0.090 V | -0.077 V | extracted |
+| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.007 V | -0.009 V | -0.005 V | extracted |
+| core's I*R after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 1.00 | 1.00 | extracted |
+| current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted |
+| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 27.8 uV | 24.9 uV | 29.9 uV | extracted |
+| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 152.3 uV | 136.1 uV | 163.0 uV | extracted |
 | one res_high_po unit's noise against sqrt(4kTR) (poly_noise) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | kit |
-| chopped ripple, peak to peak, 10 samples, 100 kHz / 1 MHz (chop_ripple) | at most 1 mV | 0.60 / 0.57 mV | 0.81 / 0.74 mV | 0.65 / 0.59 mV | extracted core |
-| chopped \|mean V_REF - V_SEL\|, 10 samples, 100 kHz / 1 MHz (chop_mean) | at most 0.3 mV | 0.039 / 0.068 mV | 0.061 / 0.101 mV | 0.023 / 0.038 mV | extracted core |
-| wake to 1% with CHOP running before EN, 100 kHz / 1 MHz (chop_wake) | at most 10 us | 5.96 / 6.04 us | 6.16 / 6.75 us | 5.15 / 5.19 us | extracted core |
-| VDDA current, CHOP at 1 MHz (chop_idd) | at most 50 uA at tt | 28.5 uA | | | extracted core |
-| 0.1 to 10 Hz noise, chopped, estimate, stretch (noise_lf_chop) | at most 35 uV rms | 27.48 uV | | | extracted core |
+| chopped ripple, peak to peak, from 50 us after EN (chop_ripple) | at most 1 mV | 0.73 / 0.68 / 0.80 mV | 0.76 / 0.64 / 0.55 mV | 0.81 / 0.57 / 0.63 mV | extracted |
+| chopped \|mean V_REF - V_SEL\|, from 50 us after EN (chop_mean) | at most 0.3 mV | 0.028 / 0.032 / 0.049 mV | 0.043 / 0.048 / 0.061 mV | 0.019 / 0.030 / 0.023 mV | extracted |
+| change of INT - VI over that window, referred to V_REF (chop_settled) | at most 0.05 mV | 0.001 / 0.002 / 0.002 mV | 0.006 / 0.005 / 0.004 mV | 0.001 / 0.001 / 0.001 mV | extracted |
+| the same three from 50 us after CHOP starts on the settled static loop (chop_start_ripple) | at most 1 mV | 0.73 / 0.67 / 0.80 mV | 0.76 / 0.59 / 0.56 mV | 0.81 / 0.58 / 0.62 mV | extracted |
+| (chop_start_mean) | at most 0.3 mV | 0.028 / 0.032 / 0.049 mV | 0.043 / 0.049 / 0.062 mV | 0.020 / 0.030 / 0.023 mV | extracted |
+| (chop_start_settled) | at most 0.05 mV | 0.001 / 0.001 / 0.002 mV | 0.004 / 0.003 / 0.007 mV | 0.001 / 0.001 / 0.002 mV | extracted |
+| wake to 1% with CHOP running before EN (chop_wake) | at most 10 us | 6.47 / 6.51 / 6.55 us | 7.38 / 7.30 / 7.62 us | 5.64 / 5.67 / 5.64 us | extracted |
+| VDDA current, CHOP at 1 MHz (chop_idd) | at most 50 uA at tt | 29.9 uA | | | extracted |
+| 0.1 to 10 Hz noise, chopped, estimate, stretch (noise_lf_chop) | at most 35 uV rms | 27.48 uV | | | extracted |
 
 The 1 ms ramp is already settled when VDDA crosses 1.7 V. The dips go to 0.6, 1.0 and 1.5 V
 for 1 and 20 us, with EN high. The flow's slow corner is ss_n40C_1v60 and its fast corner
@@ -322,7 +345,7 @@ ff_100C_1v95; the register takes 88 cells, 16 of them the flow's port buffers.
 
 ## Curves
 
-The curves were drawn by `make plots` from the records of the CI run above (commit 407c52d),
+The curves were drawn by `make plots` from the records of the CI run above (commit a965113),
 noise and the chopped mode included, since their benches run in the sign-off.
 
 ![V_REF against temperature](vref_temperature.png)
@@ -358,25 +381,26 @@ The buffer's follower loop gain at codes 0 and 15, into 5 pF and with V_REF on t
 
 Output noise density at VREF, code 8, 5 pF, CHOP held. This is an estimate from ngspice's
 small-signal .noise analysis at the operating point, not a transient measurement. The noise bench
-integrates it to 27.7 / 24.9 / 29.9 uV rms from 0.1 to 10 Hz and 153 / 137 / 163 uV rms from
-10 Hz to 100 kHz at tt / ss_cold / ff_hot (CI run at commit 407c52d). The kit's res_high_po does
+integrates it to 27.8 / 24.9 / 29.9 uV rms from 0.1 to 10 Hz and 152 / 136 / 163 uV rms from
+10 Hz to 100 kHz at tt / ss_cold / ff_hot (CI run at commit a965113). The kit's res_high_po does
 make thermal noise in .noise: the bench checks one string unit alone against sqrt(4kTR) and
 finds a ratio of 1.000 at every corner (row poly_noise). The NMOS mirror's lower devices carry
 source degeneration of 84 kohm each (gm·R_S 3.0), which divides their channel and flicker noise
 by 16; undegenerated they gave 82% of the noise power and V_REF 72.9 and 296 uV rms at tt. The
 noise bench sums ngspice's noise summary from 0.1 Hz to 100 kHz by block: at tt the core (the
-pair and R) gives 52.7% of the noise power, the bias block 43.8% (its largest device the string
-copy xmcs, 10.7%), the buffer 3.5% (ss_cold 52.1 / 43.8 / 4.0%, ff_hot 53.2 / 43.6 / 3.2%). With
+pair and R) gives 52.7% of the noise power, the bias block 43.8%, the buffer 3.4% (ss_cold
+52.1 / 43.9 / 3.9%, ff_hot 53.1 / 43.6 / 3.2%); the largest single device is one of the core's
+extracted devices, 8.7% at tt. With
 CHOP held the ripple loop servoes V_REF to its sense pair below about 10 kHz, so in that range
-the buffer's share is the sense pair's. The density is 1.55 uV/rtHz at 100 Hz and 0.422 uV/rtHz
-at 100 kHz at tt (1.41 and 0.370 at ss_cold, 1.66 and 0.458 at ff_hot).
+the buffer's share is the sense pair's. The density is 1.55 uV/rtHz at 100 Hz and 0.420 uV/rtHz
+at 100 kHz at tt (1.41 and 0.368 at ss_cold, 1.67 and 0.456 at ff_hot).
 
 ![Low-noise mode](chop.png)
 
 V_REF less the mean of V_SEL in the low-noise mode at tt, code 8, 5 pF, mismatch sample 1, over
 the whole CHOP periods that the chop bench judges (4 at 1 MHz, 2 at 100 kHz) and one before them,
 from 50 us after EN. The shaded half periods have CHOP high. The glitches at the chopper's
-edges set most of the peak-to-peak figure.
+edges set most of the peak-to-peak figure; the demodulator's edges follow about 150 ns later.
 
 ## Layout
 
