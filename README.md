@@ -60,7 +60,11 @@ with estimated wire loads, and so are the wires between blocks (in tavref_analog
 Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each configuration)
 on a clean clone at commit a965113, which took 38 min 38 s on this machine's 8 cores. Every
 configuration ends SIGNOFF PASS, and signoff/pending holds only the buffer's two drawing items
-(D2 and D3 of the design review, under keys with no colon). "Extracted" means that the drawn
+(D2 and D3 of the design review, under keys with no colon). A second run at 426a415, whose chop
+deck splits CHOP's edges over two sources, also ended SIGNOFF PASS on every configuration, in
+54 min 53 s with `make chop-long` running beside it; its chopped rows read within 0.02 mV of
+those below (worst ripple 0.81 mV, mean 0.062 mV, settled 0.0065 mV). Later commits change
+documents, plots and the model's default parameters only. "Extracted" means that the drawn
 core, bias block, start-up, trim tree and test mux run as their capacitance extractions, with the
 buffer and the wires between blocks as schematics; "extracted, alone" is a drawn block's
 extraction in its own configuration's bench. "Model" figures come from the model bench, which
