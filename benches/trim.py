@@ -29,8 +29,8 @@ BENCH = """
 * default reltol of 1e-3 the logic nodes sat 9 mV outside the rails. Newton stops within reltol
 * of V_REF: at 1e-5 two ops of one state, seeded differently, ended 8 uV apart. At 1e-6 the
 * code table's and the temperature sweep's V_REF, printed to 10 uV, matched 1e-7's at tt, at
-* ss_cold and on a sample at ff_hot, and the ripple loop's state moved by under 0.01 uV, in 22%
-* and 35% less time than 1e-7 took.
+* ss_cold and on a sample at ff_hot, and the ripple loop's state moved by under 0.01 uV; at tt
+* the code table and the sweep took 22% and 35% less time than at 1e-7 (the other two untimed).
 .option reltol=1e-6
 * SUPPLY AND PINS
 vdda VDDA 0 {vdd}
