@@ -183,40 +183,52 @@ def supply(folder, temp_c):
 # MIRROR HEADROOM
 
 # V_DSsat of the NMOS mirror's lower devices (MN1, MN2) and of its cascodes (MN1c, MN2c), the
-# larger of each pair, by corner: the kit's own vdsat at the operating point, read once with
-# device probes from a schematic deck of tavref_analog at code 8 (commit 9c56fe5). Once the bias
-# block is drawn its devices can't be probed, so the psrr bench reads V_DS from labelled nodes
-# and holds it to these.
+# larger of each pair, by corner and supply (VDDA in V): the kit's own vdsat at the operating
+# point, read with device probes from a schematic deck of tavref_analog at code 8 (commit 9c56fe5;
+# the rows at 1.7 V of tt and ff_hot at commit 1f9ef53). Once the bias block is drawn its
+# devices can't be probed, so the psrr bench reads V_DS from labelled nodes and holds it to these.
 MIRROR_VDSAT_V = {
-    "tt": (0.0982, 0.0640),
-    "ss_cold": (0.0683, 0.0463),
-    "ff_hot": (0.1293, 0.0815),
-    "ss_cold_low_rc": (0.0770, 0.0504),
-    "ff_hot_low_vdd": (0.1143, 0.0754),
-    "sf_cold": (0.0712, 0.0477),
-    "fs_cold": (0.0713, 0.0475),
+    ("tt", 1.8): (0.0982, 0.0640),
+    ("tt", 1.7): (0.0982, 0.0644),
+    ("ss_cold", 1.7): (0.0683, 0.0463),
+    ("ff_hot", 1.9): (0.1293, 0.0815),
+    ("ff_hot", 1.7): (0.1293, 0.0828),
+    ("ss_cold_low_rc", 1.7): (0.0770, 0.0504),
+    ("ff_hot_low_vdd", 1.7): (0.1143, 0.0754),
+    ("sf_cold", 1.7): (0.0712, 0.0477),
+    ("fs_cold", 1.7): (0.0713, 0.0475),
 }
 MIRROR = {"mn1": 0, "mn2": 0, "mn1c": 1, "mn2c": 1}
 
 
-def mirror_margins(printed, corner):
+def corner_and_supply():
+    """(SIGNOFF_CORNER, SIGNOFF_VDD rounded to 10 mV), the key of MIRROR_VDSAT_V."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        vdd = round(float(os.environ["SIGNOFF_VDD"]), 2)
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"SIGNOFF_VDD missing or garbled ({error})")
+    return corner, vdd
+
+
+def mirror_margins(printed, corner, vdd):
     """V_DS - V_DSsat of each mirror device, and the lowest with its name."""
-    if corner not in MIRROR_VDSAT_V:
-        raise MeasureError(f"no mirror V_DSsat stated for corner {corner!r}")
+    if (corner, vdd) not in MIRROR_VDSAT_V:
+        raise MeasureError(f"no mirror V_DSsat stated for corner {corner!r} at {vdd} V")
+    vdsat = MIRROR_VDSAT_V[(corner, vdd)]
     figures = {}
     for device, kind in MIRROR.items():
         vds = printed.get(f"mirror_vds_{device}_v")
         if vds is None or not math.isfinite(vds):
             raise MeasureError(f"V_DS of {device} missing from the log")
-        figures[f"mirror_margin_{device}_v"] = vds - MIRROR_VDSAT_V[corner][kind]
+        figures[f"mirror_margin_{device}_v"] = vds - vdsat[kind]
     lowest = min(MIRROR, key=lambda device: figures[f"mirror_margin_{device}_v"])
     figures["mirror_margin_v"] = figures[f"mirror_margin_{lowest}_v"]
     return figures, lowest
 
 
 def psrr(folder, temp_c):
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    figures, lowest = mirror_margins(read_figures(folder / "run.log"), corner)
+    figures, lowest = mirror_margins(read_figures(folder / "run.log"), *corner_and_supply())
     print(f"lowest mirror margin: {lowest}")
     return figures
 
@@ -556,10 +568,9 @@ def main(argv):
 
 def bias(folder, temp_c):
     """The mirror's margins from the bias block's own bench, held only with the core running."""
-    corner = os.environ.get("SIGNOFF_CORNER", "")
     printed = read_figures(folder / "run.log")
     check_core_running(printed.get("ir_v"), temp_c)
-    figures, lowest = mirror_margins(printed, corner)
+    figures, lowest = mirror_margins(printed, *corner_and_supply())
     print(f"lowest mirror margin: {lowest}")
     return figures
 

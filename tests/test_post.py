@@ -504,6 +504,7 @@ def mirror_log(path, mn1=0.20, mn2=0.21, mn1c=0.15, mn2c=0.50):
 def test_mirror_margin_known_answer(tmp_path, monkeypatch):
     mirror_log(tmp_path / "run.log")
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
     figures = post.psrr(tmp_path, -40.0)
     assert figures["mirror_margin_mn1_v"] == pytest.approx(0.20 - 0.0683)
     assert figures["mirror_margin_mn1c_v"] == pytest.approx(0.15 - 0.0463)
@@ -513,8 +514,30 @@ def test_mirror_margin_known_answer(tmp_path, monkeypatch):
 def test_mirror_margin_uses_the_corner(tmp_path, monkeypatch):
     mirror_log(tmp_path / "run.log")
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.9")
     figures = post.psrr(tmp_path, 85.0)
     assert figures["mirror_margin_v"] == pytest.approx(0.15 - 0.0815)
+
+
+@pytest.mark.parametrize("vdd, vdsat", [("1.7", 0.0828), ("1.9", 0.0815), ("1.7000000001", 0.0828)])
+def test_mirror_margin_uses_the_supply(tmp_path, monkeypatch, vdd, vdsat):
+    mirror_log(tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    figures = post.psrr(tmp_path, 85.0)
+    assert figures["mirror_margin_v"] == pytest.approx(0.15 - vdsat)
+
+
+@pytest.mark.parametrize("vdd", [None, "", "1.8x", "1.75"])
+def test_mirror_margin_missing_or_unknown_supply_fails(tmp_path, monkeypatch, vdd):
+    mirror_log(tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(MeasureError):
+        post.psrr(tmp_path, 85.0)
 
 
 @pytest.mark.parametrize("low", ["mn1", "mn2", "mn1c", "mn2c"])
@@ -522,20 +545,22 @@ def test_mirror_margin_picks_the_lowest_in_any_place(low):
     values = {"mn1": 0.30, "mn2": 0.31, "mn1c": 0.32, "mn2c": 0.33}
     values[low] = 0.12
     printed = {f"mirror_vds_{device}_v": value for device, value in values.items()}
-    figures, lowest = post.mirror_margins(printed, "tt")
+    figures, lowest = post.mirror_margins(printed, "tt", 1.8)
     assert lowest == low
     kind = 0 if low in ("mn1", "mn2") else 1
-    assert figures["mirror_margin_v"] == pytest.approx(0.12 - post.MIRROR_VDSAT_V["tt"][kind])
+    assert figures["mirror_margin_v"] == pytest.approx(
+        0.12 - post.MIRROR_VDSAT_V[("tt", 1.8)][kind])
 
 
 def test_mirror_margin_unknown_corner_fails():
     printed = {f"mirror_vds_{device}_v": 0.3 for device in post.MIRROR}
     with pytest.raises(MeasureError):
-        post.mirror_margins(printed, "nocorner")
+        post.mirror_margins(printed, "nocorner", 1.8)
 
 
 def test_mirror_margin_missing_or_garbled_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     (tmp_path / "run.log").write_text("mirror_vds_mn1_v = 0.2\nmirror_vds_mn2_v = 0.2\n"
                                       "mirror_vds_mn1c_v = 0.2\nmirror_vds_mn2c_v = zz\n")
     with pytest.raises(MeasureError):
