@@ -45,14 +45,14 @@ rtest VTEST 0 10meg
 
 .control
 set num_threads=1
-optran 0 0 0 1u 100u 0
+optran 0 0 0 0.1u 100u 0
 save v(VREF) v(VDDA) v(xana.xcore.S2)
 + v(xana.G) v(xana.D1) v(xana.D2) v(xana.NG) v(xana.VC) v(xana.T15) v(xana.VPTAT) v(xana.IB)
 + v(xana.CR) v(xana.VD) v(xana.T0) v(xana.T1) v(xana.T2) v(xana.T3) v(xana.T4) v(xana.T5)
 + v(xana.T6) v(xana.T7) v(xana.T8) v(xana.T9) v(xana.T10) v(xana.T11) v(xana.T12) v(xana.T13)
 + v(xana.T14) v(xana.xbias.N2) v(xana.xbias.X1) v(xana.xbias.X2) v(xana.xbias.P3) v(xana.xbias.P4)
 + v(xana.xbias.P5) v(xana.xbias.CS) v(xana.xbias.rx1) v(xana.xbias.rx2) v(xana.xbias.rx3)
-+ v(xana.xbias.rx4) v(xana.xbias.rx5) v(xana.xbias.rx6) v(xana.xbias.rx7) v(xana.xbias.S1)
++ v(xana.xbias.rx4) v(xana.xbias.rx5) v(xana.xbias.S1)
 + v(xana.xbias.S2N) v(xana.xbias.s1m) v(xana.xbias.s2m)
 tran 5n $&tend
 let ir = v(VDDA) - v(xana.xcore.S2)
@@ -68,7 +68,7 @@ wrdata nodes.txt v(xana.G) v(xana.D1) v(xana.D2) v(xana.NG) v(xana.VC) v(xana.T1
 + v(xana.T5) v(xana.T6) v(xana.T7) v(xana.T8) v(xana.T9) v(xana.T10) v(xana.T11) v(xana.T12)
 + v(xana.T13) v(xana.T14) v(xana.xbias.N2) v(xana.xbias.X1) v(xana.xbias.X2) v(xana.xbias.P3)
 + v(xana.xbias.P4) v(xana.xbias.P5) v(xana.xbias.CS) v(xana.xbias.rx1) v(xana.xbias.rx2)
-+ v(xana.xbias.rx3) v(xana.xbias.rx4) v(xana.xbias.rx5) v(xana.xbias.rx6) v(xana.xbias.rx7)
++ v(xana.xbias.rx3) v(xana.xbias.rx4) v(xana.xbias.rx5)
 + v(xana.xbias.S1) v(xana.xbias.S2N) v(xana.xbias.s1m) v(xana.xbias.s2m)
 unset wr_vecnames
 unset wr_singlescale

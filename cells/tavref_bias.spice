@@ -44,16 +44,20 @@ xmxs2 S2N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 
 * PMOS CASCODES
 * One 30/1 unit a 2.1 uA branch, four for M2, in two 15 um fingers: W/L 30, four times the
-* pair's, puts their V_SG about n*U_T*ln 4 below M1's, and Rx is shortened by that much, so
-* every mirror device keeps its V_SD while VC, the top of the NMOS stack, sits I*R higher
-* (84 mV at tt). With 15/2 cascodes and R_S, MN1c kept 20 mV over V_DSsat at the sf_cold
-* crossing and PSRR fell to -43 dB. L 1 keeps the gate area of the 15/2 units: 60/2 slowed
-* the wake to 10.3 us at ss_cold.
+* pair's, puts their V_SG about n*U_T*ln 4 below M1's, the I*R step across the core's R, so M1,
+* M2 and every copy whose cascode has M1c's size sit at the same V_SD. With 15/2 cascodes and
+* R_S, MN1c kept 20 mV over V_DSsat at the sf_cold crossing and PSRR fell to -43 dB. L 1 keeps
+* the gate area of the 15/2 units: 60/2 slowed the wake to 10.3 us at ss_cold.
 * Each well is tied to its own source: the drain clamps below keep every source, and so every
 * well, above VSS at wake, and the body effect the wells on VDDA gave (V_SB 0.17 V) cost 1 to
 * 1.6 dB of PSRR.
-* Rx (8 units, 40 kohm, the core's R) in M1's branch sets VC = G - I*Rx, so every mirror
-* device sits at the same V_SD and the supply reaches no current. VC follows G down at start-up.
+* Rx (6 units, 30 kohm) in M1's branch sets VC = G - I*Rx: each PMOS mirror device gets
+* V_SG(M1) - V_SG(M1c) + I*Rx, and the NMOS stack under VC the rest. VC, and with it every
+* cascode's gate, follows VDDA, so no mirror device's V_SD moves with the supply. Six units split
+* the headroom at 1.7 V, 85 C and fast devices, where V_SG(M1) is 1.03 V and I*R_S 0.21 V: M1
+* keeps 101 mV over its V_DSsat and MN1c 69 mV. With eight, MN1c kept 45 mV, X1 moved 36 mV per
+* volt of VDDA into MN1's current, and PSRR read -48.3 dB at code 15. VC follows G down at
+* start-up.
 xm1c G VC D1 D1 sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 xm2ca N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 xm2cb N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
@@ -64,9 +68,7 @@ xrx2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrx3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrx4 rx3 rx4 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 xrx5 rx4 rx5 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
-xrx6 rx5 rx6 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
-xrx7 rx6 rx7 VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
-xrx8 rx7 VC VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
+xrx6 rx5 VC VSS sky130_fd_pr__res_high_po w=0.69 l=9.5
 
 * STRING COPY
 * M1's own size and geometry: its mismatch to M1 goes straight into V_REF.

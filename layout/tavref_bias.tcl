@@ -97,7 +97,9 @@ proc unit_y {cy units k} {
 
 res_cell bias_rs 6 88
 res_cell bias_rn 2 92.5
-res_cell bias_rx 10 9.5
+# Rx: six units between two dummies
+set rx_rows 8
+res_cell bias_rx $rx_rows 9.5
 
 # unit end tied to the ring on li (dummies, and the units' VSS ends)
 proc ring_tie {cx cy length side} {
@@ -152,7 +154,9 @@ set rs_y [expr {$yc - 22.795}]
 set rn_x 49.46
 set rn_y [expr {$rs_y - [well_y 6] - [well_y 2]}]
 set rx_x 108.46
-set rx_y [expr {$yc - 14.8 - [well_y 10]}]
+# the array's ring from y 3.485 up: its bottom edge lies within Rn's ring's height, where the two
+# rings join on metal1
+set rx_y [expr {3.485 + [ring_y $rx_rows]}]
 set spine_x 0.7
 # VSS strap between the mirror group and the clamps
 set strap_x [expr {$rs_x + 39.49}]
@@ -472,37 +476,37 @@ via1 $spine_x $rn_y
 hwire metal1 $rn_y [expr {$spine_x - 0.3}] [expr {$spine_x + 0.2}] 0.32
 
 # Rx
-# Eight 9.5 um units between two dummies, snaking from G at the first unit's left end to VC at
-# the last unit's left end; the junctions are rx1 to rx7.
+# Six 9.5 um units between two dummies, snaking from G at the first unit's left end to VC at
+# the last unit's left end; the junctions are rx1 to rx5.
 place_cell bias_rx $rx_x $rx_y 90
-foreach k {0 9} {
-    foreach side {left right} { ring_tie $rx_x [unit_y $rx_y 10 $k] 9.5 $side }
+foreach k [list 0 [expr {$rx_rows - 1}]] {
+    foreach side {left right} { ring_tie $rx_x [unit_y $rx_y $rx_rows $k] 9.5 $side }
 }
 set rx_lo(right) [expr {$rx_x + [pad_near 9.5]}]
 set rx_hi(right) [expr {$rx_x + [pad_far 9.5]}]
 set rx_lo(left) [expr {$rx_x - [pad_far 9.5]}]
 set rx_hi(left) [expr {$rx_x - [pad_near 9.5]}]
-for {set j 1} {$j <= 7} {incr j} {
+for {set j 1} {$j <= $rx_rows - 3} {incr j} {
     set side [expr {$j % 2 ? "right" : "left"}]
-    set upper [unit_y $rx_y 10 $j]
-    set lower [unit_y $rx_y 10 [expr {$j + 1}]]
+    set upper [unit_y $rx_y $rx_rows $j]
+    set lower [unit_y $rx_y $rx_rows [expr {$j + 1}]]
     rect metal1 $rx_lo($side) [expr {$lower - 0.295}] $rx_hi($side) [expr {$upper + 0.295}]
     net_label rx$j metal1 $rx_lo($side) [expr {$lower - 0.2}] $rx_hi($side) [expr {$upper + 0.2}]
 }
 set g_drop [expr {$rx_lo(left) + 0.45}]
-set g_pad [unit_y $rx_y 10 1]
+set g_pad [unit_y $rx_y $rx_rows 1]
 via12 $g_drop $g_pad
 via3 $g_drop $g_pad
 rect metal3 [expr {$g_drop - 0.3}] [expr {$g_pad - 0.3}] [expr {$g_drop + 0.3}] [expr {$g_pad + 0.3}]
 via3 $g_drop $g_track
 vwire metal4 $g_drop $g_track $g_pad 0.4
 set vc_drop [expr {$rx_hi(left) - 0.45}]
-set vc_pad [unit_y $rx_y 10 8]
+set vc_pad [unit_y $rx_y $rx_rows [expr {$rx_rows - 2}]]
 via1 $vc_drop $vc_pad
 vwire metal2 $vc_drop $vc_pad $vc_rail
 via1 $vc_drop $vc_rail
 set rx_ring_left [expr {$rx_x - [ring_x 9.5]}]
-set rx_ring_bottom [expr {$rx_y - [ring_y 10]}]
+set rx_ring_bottom [expr {$rx_y - [ring_y $rx_rows]}]
 set rn_ring_right [expr {$rn_x + [ring_x 92.5]}]
 mcon $rx_ring_left $rx_ring_bottom
 mcon $rn_ring_right $rx_ring_bottom

@@ -235,11 +235,12 @@ gate_diode gs 0
 set x [mos xd n 1 1 1 [expr {$x + $gap}]]
 columns xd {XS X}
 gate_diode xd 1
-# xms and xmgk: two fingers of 10, up under the tracks; its gate is drawn below, on its own
+# xms: two fingers of 10, up under the tracks; its gate is drawn below, on its own
 set x [mos ms n 10 1 2 [expr {$x + $gap}]]
 columns ms {KS G KS}
-set x [mos gk n 10 0.5 2 [expr {$x + $gap}]]
-columns gk {G VDDA G}
+# xmgk: one finger of 5
+set x [mos gk n 5 0.5 1 [expr {$x + $gap}]]
+columns gk {G VDDA}
 gate_drop gk NG
 set x [mos f n 0.42 2 1 [expr {$x + $gap}]]
 columns f {G VSS}
