@@ -184,19 +184,20 @@ def supply(folder, temp_c):
 
 # V_DSsat of the NMOS mirror's lower devices (MN1, MN2) and of its cascodes (MN1c, MN2c), the
 # larger of each pair, by corner and supply (VDDA in V): the kit's own vdsat at the operating
-# point, read with device probes from a schematic deck of tavref_analog at code 8 (commit 9c56fe5;
-# the rows at 1.7 V of tt and ff_hot at commit 1f9ef53). Once the bias block is drawn its
-# devices can't be probed, so the psrr bench reads V_DS from labelled nodes and holds it to these.
+# point, read with device probes from schematic decks of tavref_analog at code 8 (commit 2b6a150,
+# the psrr decks of signoff sim on crossings/tavref_crossings.toml). Once the bias block is drawn
+# its devices can't be probed, so the psrr bench reads V_DS from labelled nodes and holds it to
+# these.
 MIRROR_VDSAT_V = {
-    ("tt", 1.8): (0.0982, 0.0640),
-    ("tt", 1.7): (0.0982, 0.0644),
-    ("ss_cold", 1.7): (0.0683, 0.0463),
-    ("ff_hot", 1.9): (0.1293, 0.0815),
-    ("ff_hot", 1.7): (0.1293, 0.0828),
-    ("ss_cold_low_rc", 1.7): (0.0770, 0.0504),
-    ("ff_hot_low_vdd", 1.7): (0.1143, 0.0754),
+    ("tt", 1.8): (0.0982, 0.0639),
+    ("tt", 1.7): (0.0982, 0.0643),
+    ("ss_cold", 1.7): (0.0683, 0.0462),
+    ("ff_hot", 1.9): (0.1293, 0.0814),
+    ("ff_hot", 1.7): (0.1294, 0.0824),
+    ("ss_cold_low_rc", 1.7): (0.0771, 0.0504),
+    ("ff_hot_low_vdd", 1.7): (0.1143, 0.0752),
     ("sf_cold", 1.7): (0.0712, 0.0477),
-    ("fs_cold", 1.7): (0.0713, 0.0475),
+    ("fs_cold", 1.7): (0.0714, 0.0474),
 }
 MIRROR = {"mn1": 0, "mn2": 0, "mn1c": 1, "mn2c": 1}
 
@@ -227,9 +228,30 @@ def mirror_margins(printed, corner, vdd):
     return figures, lowest
 
 
+PSRR_CODES = range(16)
+
+
+def worst_psrr(printed):
+    """(worst PSRR at 100 Hz in dB, its code) over every code: the highest, the first of equals.
+    The deck's psrr.txt must hold that code's sweep."""
+    values = []
+    for code in PSRR_CODES:
+        value = printed.get(f"psrr_c{code}_db")
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"PSRR at code {code} missing from the log")
+        values.append(value)
+    code = max(PSRR_CODES, key=lambda k: (values[k], -k))
+    swept = printed.get("psrr_sweep_code")
+    if swept != code:
+        raise MeasureError(f"psrr.txt holds code {swept}, the worst code is {code}")
+    return values[code], code
+
+
 def psrr(folder, temp_c):
-    figures, lowest = mirror_margins(read_figures(folder / "run.log"), *corner_and_supply())
+    printed = read_figures(folder / "run.log")
+    figures, lowest = mirror_margins(printed, *corner_and_supply())
     print(f"lowest mirror margin: {lowest}")
+    figures["psrr_100hz_db"], figures["psrr_worst_code"] = worst_psrr(printed)
     return figures
 
 

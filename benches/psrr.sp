@@ -54,7 +54,7 @@ set worst_db = -1000
 * The figures stand only where the core runs (its I*R, V(VDDA) - V(S2), within 50% of its PTAT
 * nominal) and the ripple reduction loop has settled (INT within 50 mV of X3, VREF within 1 mV
 * of VSEL), so a zero-current solution or a railed integrator ends the run without a figure.
-* The row's figure is the worst code's, and psrr.txt holds that code's sweep.
+* The post-script takes the worst code's figure for the rows; psrr.txt holds that code's sweep.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach node G VC NG D1 D2 IB CR READY
     let seed = v(xana.$node)
@@ -123,7 +123,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy
   setplot $opplot
 end
-echo "psrr_100hz_db = $worst_db"
-echo "psrr_worst_code = $worst_code"
+echo "psrr_sweep_code = $worst_code"
 .endc
 .end

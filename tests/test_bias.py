@@ -23,13 +23,13 @@ def test_bias_known_answer(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     figures = post.bias(tmp_path, 27.0)
     assert figures["mirror_margin_mn1_v"] == pytest.approx(0.20 - 0.0982)
-    assert figures["mirror_margin_mn2c_v"] == pytest.approx(0.50 - 0.0640)
-    assert figures["mirror_margin_v"] == pytest.approx(0.15 - 0.0640)
+    assert figures["mirror_margin_mn2c_v"] == pytest.approx(0.50 - 0.0639)
+    assert figures["mirror_margin_v"] == pytest.approx(0.15 - 0.0639)
 
 
 @pytest.mark.parametrize("values, lowest, margin", [
     ({"mn1": 0.12, "mn1c": 0.30}, "mn1", 0.12 - 0.0683),
-    ({"mn1": 0.30, "mn1c": 0.09}, "mn1c", 0.09 - 0.0463),
+    ({"mn1": 0.30, "mn1c": 0.09}, "mn1c", 0.09 - 0.0462),
 ])
 def test_bias_takes_the_lowest_either_way(tmp_path, monkeypatch, capsys, values, lowest, margin):
     bias_log(tmp_path / "run.log", ir="0.0655", mn2=0.40, mn2c=0.40, **values)

@@ -496,9 +496,22 @@ def test_noise_main_prints_the_shares(tmp_path, monkeypatch, capsys):
 
 # MIRROR HEADROOM
 
-def mirror_log(path, mn1=0.20, mn2=0.21, mn1c=0.15, mn2c=0.50):
+def psrr_lines(values, sweep_code=None):
+    """A psrr deck's per-code lines, and the code whose sweep it wrote (the worst by default)."""
+    if sweep_code is None:
+        sweep_code = max(range(len(values)), key=lambda k: (values[k], -k))
+    lines = [f"psrr_c{code}_db = {value}" for code, value in enumerate(values)]
+    return "\n".join(lines + [f"psrr_sweep_code = {sweep_code}"]) + "\n"
+
+
+# -60 dB at code 0 rising by 0.5 dB a code to -52.5 dB at code 15
+RISING = [-60 + 0.5 * code for code in range(16)]
+
+
+def mirror_log(path, mn1=0.20, mn2=0.21, mn1c=0.15, mn2c=0.50, psrr=RISING):
     path.write_text(f"mirror_vds_mn1_v = {mn1}\nmirror_vds_mn2_v = {mn2}\n"
-                    f"mirror_vds_mn1c_v = {mn1c}\nmirror_vds_mn2c_v = {mn2c}\n")
+                    f"mirror_vds_mn1c_v = {mn1c}\nmirror_vds_mn2c_v = {mn2c}\n"
+                    + psrr_lines(psrr))
 
 
 def test_mirror_margin_known_answer(tmp_path, monkeypatch):
@@ -507,8 +520,8 @@ def test_mirror_margin_known_answer(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.7")
     figures = post.psrr(tmp_path, -40.0)
     assert figures["mirror_margin_mn1_v"] == pytest.approx(0.20 - 0.0683)
-    assert figures["mirror_margin_mn1c_v"] == pytest.approx(0.15 - 0.0463)
-    assert figures["mirror_margin_v"] == pytest.approx(0.15 - 0.0463)
+    assert figures["mirror_margin_mn1c_v"] == pytest.approx(0.15 - 0.0462)
+    assert figures["mirror_margin_v"] == pytest.approx(0.15 - 0.0462)
 
 
 def test_mirror_margin_uses_the_corner(tmp_path, monkeypatch):
@@ -516,10 +529,10 @@ def test_mirror_margin_uses_the_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
     monkeypatch.setenv("SIGNOFF_VDD", "1.9")
     figures = post.psrr(tmp_path, 85.0)
-    assert figures["mirror_margin_v"] == pytest.approx(0.15 - 0.0815)
+    assert figures["mirror_margin_v"] == pytest.approx(0.15 - 0.0814)
 
 
-@pytest.mark.parametrize("vdd, vdsat", [("1.7", 0.0828), ("1.9", 0.0815), ("1.7000000001", 0.0828)])
+@pytest.mark.parametrize("vdd, vdsat", [("1.7", 0.0824), ("1.9", 0.0814), ("1.7000000001", 0.0824)])
 def test_mirror_margin_uses_the_supply(tmp_path, monkeypatch, vdd, vdsat):
     mirror_log(tmp_path / "run.log")
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
@@ -556,6 +569,62 @@ def test_mirror_margin_unknown_corner_fails():
     printed = {f"mirror_vds_{device}_v": 0.3 for device in post.MIRROR}
     with pytest.raises(MeasureError):
         post.mirror_margins(printed, "nocorner", 1.8)
+
+
+# PSRR OVER THE CODES
+
+def test_psrr_takes_the_worst_code(tmp_path, monkeypatch):
+    mirror_log(tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    figures = post.psrr(tmp_path, 27.0)
+    assert figures["psrr_100hz_db"] == pytest.approx(-52.5)
+    assert figures["psrr_worst_code"] == 15
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+@pytest.mark.parametrize("worst", [0, 6, 15])
+def test_psrr_worst_in_any_place_either_order(worst, order):
+    values = [-60 + 0.1 * code for code in range(16)]
+    if order == "falling":
+        values.reverse()
+    values[worst] = -48.0
+    printed = {f"psrr_c{code}_db": value for code, value in enumerate(values)}
+    printed["psrr_sweep_code"] = float(worst)
+    assert post.worst_psrr(printed) == (pytest.approx(-48.0), worst)
+
+
+def test_psrr_equal_worst_takes_the_first():
+    values = [-55.0] * 16
+    values[4] = values[11] = -49.0
+    printed = {f"psrr_c{code}_db": value for code, value in enumerate(values)}
+    printed["psrr_sweep_code"] = 4.0
+    assert post.worst_psrr(printed) == (pytest.approx(-49.0), 4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "sweep_missing", "sweep_other"])
+def test_psrr_missing_garbled_or_wrong_sweep_fails(damage):
+    printed = {f"psrr_c{code}_db": value for code, value in enumerate(RISING)}
+    printed["psrr_sweep_code"] = 15.0
+    if damage == "missing":
+        del printed["psrr_c9_db"]
+    elif damage == "nan":
+        printed["psrr_c3_db"] = float("nan")
+    elif damage == "sweep_missing":
+        del printed["psrr_sweep_code"]
+    else:
+        printed["psrr_sweep_code"] = 8.0
+    with pytest.raises(MeasureError):
+        post.worst_psrr(printed)
+
+
+def test_psrr_log_without_the_codes_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("mirror_vds_mn1_v = 0.2\nmirror_vds_mn2_v = 0.2\n"
+                                      "mirror_vds_mn1c_v = 0.2\nmirror_vds_mn2c_v = 0.2\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError):
+        post.psrr(tmp_path, 27.0)
 
 
 def test_mirror_margin_missing_or_garbled_fails(tmp_path, monkeypatch):
