@@ -45,7 +45,7 @@ save v(VDDA) v(xcore.S2) v(NG) v(VC) v(xbias.X1) v(xbias.X2) v(xbias.S1) v(xbias
 * OPERATING POINT
 * A transient op with Newton and stepping off, as in the core's bench: Newton from zero fails
 * on this circuit.
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 1u 100u 0
 op
 
 * The post-script holds the margins only where the core runs: its I*R, V(VDDA) - V(S2), within

@@ -2,9 +2,10 @@ tavref brownout: V_REF after VDDA dips to {dip_v} V for {dip_us} us and returns,
 .include cells/tavref_analog.spice
 
 * SOLVER
-* KLU gives the figures of ngspice's default solver within its tolerance; at tt it ran the top,
-* supply, tmux and brownout decks 45, 15, 15 and 18% faster.
-.option klu
+* ngspice's default solver: with KLU this deck's transient op ran for over 10 minutes at ff_hot
+* without an end, its steps collapsing some 14 us in, where the buffer's fast-settle release
+* nodes move; with the default solver it ends in 10 s, and in four of the dips (ff_hot and
+* ss_cold) every figure agrees to five digits with runs on KLU at 0.1 us steps.
 
 * SUPPLY AND PINS
 * VDDA leaves the corner's level at 3 us with 0.5 us edges; EN and the code stay on VDDD.
@@ -45,7 +46,7 @@ rtest VTEST 0 10meg
 
 .control
 set num_threads=1
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 1u 100u 0
 save v(VREF) v(VDDA) v(xana.xcore.S2)
 + v(xana.G) v(xana.D1) v(xana.D2) v(xana.NG) v(xana.VC) v(xana.T15) v(xana.VPTAT) v(xana.IB)
 + v(xana.CR) v(xana.VD) v(xana.T0) v(xana.T1) v(xana.T2) v(xana.T3) v(xana.T4) v(xana.T5)

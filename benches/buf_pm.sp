@@ -211,7 +211,7 @@ foreach code 0 15
   * transient op: from code 0's state, 137 mV away, Newton fell back at ss_cold and fs_cold even
   * before the ripple loop.
   reset
-  optran 0 0 0 0.1u 100u 0
+  optran 0 0 0 1u 100u 0
   alter vc0 dc = $code / 15 * const.high
   alter vc1 dc = $code / 15 * const.high
   alter vc2 dc = $code / 15 * const.high
@@ -251,7 +251,7 @@ foreach code 0 15
         alterparam ns_vtest = 0
       end
       reset
-      optran 1 0 0 0.1u 100u 0
+      optran 1 0 0 1u 100u 0
       alter vchop dc = ($phase - 1) * const.high
       alter vsr dc = $channel * const.high
       alter vc0 dc = $code / 15 * const.high

@@ -46,7 +46,7 @@ save v(VDDA) v(xcore.s2)
 * gmin and source stepping failed first at 23 of the 26 points, took 78 s at tt and left 1 pS
 * from every node to ground in ngspice's matrix. 5 C steps: 27 C read between 25 and 30 C agrees
 * with a 1 C sweep within 1 uV.
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 1u 100u 0
 dc temp -40 85 5
 let ir = v(VDDA) - v(xcore.s2)
 let celsius = -40 + 5 * vector(length(ir))

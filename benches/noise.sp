@@ -50,7 +50,7 @@ vtwin PS 0 0
 
 .control
 set num_threads=1
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 1u 100u 0
 op
 foreach node G VC NG D1 D2 IB CR READY
   let seed = v(xana.$node)
@@ -71,7 +71,7 @@ end
 let seed = v(xana.xtrim.VDDT)
 alterparam ns_vddt = $&seed
 reset
-optran 1 0 0 0.1u 100u 0
+optran 1 0 0 1u 100u 0
 
 * CORE RUNNING
 * The figures stand only where the operating point has the core running: the pair's I*R,

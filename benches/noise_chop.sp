@@ -38,7 +38,7 @@ rtest VTEST 0 10meg
 
 .control
 set num_threads=1
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 1u 100u 0
 
 * CORE RUNNING
 op

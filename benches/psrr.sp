@@ -45,7 +45,7 @@ let high = @ven[dc]
 * that follows starts from its last iterate, not from zero, and fails too. Each later code's op
 * starts from the seeds of the code before it, 9 mV away: from code 0's seeds, Newton fell back
 * to the transient op at code 12 and failed at code 13 (ff_hot at 1.7 V).
-optran 0 0 0 0.1u 100u 0
+optran 0 0 0 1u 100u 0
 op
 set worst_db = -1000
 
@@ -83,7 +83,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vc1 dc = bit1 * const.high
   alter vc2 dc = bit2 * const.high
   alter vc3 dc = bit3 * const.high
-  optran 1 0 0 0.1u 100u 0
+  optran 1 0 0 1u 100u 0
   op
   set opplot = "$curplot"
   let ir = v(VDDA) - v(xana.xcore.S2)

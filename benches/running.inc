@@ -4,10 +4,7 @@
 * (V_REF 0.08 mV low). A deck that includes this first finds the state by a transient op with
 * Newton and stepping off (optran 0 0 0), which reaches what a wake reaches at any corner, then
 * sets these parameters to that state (alterparam, then reset), so every later op and the op of
-* every ac analysis converges by Newton from it. Every deck's transient op takes 0.1 us steps:
-* at 1 us it ran for over 10 minutes without an end at ff_hot in the brownout deck, and at
-* 0.1 us it finds the same V_REF, within 0.3 uV of a transient run from zero, in 8 s.
-* A seed far from the state is worse
+* every ac analysis converges by Newton from it. A seed far from the state is worse
 * than none: after a failed Newton from seeds 40 mV off (the ss_cold seeds at fs_cold) ngspice's
 * transient op failed, or the ac analysis's own op settled on the seeds and the PSRR read 17 dB
 * high. The values below are the state at tt (a 300 us transient op of the psrr deck, commit

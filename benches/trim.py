@@ -80,7 +80,7 @@ CORE_IR = "v(VDDA) - v(xana.xcore.S2)"
 # 180 dB, does not settle within the 1.1 uV node tolerance (a 3 uV vntol removes every fallback,
 # and two transient ops of the 5 C state leave INT 1 uV apart). There Newton's last iterate is
 # within a few uV of the state, and the fallback ends with the loop settled (rrl figures).
-OPERATING_POINT = "optran 1 0 0 0.1u 100u 0"
+OPERATING_POINT = "optran 1 0 0 1u 100u 0"
 
 # RUNNING STATE
 # The bias, buffer and string nodes at 27 C: each is VDDA less the figure where it follows the
@@ -211,7 +211,7 @@ def rrl_table(text):
 # the ripple loop's nodes 0.15 V off, Newton failed, and the fallback, which starts from Newton's
 # last iterate, failed too. 40 us of transient op leave INT within mV of its state, which
 # Newton then closes (10 s for 100 us at tt).
-FIND_STATE = "optran 0 0 0 0.1u 40u 0"
+FIND_STATE = "optran 0 0 0 1u 40u 0"
 
 
 def find_state(code, high):

@@ -221,6 +221,39 @@ and 23 mV at ss_cold with low R and C, and PSRR fell to -43 dB there (scratch op
 their V_SG about n*U_T*ln 4 below M1's, and Rx halved to the core's R, so VC rises by I*R and
 every PMOS keeps its V_SD. MN1c then keeps 69 mV at sf_cold and PSRR is -54.7 dB there.
 
+### PSRR -48.3 dB with fast devices, 85 C and 1.7 V
+The psrr row ran at the three corners only, so the fast devices met 1.7 V only at the crossing
+with high R and C (about -55 dB). ff with its own low R and C at VDDA = VDDD = 1.7 V and 85 C read
+-48.3 dB at code 15 and -49.4 dB at code 8, with MN1c 44 mV over its V_DSsat (psrr deck of
+9d0646a, every code, extracted blocks). Zero-volt sources in series with M1, MN1, MN2 and the
+string copy in a scratch copy (code 8, schematic blocks) read their currents' change with VDDA:
+string copy 0.55 %/V, M1 0.41, MN1 0.32, MN2 0.21. Three terms made it up. MN1c sat near triode
+at the one corner where V_SG(M1) (1.03 V), I*Rx and I*R_S leave least under VC, and VC follows
+VDDA, so X1 moved 36 mV per volt and MN1 ran 0.11 %/V over MN2. The start-up's dip clamp xmgk
+(20/0.5, gate on NG, source on G) drew 80 pA in operation; G follows VDDA, so its subthreshold
+gm put 2.35 nA per volt into M1's branch between M1c and Rx, 0.09 %/V. The string copy's cascode
+had 0.18 V across it, and P3 moved 14 mV per volt (0.14 %/V).
+
+Fix: Rx from eight units to six raises VC by 25 mV there (MN1c 69 mV over V_DSsat, M1 101 mV),
+and the clamp shrinks to 5/0.5, a quarter of the leakage, still holding G at -0.04 V or above in
+a 0.6 V dip at ss_cold (it held +0.02 V at 20/0.5). Scratch runs at ff, 1.7 V, 85 C: -51.9 dB at
+code 15. Tried on the way, at code 8: Rx at four units alone, -50.1 dB (the copies' V_SD then
+shrank); the clamp removed, -52.5 dB; the clamp as two 20/0.5 in series, -51.0 dB; the string
+copy's and M1's cascodes at 60/2, 0.8 dB more, left out since the string copy has only
+VDDA - T15 (0.42 V) to share between two devices and the wake is sensitive to VC's gate area.
+
+### Brownout deck: a transient op without an end on KLU
+With either change above, the brownout deck's transient op (optran 0 0 0 1u 100u 0) ran for over
+10 minutes at ff_hot without ending. A plain transient from zero with 1 us steps stalled the same
+way between 13 and 15 us, where the buffer's fast-settle release nodes (DLY, RN, NSF) move, and
+ran through at 50 ns steps. 0.1 us steps in every deck's transient op ended it, but made each
+step cost some 15 Newton iterations at ss_cold: with the psrr deck's 16 codes as well, the whole
+CI run at 3d5a4d8 took 50 minutes against 39 at a965113 (brownout 238 s a run at ss_cold against
+56 s, trim 200 s against 94 s). The stall was KLU's: this is the only deck that
+runs both KLU and a transient op, and with ngspice's default solver its transient op ends in 10 s
+at 1 us steps. Fix: the brownout deck drops KLU (its four dips rerun at ff_hot and ss_cold agree
+with the KLU runs to five digits); every deck keeps 1 us steps.
+
 ### Wide cascodes slowed the wake
 The W/L 30 cascodes first drawn as 60/2 took the wake to 8.4 us at tt and 10.3 us at ss_cold: the
 kick drags VC down, and the fourfold gate and overlap capacitance held D2, and so the NMOS side,
