@@ -77,7 +77,7 @@ xkx XS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41
 * subthreshold current flows into M1's branch and follows VDDA, as G does: lowest at fast devices,
 * 85 C and 1.7 V, where G sits lowest. There W 20 drew 80 pA, falling by 2.35 nA per volt of VDDA,
 * a supply term in the mirror's ratio that took 3 dB off PSRR. W 5 draws a quarter of it and
-* still holds G at -0.04 V or above in a dip to 0.6 V (brownout deck, ss_cold).
+* still holds G at -0.023 V or above in a dip to 0.6 V (brownout deck, ss_cold).
 xmgk VDDA NG G VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CORE READY

@@ -425,3 +425,24 @@ both stand in signoff/pending under keys with no colon.
        early, 0.753 late; in the start case 0.760 and 0.757), the settled figure is at most
        0.0065 mV early; four of the 60 ripple readings, all under 0.43 mV, read 0.02 to 0.07 mV
        below their late value. Met.
+
+Review at the low supply
+------------------------
+
+P1 came from a run of fast devices with their own low R and C at 1.7 V and 85 C. Its figures are
+from the whole CI run at commit 28ab5a1 (``bash .ci/run`` on a clean clone).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, result so far
+   * - P1
+     - ff, 1.7 V, 85 C: PSRR -48.3 dB at code 15.
+     - High
+     - Rx six units (MN1c's headroom); dip clamp 5/0.5 (its leakage followed VDDA).
+     - psrr_low_supply -51.9 dB (ff, code 15); mirror_margin_low_supply 68.3 mV. Met.

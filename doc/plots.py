@@ -339,7 +339,7 @@ def plot_psrr(plt, psrr, path):
     axes.axvline(100, color="0.5", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("V_REF / VDDA (dB)")
-    axes.set_title("Supply rejection at VREF, code 8, 5 pF", fontsize=10)
+    axes.set_title("Supply rejection at VREF, worst of the 16 codes, 5 pF", fontsize=10)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)
     finish(figure, path, f"{source(psrr)}; psrr bench (.ac)")

@@ -1,44 +1,44 @@
 // Real-number model of the tavref reference: V_REF and the test pin against temperature, supply, trim code, CHOP and time.
 `timescale 1ns / 1ps
 
-// Defaults are the model bench's fit at tt (CI run at commit a965113); each corner's fit replaces them.
+// Defaults are the model bench's fit at tt (CI run at commit 28ab5a1); each corner's fit replaces them.
 module tavref_model #(
     // JUNCTION
-    parameter real VD0_V             = 0.75958,    // V_d at 27 C
-    parameter real VGAP_V            = 1.0826,     // V_d extrapolated to 0 K
-    parameter real ETA               = 5.7848,     // V_d curvature, in U_T ln(T/T0)
+    parameter real VD0_V             = 0.75961,    // V_d at 27 C
+    parameter real VGAP_V            = 1.0827,     // V_d extrapolated to 0 K
+    parameter real ETA               = 5.7852,     // V_d curvature, in U_T ln(T/T0)
 
     // STRING
     parameter int  BASE_UNITS        = 40,         // units from the junction to T0
-    parameter real STEP0_V           = 9.1441e-3,  // tap step at 27 C
-    parameter real STEP_TC1          = 3.5330e-3,  // 1/K
-    parameter real STEP_TC2          = -2.2577e-6, // 1/K^2
+    parameter real STEP0_V           = 9.1505e-3,  // tap step at 27 C
+    parameter real STEP_TC1          = 3.5288e-3,  // 1/K
+    parameter real STEP_TC2          = -2.2552e-6, // 1/K^2
 
     // BUFFER
-    parameter real OFFSET0_V         = -9.385e-5,
-    parameter real OFFSET_TC1        = -6.778e-8,  // V/K
-    parameter real OFFSET_TC2        = 8.11e-11,   // V/K^2
+    parameter real OFFSET0_V         = -8.892e-5,
+    parameter real OFFSET_TC1        = -6.781e-8,  // V/K
+    parameter real OFFSET_TC2        = 8.15e-11,   // V/K^2
 
     // CHOPPED BUFFER
-    parameter real CHOP_OFFSET_V     = -1.251e-6,   // V_REF - V_SEL left with CHOP toggling
-    parameter real CHOP_RIPPLE_V     = 3.496e-4,   // peak to peak, a square wave at CHOP's rate
+    parameter real CHOP_OFFSET_V     = -1.302e-6,   // V_REF - V_SEL left with CHOP toggling
+    parameter real CHOP_RIPPLE_V     = 3.507e-4,   // peak to peak, a square wave at CHOP's rate
     parameter real CHOP_GAP_NS       = 10000.0,    // twice the half period at 100 kHz
 
     // SUPPLY
-    parameter real LINE_PER_V        = 7.510e-4,   // relative change of V_REF per volt of VDDA
+    parameter real LINE_PER_V        = 7.925e-4,   // relative change of V_REF per volt of VDDA
     parameter real START_V           = 1.2,        // lowest VDDA at which the start-up kicks
 
     // WAKE
-    parameter real WAKE_DELAY_NS     = 3496.9,
-    parameter real WAKE_TAU_NS       = 592.6,
+    parameter real WAKE_DELAY_NS     = 3489.5,
+    parameter real WAKE_TAU_NS       = 601.0,
 
     // TEST PIN
-    parameter real VPTAT0_V          = 0.24369,
-    parameter real VPTAT_TC1         = 3.1152e-3,  // 1/K
-    parameter real VPTAT_TC2         = -2.0164e-6, // 1/K^2
-    parameter real VD_CHANNEL_OHM    = 16192.9,    // V_d's own source resistance and its gate
-    parameter real VPTAT_CHANNEL_OHM = 232496.6,
-    parameter real VREF_CHANNEL_OHM  = 4480.7,     // isolation poly and its gate
+    parameter real VPTAT0_V          = 0.24388,
+    parameter real VPTAT_TC1         = 3.1111e-3,  // 1/K
+    parameter real VPTAT_TC2         = -2.0120e-6, // 1/K^2
+    parameter real VD_CHANNEL_OHM    = 16192.5,    // V_d's own source resistance and its gate
+    parameter real VPTAT_CHANNEL_OHM = 232484.0,
+    parameter real VREF_CHANNEL_OHM  = 4453.0,     // isolation poly and its gate
     parameter real TESTER_OHM        = 10.0e6,
     parameter real TESTER_F          = 100.0e-12,
 

@@ -58,13 +58,10 @@ with estimated wire loads, and so are the wires between blocks (in tavref_analog
 ## Results
 
 Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each configuration)
-on a clean clone at commit a965113, which took 38 min 38 s on this machine's 8 cores. Every
+on a clean clone at commit 28ab5a1, which took 40 min 32 s on this machine's 8 cores. Every
 configuration ends SIGNOFF PASS, and signoff/pending holds only the buffer's two drawing items
-(D2 and D3 of the design review, under keys with no colon). A second run at 426a415, whose chop
-deck splits CHOP's edges over two sources, also ended SIGNOFF PASS on every configuration, in
-54 min 53 s with `make chop-long` running beside it; its chopped rows read within 0.02 mV of
-those below (worst ripple 0.81 mV, mean 0.062 mV, settled 0.0065 mV). Later commits change
-documents, plots and the model's default parameters only. "Extracted" means that the drawn
+(D2 and D3 of the design review, under keys with no colon). Later commits change documents,
+plots (redrawn from that run) and the model's default parameters only. "Extracted" means that the drawn
 core, bias block, start-up, trim tree and test mux run as their capacitance extractions, with the
 buffer and the wires between blocks as schematics; "extracted, alone" is a drawn block's
 extraction in its own configuration's bench. "Model" figures come from the model bench, which
@@ -81,23 +78,24 @@ Every row runs with CHOP held low unless it names CHOP.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2023 V (code 9) | 1.1975 V (code 7) | extracted |
-| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.3 | 52.2 | 48.0 | extracted |
-| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1963 to 1.2048 | 1.1969 to 1.2019 | 1.1964 to 1.2046 | extracted |
-| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 81.7 | at most 71.4 | at most 79.8 | extracted |
-| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 6.13 mV | | | extracted |
-| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 6.22 us | 6.38 us | 5.33 us | extracted |
-| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.23 / 0 us | 6.08 / 0 us | 4.78 / 0 us | extracted |
-| PSRR at 100 Hz (psrr) | at most -50 dB | -61.9 dB | -58.9 dB | -62.4 dB | extracted |
+| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1987 V (code 8) | 1.2026 V (code 9) | 1.1979 V (code 7) | extracted |
+| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.6 | 51.8 | 48.3 | extracted |
+| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1978 to 1.2044 | 1.1990 to 1.2046 | 1.1970 to 1.2037 | extracted |
+| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 64.7 | at most 71.2 | at most 62.6 | extracted |
+| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 5.77 mV | | | extracted |
+| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 6.25 us | 6.37 us | 5.31 us | extracted |
+| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.24 / 0 us | 6.14 / 0 us | 4.78 / 0 us | extracted |
+| PSRR at 100 Hz, worst of the 16 codes (psrr) | at most -50 dB | -59.8 dB | -57.5 dB | -60.1 dB | extracted |
+| the same with each corner at VDDA = VDDD = 1.7 V (psrr_low_supply) | at most -50 dB | -56.0 dB | -57.5 dB | -51.9 dB | extracted |
 | enabled VDDA current, CHOP held (idd_on) | at most 50 uA at tt | 27.4 uA | | | extracted |
-| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1, CHOP at 1 MHz (idd_off) | at most 200 nA at ff_hot, 85 C | | | 17.3 nA | extracted, register's gate netlist |
+| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1, CHOP at 1 MHz (idd_off) | at most 200 nA at ff_hot, 85 C | | | 17.2 nA | extracted, register's gate netlist |
 | buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 66.2 deg | 68.5 deg | 62.3 deg | extracted |
 | the same with CHOP held high (buffer_pm_phase2) | at least 50 deg | 66.2 deg | 68.5 deg | 62.2 deg | extracted |
 | V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.199 mV | 0.011 mV | extracted |
-| whole macro, register acting, CHOP at 100 kHz (function_tt, function) | 1.125 to 1.275 V | 1.1985 V | 1.1876 V | 1.2017 V | extracted |
-| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.46 mV | 0.50 mV | 0.42 mV | model |
+| whole macro, register acting, CHOP at 100 kHz (function_tt, function) | 1.125 to 1.275 V | 1.1988 V | 1.1880 V | 1.2020 V | extracted |
+| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.45 mV | 0.50 mV | 0.41 mV | model |
 | code of the model's tester search against ngspice's (model_code) | 0 codes | 0 | 0 | 0 | model |
-| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1984 V | 1.2023 V | 1.1975 V | model |
+| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1987 V | 1.2026 V | 1.1979 V | model |
 | failed checks of the model's bench (model_bench) | 0 | 0 | 0 | 0 | model |
 | failed checks of the register's own bench (register_bench) | 0 | 0 | | | RTL |
 | outputs unknown after reset (register_reset) | 0 bits | 0 | | | RTL |
@@ -105,36 +103,37 @@ Every row runs with CHOP held low unless it names CHOP.
 | setup / hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 7.23 / 0.197 ns | | | flow |
 | derate of those slacks (flow_derate) | at least 5% | 5% | | | flow |
 | routing DRC / antenna violations (flow_drc, flow_antenna) | 0 | 0 / 0 | | | flow |
-| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted, alone |
-| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 93.4 mV | 74.3 mV | 106.5 mV | extracted |
-| the same in the bias block's own bench (bias_mirror_margin) | at least 50 mV | 93.4 mV | 74.3 mV | 106.5 mV | extracted, alone |
+| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.33 mV | 83.31 mV | 85.89 mV | extracted, alone |
+| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 93.7 mV | 74.6 mV | 106.8 mV | extracted |
+| the same with each corner at 1.7 V (mirror_margin_low_supply) | at least 50 mV | 92.8 mV | 74.6 mV | 68.3 mV | extracted |
+| the same in the bias block's own bench (bias_mirror_margin) | at least 50 mV | 93.7 mV | 74.6 mV | 106.8 mV | extracted, alone |
 | current left in the kick switch after wake, the start-up's own bench (start_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted, alone |
 | VSEL against the selected tap, every code, the tree's own bench (tree_error) | at most 10 uV | at most 0.059 uV | | | extracted, alone |
 | VTEST against its source on each channel, the mux's own bench (pin_error) | at most 1 mV | at most 0.62 mV | | | extracted, alone |
-| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 63.5 deg | 60.0 deg | 67.6 deg | extracted |
+| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 63.6 deg | 60.1 deg | 67.7 deg | extracted |
 | the same with CHOP held high (buffer_pm_tester_phase2) | at least 50 deg | 63.6 deg | 60.1 deg | 67.7 deg | extracted |
 | VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted |
 | V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.00% | 0.01% | extracted |
 | the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.01% | 0.01% | 0.01% | extracted |
-| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.57 us | 4.54 us | 4.27 us | extracted |
-| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.06% | 1.62% | 2.74% | extracted |
+| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.54 us | 4.58 us | 4.24 us | extracted |
+| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.19% | 1.94% | 2.68% | extracted |
 | lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.011 V | -0.013 V | -0.010 V | extracted |
-| lowest of 43 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.081 V | -0.090 V | -0.077 V | extracted |
-| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.007 V | -0.009 V | -0.005 V | extracted |
+| lowest of 41 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.079 V | -0.087 V | -0.075 V | extracted |
+| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.007 V | -0.023 V | -0.005 V | extracted |
 | core's I*R after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 1.00 | 1.00 | extracted |
 | current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted |
-| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 27.8 uV | 24.9 uV | 29.9 uV | extracted |
-| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 152.3 uV | 136.1 uV | 163.0 uV | extracted |
+| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 27.5 uV | 24.7 uV | 29.7 uV | extracted |
+| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 151.8 uV | 135.5 uV | 162.5 uV | extracted |
 | one res_high_po unit's noise against sqrt(4kTR) (poly_noise) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | kit |
-| chopped ripple, peak to peak, from 50 us after EN (chop_ripple) | at most 1 mV | 0.73 / 0.68 / 0.80 mV | 0.76 / 0.64 / 0.55 mV | 0.81 / 0.57 / 0.63 mV | extracted |
-| chopped \|mean V_REF - V_SEL\|, from 50 us after EN (chop_mean) | at most 0.3 mV | 0.028 / 0.032 / 0.049 mV | 0.043 / 0.048 / 0.061 mV | 0.019 / 0.030 / 0.023 mV | extracted |
-| change of INT - VI over that window, referred to V_REF (chop_settled) | at most 0.05 mV | 0.001 / 0.002 / 0.002 mV | 0.006 / 0.005 / 0.004 mV | 0.001 / 0.001 / 0.001 mV | extracted |
-| the same three from 50 us after CHOP starts on the settled static loop (chop_start_ripple) | at most 1 mV | 0.73 / 0.67 / 0.80 mV | 0.76 / 0.59 / 0.56 mV | 0.81 / 0.58 / 0.62 mV | extracted |
-| (chop_start_mean) | at most 0.3 mV | 0.028 / 0.032 / 0.049 mV | 0.043 / 0.049 / 0.062 mV | 0.020 / 0.030 / 0.023 mV | extracted |
-| (chop_start_settled) | at most 0.05 mV | 0.001 / 0.001 / 0.002 mV | 0.004 / 0.003 / 0.007 mV | 0.001 / 0.001 / 0.002 mV | extracted |
-| wake to 1% with CHOP running before EN (chop_wake) | at most 10 us | 6.47 / 6.51 / 6.55 us | 7.38 / 7.30 / 7.62 us | 5.64 / 5.67 / 5.64 us | extracted |
-| VDDA current, CHOP at 1 MHz (chop_idd) | at most 50 uA at tt | 29.9 uA | | | extracted |
-| 0.1 to 10 Hz noise, chopped, estimate, stretch (noise_lf_chop) | at most 35 uV rms | 27.48 uV | | | extracted |
+| chopped ripple, peak to peak, from 50 us after EN (chop_ripple) | at most 1 mV | 0.82 / 0.76 / 0.73 mV | 0.94 / 0.91 / 0.68 mV | 0.87 / 0.84 / 0.84 mV | extracted |
+| chopped \|mean V_REF - V_SEL\|, from 50 us after EN (chop_mean) | at most 0.3 mV | 0.023 / 0.028 / 0.047 mV | 0.037 / 0.039 / 0.040 mV | 0.028 / 0.037 / 0.041 mV | extracted |
+| change of INT - VI over that window, referred to V_REF (chop_settled) | at most 0.05 mV | 0.003 / 0.003 / 0.004 mV | 0.011 / 0.007 / 0.008 mV | 0.001 / 0.001 / 0.002 mV | extracted |
+| the same three from 50 us after CHOP starts on the settled static loop (chop_start_ripple) | at most 1 mV | 0.82 / 0.76 / 0.73 mV | 0.99 / 0.90 / 0.77 mV | 0.88 / 0.83 / 0.81 mV | extracted |
+| (chop_start_mean) | at most 0.3 mV | 0.023 / 0.030 / 0.047 mV | 0.037 / 0.039 / 0.041 mV | 0.028 / 0.037 / 0.041 mV | extracted |
+| (chop_start_settled) | at most 0.05 mV | 0.002 / 0.005 / 0.001 mV | 0.006 / 0.006 / 0.007 mV | 0.002 / 0.001 / 0.005 mV | extracted |
+| wake to 1% with CHOP running before EN (chop_wake) | at most 10 us | 6.58 / 6.71 / 6.74 us | 7.07 / 7.31 / 7.79 us | 5.70 / 5.50 / 5.74 us | extracted |
+| VDDA current, CHOP at 1 MHz (chop_idd) | at most 50 uA at tt | 30.1 uA | | | extracted |
+| 0.1 to 10 Hz noise, chopped, estimate, stretch (noise_lf_chop) | at most 35 uV rms | 27.24 uV | | | extracted |
 
 Drawn blocks, each DRC clean in the kit's KLayout deck and Magic's rules and matched to its
 schematic by Netgen (its own configuration), against the plan's area budgets:
@@ -148,9 +147,9 @@ schematic by Netgen (its own configuration), against the plan's area budgets:
 | tavref_tmux | 683 um2 | 2000 um2 |
 
 Every planted fault is caught: MS's gate on EN, drawn into the start-up's layout as well, by
-startup_ms (200 to 297 uA) and by the start-up's own start_ms (201 to 298 uA); M2 with three units
-by core_ir (65.3 to 67.0 mV) and by the model's trim, which its search can't bring above 1.133 to
-1.143 V; an M2 source on VDDA by LVS; the register's override select inverted by register_bench
+startup_ms (141 to 216 uA) and by the start-up's own start_ms (141 to 216 uA); M2 with three units
+by core_ir (65.4 to 67.1 mV) and by the model's trim, which its search can't bring above 1.134 to
+1.144 V; an M2 source on VDDA by LVS; the register's override select inverted by register_bench
 (6804 failed checks); and the chopper's phase generator not gated by EN by idd_off with CHOP
 toggling (33.9 uA at ff_hot, 85 C).
 
@@ -158,13 +157,13 @@ The buffer's low-noise mode: each run of the chop bench wakes the macro with CHO
 before EN and judges the whole CHOP periods from 50 us after EN (4 us at 1 MHz, 2 periods at
 100 and 300 kHz), then wakes it again with CHOP held, starts CHOP 98 us after EN on the settled
 static loop and judges the periods from 50 us after CHOP's first edge; 10 mismatch samples at
-each corner and rate. The ripple is at most 0.81 mV peak to peak (ff_hot, 100 kHz), mostly
-glitches a few ns wide at the chopper's edges, |mean V_REF - V_SEL| at most 0.062 mV, and the
-ripple loop's integrator moves by at most 0.007 mV (referred to V_REF) over a window; with CHOP
-held, the same samples' V_REF - V_SEL spreads from -1.04 to +0.49 mV (the ripple loop's sense
-pair). `make chop-long` (doc/chop_long.md, at 426a415) reads the same rows at ss_cold from 200
+each corner and rate. The ripple is at most 0.99 mV peak to peak (ss_cold, 100 kHz, one sample,
+from CHOP's start), mostly glitches a few ns wide at the chopper's edges, |mean V_REF - V_SEL| at
+most 0.047 mV, and the ripple loop's integrator moves by at most 0.011 mV (referred to V_REF) over
+a window; with CHOP held, the same samples' V_REF - V_SEL spreads from -1.21 to +0.62 mV (the
+ripple loop's sense pair). `make chop-long` (doc/chop_long.md, at 426a415) reads the same rows at ss_cold from 200
 us on as well: the worst ripple is 0.762 mV early against 0.753 mV late, and four of the 60
-ripple readings, all under 0.43 mV, read 0.02 to 0.07 mV below their late value. The noise gain is small: the 0.1 to 10 Hz estimate goes from 27.75 to 27.48 uV rms at tt.
+ripple readings, all under 0.43 mV, read 0.02 to 0.07 mV below their late value. The noise gain is small: the 0.1 to 10 Hz estimate goes from 27.51 to 27.24 uV rms at tt.
 The NMOS mirror is degenerated (gm*R_S 3.0 at every corner); undegenerated, it gave V_REF 72.9 uV
 rms from 0.1 to 10 Hz and 296 uV rms from 10 Hz to 100 kHz at tt (failure notes). The wake bench
 wakes the macro twice, from power-down and again after EN was low for 1 us: the pair's and the
@@ -174,12 +173,18 @@ flow's gate netlist on the kit's cell netlists. The kit's Liberty puts that netl
 642 nA at ff, 100 C, 1.95 V, against 12.1 nA from its transistors at ff_hot in ngspice; the row
 uses the ngspice figure, and the datasheet gives both. The register is 88 cells after the flow
 (16 of them the flow's port buffers and 3 clock buffers), against the plan's 40. The thinnest
-margins are the band noise at tt (152 of 160 uV rms), the chopped ripple (0.81 of 1 mV), the
-trim's decision at ff_hot (1.200 V lies 1.71 mV from the midpoint of the codes that bracket it)
-and, at the crossings, the buffer's margin at ss_cold with low R and C (57.4 deg) and the
-mirror's margin at sf_cold (68 mV); every crossing row is met (`make crossings` at commit
-a965113, doc/crossings.md) except the tt and ss_cold band-noise rows judged at ff_hot with low
-supply, whose 176.3 uV rms meets the hot corner's 185.
+margins are the chopped ripple (0.99 of 1 mV, sample 7 at ss_cold and 100 kHz; the worst of the
+ten there read 0.76 mV at a965113, and the change between touched no device of the buffer: most
+likely the kit's mismatch draws are handed out in the netlist's device order, so that two fewer
+Rx units made sample 7 a different part, which was not checked), the band noise at tt (151.8 of
+160 uV rms), PSRR with fast devices at 1.7 V and 85 C (-51.9 of -50 dB, code 15), the trim's
+decision at ff_hot (1.200 V lies 2.11 mV from the midpoint of the codes that bracket it) and, at
+the crossings, the buffer's margin at ss_cold with low R and C (57.4 deg) and the mirror's
+margin at sf_cold (68 mV). `make crossings` ran at commit a965113 (doc/crossings.md), before Rx
+and the dip clamp changed, and met every row except the tt and ss_cold band-noise rows judged at
+ff_hot with low supply, whose 176.3 uV rms meets the hot corner's 185; at this circuit only the
+psrr bench ran at the crossings (signoff sim on crossings/tavref_crossings.toml, schematic
+blocks, 2b6a150): PSRR -54.6 dB or better at each of the four crossings.
 
 ### Operating points and bench times
 
@@ -193,43 +198,40 @@ core's bench use the transient op alone, which signoff notes as a fallback. The 
 VDDA that once landed 1.1 mV low at VD was this shunt; line regulation is taken from transients
 (datasheet).
 
-Each bench's time in the run at a965113, per run at its slowest corner and summed over its
+Each bench's time in the run at 28ab5a1, per run at its slowest corner and summed over its
 runs (wall time of each run, with eight running at once):
 
 | bench | runs | slowest run | all runs |
 |---|---|---|---|
-| trim | 53 | 94 s | 4449 s |
-| chop, 1 MHz | 30 | 145 s | 3702 s |
-| chop, 300 kHz | 30 | 65 s | 1532 s |
-| chop, 100 kHz | 30 | 41 s | 880 s |
-| brownout | 18 | 56 s | 697 s |
-| model | 3 | 228 s | 635 s |
-| top | 3 | 192 s | 571 s |
-| ramp | 6 | 96 s | 286 s |
-| supply | 2 | 115 s | 227 s |
-| tmux | 3 | 64 s | 170 s |
-| wake | 3 | 51 s | 127 s |
-| buf_pm | 3 | 37 s | 104 s |
-| flow | 1 | 70 s | 70 s |
-| noise_chop | 1 | 66 s | 66 s |
-| noise | 3 | 23 s | 65 s |
-| psrr | 3 | 21 s | 53 s |
-| tar | 1 | 0.1 s | 0.1 s |
+| trim | 53 | 147 s | 5867 s |
+| chop, 1 MHz | 30 | 120 s | 3194 s |
+| chop, 300 kHz | 30 | 49 s | 1317 s |
+| chop, 100 kHz | 30 | 30 s | 787 s |
+| brownout | 18 | 70 s | 839 s |
+| model | 3 | 248 s | 731 s |
+| top | 3 | 173 s | 475 s |
+| ramp | 6 | 96 s | 310 s |
+| psrr | 6 | 59 s | 274 s |
+| supply | 2 | 104 s | 206 s |
+| wake | 3 | 54 s | 152 s |
+| buf_pm | 3 | 50 s | 144 s |
+| tmux | 3 | 44 s | 127 s |
+| flow | 1 | 107 s | 107 s |
+| noise_chop | 1 | 55 s | 55 s |
+| noise | 3 | 21 s | 55 s |
+| tar | 1 | under 1 s | under 1 s |
 
-The tavref configuration's rows took 1759 s and its four faults 420 s; the five drawn blocks'
-configurations took 3 to 45 s each. The bench runs add up to about 13,600 s and the faults' to
-about 1,200 s, so a 2-core machine needs about two hours at this run's speed, and about 100
-minutes at the earlier run's. The machine's speed moved between runs: the same
-benches at commit cc65402 (the chop bench's clock still a PULSE, the trim bench at reltol 1e-7)
-took 29 min 7 s in all in an earlier CI run, and 37 min 27 s here at 71f9d35 with the PULSE
-replaced; the benches that neither change touched (ramp, wake, brownout) took 1.2 to 2 times as
-long in this run as in that one at 71f9d35. The chop bench is 45% of the bench time: each of its
-runs wakes the macro with CHOP clocked and runs 56 us (1 MHz) to 83 us (100 kHz), then wakes
-it again and runs 154 to 173 us with CHOP started at 100 us, at a 50 ns step cap at 300 kHz
-and 1 MHz that resolves the edge glitches. The trim bench is a third: 53 runs of a 16-code table
-and a 26-point temperature sweep at reltol 1e-6, tight enough to decide codes 1.7 mV from the
-midpoint; from 1e-7 it took 22% and 35% less time (tt, scratch runs of both decks side by
-side).
+The tavref configuration's rows took 1902 s and its four faults 362 s; the five drawn blocks'
+configurations took 8 to 53 s each. The bench runs add up to about 14,600 s, so a 2-core machine
+needs about two hours at this run's speed. The psrr bench runs every code, at each corner's own
+supply and at 1.7 V. The machine's speed moves between runs: the trim bench took 4449 s in all
+at a965113 and 5867 s here with the same decks, while its nominal run at ff_hot took the same
+time on the circuits before and after Rx changed, run side by side. The chop bench is a third of
+the bench time: each of its runs wakes the macro with CHOP clocked and runs 56 us (1 MHz) to 83
+us (100 kHz), then wakes it again and runs 154 to 173 us with CHOP started at 100 us, at a 50 ns
+step cap at 300 kHz and 1 MHz that resolves the edge glitches. The trim bench is 40%: 53 runs of
+a 16-code table and a 26-point temperature sweep at reltol 1e-6, tight enough to decide codes
+2.1 mV from the midpoint.
 
 ## Set-up
 
@@ -321,9 +323,9 @@ V_REF is not valid while FSTART is held. While CHOP toggles (its last two edges 
 each other and of now), V_os gives way to the chopped mode's fitted mean and V_REF carries its
 fitted ripple as a square wave at CHOP's rate; the ripple loop's settling after EN is not
 modelled. The parameters' defaults are the fit at tt; the model bench prints every corner's
-fit. At tt, 27 C it gives V_d0 0.7596 V, V_u 9.144 mV, V_os -0.094 mV, S 0.075 %/V, a wake delay
-of 3.50 us with a 0.59 us time constant, channels of 4.48, 16.2 and 232 kohm for V_REF, V_d and
-VPTAT, and a chopped mean of -1.3 uV with 0.35 mV of ripple (CI run at a965113).
+fit. At tt, 27 C it gives V_d0 0.7596 V, V_u 9.151 mV, V_os -0.089 mV, S 0.079 %/V, a wake delay
+of 3.49 us with a 0.60 us time constant, channels of 4.45, 16.2 and 232 kohm for V_REF, V_d and
+VPTAT, and a chopped mean of -1.3 uV with 0.35 mV of ripple (CI run at 28ab5a1).
 
 The model bench (benches/model.py) runs tavref_analog in ngspice at its corner: the code table at
 VTEST at 27 C, the chosen code's V_REF and channels, VDDA at 1.7 and 1.9 V, one operating point

@@ -16,7 +16,7 @@ VTEST.
 
 ## Main figures
 
-Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit a965113 on the drawn
+Typical figures are at tt (1.8 V, 27 C), from the whole CI run at commit 28ab5a1 on the drawn
 blocks' capacitance extractions, with CHOP held low unless it is named. The limits are the
 specification's, except the noise and low-noise mode limits, which are the project's own.
 
@@ -24,20 +24,21 @@ specification's, except the noise and low-noise mode limits, which are the proje
 |---|---|---|---|---|
 | supply VDDA, VDDD | | 1.8 | 1.7 to 1.9 | V |
 | temperature | | | -40 to 85 | C |
-| V_REF after trim | 27 C, every corner | 1.1984 | 1.188 to 1.212 | V |
-| drift after trim | box method, -40 to 85 C | 49.3 | at most 120 | ppm/C |
-| wake to 1% | from EN rising, worse of two wakes | 6.22 | at most 10 | us |
-| PSRR | 100 Hz | -61.9 | at most -50 | dB |
+| V_REF after trim | 27 C, every corner | 1.1987 | 1.188 to 1.212 | V |
+| drift after trim | box method, -40 to 85 C | 49.6 | at most 120 | ppm/C |
+| wake to 1% | from EN rising, worse of two wakes | 6.25 | at most 10 | us |
+| PSRR | 100 Hz, worst of the 16 codes | -59.8 | at most -50 | dB |
+| PSRR at the low supply | the same, VDDA 1.7 V; worst corner ff, 85 C: -51.9 | -56.0 | at most -50 | dB |
 | line regulation | VDDA 1.7 to 1.9 V, settled | 0.89 | | mV/V |
-| VDDA current, running | CHOP held / at 1 MHz, worst of 10 samples | 27.4 / 29.9 | at most 50 | uA |
-| VDDA plus VDDD current, power-down | ff, 1.9 V, 85 C, CHOP at 1 MHz | 17.3 | at most 200 | nA |
+| VDDA current, running | CHOP held / at 1 MHz, worst of 10 samples | 27.4 / 30.1 | at most 50 | uA |
+| VDDA plus VDDD current, power-down | ff, 1.9 V, 85 C, CHOP at 1 MHz | 17.2 | at most 200 | nA |
 | buffer phase margin | 5 pF on VREF | 66.2 | at least 50 | deg |
 | load on VREF | | 5 | | pF |
-| trim step | | 9.14 | | mV |
-| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 27.8 | at most 35 | uV rms |
-| the same, chopped | CHOP 100 kHz to 1 MHz, estimate | 27.5 | | uV rms |
+| trim step | | 9.15 | | mV |
+| output noise, 0.1 to 10 Hz | code 8, estimate from .noise | 27.5 | at most 35 | uV rms |
+| the same, chopped | CHOP 100 kHz to 1 MHz, estimate | 27.2 | | uV rms |
 | output noise, 10 Hz to 100 kHz | code 8, estimate from .noise | 152 | at most 160 | uV rms |
-| ripple, low-noise mode | CHOP 100 kHz to 1 MHz, from 50 us after EN, worst of 10 samples | 0.80 | at most 1 | mV p-p |
+| ripple, low-noise mode | CHOP 100 kHz to 1 MHz, from 50 us after EN, worst of 10 samples | 0.82 | at most 1 | mV p-p |
 | area | drawn core, bias, start-up, trim tree, test mux | 21689, 5480, 7637, 5204, 683 | | um2 |
 
 The power-down figure is at ff_hot, the row's corner. The trim step is the trim bench's. Line
@@ -45,7 +46,8 @@ regulation is from transients, not from a dc sweep of VDDA: V_REF at code 8 aver
 300 us after EN at VDDA 1.7, 1.8 and 1.9 V gives 0.89 / 0.83 / 1.31 mV/V at tt / ss_cold /
 ff_hot (scratch runs of the wake bench's netlists at commit ac668f0, each corner at its own
 temperature, before the buffer had its chopper and ripple loop; the model's line sensitivity
-at tt went from 0.071 to 0.075 %/V with them). A dc sweep of VDDA in ngspice carries the shunt that its failed source stepping
+at tt went from 0.071 to 0.075 %/V with them, and is 0.079 %/V at 28ab5a1, with Rx at six
+units and the dip clamp at 5 um). A dc sweep of VDDA in ngspice carries the shunt that its failed source stepping
 leaves, and once read 6.1 mV/V.
 
 EN, CHOP, TRIM, TCK, TDI, TLD and TRST_N are CMOS inputs on VDDD.
@@ -87,14 +89,14 @@ toggles in power-down, and the power-down current with CHOP running at 1 MHz is 
 table above.
 
 The mode buys little noise, and we state that plainly: at tt the 0.1 to 10 Hz noise estimate
-falls from 27.75 to 27.48 uV rms (1%), because the core and the bias block make 96.5% of the
+falls from 27.51 to 27.24 uV rms (1%), because the core and the bias block make 96.5% of the
 output noise power from 0.1 Hz to 100 kHz and the buffer 3.4%; the 10 Hz to 100 kHz noise is
 unchanged. What it buys is the buffer's offset. With CHOP held,
-V_REF - V_SEL spreads from -1.04 to +0.49 mV over the mismatch samples (the sense pair's offset);
-chopped, |mean V_REF - V_SEL| stays under 0.07 mV. It costs 1.7 uA at 1 MHz (0.5 uA at 300 kHz,
-0.1 uA at 100 kHz) and leaves a ripple of at most 0.81 mV peak to peak into 5 pF, mostly
+V_REF - V_SEL spreads from -1.21 to +0.62 mV over the mismatch samples (the sense pair's offset);
+chopped, |mean V_REF - V_SEL| stays under 0.05 mV. It costs 1.7 uA at 1 MHz (0.5 uA at 300 kHz,
+0.1 uA at 100 kHz) and leaves a ripple of at most 0.99 mV peak to peak into 5 pF, mostly
 glitches a few ns wide at the chopper's edges. With CHOP running before EN, V_REF is within 1%
-at most 7.62 us after EN (ss_cold, worst of 10 samples at the three rates). The ripple loop is released
+at most 7.79 us after EN (ss_cold, worst of 10 samples at the three rates). The ripple loop is released
 about 4 us after the core runs; while CHOP toggles it first settles fast, with four more sense
 tail and integrator load units for about 20 us that then fade out over a few us, and the ripple
 and mean below hold from 50 us after EN. Started while the macro runs, CHOP does the same from
@@ -103,12 +105,12 @@ needs the buffer's offset out of its reference and can take a ripple of under 1 
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| ripple, peak to peak | worst of 10 samples, 100 kHz / 300 kHz / 1 MHz, from 50 us after EN | 0.73 / 0.68 / 0.80 mV | 0.76 / 0.64 / 0.55 mV | 0.81 / 0.57 / 0.63 mV | at most 1 mV |
-| the same from 50 us after CHOP starts while running | | 0.73 / 0.67 / 0.80 mV | 0.76 / 0.59 / 0.56 mV | 0.81 / 0.58 / 0.62 mV | at most 1 mV |
-| \|mean V_REF - V_SEL\| | worst of 10 samples, each rate, either start | 0.049 mV | 0.062 mV | 0.030 mV | at most 0.3 mV |
-| ripple loop still settling: INT - VI's change over the window, referred to V_REF | worst of 10 samples, each rate, either start | 0.002 mV | 0.007 mV | 0.002 mV | at most 0.05 mV |
-| V_REF - V_SEL, CHOP held | 10 samples | -1.01 to 0.39 mV | -1.04 to 0.49 mV | -1.00 to 0.33 mV | |
-| wake to 1%, CHOP running before EN | worst of 10 samples, each rate | 6.55 us | 7.62 us | 5.67 us | at most 10 us |
+| ripple, peak to peak | worst of 10 samples, 100 kHz / 300 kHz / 1 MHz, from 50 us after EN | 0.82 / 0.76 / 0.73 mV | 0.94 / 0.91 / 0.68 mV | 0.87 / 0.84 / 0.84 mV | at most 1 mV |
+| the same from 50 us after CHOP starts while running | | 0.82 / 0.76 / 0.73 mV | 0.99 / 0.90 / 0.77 mV | 0.88 / 0.83 / 0.81 mV | at most 1 mV |
+| \|mean V_REF - V_SEL\| | worst of 10 samples, each rate, either start | 0.047 mV | 0.041 mV | 0.041 mV | at most 0.3 mV |
+| ripple loop still settling: INT - VI's change over the window, referred to V_REF | worst of 10 samples, each rate, either start | 0.005 mV | 0.011 mV | 0.005 mV | at most 0.05 mV |
+| V_REF - V_SEL, CHOP held | 10 samples | -1.07 to 0.56 mV | -1.21 to 0.62 mV | -0.98 to 0.51 mV | |
+| wake to 1%, CHOP running before EN | worst of 10 samples, each rate | 6.74 us | 7.79 us | 5.74 us | at most 10 us |
 | VDDA current | CHOP held / at 1 MHz, worst of 10 samples | 28.2 / 29.9 uA | | | at most 50 uA at 1 MHz |
 | buffer phase margin, CHOP high | 5 pF / tester's load | 66.2 / 63.6 deg | 68.5 / 60.1 deg | 62.2 / 67.7 deg | at least 50 deg |
 | noise 0.1 to 10 Hz, estimate | held / chopped | 27.75 / 27.48 uV | 24.90 / 24.63 uV | 29.92 / 29.66 uV | stretch 35 uV at tt |
@@ -192,10 +194,10 @@ vtest_diff_mv), and the trim rule is applied to the reading, as the trim bench d
 9. Write 0x00 and lower TRST_N. The register is cleared and VTEST is off.
 
 The search makes four or five reads, and the trim bench applies the same rule to its own code
-table. In the CI run at commit a965113 it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot, and
+table. In the CI run at commit 28ab5a1 it chose code 8 at tt, 9 at ss_cold and 7 at ff_hot, and
 the model bench's tester, trimming the real-number model through the register's RTL, landed on
-the same codes. In the tester's table (VTEST on the VREF channel) 1.200 V lies 2.44 / 2.85 /
-1.71 mV from the midpoint of the two codes that bracket it at tt / ss_cold / ff_hot (the model
+the same codes. In the tester's table (VTEST on the VREF channel) 1.200 V lies 2.78 / 2.55 /
+2.11 mV from the midpoint of the two codes that bracket it at tt / ss_cold / ff_hot (the model
 bench's margin_mv), ff_hot's the closest decision of the three.
 
 V_d and VPTAT can be read in the same session, before step 9, for characterisation. Write
@@ -249,17 +251,17 @@ follows the selected source through its channel resistance into the tester's 10 
 100 pF. While CHOP toggles, V_os gives way to the chopped mode's mean and V_REF carries its ripple
 as a square wave at CHOP's rate, both fitted to a 62 us chopped wake at 1 MHz; the ripple loop's
 settling is not modelled. The defaults are the tt fit below. The model bench fits every corner from ngspice runs of
-that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C (CI run at commit a965113):
+that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C (CI run at commit 28ab5a1):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | V_d at 27 C | 0.7596 V | 0.7603 V | 0.7593 V |
-| tap step V_u at 27 C | 9.144 mV | 9.025 mV | 9.324 mV |
-| V_u first-order coefficient | 3533 ppm/C | 3533 ppm/C | 3530 ppm/C |
-| buffer offset V_os at 27 C, CHOP held | -0.094 mV | -0.108 mV | -0.071 mV |
-| chopped mean, ripple peak to peak | -1.3 uV, 0.350 mV | -10.0 uV, 0.377 mV | 5.1 uV, 0.370 mV |
-| line sensitivity S | 0.075 %/V | 0.075 %/V | 0.079 %/V |
-| wake delay, time constant | 3.50, 0.59 us | 4.20, 0.63 us | 2.83, 0.53 us |
+| tap step V_u at 27 C | 9.150 mV | 9.030 mV | 9.331 mV |
+| V_u first-order coefficient | 3529 ppm/C | 3529 ppm/C | 3525 ppm/C |
+| buffer offset V_os at 27 C, CHOP held | -0.089 mV | -0.114 mV | -0.059 mV |
+| chopped mean, ripple peak to peak | -1.3 uV, 0.351 mV | -10.1 uV, 0.377 mV | 5.3 uV, 0.370 mV |
+| line sensitivity S | 0.079 %/V | 0.079 %/V | 0.083 %/V |
+| wake delay, time constant | 3.49, 0.60 us | 4.20, 0.64 us | 2.82, 0.54 us |
 | V_REF, V_d, VPTAT channel | 4.48, 16.2, 232 kohm | 5.03, 18.5, 261 kohm | 3.83, 13.8, 201 kohm |
 
 The model's wake is fitted to the first wake from power-down; it drops V_REF to 0 as EN falls,
@@ -269,7 +271,7 @@ code, corner, temperature from -40 to 85 C and VDDA from 1.7 to 1.9 V.
 ## Results by corner
 
 Every figure in this table is from one whole CI run, `bash .ci/run` on a clean clone at commit
-a965113 (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
+28ab5a1 (`signoff run` on each configuration). The ss_cold corner is ss at 1.7 V and -40 C with
 high R and C, and ff_hot is ff at 1.9 V and 85 C with low R and C; the trim, the model and the
 core's I·R run at each corner's process, supply, R and C at 27 C. "Extracted" means the drawn
 core, bias block, start-up, trim tree and test mux as their capacitance extractions, with the
@@ -284,23 +286,24 @@ unless it names CHOP.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1984 V (code 8) | 1.2023 V (code 9) | 1.1975 V (code 7) | extracted |
-| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.3 | 52.2 | 48.0 | extracted |
-| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1963 to 1.2048 | 1.1969 to 1.2019 | 1.1964 to 1.2046 | extracted |
-| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 81.7 | at most 71.4 | at most 79.8 | extracted |
-| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 6.13 mV | | | extracted |
-| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 6.22 us | 6.38 us | 5.33 us | extracted |
-| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.23 / 0 us | 6.08 / 0 us | 4.78 / 0 us | extracted |
-| PSRR at 100 Hz (psrr) | at most -50 dB | -61.9 dB | -58.9 dB | -62.4 dB | extracted |
+| V_REF after trim at 27 C (vref_trim) | 1.188 to 1.212 V | 1.1987 V (code 8) | 1.2026 V (code 9) | 1.1979 V (code 7) | extracted |
+| drift after trim, box -40..85 C (drift) | at most 120 ppm/C | 49.6 | 51.8 | 48.3 | extracted |
+| V_REF after trim, mismatch (vref_trim_mismatch) | 1.188 to 1.212 V | 1.1978 to 1.2044 | 1.1990 to 1.2046 | 1.1970 to 1.2037 | extracted |
+| drift after trim, mismatch (drift_mismatch) | at most 120 ppm/C | at most 64.7 | at most 71.2 | at most 62.6 | extracted |
+| V_REF sigma before trim, stretch (vref_sigma) | at most 10 mV | 5.77 mV | | | extracted |
+| wake to 1% after EN, worse of the first wake and one after 1 us off (wake) | at most 10 us | 6.25 us | 6.37 us | 5.31 us | extracted |
+| settling after VDDA crosses 1.7 V, 1 us / 1 ms ramp (ramp) | at most 10 us | 5.24 / 0 us | 6.14 / 0 us | 4.78 / 0 us | extracted |
+| PSRR at 100 Hz, worst of the 16 codes (psrr) | at most -50 dB | -59.8 dB | -57.5 dB | -60.1 dB | extracted |
+| the same with each corner at VDDA = VDDD = 1.7 V (psrr_low_supply) | at most -50 dB | -56.0 dB | -57.5 dB | -51.9 dB | extracted |
 | enabled VDDA current, CHOP held (idd_on) | at most 50 uA at tt | 27.4 uA | | | extracted |
-| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1, CHOP at 1 MHz (idd_off) | at most 200 nA at ff_hot, 85 C | | | 17.3 nA | extracted, register's gate netlist |
+| power-down current, VDDA plus the register's VDDD, worse of FSTART 0 and 1, CHOP at 1 MHz (idd_off) | at most 200 nA at ff_hot, 85 C | | | 17.2 nA | extracted, register's gate netlist |
 | buffer phase margin into 5 pF (buffer_pm) | at least 50 deg | 66.2 deg | 68.5 deg | 62.3 deg | extracted |
 | the same with CHOP held high (buffer_pm_phase2) | at least 50 deg | 66.2 deg | 68.5 deg | 62.2 deg | extracted |
 | V_d at VTEST into 10 Mohm, stretch (vd_test) | at most 1 mV | 0.018 mV | 0.199 mV | 0.011 mV | extracted |
-| whole macro, register acting, CHOP at 100 kHz (function_tt, function) | 1.125 to 1.275 V | 1.1985 V | 1.1876 V | 1.2017 V | extracted |
-| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.46 mV | 0.50 mV | 0.42 mV | model |
+| whole macro, register acting, CHOP at 100 kHz (function_tt, function) | 1.125 to 1.275 V | 1.1988 V | 1.1880 V | 1.2020 V | extracted |
+| model against transistors at the trimmed code, -40..85 C (model_agreement) | at most 3 mV | 0.45 mV | 0.50 mV | 0.41 mV | model |
 | code of the model's tester search against ngspice's (model_code) | 0 codes | 0 | 0 | 0 | model |
-| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1984 V | 1.2023 V | 1.1975 V | model |
+| the model's V_REF at its code (model_trim) | 1.188 to 1.212 V | 1.1987 V | 1.2026 V | 1.1979 V | model |
 | failed checks of the model's bench (model_bench) | 0 | 0 | 0 | 0 | model |
 | failed checks of the register's own bench (register_bench) | 0 | 0 | | | RTL |
 | outputs unknown after reset (register_reset) | 0 bits | 0 | | | RTL |
@@ -308,36 +311,37 @@ unless it names CHOP.
 | setup / hold slack, fast Liberty corner (flow_setup_fast, flow_hold_fast) | at least 0 ns | 7.23 / 0.197 ns | | | flow |
 | derate of those slacks (flow_derate) | at least 5% | 5% | | | flow |
 | routing DRC / antenna violations (flow_drc, flow_antenna) | 0 | 0 / 0 | | | flow |
-| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.27 mV | 83.25 mV | 85.82 mV | extracted, alone |
-| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 93.4 mV | 74.3 mV | 106.5 mV | extracted |
-| the same in the bias block's own bench (bias_mirror_margin) | at least 50 mV | 93.4 mV | 74.3 mV | 106.5 mV | extracted, alone |
+| I*R of the pair at 27 C (core_ir, the core's own row) | 71.7 to 93.2 mV | 84.33 mV | 83.31 mV | 85.89 mV | extracted, alone |
+| lowest V_DS - V_DSsat of MN1, MN2, MN1c, MN2c (mirror_margin) | at least 50 mV | 93.7 mV | 74.6 mV | 106.8 mV | extracted |
+| the same with each corner at 1.7 V (mirror_margin_low_supply) | at least 50 mV | 92.8 mV | 74.6 mV | 68.3 mV | extracted |
+| the same in the bias block's own bench (bias_mirror_margin) | at least 50 mV | 93.7 mV | 74.6 mV | 106.8 mV | extracted, alone |
 | current left in the kick switch after wake, the start-up's own bench (start_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted, alone |
 | VSEL against the selected tap, every code, the tree's own bench (tree_error) | at most 10 uV | at most 0.059 uV | | | extracted, alone |
 | VTEST against its source on each channel, the mux's own bench (pin_error) | at most 1 mV | at most 0.62 mV | | | extracted, alone |
-| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 63.5 deg | 60.0 deg | 67.6 deg | extracted |
+| margin with VREF on the test pin, 10 Mohm and 100 pF (buffer_pm_tester) | at least 50 deg | 63.6 deg | 60.1 deg | 67.7 deg | extracted |
 | the same with CHOP held high (buffer_pm_tester_phase2) | at least 50 deg | 63.6 deg | 60.1 deg | 67.7 deg | extracted |
 | VTEST - V_REF on the VREF channel (vtest_error) | at most 1 mV | 0.55 mV | 0.65 mV | 0.49 mV | extracted |
 | V_REF's peak over its settled value at wake (wake_overshoot) | at most 5% | 0.00% | 0.00% | 0.01% | extracted |
 | the same on supply ramps of 1 us and 1 ms (ramp_overshoot) | at most 5% | 0.01% | 0.01% | 0.01% | extracted |
-| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.57 us | 4.54 us | 4.27 us | extracted |
-| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.06% | 1.62% | 2.74% | extracted |
+| settling after a dip to 0.6 / 1.0 / 1.5 V for 1 / 20 us (brownout) | at most 10 us | 4.54 us | 4.58 us | 4.24 us | extracted |
+| V_REF's peak through those dips (brownout_overshoot) | at most 5% | 2.19% | 1.94% | 2.68% | extracted |
 | lowest V_d at wake (wake_vd_min) | at least -0.1 V | -0.011 V | -0.013 V | -0.010 V | extracted |
-| lowest of 43 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.081 V | -0.090 V | -0.077 V | extracted |
-| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.007 V | -0.009 V | -0.005 V | extracted |
+| lowest of 41 bias and core nodes at wake (wake_node_min) | at least -0.1 V | -0.079 V | -0.087 V | -0.075 V | extracted |
+| lowest of those nodes, G included, in the dips (brownout_node_min) | at least -0.1 V | -0.007 V | -0.023 V | -0.005 V | extracted |
 | core's I*R after wake against its PTAT nominal (wake_core) | 0.5 to 1.5 | 1.00 | 1.00 | 1.00 | extracted |
 | current left in the kick switch after wake (startup_ms) | at most 20 nA | 0.003 nA | 0.000 nA | 0.13 nA | extracted |
-| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 27.8 uV | 24.9 uV | 29.9 uV | extracted |
-| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 152.3 uV | 136.1 uV | 163.0 uV | extracted |
+| V_REF noise, 0.1 to 10 Hz (noise_lf, noise_lf_cold, noise_lf_hot) | at most 35 / 35 / 40 uV rms | 27.5 uV | 24.7 uV | 29.7 uV | extracted |
+| V_REF noise, 10 Hz to 100 kHz (noise_band, noise_band_cold, noise_band_hot) | at most 160 / 160 / 185 uV rms | 151.8 uV | 135.5 uV | 162.5 uV | extracted |
 | one res_high_po unit's noise against sqrt(4kTR) (poly_noise) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | kit |
-| chopped ripple, peak to peak, from 50 us after EN (chop_ripple) | at most 1 mV | 0.73 / 0.68 / 0.80 mV | 0.76 / 0.64 / 0.55 mV | 0.81 / 0.57 / 0.63 mV | extracted |
-| chopped \|mean V_REF - V_SEL\|, from 50 us after EN (chop_mean) | at most 0.3 mV | 0.028 / 0.032 / 0.049 mV | 0.043 / 0.048 / 0.061 mV | 0.019 / 0.030 / 0.023 mV | extracted |
-| change of INT - VI over that window, referred to V_REF (chop_settled) | at most 0.05 mV | 0.001 / 0.002 / 0.002 mV | 0.006 / 0.005 / 0.004 mV | 0.001 / 0.001 / 0.001 mV | extracted |
-| the same three from 50 us after CHOP starts on the settled static loop (chop_start_ripple) | at most 1 mV | 0.73 / 0.67 / 0.80 mV | 0.76 / 0.59 / 0.56 mV | 0.81 / 0.58 / 0.62 mV | extracted |
-| (chop_start_mean) | at most 0.3 mV | 0.028 / 0.032 / 0.049 mV | 0.043 / 0.049 / 0.062 mV | 0.020 / 0.030 / 0.023 mV | extracted |
-| (chop_start_settled) | at most 0.05 mV | 0.001 / 0.001 / 0.002 mV | 0.004 / 0.003 / 0.007 mV | 0.001 / 0.001 / 0.002 mV | extracted |
-| wake to 1% with CHOP running before EN (chop_wake) | at most 10 us | 6.47 / 6.51 / 6.55 us | 7.38 / 7.30 / 7.62 us | 5.64 / 5.67 / 5.64 us | extracted |
-| VDDA current, CHOP at 1 MHz (chop_idd) | at most 50 uA at tt | 29.9 uA | | | extracted |
-| 0.1 to 10 Hz noise, chopped, estimate, stretch (noise_lf_chop) | at most 35 uV rms | 27.48 uV | | | extracted |
+| chopped ripple, peak to peak, from 50 us after EN (chop_ripple) | at most 1 mV | 0.82 / 0.76 / 0.73 mV | 0.94 / 0.91 / 0.68 mV | 0.87 / 0.84 / 0.84 mV | extracted |
+| chopped \|mean V_REF - V_SEL\|, from 50 us after EN (chop_mean) | at most 0.3 mV | 0.023 / 0.028 / 0.047 mV | 0.037 / 0.039 / 0.040 mV | 0.028 / 0.037 / 0.041 mV | extracted |
+| change of INT - VI over that window, referred to V_REF (chop_settled) | at most 0.05 mV | 0.003 / 0.003 / 0.004 mV | 0.011 / 0.007 / 0.008 mV | 0.001 / 0.001 / 0.002 mV | extracted |
+| the same three from 50 us after CHOP starts on the settled static loop (chop_start_ripple) | at most 1 mV | 0.82 / 0.76 / 0.73 mV | 0.99 / 0.90 / 0.77 mV | 0.88 / 0.83 / 0.81 mV | extracted |
+| (chop_start_mean) | at most 0.3 mV | 0.023 / 0.030 / 0.047 mV | 0.037 / 0.039 / 0.041 mV | 0.028 / 0.037 / 0.041 mV | extracted |
+| (chop_start_settled) | at most 0.05 mV | 0.002 / 0.005 / 0.001 mV | 0.006 / 0.006 / 0.007 mV | 0.002 / 0.001 / 0.005 mV | extracted |
+| wake to 1% with CHOP running before EN (chop_wake) | at most 10 us | 6.58 / 6.71 / 6.74 us | 7.07 / 7.31 / 7.79 us | 5.70 / 5.50 / 5.74 us | extracted |
+| VDDA current, CHOP at 1 MHz (chop_idd) | at most 50 uA at tt | 30.1 uA | | | extracted |
+| 0.1 to 10 Hz noise, chopped, estimate, stretch (noise_lf_chop) | at most 35 uV rms | 27.24 uV | | | extracted |
 
 The 1 ms ramp is already settled when VDDA crosses 1.7 V. The dips go to 0.6, 1.0 and 1.5 V
 for 1 and 20 us, with EN high. The flow's slow corner is ss_n40C_1v60 and its fast corner
@@ -345,7 +349,7 @@ ff_100C_1v95; the register takes 88 cells, 16 of them the flow's port buffers.
 
 ## Curves
 
-The curves were drawn by `make plots` from the records of the CI run above (commit a965113),
+The curves were drawn by `make plots` from the records of the CI run above (commit 28ab5a1),
 noise and the chopped mode included, since their benches run in the sign-off.
 
 ![V_REF against temperature](vref_temperature.png)
@@ -381,19 +385,19 @@ The buffer's follower loop gain at codes 0 and 15, into 5 pF and with V_REF on t
 
 Output noise density at VREF, code 8, 5 pF, CHOP held. This is an estimate from ngspice's
 small-signal .noise analysis at the operating point, not a transient measurement. The noise bench
-integrates it to 27.8 / 24.9 / 29.9 uV rms from 0.1 to 10 Hz and 152 / 136 / 163 uV rms from
-10 Hz to 100 kHz at tt / ss_cold / ff_hot (CI run at commit a965113). The kit's res_high_po does
+integrates it to 27.5 / 24.7 / 29.7 uV rms from 0.1 to 10 Hz and 152 / 136 / 162 uV rms from
+10 Hz to 100 kHz at tt / ss_cold / ff_hot (CI run at commit 28ab5a1). The kit's res_high_po does
 make thermal noise in .noise: the bench checks one string unit alone against sqrt(4kTR) and
 finds a ratio of 1.000 at every corner (row poly_noise). The NMOS mirror's lower devices carry
 source degeneration of 84 kohm each (gm·R_S 3.0), which divides their channel and flicker noise
 by 16; undegenerated they gave 82% of the noise power and V_REF 72.9 and 296 uV rms at tt. The
 noise bench sums ngspice's noise summary from 0.1 Hz to 100 kHz by block: at tt the core (the
-pair and R) gives 52.7% of the noise power, the bias block 43.8%, the buffer 3.4% (ss_cold
-52.1 / 43.9 / 3.9%, ff_hot 53.1 / 43.6 / 3.2%); the largest single device is one of the core's
-extracted devices, 8.7% at tt. With
+pair and R) gives 52.5% of the noise power, the bias block 44.0%, the buffer 3.4% (ss_cold
+51.9 / 44.1 / 3.9%, ff_hot 53.0 / 43.8 / 3.2%); the largest single device is one of the core's
+extracted devices, 8.6% at tt. With
 CHOP held the ripple loop servoes V_REF to its sense pair below about 10 kHz, so in that range
-the buffer's share is the sense pair's. The density is 1.55 uV/rtHz at 100 Hz and 0.420 uV/rtHz
-at 100 kHz at tt (1.41 and 0.368 at ss_cold, 1.67 and 0.456 at ff_hot).
+the buffer's share is the sense pair's. The density is 1.54 uV/rtHz at 100 Hz and 0.418 uV/rtHz
+at 100 kHz at tt (1.40 and 0.366 at ss_cold, 1.66 and 0.455 at ff_hot).
 
 ![Low-noise mode](chop.png)
 

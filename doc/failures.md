@@ -235,8 +235,8 @@ gm put 2.35 nA per volt into M1's branch between M1c and Rx, 0.09 %/V. The strin
 had 0.18 V across it, and P3 moved 14 mV per volt (0.14 %/V).
 
 Fix: Rx from eight units to six raises VC by 25 mV there (MN1c 69 mV over V_DSsat, M1 101 mV),
-and the clamp shrinks to 5/0.5, a quarter of the leakage, still holding G at -0.04 V or above in
-a 0.6 V dip at ss_cold (it held +0.02 V at 20/0.5). Scratch runs at ff, 1.7 V, 85 C: -51.9 dB at
+and the clamp shrinks to 5/0.5, a quarter of the leakage; in a 0.6 V dip at ss_cold G's lowest
+goes from +0.02 V to -0.023 V (brownout deck, extracted blocks, CI run at 28ab5a1). Scratch runs at ff, 1.7 V, 85 C: -51.9 dB at
 code 15. Tried on the way, at code 8: Rx at four units alone, -50.1 dB (the copies' V_SD then
 shrank); the clamp removed, -52.5 dB; the clamp as two 20/0.5 in series, -51.0 dB; the string
 copy's and M1's cascodes at 60/2, 0.8 dB more, left out since the string copy has only
