@@ -311,7 +311,7 @@ at commit 4179412, with the chopped buffer, for L3; doc/crossings.md now holds a
      - MN1 and MN2 keep W/L 16/8 and take source degeneration of 84 kohm (gm*R_S 3.0 at
        every corner), Rn 87 kohm. With the plan's 15/2 cascodes MN1c still kept only 20 mV
        at sf_cold and PSRR was -43 dB there, so the PMOS cascodes went to W/L 30 (30/1) and Rx
-       to 8 units, which lifts VC by I*R (failure notes).
+       to 8 units (six since P1), which lifts VC by I*R (failure notes).
      - psrr: -61.9 / -58.9 / -62.3 dB at tt / ss_cold / ff_hot; row mirror_margin (lowest
        V_DS - V_DSsat of MN1, MN2, MN1c, MN2c, at least 50 mV): 92.5 / 73.6 / 105.4 mV.
        Crossings: PSRR -54.7 to -60.4 dB, mirror margin 68.8 mV at sf_cold. Met.
