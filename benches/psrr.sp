@@ -38,6 +38,7 @@ rtest VTEST 0 10meg
 .control
 set num_threads=1
 let high = @ven[dc]
+
 * OPERATING POINT
 * A transient op with Newton and stepping off finds the running state at code 0; running.inc's
 * seeds are then set to it, and the op of code 0 converges by Newton from them. Every node of

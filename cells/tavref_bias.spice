@@ -55,8 +55,9 @@ xmxs2 S2N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 * V_SG(M1) - V_SG(M1c) + I*Rx, and the NMOS stack under VC the rest. VC, and with it every
 * cascode's gate, follows VDDA, so no mirror device's V_SD moves with the supply. Six units split
 * the headroom at 1.7 V, 85 C and fast devices, where V_SG(M1) is 1.03 V and I*R_S 0.21 V: M1
-* keeps 101 mV over its V_DSsat and MN1c 69 mV; the nearer MN1c sits to triode, the more X1
-* follows VC, and MN1's current the supply. VC follows G down at start-up.
+* keeps 101 mV over its V_DSsat and MN1c 69 mV (kit's vdsat, schematic blocks); the nearer MN1c
+* sits to triode, the more X1 follows VC, and MN1's current the supply. VC follows G down at
+* start-up.
 xm1c G VC D1 D1 sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 xm2ca N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 xm2cb N2 VC D2 D2 sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16

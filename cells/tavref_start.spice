@@ -76,7 +76,8 @@ xkx XS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41
 * NG - V_T. In operation G sits above NG - V_T by 0.35 V or more and the clamp is off, but its
 * subthreshold current flows into M1's branch and moves with VDDA, as G does, a supply term in the
 * mirror's ratio; it is largest at fast devices, 85 C and 1.7 V, where G sits lowest: 20 pA at
-* W 5. W 5 still holds G at -0.023 V or above in a dip to 0.6 V (brownout deck, ss_cold).
+* W 5 (the device alone at that operating point's terminal voltages). W 5 still holds G at
+* -0.023 V or above in a dip to 0.6 V (brownout deck, ss_cold).
 xmgk VDDA NG G VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CORE READY
