@@ -287,7 +287,10 @@ register.
 | [7:4] | trim code, used when the override is set; otherwise the TRIM pins set the code |
 
 TRST_N low clears both registers. Outside test the SoC holds TRST_N low, so the TRIM pins set the
-code.
+code. In the top netlist the register runs as its RTL in Icarus through d_cosim, which sees no
+edge from a TRST_N that is low from time 0, so a deck must lower TRST_N after time 0 (the top
+bench does so at 10 ns); otherwise every register output is unknown, half of VDDD at the
+bridges, from TRST_N's rise until the first word is loaded.
 
 ## Trim rule and the test pin
 

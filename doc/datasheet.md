@@ -209,18 +209,21 @@ after reselecting the V_REF channel.
 
 The tester's 100 pF must be charged through the selected channel before a read. The table gives
 the time for VTEST to come within 0.1 mV of its final value at 27 C, and the wait used above. A
-tenth of a millivolt is a tenth of the smallest decision margin of the search (1.00 mV, at
-ff_hot).
+tenth of a millivolt is under a twentieth of the smallest decision margin of the search (2.11 mV,
+at ff_hot, above).
 
 | read | pin before | within 0.1 mV after, tt / ss / ff | wait |
 |---|---|---|---|
-| V_REF, first select | 0 V | 3.8 / 4.6 / 2.8 us | 20 us |
-| V_REF, code changed by 4 (8 to 12) | previous code | 2.2 / 2.7 / 1.5 us | 10 us |
+| V_REF, first select | 0 V | not measured on the present buffer | 20 us |
+| V_REF, code changed by 4 (8 to 12) | previous code | not measured on the present buffer | 10 us |
 | VPTAT | V_REF, 1.2 V | 210 / 236 / 183 us | 500 us |
 | V_d | 0 V | 49 / 56 / 42 us | 100 us |
 
-- V_REF is driven by the buffer through at most 5.8 kohm of poly and gate into 100 pF, so it
-  settles in a few microseconds.
+- V_REF is driven by the buffer through at most 5.8 kohm of poly and gate into 100 pF, a time
+  constant of 0.58 us; the buffer's own recovery from the pin's load step adds to it. The times
+  once given for the two V_REF rows were measured on the buffer before it had its chopper and
+  ripple reduction loop, and have not been measured on the present one, so for V_REF only the
+  waits are given.
 - VPTAT is a half copy of I_PTAT into about 230 kohm of poly, so the pin's 100 pF gives a time
   constant near 23 us.
 - V_d is the slowest from an empty pin. The pin pulls VD low, the diode turns off and only
@@ -231,10 +234,10 @@ ff_hot).
 - V_d at the pin reads within 0.2 mV of the node itself into 10 Mohm (row vd_test), but that
   load moves V_d by 0.9 to 1.5 mV, because V_d has a source resistance of 14 to 18 kohm.
 
-The times are from transients of the analog blocks with the extracted core, the selects and
-the code driven at their pins through 1 kohm with 200 ps edges, and VTEST into 10 Mohm and
-100 pF. They were scratch decks on the tree of commit 5488564, at tt and at ss and ff with
-their corner supplies, R and C at 27 C. The tmux bench's own transient at ss_cold (-40 C) gave
+The VPTAT and V_d times are from transients of the analog blocks with the extracted core, the
+selects and the code driven at their pins through 1 kohm with 200 ps edges, and VTEST into
+10 Mohm and 100 pF. They were scratch decks on the tree of commit 5488564, at tt and at ss and
+ff with their corner supplies, R and C at 27 C. The tmux bench's own transient at ss_cold (-40 C) gave
 75 us for V_d within 40 uV, which the 100 us wait also covers.
 
 ## Real-number model
