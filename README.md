@@ -59,22 +59,23 @@ with estimated wire loads, and so are the wires between blocks (in tavref_analog
 
 Every figure below is from one run of `bash .ci/run` (that is, `signoff run` on each configuration)
 on a clean clone at commit 28ab5a1, which took 40 min 32 s on this machine's 8 cores. Every
-configuration ends SIGNOFF PASS, and signoff/pending holds only the buffer's two drawing items
-(D2 and D3 of the design review, under keys with no colon). Later commits change documents,
-plots (redrawn from that run) and the model's default parameters only. "Extracted" means that the drawn
-core, bias block, start-up, trim tree and test mux run as their capacitance extractions, with the
-buffer and the wires between blocks as schematics; "extracted, alone" is a drawn block's
-extraction in its own configuration's bench. "Model" figures come from the model bench, which
-fits the real-number model to block runs of the extracted netlists at that corner and runs it in
-Icarus with the register's RTL. "RTL" figures are the register in Icarus, and "flow" the
-register's gate netlist after the stock OpenROAD flow. Mismatch rows give the range or the worst
-of 10 fixed-seed samples at each corner, and the sigma row 30 samples at tt. Where a row has
-several points (ramp lengths, dip depths and widths, codes, wakes, CHOP rates), the worst is
-given; the chopped rows give the worst at 100 kHz / 300 kHz / 1 MHz. The model rows run at each
-corner's process, supply, R and C with the temperature at 27 C, and sweep temperature themselves.
-The project's own rows come from the design review (in doc/); their limits are the project's. The
-noise rows are estimates from ngspice's .noise, a small-signal analysis at the operating point.
-Every row runs with CHOP held low unless it names CHOP.
+configuration ends SIGNOFF PASS, and signoff/pending holds only the buffer's two drawing items (D2
+and D3 of the design review, under keys with no colon). Later commits change documents, plots
+(redrawn from that run), comments and the model's default parameters only; a whole run at 91980fb
+gave the same worst figure on every row. "Extracted" means that the drawn core, bias block,
+start-up, trim tree and test mux run as their capacitance extractions, with the buffer and the
+wires between blocks as schematics; "extracted, alone" is a drawn block's extraction in its own
+configuration's bench. "Model" figures come from the model bench, which fits the real-number model
+to block runs of the extracted netlists at that corner and runs it in Icarus with the register's
+RTL. "RTL" figures are the register in Icarus, and "flow" the register's gate netlist after the
+stock OpenROAD flow. Mismatch rows give the range or the worst of 10 fixed-seed samples at each
+corner, and the sigma row 30 samples at tt. Where a row has several points (ramp lengths, dip
+depths and widths, codes, wakes, CHOP rates), the worst is given; the chopped rows give the worst
+at 100 kHz / 300 kHz / 1 MHz. The model rows run at each corner's process, supply, R and C with the
+temperature at 27 C, and sweep temperature themselves. The project's own rows come from the design
+review (in doc/); their limits are the project's. The noise rows are estimates from ngspice's
+.noise, a small-signal analysis at the operating point. Every row runs with CHOP held low unless it
+names CHOP.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -154,37 +155,35 @@ by core_ir (65.4 to 67.1 mV) and by the model's trim, which its search can't bri
 toggling (33.9 uA at ff_hot, 85 C).
 
 The buffer's low-noise mode: each run of the chop bench wakes the macro with CHOP clocked from
-before EN and judges the whole CHOP periods from 50 us after EN (4 us at 1 MHz, 2 periods at
-100 and 300 kHz), then wakes it again with CHOP held, starts CHOP 98 us after EN on the settled
-static loop and judges the periods from 50 us after CHOP's first edge; 10 mismatch samples at
-each corner and rate. The ripple is at most 0.99 mV peak to peak (ss_cold, 100 kHz, one sample,
-from CHOP's start), mostly glitches a few ns wide at the chopper's edges, |mean V_REF - V_SEL| at
-most 0.047 mV, and the ripple loop's integrator moves by at most 0.011 mV (referred to V_REF) over
-a window; with CHOP held, the same samples' V_REF - V_SEL spreads from -1.21 to +0.62 mV (the
-ripple loop's sense pair). `make chop-long` (doc/chop_long.md, at 426a415) reads the same rows at ss_cold from 200
-us on as well: the worst ripple is 0.762 mV early against 0.753 mV late, and four of the 60
-ripple readings, all under 0.43 mV, read 0.02 to 0.07 mV below their late value. The noise gain is small: the 0.1 to 10 Hz estimate goes from 27.51 to 27.24 uV rms at tt.
-The NMOS mirror is degenerated (gm*R_S 3.0 at every corner); undegenerated, it gave V_REF 72.9 uV
-rms from 0.1 to 10 Hz and 296 uV rms from 10 Hz to 100 kHz at tt (failure notes). The wake bench
-wakes the macro twice, from power-down and again after EN was low for 1 us: the pair's and the
-copies' drains float in power-down, so the wake depends on how long EN was low
-(doc/failures.md). The power-down row is VDDA plus VDDD, the register being simulated as the
-flow's gate netlist on the kit's cell netlists. The kit's Liberty puts that netlist's leakage at
-642 nA at ff, 100 C, 1.95 V, against 12.1 nA from its transistors at ff_hot in ngspice; the row
-uses the ngspice figure, and the datasheet gives both. The register is 88 cells after the flow
-(16 of them the flow's port buffers and 3 clock buffers), against the plan's 40. The thinnest
-margins are the chopped ripple (0.99 of 1 mV, sample 7 at ss_cold and 100 kHz; the worst of the
-ten there read 0.76 mV at a965113, and the change between touched no device of the buffer: most
-likely the kit's mismatch draws are handed out in the netlist's device order, so that two fewer
-Rx units made sample 7 a different part, which was not checked), the band noise at tt (151.8 of
-160 uV rms), PSRR with fast devices at 1.7 V and 85 C (-51.9 of -50 dB, code 15), the trim's
-decision at ff_hot (1.200 V lies 2.11 mV from the midpoint of the codes that bracket it) and, at
-the crossings, the buffer's margin at ss_cold with low R and C (57.4 deg) and the mirror's
-margin at sf_cold (68 mV). `make crossings` ran at commit a965113 (doc/crossings.md), before Rx
-and the dip clamp changed, and met every row except the tt and ss_cold band-noise rows judged at
-ff_hot with low supply, whose 176.3 uV rms meets the hot corner's 185; at this circuit only the
-psrr bench ran at the crossings (signoff sim on crossings/tavref_crossings.toml, schematic
-blocks, 2b6a150): PSRR -54.6 dB or better at each of the four crossings.
+before EN and judges the whole CHOP periods from 50 us after EN (4 us at 1 MHz, 2 periods at 100
+and 300 kHz), then wakes it again with CHOP held, starts CHOP 98 us after EN on the settled static
+loop and judges the periods from 50 us after CHOP's first edge; 10 mismatch samples at each corner
+and rate. The ripple is at most 0.99 mV peak to peak (ss_cold, 100 kHz, one sample, from CHOP's
+start), mostly glitches a few ns wide at the chopper's edges, |mean V_REF - V_SEL| at most 0.047
+mV, and the ripple loop's integrator moves by at most 0.011 mV (referred to V_REF) over a window;
+with CHOP held, the same samples' V_REF - V_SEL spreads from -1.21 to +0.62 mV (the ripple loop's
+sense pair). `make chop-long` (doc/chop_long.md, at 426a415) reads the same rows at ss_cold from
+200 us on as well: the worst ripple is 0.762 mV early against 0.753 mV late, and four of the 60
+ripple readings, all under 0.43 mV, read 0.02 to 0.07 mV below their late value. The noise gain is
+small: the 0.1 to 10 Hz estimate goes from 27.51 to 27.24 uV rms at tt. The NMOS mirror is
+degenerated (gm*R_S 3.0 at every corner); undegenerated, it gave V_REF 72.9 uV rms from 0.1 to 10
+Hz and 296 uV rms from 10 Hz to 100 kHz at tt (failure notes). The wake bench wakes the macro
+twice, from power-down and again after EN was low for 1 us: the pair's and the copies' drains float
+in power-down, so the wake depends on how long EN was low (doc/failures.md). The power-down row is
+VDDA plus VDDD, the register being simulated as the flow's gate netlist on the kit's cell netlists.
+The kit's Liberty puts that netlist's leakage at 642 nA at ff, 100 C, 1.95 V, against 12.1 nA from
+its transistors at ff_hot in ngspice; the row uses the ngspice figure, and the datasheet gives
+both. The register is 88 cells after the flow (16 of them the flow's port buffers and 3 clock
+buffers), against the plan's 40. The thinnest margins are the chopped ripple (0.99 of 1 mV, sample
+7 at ss_cold and 100 kHz), the band noise at tt (151.8 of 160 uV rms), PSRR with fast devices at
+1.7 V and 85 C (-51.9 of -50 dB, code 15), the trim's decision at ff_hot (1.200 V lies 2.11 mV from
+the midpoint of the codes that bracket it) and, at the crossings, the buffer's margin at ss_cold
+with low R and C (57.4 deg) and the mirror's margin at sf_cold (68 mV). `make crossings` ran at
+commit a965113 (doc/crossings.md), before Rx and the dip clamp changed, and met every row except
+the tt and ss_cold band-noise rows judged at ff_hot with low supply, whose 176.3 uV rms meets the
+hot corner's 185; at this circuit only the psrr bench ran at the crossings (signoff sim on
+crossings/tavref_crossings.toml, schematic blocks, 2b6a150): PSRR -54.6 dB or better at each of the
+four crossings.
 
 ### Operating points and bench times
 

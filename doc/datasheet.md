@@ -47,8 +47,8 @@ regulation is from transients, not from a dc sweep of VDDA: V_REF at code 8 aver
 ff_hot (scratch runs of the wake bench's netlists at commit ac668f0, each corner at its own
 temperature, before the buffer had its chopper and ripple loop; the model's line sensitivity
 at tt went from 0.071 to 0.075 %/V with them, and is 0.079 %/V at 28ab5a1, with Rx at six
-units and the dip clamp at 5 um). A dc sweep of VDDA in ngspice carries the shunt that its failed source stepping
-leaves, and once read 6.1 mV/V.
+units and the dip clamp at 5 um). A dc sweep of VDDA in ngspice carries the shunt that its failed
+source stepping leaves, and once read 6.1 mV/V.
 
 EN, CHOP, TRIM, TCK, TDI, TLD and TRST_N are CMOS inputs on VDDD.
 
@@ -111,18 +111,19 @@ needs the buffer's offset out of its reference and can take a ripple of under 1 
 | ripple loop still settling: INT - VI's change over the window, referred to V_REF | worst of 10 samples, each rate, either start | 0.005 mV | 0.011 mV | 0.005 mV | at most 0.05 mV |
 | V_REF - V_SEL, CHOP held | 10 samples | -1.07 to 0.56 mV | -1.21 to 0.62 mV | -0.98 to 0.51 mV | |
 | wake to 1%, CHOP running before EN | worst of 10 samples, each rate | 6.74 us | 7.79 us | 5.74 us | at most 10 us |
-| VDDA current | CHOP held / at 1 MHz, worst of 10 samples | 28.2 / 29.9 uA | | | at most 50 uA at 1 MHz |
+| VDDA current | CHOP held / at 1 MHz, worst of 10 samples | 28.4 / 30.1 uA | | | at most 50 uA at 1 MHz |
 | buffer phase margin, CHOP high | 5 pF / tester's load | 66.2 / 63.6 deg | 68.5 / 60.1 deg | 62.2 / 67.7 deg | at least 50 deg |
-| noise 0.1 to 10 Hz, estimate | held / chopped | 27.75 / 27.48 uV | 24.90 / 24.63 uV | 29.92 / 29.66 uV | stretch 35 uV at tt |
+| noise 0.1 to 10 Hz, estimate | held / chopped | 27.51 / 27.24 uV | 24.68 / 24.41 uV | 29.66 / 29.40 uV | stretch 35 uV at tt |
 
 The chopped noise is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the noise_chop bench runs .noise in each static phase and moves each
 chopped device's flicker (main pair, top sources, loads, the ripple loop's sense pair and mirror)
 to f_CHOP, where only its density there times the band's width is left. The figures are from the
-CI run named under Results by corner; the chopped noise at ss_cold and ff_hot is from `signoff
-sim signoff/tavref.toml noise_chop --corner ss_cold,ff_hot` at commit a965113 (the row runs at
-tt only). A 45% duty at 100 kHz added about 0.1 mV of ripple (scratch runs at tt, two
-mismatch samples, at an earlier commit).
+CI run named under Results by corner, except the CHOP-held current, read from the chop bench's
+records of the whole CI run at 91980fb (same circuit, every row's worst figure equal); the
+noise at ss_cold and ff_hot is from `signoff sim signoff/tavref.toml noise_chop --corner ss_cold`
+and `--corner ff_hot` at commit 91980fb (the row runs at tt only). A 45% duty at 100 kHz added
+about 0.1 mV of ripple (scratch runs at tt, two mismatch samples, at an earlier commit).
 
 Each chopped run of the chop bench ends one window after the first rising edge of CHOP 50 us
 after EN (or after CHOP's start): 4 us at 1 MHz, two periods at 100 and 300 kHz. The ripple
@@ -237,8 +238,8 @@ at ff_hot, above).
 The VPTAT and V_d times are from transients of the analog blocks with the extracted core, the
 selects and the code driven at their pins through 1 kohm with 200 ps edges, and VTEST into
 10 Mohm and 100 pF. They were scratch decks on the tree of commit 5488564, at tt and at ss and
-ff with their corner supplies, R and C at 27 C. The tmux bench's own transient at ss_cold (-40 C) gave
-75 us for V_d within 40 uV, which the 100 us wait also covers.
+ff with their corner supplies, R and C at 27 C. The tmux bench's own transient at ss_cold
+(-40 C) gave 75 us for V_d within 40 uV, which the 100 us wait also covers.
 
 ## Real-number model
 
@@ -254,7 +255,8 @@ follows the selected source through its channel resistance into the tester's 10 
 100 pF. While CHOP toggles, V_os gives way to the chopped mode's mean and V_REF carries its ripple
 as a square wave at CHOP's rate, both fitted to a 62 us chopped wake at 1 MHz; the ripple loop's
 settling is not modelled. The defaults are the tt fit below. The model bench fits every corner from ngspice runs of
-that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C (CI run at commit 28ab5a1):
+that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C (CI run at commit 28ab5a1;
+the channel row read from the model bench's records of the whole CI run at 91980fb):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -265,7 +267,7 @@ that corner's netlists at 27 C, with V_d and V_u also at -40 and 85 C (CI run at
 | chopped mean, ripple peak to peak | -1.3 uV, 0.351 mV | -10.1 uV, 0.377 mV | 5.3 uV, 0.370 mV |
 | line sensitivity S | 0.079 %/V | 0.079 %/V | 0.083 %/V |
 | wake delay, time constant | 3.49, 0.60 us | 4.20, 0.64 us | 2.82, 0.54 us |
-| V_REF, V_d, VPTAT channel | 4.48, 16.2, 232 kohm | 5.03, 18.5, 261 kohm | 3.83, 13.8, 201 kohm |
+| V_REF, V_d, VPTAT channel | 4.45, 16.2, 232 kohm | 5.04, 18.5, 261 kohm | 3.83, 13.8, 201 kohm |
 
 The model's wake is fitted to the first wake from power-down; it drops V_REF to 0 as EN falls,
 so its wake does not depend on how long EN was low. doc/sweep.md records the model over every
